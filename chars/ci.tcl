@@ -1,0 +1,11 @@
+# The CI sample: DFFHQNx1 at the five corners.
+
+source [file join [file dirname [info script]] setup.tcl]
+
+set out [expr {[llength $argv] ? [lindex $argv 0] : "build/lib/ci"}]
+characterize -cells DFFHQNx1_ASAP7_75t_R -dir build/char -pending signoff/pending
+
+foreach corner {tt_0p70v_25c ss_0p63v_100c ff_0p77v_0c ss_0p63v_125c ff_0p77v_125c} {
+    write_liberty -corner $corner $out/asap7sc7p5t_SEQ_RVT_${corner}_mercs.lib
+    write_liberty -corner $corner -sample $out/samples/asap7sc7p5t_SEQ_RVT_${corner}_mercs.lib
+}

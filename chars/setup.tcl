@@ -1,0 +1,26 @@
+# Kit headers, corners and cell definitions shared by the characterisation
+# scripts.
+
+set flow_home [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : "/opt/orfs/flow"}]
+set kit_nldm [file join $flow_home platforms asap7 lib NLDM]
+
+# HEADERS
+foreach process {TT SS FF} {
+    read_kit_header -name kit_[string tolower $process] \
+        [file join $kit_nldm asap7sc7p5t_SEQ_RVT_${process}_nldm_220123.lib]
+}
+
+# CORNERS
+define_corner tt_0p70v_25c -process tt -voltage 0.70 -temperature 25 -header kit_tt
+define_corner ss_0p63v_100c -process ss -voltage 0.63 -temperature 100 -header kit_ss
+define_corner ff_0p77v_0c -process ff -voltage 0.77 -temperature 0 -header kit_ff
+define_corner ss_0p63v_125c -process ss -voltage 0.63 -temperature 125 -header kit_ss
+define_corner ff_0p77v_125c -process ff -voltage 0.77 -temperature 125 -header kit_ff
+
+# CELLS
+foreach cell {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R} {
+    define_cell $cell -pins {CLK D QN} -clock CLK \
+        -ff {IQN IQNN} -clocked_on CLK -next_state !D -function {QN IQN} \
+        -pin_states {CLK {D 0} D {CLK 0}}
+    define_arc $cell -from CLK -to QN -type rising_edge
+}

@@ -1,0 +1,23 @@
+* @TITLE@
+.include "@MODELS@"
+.include "@NETLIST@"
+.temp @TEMP@
+.options klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
+.param vdd=@VDD@
+
+* SUPPLIES AND INPUTS
+vvdd vdd 0 pwl(0 0 @VDD_RAMP@ {vdd})
+vvss vss 0 0
+@SOURCES@
+
+* CELL
+xdut @PORTS@ @CELL@
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran @TSTEP@ @TSTOP@ 0 @TMAX@ uic
+wrdata pincap @CURRENTS@
+echo "mercs done"
+.endc
+.end

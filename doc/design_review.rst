@@ -1,0 +1,89 @@
+Design review
+=============
+
+Before any design work, reviewers who had no part in the plan worked concrete cases through it with ngspice and OpenSTA. A second review read the plan against the specification, and its cases were then simulated here where a simulation could show them. Each finding below keeps its failing case, its severity, the fix (or the reason for none) and what covers it now. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - DFFHQNx1 at ss 0.63 V -40 C: no DC operating point under any option set or input state; the same at TT and FF below -20 C and at SS below 25 C, in ``signoff``'s decks too.
+     - high
+     - Every deck starts from ``uic`` with VDD ramped over 200 ps. The new corners are ss_0p63v_125c and ff_0p77v_125c. Cold corners come later with a 'tool:' row.
+     - ``tests/review.test`` review-1 (steady supply, no ``uic``: error) and review-2 (our deck runs at ss -40 C); ``plan:cold-corners``
+   * - 2
+     - After an aborted run a ``meas`` prints 0, a non-blocking close hides the exit status, and a blocking one raises on the model cards' warnings, so a failed point could read as a delay of 0.
+     - high
+     - stderr goes to a file, the status comes from a blocking close, the log is scanned, measurement is done from the waveform, and an output crossing before the input edge is an error.
+     - ``tests/pool.test`` pool-2 to pool-7 and points-1 to points-3; ``tests/measure.test`` edge-3 to edge-9 and data-1 to data-7
+   * - 3
+     - DFFHQNx1 fall at 40 ps, 5.76 fF: the first 1% crossing of the load current is in the Miller lobe, so the window holds 0.051 fC against C·VDD = 3.63 fC; at 5 ps, 0.72 fF four lobes miss C·VDD by 1.8 to 3.2%.
+     - high
+     - The vector runs from the first to the last 1% crossing and its charge is checked against C times the voltage change in the same run.
+     - not built: ``plan:ccs``, ``plan:ccs-charge``, ``plan:case:four-lobes``
+   * - 4
+     - A CCS library written "positive into the cell" gives 26.5 ps in OpenSTA's ccs_ceff against 15.8 ps, with no warning.
+     - high
+     - Current out of the cell is positive; the replay also times one point in OpenSTA.
+     - not built: ``plan:ccs-replay``, ``plan:fault:ccs-sign``
+   * - 5
+     - The output stage's gate rises fast to half swing and then crawls; a 10 to 90% ramp in its place gives 63.0 µA against 48.1 µA (+31%).
+     - high
+     - The equivalent ramp is a rule of its own, and the error is split into input reduction, device model and current model.
+     - not built: ``plan:peak-predictions``, ``plan:error-histograms``
+   * - 6
+     - DFFHQNx1 fall at 20 ps, 46.08 fF: the peak lies past the input ramp, the thesis' clamp puts it 35% early, and the current stays within 1% of its peak for 46 ps.
+     - high
+     - The thesis' rule applies and the point is flagged; the time of a peak is the midpoint of the 99% interval everywhere.
+     - not built: ``plan:peak-predictions``
+   * - 7
+     - At TT the fitted model is 6 to 8% high near the knee, so with the thesis' 4% the peak prediction cannot meet 5%.
+     - high
+     - The bound stays at 5%. The fit's weighting and VGS1 are chosen on the knee. The wider figure of the first fix is withdrawn (finding 15).
+     - not built: ``plan:device-fit``, ``plan:prediction-bounds``
+   * - 8
+     - BSIM-CMG current per fin is exactly proportional, so fins kept out of the fit test nothing, and DFFHQNx3's 9-fin stage lies outside the sweep.
+     - medium
+     - Unseen points are bias midpoints and every transient table point; the fin grid is {1, 2, 3, 4, 6, 9}.
+     - not built: ``plan:device-fit``, ``plan:fault:nfin``
+   * - 9
+     - With default tolerances the 46.08 fF column aborts with "timestep too small" at 10 to 20 ps maximum step.
+     - high
+     - Options ``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``, a windowed ``tran`` and a maximum step from the expected output slew.
+     - ``tests/review.test`` review-3 (the review's deck still aborts and is an error) and review-heavy-* (the column finishes at ff_0p77v_0c and ss_0p63v_125c)
+   * - 10
+     - One process a point costs 18 to 31 CPU-minutes of start-up alone.
+     - medium
+     - All loads of one slew share a deck. The measured cost is in ``reports/ci_sample.md``.
+     - ``reports/ci_sample.md``; ``plan:bench``
+   * - 11
+     - Full CCS libraries are 0.45 to 0.76 MB per corner, and ``[[rebuilt]]`` would commit them.
+     - medium
+     - Full libraries are build products; ``lib/samples/`` holds the NLDM sample (and, once built, one CCS arc).
+     - ``[[rebuilt]]`` in ``signoff/ci.toml``; ``plan:ccs``
+   * - 12
+     - One configuration listing all six cells fails 25 "present" items in a CI run that builds only DFFHQNx1.
+     - medium
+     - Two configurations, ``signoff/ci.toml`` and ``signoff/mercs.toml``, include the same locked limits.
+     - CI runs ``signoff/ci.toml``; the release runs ``signoff/mercs.toml``
+   * - 13
+     - DFFASRHQNx1's RESETN to QN "with CLK low" is 47.9 ps in the kit's TT table against 61.4 ps with CLK high; a preset arc asked for a fall edge never crosses.
+     - high
+     - Edges follow from timing_type, and an arc with no ``when`` takes the slowest state. Finding 14 adds arcs for the fastest state.
+     - ``tests/define.test`` arc-2; ``tests/measure.test`` state-1 to state-4; the ``side_state_first`` fault in ``signoff/ci.toml``; ``plan:cell:DFFASRHQNx1_ASAP7_75t_R``
+   * - 14
+     - Second review: one slowest-state table per arc makes early arrivals optimistic. At TT, slew 5 ps and 0.72 fF, QN rises 49.7 ps after RESETN falls with CLK low and 63.9 ps with CLK high (``tests/review.test`` review-4). A library holding only the slower table reports the early arrival 14.2 ps (29%) late, so a hold violation of that size passes.
+     - high
+     - Where side states differ in delay, the arc is written once per state with a ``when`` condition, covering at least the fastest and the slowest state of each edge, each characterised in its own state, so that a timing engine takes both bounds.
+     - ``tests/review.test`` review-4 keeps the case; the fix is not built: ``plan:when-arcs``, ``plan:cell:DFFASRHQNx1_ASAP7_75t_R``
+   * - 15
+     - Second review: the plan let a prediction class that misses the 5% bound pass on one wider figure of up to 10% with a written reason, so a class 8% off on unseen points would pass with nothing pending.
+     - high
+     - The wider figure is withdrawn. Every class is held to the specification's bounds; a class that misses is left out of the written report and listed on ``signoff/pending`` by name with its measured error.
+     - not built: ``plan:prediction-bounds``

@@ -1,0 +1,289 @@
+namespace eval mercs::deck {
+    variable vdd_ramp 200e-12
+    variable window_lead 20e-12
+    variable settle_min 300e-12
+    variable settle_slews 10
+    variable coarse_tmax 20e-12
+    variable coarse_hold 1e-9
+    variable hold_min 100e-12
+    variable hold_factor 4
+    variable tstep 0.1e-12
+}
+
+# Full ramp of a straight edge whose thresholded time, derated, is the slew.
+proc mercs::deck::ramp_time {slew header} {
+    set thresholds [dict get $header thresholds]
+    set span [expr {([dict get $thresholds slew_upper_threshold_pct_rise]
+                     - [dict get $thresholds slew_lower_threshold_pct_rise]) / 100.0}]
+    return [expr {$slew / [dict get $header slew_derate] / $span}]
+}
+
+proc mercs::deck::fill {template fields} {
+    set filename [file join $mercs::root decks $template]
+    set text [mercs::kit::read_file $filename]
+    set text [string map $fields $text]
+    if {[regexp {@[A-Z_]+@} $text missing]} {
+        mercs::mercs_error 401 "deck template $template has no value for $missing"
+    }
+    return $text
+}
+
+proc mercs::deck::number {value} {
+    return [format %.6g $value]
+}
+
+# A time as a constant plus a count of holds, written for the deck.
+proc mercs::deck::time_expr {time} {
+    lassign $time constant holds
+    if {$holds == 0} {
+        return [number $constant]
+    }
+    return "\{[number $constant]+$holds*hold\}"
+}
+
+# PWL text of one input: level at the start, then edges as {time from to ramp}.
+# An input that starts high rises with VDD.
+proc mercs::deck::pwl {start_level edges} {
+    variable vdd_ramp
+    set points [list 0 0]
+    if {$start_level} {
+        lappend points [number $vdd_ramp] "\{vdd\}"
+    }
+    foreach edge $edges {
+        lassign $edge time from to ramp
+        lassign $time constant holds
+        set level(0) 0
+        set level(1) "\{vdd\}"
+        lappend points [time_expr $time] $level($from) \
+            [time_expr [list [expr {$constant + $ramp}] $holds]] $level($to)
+    }
+    return "pwl([join $points " "])"
+}
+
+# CLOCKED ARC
+# The state is set by one active edge, the data inputs change while the clock
+# is idle, and two measured edges follow: the first makes the output fall and
+# the second makes it rise. Times are a constant plus a count of holds, the
+# hold being adapted per load point inside the deck.
+
+proc mercs::deck::clocked_timeline {corner_header slew fast_slew} {
+    variable vdd_ramp
+    variable settle_min
+    variable settle_slews
+    variable window_lead
+    set ramp [ramp_time $slew $corner_header]
+    set fast [ramp_time $fast_slew $corner_header]
+    set settle [expr {max($settle_slews * $fast_slew, $settle_min)}]
+    set set_edge [expr {$vdd_ramp + $settle}]
+    set first [expr {$set_edge + 3 * $fast + $settle}]
+    set second [expr {$first + $ramp + 2 * $fast + $settle}]
+    return [dict create ramp $ramp fast $fast settle $settle \
+        set_edge [list $set_edge 0] \
+        set_return [list [expr {$set_edge + $fast}] 1] \
+        first_data [list [expr {$set_edge + 2 * $fast}] 1] \
+        first [list $first 1] \
+        first_return [list [expr {$first + $ramp}] 2] \
+        second_data [list [expr {$first + $ramp + $fast}] 2] \
+        second [list $second 2] \
+        stop [list [expr {$second + $ramp}] 3] \
+        start [list [expr {$first - $window_lead}] 1]]
+}
+
+proc mercs::deck::at {time hold} {
+    lassign $time constant holds
+    return [expr {$constant + $holds * $hold}]
+}
+
+# Returns the stimulus of every input for one clocked deck.
+proc mercs::deck::clocked_sources {definition arc timeline preset first second} {
+    set clock [dict get $arc from]
+    set idle [expr {[dict get $arc type] eq "falling_edge" ? 1 : 0}]
+    set active [expr {!$idle}]
+    set ramp [dict get $timeline ramp]
+    set fast [dict get $timeline fast]
+    set sources [list]
+    foreach pin [dict get $definition inputs] {
+        if {$pin eq $clock} {
+            set edges [list \
+                [list [dict get $timeline set_edge] $idle $active $fast] \
+                [list [dict get $timeline set_return] $active $idle $fast] \
+                [list [dict get $timeline first] $idle $active $ramp] \
+                [list [dict get $timeline first_return] $active $idle $fast] \
+                [list [dict get $timeline second] $idle $active $ramp]]
+            set start $idle
+        } else {
+            set start [dict get $preset $pin]
+            set edges [list]
+            set level $start
+            foreach {state time} [list $first first_data $second second_data] {
+                set next [dict get $state $pin]
+                if {$next != $level} {
+                    lappend edges [list [dict get $timeline $time] $level $next $fast]
+                    set level $next
+                }
+            }
+        }
+        lappend sources "v[string tolower $pin] [string tolower $pin] 0 [pwl $start $edges]"
+    }
+    return [join $sources \n]
+}
+
+proc mercs::deck::ports {ports} {
+    return [string tolower [join $ports " "]]
+}
+
+# Thresholds as voltages, for the deck's own step control.
+proc mercs::deck::levels {header vdd} {
+    set thresholds [dict get $header thresholds]
+    set levels [dict create]
+    dict for {name value} $thresholds {
+        dict set levels $name [number [expr {$value / 100.0 * $vdd}]]
+    }
+    return $levels
+}
+
+proc mercs::deck::write_clocked {dir corner_name cell arc slew loads preset first second} {
+    variable coarse_tmax
+    variable coarse_hold
+    variable hold_min
+    variable hold_factor
+    variable tstep
+    set corner [dict get $mercs::corners $corner_name]
+    set header [dict get $mercs::headers [dict get $corner header]]
+    set definition [dict get $mercs::cells $cell]
+    set scale [dict get $header time_scale]
+    set fast_slew [expr {[lindex [mercs::delay_template $header] 0 0] * $scale}]
+    set timeline [clocked_timeline $header $slew $fast_slew]
+    set vdd [dict get $corner voltage]
+    set levels [levels $header $vdd]
+    set input_edge [expr {[dict get $arc type] eq "falling_edge" ? "fall" : "rise"}]
+
+    file mkdir $dir
+    set netlist [file join $dir cell.sp]
+    set channel [open $netlist w]
+    puts $channel [dict get $mercs::netlists $cell text]
+    close $channel
+    write_spiceinit $dir
+
+    set load_words [lmap load $loads {number $load}]
+    set text [fill clocked.sp [list \
+        @TITLE@ "$cell [dict get $arc name] [dict get $arc type] slew [number $slew] s at $corner_name" \
+        @MODELS@ [dict get $corner models] \
+        @NETLIST@ cell.sp \
+        @TEMP@ [dict get $corner temperature] \
+        @VDD@ [number $vdd] \
+        @VDD_RAMP@ [number $mercs::deck::vdd_ramp] \
+        @LOAD_FIRST@ [lindex $load_words 0] \
+        @HOLD_FIRST@ [number $coarse_hold] \
+        @SOURCES@ [clocked_sources $definition $arc $timeline $preset $first $second] \
+        @PORTS@ [ports [dict get $mercs::netlists $cell ports]] \
+        @CELL@ $cell \
+        @INPUT@ [string tolower [dict get $arc from]] \
+        @OUTPUT@ [string tolower [dict get $arc to]] \
+        @TMAX_COARSE@ [number $coarse_tmax] \
+        @LOADS@ [join [concat [lindex $load_words 0] $load_words] " "] \
+        @STOP_CONST@ [number [lindex [dict get $timeline stop] 0]] \
+        @STOP_HOLDS@ [lindex [dict get $timeline stop] 1] \
+        @START_CONST@ [number [lindex [dict get $timeline start] 0]] \
+        @START_HOLDS@ [lindex [dict get $timeline start] 1] \
+        @TSTEP@ [number $tstep] \
+        @INPUT_EDGE@ $input_edge \
+        @IN_MID@ [dict get $levels input_threshold_pct_$input_edge] \
+        @OUT_MID_FALL@ [dict get $levels output_threshold_pct_fall] \
+        @OUT_MID_RISE@ [dict get $levels output_threshold_pct_rise] \
+        @FALL_UPPER@ [dict get $levels slew_upper_threshold_pct_fall] \
+        @FALL_LOWER@ [dict get $levels slew_lower_threshold_pct_fall] \
+        @RISE_UPPER@ [dict get $levels slew_upper_threshold_pct_rise] \
+        @RISE_LOWER@ [dict get $levels slew_lower_threshold_pct_rise] \
+        @HOLD_FACTOR@ $hold_factor \
+        @HOLD_MIN@ [number $hold_min]]]
+    set channel [open [file join $dir deck.sp] w]
+    puts -nonewline $channel $text
+    close $channel
+    return [dict create dir $dir loads $load_words timeline $timeline slew $slew vdd $vdd]
+}
+
+# PIN CAPACITANCE
+# Each input in turn rises and falls while the others hold the state its
+# definition names; the charge drawn from the pin's source over each edge is
+# divided by the swing.
+
+proc mercs::deck::write_pincap {dir corner_name cell slew} {
+    variable vdd_ramp
+    variable settle_min
+    set corner [dict get $mercs::corners $corner_name]
+    set header [dict get $mercs::headers [dict get $corner header]]
+    set definition [dict get $mercs::cells $cell]
+    set ramp [ramp_time $slew $header]
+    set scale [dict get $header time_scale]
+    set fast_slew [expr {[lindex [mercs::delay_template $header] 0 0] * $scale}]
+    set fast [ramp_time $fast_slew $header]
+    set settle [expr {max($settle_min, 10 * $slew)}]
+    set inputs [dict get $definition inputs]
+
+    set levels [dict create]
+    set edges [dict create]
+    foreach pin $inputs {
+        dict set levels $pin 0
+        dict set edges $pin {}
+    }
+    set time [expr {$vdd_ramp + $settle}]
+    set windows [list]
+    foreach pin $inputs {
+        dict for {other value} [dict get $definition pin_states $pin] {
+            if {[dict get $levels $other] != $value} {
+                dict lappend edges $other [list [list $time 0] [dict get $levels $other] $value $fast]
+                dict set levels $other $value
+            }
+        }
+        set time [expr {$time + $fast + $settle}]
+        if {[dict get $levels $pin] == 1} {
+            dict lappend edges $pin [list [list $time 0] 1 0 $fast]
+            dict set levels $pin 0
+            set time [expr {$time + $fast + $settle}]
+        }
+        foreach {from to edge} {0 1 rise 1 0 fall} {
+            dict lappend edges $pin [list [list $time 0] $from $to $ramp]
+            lappend windows [list $pin $edge $time [expr {$time + $ramp + $settle}]]
+            set time [expr {$time + $ramp + $settle}]
+        }
+    }
+    set sources [list]
+    set currents [list]
+    foreach pin $inputs {
+        lappend sources "v[string tolower $pin] [string tolower $pin] 0 [pwl 0 [dict get $edges $pin]]"
+        lappend currents "i(v[string tolower $pin])"
+    }
+
+    file mkdir $dir
+    set channel [open [file join $dir cell.sp] w]
+    puts $channel [dict get $mercs::netlists $cell text]
+    close $channel
+    write_spiceinit $dir
+    set text [fill pincap.sp [list \
+        @TITLE@ "$cell input capacitance, slew [number $slew] s at $corner_name" \
+        @MODELS@ [dict get $corner models] \
+        @NETLIST@ cell.sp \
+        @TEMP@ [dict get $corner temperature] \
+        @VDD@ [number [dict get $corner voltage]] \
+        @VDD_RAMP@ [number $vdd_ramp] \
+        @SOURCES@ [join $sources \n] \
+        @PORTS@ [ports [dict get $mercs::netlists $cell ports]] \
+        @CELL@ $cell \
+        @TSTOP@ [number $time] \
+        @TMAX@ [number [expr {$ramp / 20.0}]] \
+        @TSTEP@ [number $mercs::deck::tstep] \
+        @CURRENTS@ [join $currents " "]]]
+    set channel [open [file join $dir deck.sp] w]
+    puts -nonewline $channel $text
+    close $channel
+    return [dict create dir $dir windows $windows vdd [dict get $corner voltage] slew $slew]
+}
+
+proc mercs::deck::write_spiceinit {dir} {
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel "set num_threads=1"
+    puts $channel "set ngbehavior=hsa"
+    puts $channel "osdi $mercs::kit_osdi"
+    close $channel
+}

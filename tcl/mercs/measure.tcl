@@ -1,0 +1,247 @@
+namespace eval mercs::measure {
+    # output within this share of VDD of its rail counts as settled
+    variable settled_fraction 0.01
+}
+
+# WAVEFORM DATA
+# Reads a wrdata file written with wr_singlescale and wr_vecnames: a line of
+# names, then one row of numbers per time point.
+proc mercs::measure::read_data {filename} {
+    if {![file readable $filename]} {
+        mercs::mercs_error 501 "waveform file [file tail $filename] is missing"
+    }
+    set channel [open $filename r]
+    set names [regexp -all -inline {\S+} [gets $channel]]
+    if {[lindex $names 0] ne "time" || [llength $names] < 2} {
+        close $channel
+        mercs::mercs_error 502 "waveform file [file tail $filename] has no header of vector names"
+    }
+    set count [llength $names]
+    set columns [lrepeat $count {}]
+    set row 1
+    while {[gets $channel line] >= 0} {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {![llength $values]} {
+            continue
+        }
+        if {[llength $values] != $count} {
+            close $channel
+            mercs::mercs_error 503 "waveform file [file tail $filename] line $row has [llength $values] values, not $count"
+        }
+        for {set i 0} {$i < $count} {incr i} {
+            set value [lindex $values $i]
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                close $channel
+                mercs::mercs_error 504 "waveform file [file tail $filename] line $row holds '$value'"
+            }
+            lset columns $i end+1 $value
+        }
+    }
+    close $channel
+    set times [lindex $columns 0]
+    if {[llength $times] < 2} {
+        mercs::mercs_error 505 "waveform file [file tail $filename] holds fewer than two points"
+    }
+    set previous [lindex $times 0]
+    foreach time [lrange $times 1 end] {
+        if {$time < $previous} {
+            mercs::mercs_error 506 "waveform file [file tail $filename] goes back in time at $time"
+        }
+        set previous $time
+    }
+    set data [dict create]
+    foreach name $names column $columns {
+        dict set data $name $column
+    }
+    return $data
+}
+
+proc mercs::measure::column {data name} {
+    if {![dict exists $data $name]} {
+        mercs::mercs_error 507 "waveform has no vector $name"
+    }
+    return [dict get $data $name]
+}
+
+# CROSSINGS
+# The first time in [from, to] at which values cross level in the given
+# direction, by linear interpolation between samples; empty if none.
+proc mercs::measure::crossing {times values level direction from to} {
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set t1 [lindex $times $i]
+        if {$t1 < $from} {
+            continue
+        }
+        set t0 [lindex $times $i-1]
+        if {$t0 > $to} {
+            break
+        }
+        set v0 [lindex $values $i-1]
+        set v1 [lindex $values $i]
+        if {$direction eq "rise"} {
+            set crossed [expr {$v0 < $level && $v1 >= $level}]
+        } else {
+            set crossed [expr {$v0 > $level && $v1 <= $level}]
+        }
+        if {!$crossed} {
+            continue
+        }
+        set time [expr {$t0 + double($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        if {$time >= $from && $time <= $to} {
+            return $time
+        }
+        if {$time > $to} {
+            break
+        }
+    }
+    return ""
+}
+
+proc mercs::measure::value_at {times values time} {
+    set count [llength $times]
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        mercs::mercs_error 510 "time $time lies outside the waveform"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        set t1 [lindex $times $i]
+        if {$t1 >= $time} {
+            set t0 [lindex $times $i-1]
+            set v0 [lindex $values $i-1]
+            set v1 [lindex $values $i]
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + double($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return [lindex $values end]
+}
+
+# Trapezoidal integral of values over [from, to].
+proc mercs::measure::integrate {times values from to} {
+    if {$from < [lindex $times 0] || $to > [lindex $times end] || $to <= $from} {
+        mercs::mercs_error 511 "integral over \[$from, $to\] lies outside the waveform"
+    }
+    set total 0.0
+    set previous_time $from
+    set previous_value [value_at $times $values $from]
+    foreach time $times value $values {
+        if {$time <= $from} {
+            continue
+        }
+        if {$time >= $to} {
+            break
+        }
+        set total [expr {$total + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
+        set previous_time $time
+        set previous_value $value
+    }
+    set last [value_at $times $values $to]
+    return [expr {$total + 0.5 * ($last + $previous_value) * ($to - $previous_time)}]
+}
+
+# ONE EDGE
+# Delay from the input's threshold to the output's, and the output's
+# transition between the slew thresholds, derated. The output must sit at its
+# rail when the input edge starts, must not cross before it, and must settle
+# before `end`, where the next input event begins.
+proc mercs::measure::edge {data input output input_edge output_edge check_from start end vdd header} {
+    variable settled_fraction
+    set times [column $data time]
+    set input_values [column $data $input]
+    set output_values [column $data $output]
+    set thresholds [dict get $header thresholds]
+    set input_level [expr {[dict get $thresholds input_threshold_pct_$input_edge] / 100.0 * $vdd}]
+    set output_level [expr {[dict get $thresholds output_threshold_pct_$output_edge] / 100.0 * $vdd}]
+    set lower [expr {[dict get $thresholds slew_lower_threshold_pct_$output_edge] / 100.0 * $vdd}]
+    set upper [expr {[dict get $thresholds slew_upper_threshold_pct_$output_edge] / 100.0 * $vdd}]
+    set tolerance [expr {$settled_fraction * $vdd}]
+    if {$output_edge eq "rise"} {
+        lassign [list 0.0 $vdd] from_rail to_rail
+    } else {
+        lassign [list $vdd 0.0] from_rail to_rail
+    }
+
+    set input_time [crossing $times $input_values $input_level $input_edge $start $end]
+    if {$input_time eq ""} {
+        mercs::mercs_error 520 "input does not cross [format %.4g $input_level] V ($input_edge) after [format %.4g $start] s"
+    }
+    set early [crossing $times $output_values $output_level $output_edge $check_from $start]
+    if {$early ne ""} {
+        mercs::mercs_error 521 "output crosses its threshold at [format %.4g $early] s, before the input edge at [format %.4g $start] s"
+    }
+    set before [value_at $times $output_values $start]
+    if {abs($before - $from_rail) > $tolerance} {
+        mercs::mercs_error 522 "output is at [format %.4g $before] V, not at its rail, when the input edge starts"
+    }
+    set output_time [crossing $times $output_values $output_level $output_edge $start $end]
+    if {$output_time eq ""} {
+        mercs::mercs_error 523 "output does not cross [format %.4g $output_level] V ($output_edge) before [format %.4g $end] s"
+    }
+    if {$output_edge eq "rise"} {
+        set first [crossing $times $output_values $lower rise $start $end]
+        set second [expr {$first eq "" ? "" : [crossing $times $output_values $upper rise $first $end]}]
+    } else {
+        set first [crossing $times $output_values $upper fall $start $end]
+        set second [expr {$first eq "" ? "" : [crossing $times $output_values $lower fall $first $end]}]
+    }
+    if {$first eq "" || $second eq ""} {
+        mercs::mercs_error 524 "output does not pass both slew thresholds before [format %.4g $end] s"
+    }
+    set after [value_at $times $output_values $end]
+    if {abs($after - $to_rail) > $tolerance} {
+        mercs::mercs_error 525 "output is at [format %.4g $after] V, not settled, when the next input event begins"
+    }
+    return [dict create delay [expr {$output_time - $input_time}] \
+        transition [expr {($second - $first) * [dict get $header slew_derate]}]]
+}
+
+# CHARGE OVER SWING
+# Charge into the pin over [from, to], less the steady current just before
+# the edge. ngspice gives a source's current into its positive terminal, so
+# the charge delivered to the pin is the negated integral.
+proc mercs::measure::pin_charge {times currents from to} {
+    set steady [value_at $times $currents $from]
+    set integral [integrate $times $currents $from $to]
+    return [expr {-($integral - $steady * ($to - $from))}]
+}
+
+# SIDE STATES
+# candidates: a list of state and delays (the same points for every state).
+# Returns the state with the largest mean delay; the first one wins a tie.
+proc mercs::measure::slowest_state {candidates} {
+    if {![llength $candidates]} {
+        mercs::mercs_error 530 "no side state to pick from"
+    }
+    if {[llength $candidates] % 2} {
+        mercs::mercs_error 534 "side states must come as state and delays pairs"
+    }
+    set best ""
+    set best_mean ""
+    set count ""
+    foreach {state delays} $candidates {
+        if {![llength $delays]} {
+            mercs::mercs_error 531 "side state $state has no delays"
+        }
+        if {$count eq ""} {
+            set count [llength $delays]
+        } elseif {[llength $delays] != $count} {
+            mercs::mercs_error 532 "side state $state has [llength $delays] delays, not $count"
+        }
+        set sum 0.0
+        foreach delay $delays {
+            if {![string is double -strict $delay]} {
+                mercs::mercs_error 533 "side state $state has delay '$delay'"
+            }
+            set sum [expr {$sum + $delay}]
+        }
+        set mean [expr {$sum / $count}]
+        if {$best_mean eq "" || $mean > $best_mean} {
+            set best $state
+            set best_mean $mean
+        }
+    }
+    return $best
+}

@@ -1,0 +1,86 @@
+source [file join [file dirname [info script]] setup.tcl]
+
+set header [mercs::kit::parse_header [file join $fixtures asap7sc7p5t_SEQ_RVT_TT_header.lib]]
+
+# Times and levels of a PWL text, with hold and vdd given.
+proc pwl_points {text hold vdd} {
+    regexp {pwl\((.*)\)} $text -> inside
+    set words [regexp -all -inline {\{[^\}]*\}|\S+} $inside]
+    set values {}
+    foreach word $words {
+        set expression [string map [list hold $hold vdd $vdd] [string trim $word "{}"]]
+        lappend values [expr $expression]
+    }
+    return $values
+}
+
+test ramp-1 {a 40 ps slew by 10 and 90% thresholds is a 50 ps ramp} -body {
+    format %.6f [expr {[mercs::deck::ramp_time 40e-12 $header] * 1e12}]
+} -result 50.000000
+
+test ramp-2 {the ramp's 10 to 90% time equals the slew, by hand} -body {
+    set ramp [mercs::deck::ramp_time 40e-12 $header]
+    set text [mercs::deck::pwl 0 [list [list {1e-10 0} 0 1 $ramp]]]
+    set points [pwl_points $text 0 0.7]
+    set times [lmap {time level} $points {set time}]
+    set levels [lmap {time level} $points {set level}]
+    # 10% of 0.7 V at 100 + 5 ps, 90% at 100 + 45 ps
+    set low [mercs::measure::crossing $times $levels 0.07 rise 0 1]
+    set high [mercs::measure::crossing $times $levels 0.63 rise 0 1]
+    list [format %.3f [expr {$low * 1e12}]] [format %.3f [expr {$high * 1e12}]] [format %.3f [expr {($high - $low) * 1e12}]]
+} -result {105.000 145.000 40.000}
+
+test ramp-3 {other thresholds and a derate change the ramp} -body {
+    set other $header
+    dict set other thresholds slew_lower_threshold_pct_rise 20
+    dict set other thresholds slew_upper_threshold_pct_rise 80
+    dict set other slew_derate 0.5
+    # the 20 to 80% time is 40 / 0.5 = 80 ps, so the full ramp is 80 / 0.6
+    format %.4f [expr {[mercs::deck::ramp_time 40e-12 $other] * 1e12}]
+} -result 133.3333
+
+test pwl-1 {an input that starts high rises with VDD, and hold times are expressions} -body {
+    mercs::deck::pwl 1 [list [list {5e-10 2} 1 0 6.25e-12]]
+} -result {pwl(0 0 2e-10 {vdd} {5e-10+2*hold} {vdd} {5.0625e-10+2*hold} 0)}
+
+test timeline-1 {the clocked timeline in order, with a 100 ps hold} -body {
+    set timeline [mercs::deck::clocked_timeline $header 40e-12 5e-12]
+    lmap name {set_edge set_return first_data first first_return second_data second stop} {
+        format %.2f [expr {[mercs::deck::at [dict get $timeline $name] 100e-12] * 1e12}]
+    }
+} -result {500.00 606.25 612.50 918.75 1068.75 1075.00 1381.25 1531.25}
+
+test timeline-2 {data are settled 300 ps, or ten fast slews, before each measured edge} -body {
+    set timeline [mercs::deck::clocked_timeline $header 320e-12 5e-12]
+    set fast [dict get $timeline fast]
+    list [format %.2f [expr {([mercs::deck::at [dict get $timeline first] 0] - [mercs::deck::at [dict get $timeline first_data] 0] - $fast) * 1e12}]] \
+        [format %.2f [expr {([mercs::deck::at [dict get $timeline second] 0] - [mercs::deck::at [dict get $timeline second_data] 0] - $fast) * 1e12}]]
+} -result {300.00 300.00}
+
+test clocked-1 {a DFFHQN deck: D high for the first edge, low for the second, clock idle low} -setup {
+    mercs::reset_all
+    read_kit_header -name kit_tt [file join $fixtures asap7sc7p5t_SEQ_RVT_TT_header.lib]
+    define_corner tt_0p70v_25c -process tt -voltage 0.70 -temperature 25 -header kit_tt
+    define_cell DFFHQNx1_ASAP7_75t_R -pins {CLK D QN} -clock CLK \
+        -ff {IQN IQNN} -clocked_on CLK -next_state !D -function {QN IQN}
+    define_arc DFFHQNx1_ASAP7_75t_R -from CLK -to QN -type rising_edge
+    dict set mercs::netlists DFFHQNx1_ASAP7_75t_R [mercs::kit::cell_netlist $mercs::kit_netlist DFFHQNx1_ASAP7_75t_R]
+} -body {
+    set arc [lindex $mercs::arcs end]
+    lassign [mercs::char::arc_states DFFHQNx1_ASAP7_75t_R $arc] preset first second
+    set run [mercs::deck::write_clocked [file join $scratch clocked] tt_0p70v_25c \
+        DFFHQNx1_ASAP7_75t_R $arc 20e-12 {0.72e-15 46.08e-15} $preset $first $second]
+    set text [mercs::kit::read_file [file join $scratch clocked deck.sp]]
+    regexp -line {^vd d 0 (.*)$} $text -> d_source
+    set d [pwl_points $d_source 1e-10 0.7]
+    list $preset $first $second [dict get $run loads] [lrange $d 0 1] [lrange $d end-1 end] \
+        [regexp -line {^foreach cl 7.2e-16 7.2e-16 4.608e-14$} $text] \
+        [regexp -line {^xdut vss vdd clk d qn DFFHQNx1_ASAP7_75t_R$} $text] \
+        [string match *@* $text] [string match "*uic*" $text]
+} -result {{D 0} {D 1} {D 0} {7.2e-16 4.608e-14} {0 0} {1.05625e-9 0} 1 1 0 1}
+
+test fill-1 {a template field without a value is an error} -body {
+    error_of {mercs::deck::fill pincap.sp {@TITLE@ x}}
+} -match glob -result {MERCS-0401 deck template pincap.sp has no value for @*@}
+
+cleanupTests

@@ -1,0 +1,88 @@
+source [file join [file dirname [info script]] setup.tcl]
+
+# A characterised DFFHQN at one corner, with made-up tables whose entries
+# all differ, written and read back.
+proc liberty_setup {} {
+    mercs::reset_all
+    read_kit_header -name kit_ss [file join $::fixtures asap7sc7p5t_SEQ_RVT_SS_header.lib]
+    define_corner ss_0p63v_125c -process ss -voltage 0.63 -temperature 125 -header kit_ss
+    define_cell DFFHQNx1_ASAP7_75t_R -pins {CLK D QN} -clock CLK \
+        -ff {IQN IQNN} -clocked_on CLK -next_state !D -function {QN IQN}
+    define_arc DFFHQNx1_ASAP7_75t_R -from CLK -to QN -type rising_edge
+    set tables [dict create]
+    foreach group {cell_rise rise_transition cell_fall fall_transition} offset {0 1000 2000 3000} {
+        set rows {}
+        for {set slew 0} {$slew < 7} {incr slew} {
+            lappend rows [lmap load {0 1 2 3 4 5 6} {expr {($offset + $slew * 10 + $load) * 1e-12}}]
+        }
+        dict set tables $group $rows
+    }
+    dict set mercs::results ss_0p63v_125c DFFHQNx1_ASAP7_75t_R arcs CLK-QN $tables
+    dict set mercs::results ss_0p63v_125c DFFHQNx1_ASAP7_75t_R pins CLK {rise 0.45e-15 fall 0.47e-15}
+    dict set mercs::results ss_0p63v_125c DFFHQNx1_ASAP7_75t_R pins D {rise 0.53e-15 fall 0.52e-15}
+}
+
+proc written {} {
+    set filename [file join $::scratch liberty asap7sc7p5t_SEQ_RVT_ss_0p63v_125c_mercs.lib]
+    write_liberty -corner ss_0p63v_125c $filename
+    return [mercs::kit::read_file $filename]
+}
+
+proc group_values {text group} {
+    set pattern [string map [list GROUP $group] {GROUP \(delay_template_7x7\) \{.*?values \((.*?)\);}]
+    regexp $pattern $text -> values
+    regexp -all -inline {[-0-9.e]+} $values
+}
+
+test liberty-1 {the header comes from the kit header and the corner} -setup liberty_setup -body {
+    set text [written]
+    list [regexp {library \(asap7sc7p5t_SEQ_RVT_ss_0p63v_125c_mercs\)} $text] \
+        [regexp {time_unit : "1ps";} $text] [regexp {capacitive_load_unit \(1,ff\);} $text] \
+        [regexp {voltage_map \(VDD, 0.63\);} $text] [regexp {nom_temperature : 125;} $text] \
+        [regexp {operating_conditions \(PVT_0P63V_125C\)} $text] \
+        [regexp {slew_upper_threshold_pct_rise : 90;} $text] \
+        [regexp {index_2 \("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08"\)} $text] \
+        [regexp {Written by mercs from its own ngspice runs} $text] \
+        [regexp {normalized_driver_waveform|driver_waveform} $text]
+} -result {1 1 1 1 1 1 1 1 1 0}
+
+test liberty-2 {each table holds its own values, in ps, by slew rows and load columns} -setup liberty_setup -body {
+    set text [written]
+    lmap group {cell_rise rise_transition cell_fall fall_transition} {
+        set values [group_values $text $group]
+        list [lindex $values 0] [lindex $values 6] [lindex $values 42] [lindex $values 48] [llength $values]
+    }
+} -result {{0 6 60 66 49} {1000 1006 1060 1066 49} {2000 2006 2060 2066 49} {3000 3006 3060 3066 49}}
+
+test liberty-3 {pins: area, directions, capacitance as the larger edge, function and ff} -setup liberty_setup -body {
+    set text [written]
+    list [regexp {area : 0.2916;} $text] \
+        [regexp {pin \(CLK\) \{\s+direction : input;\s+clock : true;} $text] \
+        [regexp {pin \(CLK\).*?capacitance : 0.47;\s+rise_capacitance : 0.45;\s+fall_capacitance : 0.47;} $text] \
+        [regexp {pin \(D\).*?capacitance : 0.53;\s+rise_capacitance : 0.53;\s+fall_capacitance : 0.52;} $text] \
+        [regexp {pin \(QN\) \{\s+direction : output;\s+function : "IQN";} $text] \
+        [regexp {ff \(IQN,IQNN\) \{\s+clocked_on : "CLK";\s+next_state : "!D";} $text] \
+        [regexp {related_pin : "CLK";\s+timing_sense : non_unate;\s+timing_type : rising_edge;} $text]
+} -result {1 1 1 1 1 1 1}
+
+test liberty-4 {the written library is whole Liberty syntax} -setup liberty_setup -body {
+    set text [written]
+    set tokens [mercs::kit::tokenize $text written]
+    lassign [mercs::kit::parse_statements $tokens 0 written 0] statements index how
+    list $how [llength $statements] [lindex $statements 0 1]
+} -result {end 1 library}
+
+test liberty-5 {CCS, an unknown corner and a corner with no results are errors} -setup liberty_setup -body {
+    define_corner tt_0p70v_25c -process tt -voltage 0.7 -temperature 25 -header kit_ss
+    list [lindex [error_of {write_liberty -corner ss_0p63v_125c -ccs x.lib}] 0] \
+        [lindex [error_of {write_liberty -corner nokit x.lib}] 0] \
+        [lindex [error_of {write_liberty -corner tt_0p70v_25c x.lib}] 0]
+} -result {MERCS-0602 MERCS-0601 MERCS-0603}
+
+test liberty-6 {an arc left out is not written} -setup liberty_setup -body {
+    dict unset mercs::results ss_0p63v_125c DFFHQNx1_ASAP7_75t_R arcs CLK-QN
+    set text [written]
+    list [regexp {timing \(\)} $text] [regexp {pin \(QN\)} $text]
+} -result {0 1}
+
+cleanupTests

@@ -1,0 +1,152 @@
+source [file join [file dirname [info script]] setup.tcl]
+
+set pool_dir [file join $scratch pool]
+
+# A run folder for the fake simulator.
+proc fake_run {name stdout {stderr ""} {status 0}} {
+    set dir [file join $::pool_dir $name]
+    file delete -force $dir
+    file mkdir $dir
+    foreach {file text} [list fake_stdout.txt $stdout fake_stderr.txt $stderr fake_status.txt $status deck.sp "* fake\n"] {
+        set channel [open [file join $dir $file] w]
+        puts $channel $text
+        close $channel
+    }
+    return $dir
+}
+
+proc with_fake {script} {
+    set saved $mercs::pool::simulator
+    set mercs::pool::simulator [file join $::cases fake_simulator.sh]
+    try {
+        uplevel 1 $script
+    } finally {
+        set mercs::pool::simulator $saved
+    }
+}
+
+proc statuses {outcomes} {
+    set result {}
+    dict for {dir outcome} $outcomes {
+        lappend result [file tail $dir] [dict get $outcome status] [dict get $outcome reason]
+    }
+    return $result
+}
+
+test pool-1 {a clean run with the model cards' warnings is ok} -body {
+    with_fake {
+        set dir [fake_run clean "Circuit: * fake\nmercs done" \
+            "Warning: Model issue on line 99 :\nunrecognized parameter (version) - ignored"]
+        statuses [mercs::pool::run [list $dir] 1]
+    }
+} -result {clean ok {}}
+
+test pool-2 {a non-zero exit status is an error} -body {
+    with_fake {
+        statuses [mercs::pool::run [list [fake_run status "mercs done" "" 1]] 1]
+    }
+} -result {status error {exit status 1}}
+
+test pool-3 {an aborted analysis with exit status 0 is an error} -body {
+    with_fake {
+        set dir [fake_run aborted "doAnalyses: TRAN:  Timestep too small; time = 5.2e-09\ntran simulation(s) aborted\nmercs done"]
+        statuses [mercs::pool::run [list $dir] 1]
+    }
+} -match glob -result {aborted error {log: doAnalyses: TRAN:  Timestep too small*}}
+
+test pool-4 {a measure that found nothing is an error} -body {
+    with_fake {
+        set dir [fake_run measure "Error: measure  rise_delay  trig(TARG) : out of interval\nmercs done"]
+        statuses [mercs::pool::run [list $dir] 1]
+    }
+} -match glob -result {measure error {log: Error: measure*}}
+
+test pool-5 {a log cut short, with no end marker, is an error} -body {
+    with_fake {
+        statuses [mercs::pool::run [list [fake_run cut "Circuit: * fake\nNo. of Data Rows : 1608"]] 1]
+    }
+} -result {cut error {log has no end marker}}
+
+test pool-6 {five runs on two jobs all finish, each with its own status} -body {
+    with_fake {
+        set dirs {}
+        foreach index {0 1 2 3 4} {
+            lappend dirs [fake_run many_$index "mercs done" "" [expr {$index == 3}]]
+        }
+        set outcomes [mercs::pool::run $dirs 2]
+        lmap dir $dirs {dict get $outcomes $dir status}
+    }
+} -result {ok ok ok error ok}
+
+test pool-7 {a simulator that cannot start is an error} -body {
+    set saved $mercs::pool::simulator
+    set mercs::pool::simulator [file join $::cases no_such_simulator]
+    try {
+        set outcome [dict get [mercs::pool::run [list [fake_run nostart ""]] 1] [file join $::pool_dir nostart]]
+    } finally {
+        set mercs::pool::simulator $saved
+    }
+    dict get $outcome status
+} -result error
+
+test pool-8 {a real ngspice run reports its CPU time} -body {
+    set dir [file join $::pool_dir ngspice]
+    file delete -force $dir
+    file mkdir $dir
+    set channel [open [file join $dir deck.sp] w]
+    puts $channel "* rc\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 10p 5n\necho \"mercs done\"\n.endc\n.end"
+    close $channel
+    set outcome [dict get [mercs::pool::run [list $dir] 1] $dir]
+    list [dict get $outcome status] [string is double -strict [dict get $outcome cpu]]
+} -result {ok 1}
+
+# POINT LINES
+
+test points-1 {a garbled point line in a clocked deck's log is an error} -body {
+    set dir [fake_run garbled "mercs point cload=7.2e-16 hold=2E-09 tmax=2E-11\nmercs point cload=7.2e-16 hold=x tmax=1E-12\nmercs done"]
+    file copy -force [file join $dir fake_stdout.txt] [file join $dir stdout.log]
+    error_of {mercs::char::measure_clocked [dict create dir $dir arc {} timeline {} vdd 0.7 loads 7.2e-16] {}}
+} -match glob -result {MERCS-0720 garbled point line*}
+
+test points-2 {a load with no point line is an error} -body {
+    set dir [fake_run noline "mercs point cload=7.2e-16 hold=2E-09 tmax=2E-11\nmercs done"]
+    file copy -force [file join $dir fake_stdout.txt] [file join $dir stdout.log]
+    error_of {mercs::char::measure_clocked [dict create dir $dir \
+        arc {from CLK to QN type rising_edge} timeline {} vdd 0.7 loads {1.44e-15}] {}}
+} -match glob -result {MERCS-0722 no point line for load 1.44e-15*}
+
+test points-3 {a point line without its waveform file is an error} -body {
+    set dir [fake_run nodata "mercs point cload=7.2e-16 hold=2E-09 tmax=2E-11\nmercs done"]
+    file copy -force [file join $dir fake_stdout.txt] [file join $dir stdout.log]
+    error_of {mercs::char::measure_clocked [dict create dir $dir \
+        arc {from CLK to QN type rising_edge} timeline {} vdd 0.7 loads {7.2e-16}] {}}
+} -match glob -result {MERCS-0501 waveform file point_7.2e-16 is missing}
+
+
+# CHARACTERIZE
+
+test characterize-1 {an arc whose runs fail is left out, listed with its run folder, and fails the script} -setup {
+    mercs::reset_all
+    read_kit_header -name kit_tt [file join $fixtures asap7sc7p5t_SEQ_RVT_TT_header.lib]
+    define_corner tt_0p70v_25c -process tt -voltage 0.70 -temperature 25 -header kit_tt
+    define_cell DFFHQNx1_ASAP7_75t_R -pins {CLK D QN} -clock CLK \
+        -ff {IQN IQNN} -clocked_on CLK -next_state !D -function {QN IQN}
+    define_arc DFFHQNx1_ASAP7_75t_R -from CLK -to QN -type rising_edge
+    set pending [file join $scratch pending]
+    set channel [open $pending w]
+    puts $channel "plan:ccs                                not built yet"
+    close $channel
+    set mercs::exit_code 0
+} -body {
+    with_fake {
+        characterize -dir [file join $scratch characterize] -jobs 2 -pending $pending
+    }
+    set rows [split [string trim [mercs::kit::read_file $pending]] \n]
+    list $mercs::exit_code [llength $rows] [lindex $rows 0 0] [lindex $rows 1 0] \
+        [string match "*left out, 7 runs failed, first in *tt_0p70v_25c/DFFHQNx1_ASAP7_75t_R/CLK-QN/slew_0: log has no end marker" [lindex $rows 1]] \
+        [dict exists $mercs::results tt_0p70v_25c DFFHQNx1_ASAP7_75t_R arcs CLK-QN]
+} -cleanup {
+    set mercs::exit_code 0
+} -result {1 3 plan:ccs arc:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/CLK-QN 1 0}
+
+cleanupTests

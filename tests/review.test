@@ -1,0 +1,143 @@
+source [file join [file dirname [info script]] setup.tcl]
+
+# Decks that failed during the design review, kept as cases, and the decks
+# of the product that must run where they failed.
+
+set review_dir [file join $scratch review]
+file delete -force $review_dir
+
+proc review_setup {} {
+    mercs::reset_all
+    foreach process {TT SS FF} {
+        read_kit_header -name kit_[string tolower $process] \
+            [file join $::fixtures asap7sc7p5t_SEQ_RVT_${process}_header.lib]
+    }
+    define_corner ss_0p63v_m40c -process ss -voltage 0.63 -temperature -40 -header kit_ss
+    define_corner ff_0p77v_0c -process ff -voltage 0.77 -temperature 0 -header kit_ff
+    define_corner ss_0p63v_125c -process ss -voltage 0.63 -temperature 125 -header kit_ss
+    define_cell DFFHQNx1_ASAP7_75t_R -pins {CLK D QN} -clock CLK \
+        -ff {IQN IQNN} -clocked_on CLK -next_state !D -function {QN IQN}
+    define_arc DFFHQNx1_ASAP7_75t_R -from CLK -to QN -type rising_edge
+    dict set mercs::netlists DFFHQNx1_ASAP7_75t_R \
+        [mercs::kit::cell_netlist $mercs::kit_netlist DFFHQNx1_ASAP7_75t_R]
+}
+
+proc clocked_run {name corner slew loads} {
+    set arc [lindex $mercs::arcs end]
+    lassign [mercs::char::arc_states DFFHQNx1_ASAP7_75t_R $arc] preset first second
+    set run [mercs::deck::write_clocked [file join $::review_dir $name] $corner \
+        DFFHQNx1_ASAP7_75t_R $arc $slew $loads $preset $first $second]
+    return [dict merge $run [dict create arc $arc]]
+}
+
+proc edit_deck {run edits} {
+    set filename [file join [dict get $run dir] deck.sp]
+    set text [mercs::kit::read_file $filename]
+    foreach {pattern replacement} $edits {
+        if {![regsub -line -all $pattern $text $replacement text]} {
+            error "deck edit '$pattern' matched nothing"
+        }
+    }
+    set channel [open $filename w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+review_setup
+set header_ss [dict get $mercs::headers kit_ss]
+set header_ff [dict get $mercs::headers kit_ff]
+
+# DECKS
+# The cold start: the product's deck at ss -40 C, and the review's form of
+# it with a steady supply and no uic.
+set runs [dict create]
+dict set runs cold [clocked_run cold ss_0p63v_m40c 20e-12 {0.72e-15}]
+dict set runs cold_no_uic [clocked_run cold_no_uic ss_0p63v_m40c 20e-12 {0.72e-15}]
+edit_deck [dict get $runs cold_no_uic] {{^vvdd vdd 0 pwl.*$} {vvdd vdd 0 {vdd}} { uic$} {}}
+
+# The 46.08 fF column at the fastest and the slowest corner of that column
+# in the CI sample's tables, and the review's form: default tolerances at a
+# 20 ps maximum step.
+foreach corner {ff_0p77v_0c ss_0p63v_125c} {
+    set index 0
+    foreach slew {5 10 20 40 80 160 320} {
+        dict set runs ${corner}_$index [clocked_run heavy_${corner}_$index $corner [expr {$slew * 1e-12}] {46.08e-15}]
+        incr index
+    }
+}
+dict set runs default_tolerances [clocked_run default_tolerances ss_0p63v_125c 10e-12 {46.08e-15}]
+edit_deck [dict get $runs default_tolerances] {{^\.options .*$} {.options klu} {^let hold = .*$} {let hold = 2e-9}}
+
+# The second review's case 1: DFFASRHQNx1's RESETN to QN with CLK low and
+# with CLK high.
+set side_netlist [mercs::kit::cell_netlist $mercs::kit_netlist DFFASRHQNx1_ASAP7_75t_R]
+set template [mercs::kit::read_file [file join $cases resetn_side_state.sp]]
+foreach level {low high} source {
+    {pwl(0 0 500p 0 520p 0.7 800p 0.7 820p 0)}
+    {pwl(0 0 500p 0 520p 0.7 800p 0.7 820p 0 1100p 0 1120p 0.7)}
+} {
+    set dir [file join $review_dir resetn_clk_$level]
+    file mkdir $dir
+    foreach {name text} [list cell.sp [dict get $side_netlist text] deck.sp [string map [list \
+            @CLK_LEVEL@ $level @CLK_SOURCE@ $source \
+            @MODELS@ [file join $mercs::pdk_root asap7 models ngspice 7nm_TT.pm]] $template]] {
+        set channel [open [file join $dir $name] w]
+        puts $channel $text
+        close $channel
+    }
+    mercs::deck::write_spiceinit $dir
+    dict set runs resetn_clk_$level [dict create dir $dir]
+}
+
+set outcomes [mercs::pool::run [lmap run [dict values $runs] {dict get $run dir}] [mercs::pool::core_count] "review "]
+
+proc outcome {name} {
+    dict get $::outcomes [dict get $::runs $name dir]
+}
+
+proc measured {name header} {
+    set run [dict get $::runs $name]
+    set tables [mercs::char::measure_clocked $run $header]
+    lmap group {cell_rise cell_fall rise_transition fall_transition} {
+        format %.1f [expr {[lindex [dict get $tables $group] 0] * 1e12}]
+    }
+}
+
+test review-1 {at ss -40 C a steady supply without uic finds no operating point} -body {
+    dict get [outcome cold_no_uic] status
+} -result error
+
+test review-2 {at ss -40 C the product's deck, from a supply ramp with uic, runs and measures} -body {
+    list [dict get [outcome cold] status] [llength [measured cold $header_ss]]
+} -result {ok 4}
+
+test review-3 {the 46.08 fF column with default tolerances aborts and is an error} -body {
+    dict get [outcome default_tolerances] status
+} -result error
+
+test review-4 {DFFASRHQNx1: QN rises after RESETN falls at least 10 ps sooner with CLK low than with CLK high} -body {
+    set header_tt [mercs::kit::parse_header [file join $fixtures asap7sc7p5t_SEQ_RVT_TT_header.lib]]
+    set delays {}
+    foreach level {low high} {
+        set dir [dict get $runs resetn_clk_$level dir]
+        set data [mercs::measure::read_data [file join $dir point]]
+        set edge [mercs::measure::edge $data v(resetn) v(qn) fall rise 1000e-12 1500e-12 2806e-12 0.7 $header_tt]
+        lappend delays [expr {[dict get $edge delay] * 1e12}]
+    }
+    lassign $delays low high
+    puts "RESETN to QN at TT, 5 ps, 0.72 fF: CLK low [format %.1f $low] ps, CLK high [format %.1f $high] ps"
+    list [dict get [outcome resetn_clk_low] status] [dict get [outcome resetn_clk_high] status] \
+        [expr {$high - $low >= 10}]
+} -result {ok ok 1}
+
+foreach corner {ff_0p77v_0c ss_0p63v_125c} header [list $header_ff $header_ss] {
+    foreach index {0 1 2 3 4 5 6} {
+        test review-heavy-$corner-$index "the 46.08 fF point at $corner, slew index $index, finishes and measures" -body {
+            set outcome [outcome ${corner}_$index]
+            set values [measured ${corner}_$index $header]
+            list [dict get $outcome status] [expr {[tcl::mathfunc::min {*}$values] > 0}]
+        } -result {ok 1}
+    }
+}
+
+cleanupTests
