@@ -5,14 +5,6 @@ namespace eval mercs {
     variable root [file dirname [file dirname $home]]
     variable cmd_args [dict create]
 
-    # STATE
-    variable headers [dict create]
-    variable corners [dict create]
-    variable cells [dict create]
-    variable arcs [list]
-    variable results [dict create]
-    variable left_out [list]
-    variable netlists [dict create]
     variable exit_code 0
     variable script ""
 
@@ -98,7 +90,7 @@ proc mercs::check_number {cmd key value {min ""} {max ""}} {
     return $value
 }
 
-# Clears every definition and result, for tests that build several setups.
+# Clears every definition and result; tests call it between setups.
 proc mercs::reset_all {} {
     variable headers [dict create]
     variable corners [dict create]
@@ -107,8 +99,8 @@ proc mercs::reset_all {} {
     variable results [dict create]
     variable left_out [list]
     variable netlists [dict create]
-    variable exit_code 0
 }
+mercs::reset_all
 
 foreach part {kit define deck pool measure liberty characterize} {
     source [file join $mercs::home $part.tcl]

@@ -1,0 +1,56 @@
+# Writes reports/ci_sample.md from a finished .ci/run: its log, the
+# characterisation summary and signoff's report.
+# Usage: tclsh reports/ci_sample.tcl CI_LOG COMMAND
+
+package require json
+
+lassign $argv ci_log command
+proc read_text {filename} {
+    set channel [open $filename r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set summary [dict create]
+foreach line [split [string trim [read_text build/char/summary.txt]] \n] {
+    dict set summary [lindex $line 0] [lrange $line 1 end]
+}
+set report [json::json2dict [read_text build/signoff/ci/report.json]]
+set log [read_text $ci_log]
+if {![regexp {CI: done in (\d+) s} $log -> ci_seconds]} {
+    error "$ci_log has no closing line of .ci/run"
+}
+if {![regexp -line {^(\d+) passed, (\d+) failed$} $log -> passed failed]} {
+    error "$ci_log has no test summary"
+}
+regexp -line {^SIGNOFF \S+.*$} $log verdict
+set commit [exec git rev-parse --short HEAD]
+
+set lines [list \
+    "# CI sample" \
+    "" \
+    "Written by \`tclsh reports/ci_sample.tcl\` from one run of \`$command\` on a clean clone of commit $commit. The sample is DFFHQNx1_ASAP7_75t_R, CLK to QN, at the five corners." \
+    "" \
+    "| figure | value |" \
+    "|---|---|" \
+    "| cores used | [dict get $summary cores] |" \
+    "| .ci/run wall time | $ci_seconds s |" \
+    "| tests | $passed passed, $failed failed |" \
+    "| characterisation decks | [dict get $summary decks] |" \
+    "| table points | [dict get $summary table_points] |" \
+    "| characterisation wall time | [dict get $summary wall_seconds] s |" \
+    "| ngspice CPU time | [dict get $summary cpu_seconds] s |" \
+    "| CPU seconds per table point | [dict get $summary cpu_seconds_per_point] |" \
+    "| signoff verdict | $verdict |"]
+foreach {name value} [dict get $report figures] {
+    if {[regexp {^kit_median_error_(.*)_plain_pct$} $name -> corner]} {
+        lappend lines "| kit median error, $corner | [format %.2f $value] % (bound 25 %) |"
+    }
+}
+lappend lines "" \
+    "The kit ships no tables at ss_0p63v_125c and ff_0p77v_125c, so they have no kit median." \
+    "The plan budgets about 1.4 CPU seconds a table point."
+set channel [open reports/ci_sample.md w]
+puts $channel [join $lines \n]
+close $channel
