@@ -34,6 +34,7 @@ set lines [list \
     "" \
     "| figure | value |" \
     "|---|---|" \
+    "| cores on the machine | [exec nproc --all] |" \
     "| cores used | [dict get $summary cores] |" \
     "| .ci/run wall time | $ci_seconds s |" \
     "| tests | $passed passed, $failed failed |" \
@@ -51,6 +52,9 @@ foreach {name value} [dict get $report figures] {
 lappend lines "" \
     "The kit ships no tables at ss_0p63v_125c and ff_0p77v_125c, so they have no kit median." \
     "The plan budgets about 1.4 CPU seconds a table point."
+if {[string match "*not applicable: lock*" $verdict]} {
+    lappend lines "The clone lay outside the workspace, so signoff found no lock there to compare with."
+}
 set channel [open reports/ci_sample.md w]
 puts $channel [join $lines \n]
 close $channel
