@@ -193,7 +193,7 @@ proc mercs::char::leave_out {corner_name arc dir reason} {
         set key "pincap:$corner_name/[file tail [file dirname $dir]]"
         set required 1
     } else {
-        set key "arc:[dict get $arc cell]/$corner_name/[dict get $arc name]"
+        set key [arc_key $corner_name $arc]
         set required [dict get $arc required]
     }
     set where [expr {$dir eq "" ? "" : " in [mercs::pool::relative $dir]"}]
@@ -209,14 +209,12 @@ proc mercs::char::leave_out {corner_name arc dir reason} {
         $required $count $first_where $first_reason]
 }
 
+proc mercs::char::arc_key {corner_name arc} {
+    return "arc:[dict get $arc cell]/$corner_name/[dict get $arc name]"
+}
+
 proc mercs::char::is_left_out {corner_name arc} {
-    set key "arc:[dict get $arc cell]/$corner_name/[dict get $arc name]"
-    foreach item $::mercs::left_out {
-        if {[lindex $item 0] eq $key} {
-            return 1
-        }
-    }
-    return 0
+    expr {[lsearch -index 0 -exact $::mercs::left_out [arc_key $corner_name $arc]] >= 0}
 }
 
 # Reads the points of a clocked deck and measures both edges of each.

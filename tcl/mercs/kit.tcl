@@ -357,7 +357,7 @@ proc mercs::kit::cell_area {filename cell} {
     }
     set macro [string range $text $start $end]
     if {![regexp {\sSIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $macro -> width height]} {
-        mercs::mercs_error 232 "cell $cell has no SIZE in [file tail $filename]"
+        mercs::mercs_error 234 "cell $cell has no SIZE in [file tail $filename]"
     }
     if {![string is double -strict $width] || ![string is double -strict $height]} {
         mercs::mercs_error 233 "cell $cell has a garbled SIZE in [file tail $filename]"
