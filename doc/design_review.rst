@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers who had no part in the plan worked concrete cases through it with ngspice and OpenSTA. A second review read the plan against the specification, and its cases were then simulated here where a simulation could show them. Each finding below keeps its failing case, its severity, the fix (or the reason for none) and what covers it now. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named.
+Before any design work, reviewers who had no part in the plan worked concrete cases through it with ngspice and OpenSTA. A second review read the plan against the specification, and its cases were then simulated here where a simulation could show them. Findings 16 to 19 are cases that building CCS and receiver capacitance ran into, each shown by a simulation. Each finding below keeps its failing case, its severity, the fix (or the reason for none) and what covers it now. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named.
 
 .. list-table::
    :header-rows: 1
@@ -26,12 +26,12 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - DFFHQNx1 fall at 40 ps, 5.76 fF: the first 1% crossing of the load current is in the Miller lobe, so the window holds 0.051 fC against C·VDD = 3.63 fC; at 5 ps, 0.72 fF four lobes miss C·VDD by 1.8 to 3.2%.
      - high
      - The vector runs from the first to the last 1% crossing and its charge is checked against C times the voltage change in the same run.
-     - not built: ``plan:ccs``, ``plan:ccs-charge``, ``plan:case:four-lobes``
+     - ``tests/review.test`` review-ccs-1 (four lobes at 5 ps and 0.72 fF at tt_0p70v_25c, ss_0p63v_125c and ff_0p77v_125c: the vector within 1% of C dV, the main lobe alone 2.4 to 2.6% off) and review-ccs-2 (the 40 ps, 5.76 fF fall starts in the Miller lobe and carries 3.63 fC); ``tests/ccs.test`` ccs-window-* and ccs-charge-*; the ``ccs_time_axis`` fault in ``signoff/ci.toml``
    * - 4
      - A CCS library written "positive into the cell" gives 26.5 ps in OpenSTA's ccs_ceff against 15.8 ps, with no warning.
      - high
      - Current out of the cell is positive; the replay also times one point in OpenSTA.
-     - not built: ``plan:ccs-replay``, ``plan:fault:ccs-sign``
+     - ``chars/ccs_checks.tcl`` in every CI run (replay and the OpenSTA point at both new corners, ``reports/ccs_checks.md``); ``tests/replay.test`` replay-miss-4 and replay-sta-2 (a sign-flipped library misses), replay-miss-3 (rise and fall swapped); the ``ccs_sign_replay`` and ``ccs_sign_sta`` faults in ``signoff/ci.toml``
    * - 5
      - The output stage's gate rises fast to half swing and then crawls; a 10 to 90% ramp in its place gives 63.0 µA against 48.1 µA (+31%).
      - high
@@ -55,18 +55,18 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
    * - 9
      - With default tolerances the 46.08 fF column aborts with "timestep too small" at 10 to 20 ps maximum step.
      - high
-     - Options ``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``, a windowed ``tran`` and a maximum step from the expected output slew.
+     - Options ``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`` (with ``abstol=1e-9`` since finding 19), a windowed ``tran``, and steps bounded around each measured edge by the expected output slew.
      - ``tests/review.test`` review-3 (the review's deck still aborts and is an error) and review-heavy-* (the column finishes at ff_0p77v_0c and ss_0p63v_125c)
    * - 10
      - One process a point costs 18 to 31 CPU-minutes of start-up alone.
      - medium
-     - All loads of one slew share a deck. The measured cost is in ``reports/ci_sample.md``.
-     - ``reports/ci_sample.md``; ``plan:bench``
+     - All loads of one slew share a deck. The measured cost is in ``reports/ci_sample.md`` and against ``signoff``'s own deck in ``reports/bench.md``.
+     - ``reports/ci_sample.md``, ``reports/bench.md``; ``plan:bench``
    * - 11
      - Full CCS libraries are 0.45 to 0.76 MB per corner, and ``[[rebuilt]]`` would commit them.
      - medium
-     - Full libraries are build products; ``lib/samples/`` holds the NLDM sample (and, once built, one CCS arc).
-     - ``[[rebuilt]]`` in ``signoff/ci.toml``; ``plan:ccs``
+     - Full libraries are build products; ``lib/samples/`` holds the NLDM sample with the CCS vectors of the four grid corners and the receiver capacitance.
+     - ``[[rebuilt]]`` in ``signoff/ci.toml`` on ``write_liberty -ccs -sample``; ``tests/liberty.test`` liberty-8
    * - 12
      - One configuration listing all six cells fails 25 "present" items in a CI run that builds only DFFHQNx1.
      - medium
@@ -87,3 +87,23 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - high
      - The wider figure is withdrawn. Every class is held to the specification's bounds; a class that misses is left out of the written report and listed on ``signoff/pending`` by name with its measured error.
      - not built: ``plan:prediction-bounds``
+   * - 16
+     - The receiver second method as first written, a ramp four times slower than the 40 ps capacitance slew compared with the library's 40 ps entries, misses on a correct DFFHQNx1 library: CLK's C2 is 12 to 26% higher at 160 ps, while ngspice's own integration and ours agree within 0.2% at one slew.
+     - medium
+     - The slower ramp is compared with the library's entry at its own slew (160 ps); the 40 ps entry is printed beside it for information.
+     - ``chars/ccs_checks.tcl`` (``reports/ccs_checks.md``); ``tests/receiver.test`` receiver-26 to receiver-30; the ``c1_c2_swap`` fault in ``signoff/ci.toml``
+   * - 17
+     - The fewest points that hold the 1% interpolation leave chord errors of mostly one sign, so the vector's charge lies up to 1% off C dV while the samples lie within 0.1%. DFFHQNx1's fall at ff_0p77v_125c, 5 ps and 0.72 fF missed the 1% charge check by 1.0% and its arc was left out.
+     - high
+     - The count stays the least, and among selections of that count the one with the least net charge error is kept. Over the CI sample's 490 vectors the charge then lies between -0.75% and +0.56% of C dV. Where every selection of the least count errs one way, a vector can still fail, and is then left out with its point.
+     - ``tests/review.test`` review-ccs-1 at ff_0p77v_125c; ``tests/ccs.test`` ccs-net-1 to ccs-net-6
+   * - 18
+     - OpenSTA's ``ccs_ceff`` uses the CCS tables only when the driver has a parasitic; with ``set_load`` alone it times the arc on the NLDM tables with no message, so an OpenSTA point built that way checks nothing of CCS.
+     - high
+     - The point loads QN with a pi model, and fails unless OpenSTA prints its ``ccs_dcalc`` lines (MERCS-0883).
+     - ``tests/replay.test`` replay-sta-3
+   * - 19
+     - A maximum step of a twentieth of the output transition over the whole run cost 2.2 to 2.7 CPU seconds a point and still moved the light-load transition by 0.4% when halved.
+     - medium
+     - A 20 ps maximum step with step grids around each measured edge, ``abstol=1e-9``, all chosen by a step study.
+     - ``bench/convergence.tcl`` (``reports/convergence.md``); ``bench/cost.tcl`` (``reports/bench.md``); ``tests/deck.test`` grid-1, grid-2; ``tests/pool.test`` points-5

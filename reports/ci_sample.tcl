@@ -30,7 +30,7 @@ set commit [exec git rev-parse --short HEAD]
 set lines [list \
     "# CI sample" \
     "" \
-    "Written by \`tclsh reports/ci_sample.tcl\` from one run of \`$command\` on a clean clone of commit $commit. The sample is DFFHQNx1_ASAP7_75t_R, CLK to QN, at the five corners." \
+    "Written by \`tclsh reports/ci_sample.tcl\` from one run of \`$command\` on a clean clone of commit $commit. The sample is DFFHQNx1_ASAP7_75t_R, CLK to QN, at the five corners, with NLDM, CCS and receiver capacitance." \
     "" \
     "| figure | value |" \
     "|---|---|" \
@@ -43,6 +43,8 @@ set lines [list \
     "| characterisation wall time | [dict get $summary wall_seconds] s |" \
     "| ngspice CPU time | [dict get $summary cpu_seconds] s |" \
     "| CPU seconds per table point | [dict get $summary cpu_seconds_per_point] |" \
+    "| ngspice timepoints per table point | [dict get $summary timepoints_per_point] |" \
+    "| CCS and receiver checks | [expr {[regexp -line {^ccs_checks: replay, receiver, sta passed$} $log] ? "passed" : "not passed"}] |" \
     "| signoff verdict | $verdict |"]
 foreach {name value} [dict get $report figures] {
     if {[regexp {^kit_median_error_(.*)_plain_pct$} $name -> corner]} {
@@ -51,7 +53,7 @@ foreach {name value} [dict get $report figures] {
 }
 lappend lines "" \
     "The kit ships no tables at ss_0p63v_125c and ff_0p77v_125c, so they have no kit median." \
-    "The plan budgets about 1.4 CPU seconds a table point."
+    "The plan budgets about 1.4 CPU seconds a table point. The CPU time includes the receiver decks, and ngspice's timepoints count every run of a deck, its coarse run included."
 if {[string match "*not applicable: lock*" $verdict]} {
     lappend lines "The clone lay outside the workspace, so signoff found no lock there to compare with."
 }

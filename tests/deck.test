@@ -74,13 +74,35 @@ test clocked-1 {a DFFHQN deck: D high for the first edge, low for the second, cl
     regexp -line {^vd d 0 (.*)$} $text -> d_source
     set d [pwl_points $d_source 1e-10 0.7]
     list $preset $first $second [dict get $run loads] [lrange $d 0 1] [lrange $d end-1 end] \
-        [regexp -line {^foreach cl 7.2e-16 7.2e-16 4.608e-14$} $text] \
+        [regexp -line {^compose loads values 7.2e-16 4.608e-14 0$} $text] \
         [regexp -line {^xdut vss vdd clk d qn DFFHQNx1_ASAP7_75t_R$} $text] \
-        [string match *@* $text] [string match "*uic*" $text]
-} -result {{D 0} {D 1} {D 0} {7.2e-16 4.608e-14} {0 0} {1.05625e-9 0} 1 1 0 1}
+        [string match *@* $text] [string match "*uic*" $text] \
+        [regexp -line {^vgridout gridout 0 pwl\(0 0 \{} $text] [regexp -line {^vgridin } $text]
+} -result {{D 0} {D 1} {D 0} {7.2e-16 4.608e-14} {0 0} {1.05625e-9 0} 1 1 0 1 1 0}
+
+test grid-1 {the output grid: corners each side of the expected crossing, in deck parameters} -body {
+    set timeline [dict create first_mid {1e-9 1} second_mid {2e-9 2}]
+    set corners [regexp -all -inline {\{[^\}]*\}} [mercs::deck::output_grid $timeline]]
+    list [llength $corners] [lindex $corners 0] [lindex $corners $mercs::deck::output_half_count] [lindex $corners end]
+} -result [list [expr {4 * $mercs::deck::output_half_count + 2}] \
+    "{1e-09+1*hold+delay1-$mercs::deck::output_half_count*spacing1+gridshift}" \
+    "{1e-09+1*hold+delay1+0*spacing1+gridshift}" \
+    "{2e-09+2*hold+delay2+$mercs::deck::output_half_count*spacing2+gridshift}"]
+
+test grid-2 {the input grid: only for ramps from its threshold on, spaced by the ramp} -body {
+    set timeline [dict create first_mid {1e-9 1} second_mid {2e-9 2}]
+    set short [mercs::deck::input_grid $timeline [expr {$mercs::deck::input_grid_ramp * 0.999}]]
+    set long [mercs::deck::input_grid $timeline 400e-12]
+    set corners [regexp -all -inline {\{[^\}]*\}} $long]
+    set spacing [expr {400e-12 / $mercs::deck::input_divisor * 1e12}]
+    list $short [llength $corners] [lindex $corners 0] [lindex $corners end] \
+        [string match "vgridin gridin 0 pwl(0 0 *)\nrgridin gridin 0 1k" $long]
+} -result [list {} [expr {4 * $mercs::deck::input_half_count + 2}] \
+    "{[mercs::deck::number [expr {1e-9 - $mercs::deck::input_half_count * 400e-12 / $mercs::deck::input_divisor}]]+1*hold+gridshift}" \
+    "{[mercs::deck::number [expr {2e-9 + $mercs::deck::input_half_count * 400e-12 / $mercs::deck::input_divisor}]]+2*hold+gridshift}" 1]
 
 test fill-1 {a template field without a value is an error} -body {
-    error_of {mercs::deck::fill pincap.sp {@TITLE@ x}}
-} -match glob -result {MERCS-0401 deck template pincap.sp has no value for @*@}
+    error_of {mercs::deck::fill receiver.sp {@TITLE@ x}}
+} -match glob -result {MERCS-0401 deck template receiver.sp has no value for @*@}
 
 cleanupTests

@@ -22,10 +22,57 @@ proc liberty_setup {} {
     dict set mercs::results ss_0p63v_125c DFFHQNx1_ASAP7_75t_R pins D {rise 0.53e-15 fall 0.52e-15}
 }
 
-proc written {} {
+proc written {args} {
     set filename [file join $::scratch liberty asap7sc7p5t_SEQ_RVT_ss_0p63v_125c_mercs.lib]
-    write_liberty -corner ss_0p63v_125c $filename
+    write_liberty -corner ss_0p63v_125c {*}$args $filename
     return [mercs::kit::read_file $filename]
+}
+
+# CCS data whose entries all differ: the vector of slew row r and load
+# column c runs from (r + c) ps with currents (r * 10 + c) uA and
+# (r * 10 + c + 0.5) uA, rise positive and fall negative; receiver
+# capacitances are (pin, name, slew) coded in fF.
+proc ccs_setup {} {
+    liberty_setup
+    set tables [dict get $mercs::results ss_0p63v_125c DFFHQNx1_ASAP7_75t_R arcs CLK-QN]
+    foreach edge {rise fall} sign {1 -1} {
+        set rows {}
+        for {set slew 0} {$slew < 7} {incr slew} {
+            set row {}
+            for {set load 0} {$load < 7} {incr load} {
+                set start [expr {($slew + $load) * 1e-12}]
+                set current [expr {$sign * ($slew * 10 + $load) * 1e-6}]
+                lappend row [dict create reference_time [expr {($slew + 0.25) * 1e-12}] \
+                    times [list $start [expr {$start + 2e-12}]] \
+                    currents [list $current [expr {$current + $sign * 0.5e-6}]]]
+            }
+            lappend rows $row
+        }
+        dict set tables output_current_$edge $rows
+    }
+    dict set mercs::results ss_0p63v_125c DFFHQNx1_ASAP7_75t_R arcs CLK-QN $tables
+    foreach pin {CLK D} code {1 2} {
+        foreach name {c1_rise c1_fall c2_rise c2_fall} offset {0.1 0.2 0.3 0.4} {
+            dict set mercs::results ss_0p63v_125c DFFHQNx1_ASAP7_75t_R pins $pin receiver $name \
+                [lmap slew {0 1 2 3 4 5 6} {expr {($code + $offset + $slew * 0.01) * 1e-15}}]
+        }
+    }
+}
+
+# The vectors of one output_current group as {reference index_1 index_2
+# index_3 values} in library units.
+proc vectors {text group} {
+    set library [mercs::liberty::read_library [file join $::scratch liberty asap7sc7p5t_SEQ_RVT_ss_0p63v_125c_mercs.lib]]
+    set cell [mercs::liberty::group [mercs::liberty::body $library] cell DFFHQNx1_ASAP7_75t_R]
+    set pin [mercs::liberty::group [mercs::liberty::body $cell] pin QN]
+    set timing [mercs::liberty::group [mercs::liberty::body $pin] timing]
+    set current [mercs::liberty::group [mercs::liberty::body $timing] $group]
+    lmap vector [mercs::liberty::groups [mercs::liberty::body $current] vector] {
+        set body [mercs::liberty::body $vector]
+        list [mercs::kit::attribute $body reference_time] {*}[lmap name {index_1 index_2 index_3 values} {
+            lindex [mercs::liberty::numbers $body $name] 0
+        }]
+    }
 }
 
 proc group_values {text group} {
@@ -72,12 +119,49 @@ test liberty-4 {the written library is whole Liberty syntax} -setup liberty_setu
     list $how [llength $statements] [lindex $statements 0 1]
 } -result {end 1 library}
 
-test liberty-5 {CCS, an unknown corner and a corner with no results are errors} -setup liberty_setup -body {
+test liberty-5 {CCS from results without it, an unknown corner and a corner with no results are errors} -setup liberty_setup -body {
+    set results [list [lindex [error_of {write_liberty -corner ss_0p63v_125c -ccs x.lib}] 0]]
+    ccs_setup
     define_corner tt_0p70v_25c -process tt -voltage 0.7 -temperature 25 -header kit_ss
-    list [lindex [error_of {write_liberty -corner ss_0p63v_125c -ccs x.lib}] 0] \
+    dict unset mercs::results ss_0p63v_125c DFFHQNx1_ASAP7_75t_R arcs CLK-QN output_current_fall
+    lappend results [lindex [error_of {write_liberty -corner ss_0p63v_125c -ccs x.lib}] 0] \
         [lindex [error_of {write_liberty -corner nokit x.lib}] 0] \
         [lindex [error_of {write_liberty -corner tt_0p70v_25c x.lib}] 0]
-} -result {MERCS-0602 MERCS-0601 MERCS-0603}
+} -result {MERCS-0605 MERCS-0605 MERCS-0601 MERCS-0603}
+
+test liberty-7 {CCS: templates in the header, one vector per point, in ps and mA, each edge's own sign} -setup ccs_setup -body {
+    set text [written -ccs]
+    set rise [vectors $text output_current_rise]
+    set fall [vectors $text output_current_fall]
+    list [regexp {output_current_template \(ccs_template\) \{\s+variable_1 : input_net_transition;\s+variable_2 : total_output_net_capacitance;\s+variable_3 : time;\s+\}} $text] \
+        [regexp {lu_table_template \(receiver_capacitance_template\) \{\s+variable_1 : input_net_transition;\s+index_1 \("5, 10, 20, 40, 80, 160, 320"\);} $text] \
+        [llength $rise] [llength $fall] [lindex $rise 0] [lindex $rise 48] [lindex $fall 9]
+} -result {1 1 49 49 {0.25 5 0.72 {0 2} {0 0.0005}} {6.25 320 46.08 {12 14} {0.066 0.0665}} {1.25 10 2.88 {3 5} {-0.012 -0.0125}}}
+
+test liberty-8 {a sample keeps the vectors of the four grid corners only} -setup ccs_setup -body {
+    set text [written -ccs -sample]
+    lmap vector [vectors $text output_current_fall] {lrange $vector 1 2}
+} -result {{5 0.72} {5 46.08} {320 0.72} {320 46.08}}
+
+test liberty-9 {receiver capacitance: C1 and C2 of each edge by slew, in fF, on each input pin} -setup ccs_setup -body {
+    written -ccs
+    set library [mercs::liberty::read_library [file join $::scratch liberty asap7sc7p5t_SEQ_RVT_ss_0p63v_125c_mercs.lib]]
+    set cell [mercs::liberty::group [mercs::liberty::body $library] cell DFFHQNx1_ASAP7_75t_R]
+    set pin [mercs::liberty::group [mercs::liberty::body $cell] pin D]
+    set receiver [mercs::liberty::group [mercs::liberty::body $pin] receiver_capacitance]
+    list [mercs::kit::attribute [mercs::liberty::body $pin] fall_capacitance] \
+        {*}[lmap name {receiver_capacitance1_rise receiver_capacitance1_fall receiver_capacitance2_rise receiver_capacitance2_fall} {
+            set table [mercs::liberty::group [mercs::liberty::body $receiver] $name]
+            list [lindex $table 2] [lindex [mercs::liberty::numbers [mercs::liberty::body $table] index_1] 0 end] \
+                [lindex [mercs::liberty::numbers [mercs::liberty::body $table] values] 0 0] \
+                [lindex [mercs::liberty::numbers [mercs::liberty::body $table] values] 0 end]
+        }]
+} -result {0.52 {receiver_capacitance_template 320 2.1 2.16} {receiver_capacitance_template 320 2.2 2.26} {receiver_capacitance_template 320 2.3 2.36} {receiver_capacitance_template 320 2.4 2.46}}
+
+test liberty-10 {without -ccs no CCS and no receiver capacitance is written} -setup ccs_setup -body {
+    set text [written]
+    list [regexp {output_current|receiver_capacitance|ccs_template} $text] [regexp {cell_rise} $text]
+} -result {0 1}
 
 test liberty-6 {an arc left out is not written} -setup liberty_setup -body {
     dict unset mercs::results ss_0p63v_125c DFFHQNx1_ASAP7_75t_R arcs CLK-QN

@@ -102,26 +102,73 @@ test pool-8 {a real ngspice run reports its CPU time} -body {
 
 # POINT LINES
 
+set point_line "mercs point 0 cload=7.2e-16 hold=2E-10 tries=1 window1=1e-10,2e-10 window2=5e-10,6e-10"
+
 test points-1 {a garbled point line in a clocked deck's log is an error} -body {
-    set dir [fake_run garbled "mercs point cload=7.2e-16 hold=2E-09 tmax=2E-11\nmercs point cload=7.2e-16 hold=x tmax=1E-12\nmercs done"]
-    file copy -force [file join $dir fake_stdout.txt] [file join $dir stdout.log]
-    error_of {mercs::char::measure_clocked [dict create dir $dir arc {} timeline {} vdd 0.7 loads 7.2e-16] {}}
-} -match glob -result {MERCS-0720 garbled point line*}
+    set results {}
+    foreach line [list [string map {hold=2E-10 hold=x} $point_line] [string map {" tries=1" ""} $point_line]] {
+        set dir [fake_run garbled "$line\nmercs done"]
+        file copy -force [file join $dir fake_stdout.txt] [file join $dir stdout.log]
+        lappend results [lindex [error_of {mercs::char::point_lines $dir 7.2e-16}] 0]
+    }
+    set results
+} -result {MERCS-0720 MERCS-0721}
 
 test points-2 {a load with no point line is an error} -body {
-    set dir [fake_run noline "mercs point cload=7.2e-16 hold=2E-09 tmax=2E-11\nmercs done"]
+    set dir [fake_run noline "$point_line\nmercs done"]
     file copy -force [file join $dir fake_stdout.txt] [file join $dir stdout.log]
-    error_of {mercs::char::measure_clocked [dict create dir $dir \
-        arc {from CLK to QN type rising_edge} timeline {} vdd 0.7 loads {1.44e-15}] {}}
+    error_of {mercs::char::point_lines $dir {7.2e-16 1.44e-15}}
 } -match glob -result {MERCS-0722 no point line for load 1.44e-15*}
 
 test points-3 {a point line without its waveform file is an error} -body {
-    set dir [fake_run nodata "mercs point cload=7.2e-16 hold=2E-09 tmax=2E-11\nmercs done"]
+    set dir [fake_run nodata "$point_line\nmercs done"]
     file copy -force [file join $dir fake_stdout.txt] [file join $dir stdout.log]
     error_of {mercs::char::measure_clocked [dict create dir $dir \
         arc {from CLK to QN type rising_edge} timeline {} vdd 0.7 loads {7.2e-16}] {}}
-} -match glob -result {MERCS-0501 waveform file point_7.2e-16 is missing}
+} -match glob -result {MERCS-0501 waveform file point_0 is missing}
 
+test points-4 {a point run at another load than the deck's is an error} -body {
+    set dir [fake_run wrongload "$point_line\nmercs done"]
+    file copy -force [file join $dir fake_stdout.txt] [file join $dir stdout.log]
+    list [lindex [error_of {mercs::char::point_lines $dir 7.21e-16}] 0] \
+        [lindex [error_of {mercs::char::point_lines $dir 7.2000001e-16}] 0]
+} -result {MERCS-0724 no}
+
+# A clocked point written by hand: CLK rises at 100 and 500 ps, QN falls from
+# 130 to 180 ps and rises from 530 to 580 ps into 1 fF, on a 1 ps grid.
+proc hand_point {name windows} {
+    set dir [fake_run $name "mercs point 0 cload=1e-15 hold=0 tries=1 $windows\nmercs done"]
+    file copy -force [file join $dir fake_stdout.txt] [file join $dir stdout.log]
+    set lines [list "time v(clk) v(qn) i(vload)"]
+    for {set t 0} {$t <= 900} {incr t} {
+        set clock [mercs::measure::value_at {0 100 112.5 400 412.5 500 512.5 900} {0 0 0.7 0.7 0 0 0.7 0.7} $t]
+        set output [mercs::measure::value_at {0 130 180 530 580 900} {0.7 0.7 0 0 0.7 0.7} $t]
+        set current [expr {$t > 130 && $t <= 180 ? -0.7e-15 / 50e-12 : ($t > 530 && $t <= 580 ? 0.7e-15 / 50e-12 : 0.0)}]
+        lappend lines [format "%.6e %.6f %.6f %.6e" [expr {$t * 1e-12}] $clock $output $current]
+    }
+    set channel [open [file join $dir point_0] w]
+    puts $channel [join $lines \n]
+    close $channel
+    set timeline [dict create start {80e-12 0} first {100e-12 0} first_return {400e-12 0} \
+        second {500e-12 0} stop {900e-12 0}]
+    return [dict create dir $dir arc {from CLK to QN type rising_edge} timeline $timeline vdd 0.7 loads 1e-15]
+}
+
+test points-5 {an output edge outside its step grid is an error, inside it is measured} -body {
+    set header [mercs::kit::parse_header [file join $fixtures asap7sc7p5t_SEQ_RVT_TT_header.lib]]
+    set inside [hand_point inside "window1=1.34e-10,1.77e-10 window2=5.34e-10,5.77e-10"]
+    set tables [mercs::char::measure_clocked $inside $header]
+    set results [list [format %.2f [expr {[lindex [dict get $tables cell_fall] 0] * 1e12}]] \
+        [format %.2f [expr {[lindex [dict get $tables fall_transition] 0] * 1e12}]]]
+    foreach windows {
+        "window1=1.36e-10,1.77e-10 window2=5.34e-10,5.77e-10"
+        "window1=1.34e-10,1.74e-10 window2=5.34e-10,5.77e-10"
+        "window1=1.34e-10,1.77e-10 window2=5.36e-10,5.77e-10"
+    } {
+        lappend results [lindex [error_of {mercs::char::measure_clocked [hand_point outside $windows] $header}] 0]
+    }
+    set results
+} -result {48.75 40.00 MERCS-0723 MERCS-0723 MERCS-0723}
 
 # CHARACTERIZE
 
@@ -148,5 +195,25 @@ test characterize-1 {an arc whose runs fail is left out, listed with its run fol
 } -cleanup {
     set mercs::exit_code 0
 } -result {1 3 plan:ccs arc:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/CLK-QN 1 0}
+
+test results-1 {saved results read back; a missing, foreign or garbled results file is an error} -body {
+    set dir [file join $pool_dir results]
+    file delete -force $dir
+    set mercs::results [dict create tt_0p70v_25c [dict create CELL [dict create pins {A {rise 1e-15 fall 2e-15}}]]]
+    set mercs::left_out [list [list arc:CELL/tt_0p70v_25c/A-Y "left out" 1 1 "" reason]]
+    mercs::char::save_results $dir
+    set mercs::results [dict create]
+    set mercs::left_out [list]
+    set results [list [load_results -dir $dir] [dict get $mercs::results tt_0p70v_25c CELL pins A fall] \
+        [lindex $mercs::left_out 0 0]]
+    foreach text [list "" "mercs_results 2 results {} left_out {}" "mercs_results 1 results {}" "three odd words"] {
+        set channel [open [file join $dir results.tcl] w]
+        puts $channel $text
+        close $channel
+        lappend results [lindex [error_of {load_results -dir $dir}] 0]
+    }
+    file delete [file join $dir results.tcl]
+    lappend results [lindex [error_of {load_results -dir $dir}] 0]
+} -result {1 2e-15 arc:CELL/tt_0p70v_25c/A-Y MERCS-0740 MERCS-0740 MERCS-0740 MERCS-0740 MERCS-0201}
 
 cleanupTests

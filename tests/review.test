@@ -12,9 +12,11 @@ proc review_setup {} {
         read_kit_header -name kit_[string tolower $process] \
             [file join $::fixtures asap7sc7p5t_SEQ_RVT_${process}_header.lib]
     }
+    define_corner tt_0p70v_25c -process tt -voltage 0.70 -temperature 25 -header kit_tt
     define_corner ss_0p63v_m40c -process ss -voltage 0.63 -temperature -40 -header kit_ss
     define_corner ff_0p77v_0c -process ff -voltage 0.77 -temperature 0 -header kit_ff
     define_corner ss_0p63v_125c -process ss -voltage 0.63 -temperature 125 -header kit_ss
+    define_corner ff_0p77v_125c -process ff -voltage 0.77 -temperature 125 -header kit_ff
     define_cell DFFHQNx1_ASAP7_75t_R -pins {CLK D QN} -clock CLK \
         -ff {IQN IQNN} -clocked_on CLK -next_state !D -function {QN IQN}
     define_arc DFFHQNx1_ASAP7_75t_R -from CLK -to QN -type rising_edge
@@ -89,6 +91,14 @@ foreach level {low high} source {
     dict set runs resetn_clk_$level [dict create dir $dir]
 }
 
+# The CCS cases: four lobes in the fall vector at the lightest load and the
+# fastest slew, and the fall at 40 ps and 5.76 fF, whose load current first
+# passes 1% of its peak in the Miller lobe.
+dict set runs lobes_tt [clocked_run lobes_tt tt_0p70v_25c 5e-12 {0.72e-15}]
+dict set runs lobes_ss [clocked_run lobes_ss ss_0p63v_125c 5e-12 {0.72e-15}]
+dict set runs lobes_ff [clocked_run lobes_ff ff_0p77v_125c 5e-12 {0.72e-15}]
+dict set runs middle_ss [clocked_run middle_ss ss_0p63v_125c 40e-12 {5.76e-15}]
+
 set outcomes [mercs::pool::run [lmap run [dict values $runs] {dict get $run dir}] [mercs::pool::core_count] "review "]
 
 proc outcome {name} {
@@ -129,6 +139,74 @@ test review-4 {DFFASRHQNx1: QN rises after RESETN falls at least 10 ps sooner wi
     list [dict get [outcome resetn_clk_low] status] [dict get [outcome resetn_clk_high] status] \
         [expr {$high - $low >= 10}]
 } -result {ok ok 1}
+
+# The fall vector of a one-point run, and the charge of its main lobe alone:
+# the stretch around the peak sample where the current keeps the peak's sign.
+proc fall_vector {name header} {
+    set run [dict get $::runs $name]
+    set vector [lindex [dict get [mercs::char::measure_clocked $run $header] output_current_fall] 0]
+    set data [mercs::measure::read_data [file join [dict get $run dir] point_0]]
+    set times [dict get $data time]
+    set currents [dict get $data i(vload)]
+    set peak 0
+    foreach time $times current $currents {
+        if {$time >= [dict get $vector first] && $time <= [dict get $vector last] && abs($current) > abs($peak)} {
+            set peak $current
+            set peak_time $time
+        }
+    }
+    set start [dict get $vector first]
+    set end [dict get $vector last]
+    foreach time $times current $currents {
+        if {$time > $start && $time < $peak_time && $current * $peak <= 0} {
+            set start $time
+        }
+        if {$time > $peak_time && $time < $end && $current * $peak <= 0} {
+            set end $time
+            break
+        }
+    }
+    dict set vector main_charge [mercs::measure::integrate $times $currents $start $end]
+    return $vector
+}
+
+proc sign_changes {values} {
+    set changes 0
+    foreach previous [lrange $values 0 end-1] value [lrange $values 1 end] {
+        if {$previous * $value < 0} {
+            incr changes
+        }
+    }
+    return $changes
+}
+
+test review-ccs-1 {four lobes at 5 ps and 0.72 fF: the vector keeps them, its charge is C dV, the main lobe alone is not} -body {
+    set results {}
+    foreach name {lobes_tt lobes_ss lobes_ff} header [list [dict get $mercs::headers kit_tt] $header_ss $header_ff] {
+        if {[catch {fall_vector $name $header} vector]} {
+            puts "$name: $vector"
+            lappend results 0 0 0
+            continue
+        }
+        set expected [dict get $vector expected_charge]
+        set miss [expr {100.0 * ([dict get $vector charge] - $expected) / abs($expected)}]
+        set main_miss [expr {100.0 * ([dict get $vector main_charge] - $expected) / abs($expected)}]
+        puts "$name: [expr {[sign_changes [dict get $vector currents]] + 1}] lobes, vector charge [format %+.2f $miss] %, main lobe alone [format %+.2f $main_miss] % of C dV = [format %.3f [expr {$expected * 1e15}]] fC"
+        lappend results [expr {[sign_changes [dict get $vector currents]] >= 3}] \
+            [expr {abs($miss) <= 1.0}] [expr {abs($main_miss) > 1.0}]
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1 1}
+
+test review-ccs-2 {the fall at 40 ps and 5.76 fF starts in the Miller lobe and carries C dV, not a sliver of it} -body {
+    set vector [fall_vector middle_ss $header_ss]
+    set expected [dict get $vector expected_charge]
+    set full [expr {-5.76e-15 * 0.63}]
+    puts "middle_ss: first current [format %.3g [expr {[lindex [dict get $vector currents] 0] * 1e6}]] uA, vector charge [format %.3f [expr {[dict get $vector charge] * 1e15}]] fC, C dV [format %.3f [expr {$expected * 1e15}]] fC, C VDD [format %.3f [expr {$full * 1e15}]] fC"
+    list [expr {[lindex [dict get $vector currents] 0] > 0}] \
+        [expr {abs([dict get $vector charge] - $expected) <= 0.01 * abs($expected)}] \
+        [expr {abs([dict get $vector charge] - $full) <= 0.02 * abs($full)}]
+} -result {1 1 1}
 
 foreach corner {ff_0p77v_0c ss_0p63v_125c} header [list $header_ff $header_ss] {
     foreach index {0 1 2 3 4 5 6} {

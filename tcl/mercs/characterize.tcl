@@ -17,8 +17,6 @@ mercs::define_cmd_args characterize {[-cells pattern] [-corners pattern] [-jobs 
 proc mercs::characterize {args} {
     variable corners
     variable cells
-    variable arcs
-    variable netlists
     variable results
     variable left_out
     variable exit_code
@@ -38,117 +36,26 @@ proc mercs::characterize {args} {
     if {![llength $corner_names] || ![llength $cell_names]} {
         mercs_error 702 "characterize: no corner matches '$corner_pattern' or no cell matches '$cell_pattern'"
     }
-
-    # NETLISTS
-    foreach cell $cell_names {
-        if {![dict exists $netlists $cell]} {
-            dict set netlists $cell [kit::cell_netlist [dict get $cells $cell netlist] $cell]
-        }
-    }
-
-    # DECKS
-    set runs [dict create]
     set left_out [list]
-    foreach corner_name $corner_names {
-        set header [dict get $mercs::headers [dict get $corners $corner_name header]]
-        lassign [delay_template $header] slews loads
-        set slews [lmap slew $slews {expr {$slew * [dict get $header time_scale]}}]
-        set loads [lmap load $loads {expr {$load * [dict get $header load_scale]}}]
-        foreach cell $cell_names {
-            foreach arc $arcs {
-                if {[dict get $arc cell] ne $cell} {
-                    continue
-                }
-                if {[catch {char::arc_states $cell $arc} states]} {
-                    char::leave_out $corner_name $arc "" $states
-                    continue
-                }
-                lassign $states preset first second
-                set index 0
-                foreach slew $slews {
-                    set dir [file join $base $corner_name $cell [dict get $arc name] slew_$index]
-                    dict set runs $dir [dict merge \
-                        [deck::write_clocked $dir $corner_name $cell $arc $slew $loads $preset $first $second] \
-                        [dict create kind clocked corner $corner_name cell $cell arc $arc slew_index $index]]
-                    incr index
-                }
-            }
-            set dir [file join $base $corner_name $cell pincap]
-            dict set runs $dir [dict merge \
-                [deck::write_pincap $dir $corner_name $cell [lindex $slews $slew_index]] \
-                [dict create kind pincap corner $corner_name cell $cell]]
-        }
-    }
+    char::load_netlists $cell_names
 
-    # SIMULATION
+    set runs [char::plan_runs $corner_names $cell_names $base]
     set started [clock milliseconds]
     set outcomes [pool::run [dict keys $runs] $jobs]
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+    set measured [char::measure_runs $runs $outcomes]
+    char::assemble $corner_names $cell_names $measured $slew_index
+    char::save_results $base
 
-    # MEASUREMENT
-    set tables [dict create]
+    # SUMMARY
     set cpu 0.0
-    set points 0
-    dict for {dir run} $runs {
-        set outcome [dict get $outcomes $dir]
+    dict for {dir outcome} $outcomes {
         if {[dict get $outcome cpu] ne ""} {
             set cpu [expr {$cpu + [dict get $outcome cpu]}]
         }
-        set corner_name [dict get $run corner]
-        set cell [dict get $run cell]
-        set header [dict get $mercs::headers [dict get $corners $corner_name header]]
-        if {[dict get $run kind] eq "pincap"} {
-            if {[dict get $outcome status] ne "ok"} {
-                char::leave_out $corner_name "" $dir [dict get $outcome reason]
-                continue
-            }
-            if {[catch {char::measure_pincap $run $header} capacitances]} {
-                char::leave_out $corner_name "" $dir $capacitances
-                continue
-            }
-            dict for {pin values} $capacitances {
-                dict set results $corner_name $cell pins $pin $values
-            }
-            continue
-        }
-        set arc [dict get $run arc]
-        if {[dict get $outcome status] ne "ok"} {
-            char::leave_out $corner_name $arc $dir [dict get $outcome reason]
-            continue
-        }
-        if {[catch {char::measure_clocked $run $header} measured]} {
-            char::leave_out $corner_name $arc $dir $measured
-            continue
-        }
-        set row [dict get $run slew_index]
-        dict for {group values} $measured {
-            dict set tables $corner_name $cell [dict get $arc name] $group $row $values
-        }
-        incr points [llength [dict get $run loads]]
     }
-
-    # TABLES
-    foreach corner_name $corner_names {
-        foreach cell $cell_names {
-            foreach arc $arcs {
-                if {[dict get $arc cell] ne $cell} {
-                    continue
-                }
-                if {[char::is_left_out $corner_name $arc]} {
-                    continue
-                }
-                set name [dict get $arc name]
-                set full [dict create]
-                dict for {group rows} [dict get $tables $corner_name $cell $name] {
-                    dict set full $group [lmap row [lsort -integer [dict keys $rows]] {dict get $rows $row}]
-                }
-                dict set results $corner_name $cell arcs $name $full
-            }
-        }
-    }
-
-    # SUMMARY
-    char::write_summary $base $corner_names $cell_names [dict size $runs] $points $wall $cpu $jobs
+    char::write_summary $base $corner_names $cell_names [dict size $runs] \
+        [dict get $measured points] [dict get $measured timepoints] $wall $cpu $jobs
     if {[llength $left_out]} {
         if {[dict exists $keys -pending]} {
             char::add_pending [dict get $keys -pending] $left_out
@@ -162,6 +69,171 @@ proc mercs::characterize {args} {
         }
     }
     return [llength $left_out]
+}
+
+proc mercs::char::load_netlists {cell_names} {
+    foreach cell $cell_names {
+        if {![dict exists $::mercs::netlists $cell]} {
+            dict set ::mercs::netlists $cell \
+                [mercs::kit::cell_netlist [dict get $::mercs::cells $cell netlist] $cell]
+        }
+    }
+}
+
+# PLAN
+# One clocked deck per arc and input slew, holding every load, and one
+# receiver deck per cell and input slew, holding every input pin.
+proc mercs::char::plan_runs {corner_names cell_names base} {
+    set runs [dict create]
+    foreach corner_name $corner_names {
+        set header [dict get $::mercs::headers [dict get $::mercs::corners $corner_name header]]
+        lassign [mercs::delay_template $header] slews loads
+        set slews [lmap slew $slews {expr {$slew * [dict get $header time_scale]}}]
+        set loads [lmap load $loads {expr {$load * [dict get $header load_scale]}}]
+        foreach cell $cell_names {
+            foreach arc $::mercs::arcs {
+                if {[dict get $arc cell] ne $cell} {
+                    continue
+                }
+                if {[catch {arc_states $cell $arc} states]} {
+                    leave_out $corner_name $arc "" $states
+                    continue
+                }
+                lassign $states preset first second
+                set index 0
+                foreach slew $slews {
+                    set dir [file join $base $corner_name $cell [dict get $arc name] slew_$index]
+                    dict set runs $dir [dict merge \
+                        [mercs::deck::write_clocked $dir $corner_name $cell $arc $slew $loads $preset $first $second] \
+                        [dict create kind clocked corner $corner_name cell $cell arc $arc slew_index $index]]
+                    incr index
+                }
+            }
+            set index 0
+            foreach slew $slews {
+                set dir [file join $base $corner_name $cell receiver slew_$index]
+                dict set runs $dir [dict merge \
+                    [mercs::deck::write_receiver $dir $corner_name $cell $slew] \
+                    [dict create kind receiver corner $corner_name cell $cell slew_index $index]]
+                incr index
+            }
+        }
+    }
+    return $runs
+}
+
+# MEASUREMENT
+# Returns a dict of corner, cell, arc or pins, slew index to the measured
+# rows, with the table point and timepoint counts. A failed run leaves its
+# arc or its cell's pins out.
+proc mercs::char::measure_runs {runs outcomes} {
+    set measured [dict create points 0 timepoints 0 rows {}]
+    dict for {dir run} $runs {
+        set outcome [dict get $outcomes $dir]
+        set corner_name [dict get $run corner]
+        set cell [dict get $run cell]
+        set header [dict get $::mercs::headers [dict get $::mercs::corners $corner_name header]]
+        set arc [expr {[dict get $run kind] eq "clocked" ? [dict get $run arc] : ""}]
+        if {[dict get $outcome status] ne "ok"} {
+            leave_out $corner_name $arc $dir [dict get $outcome reason]
+            continue
+        }
+        if {[dict get $run kind] eq "receiver"} {
+            if {[catch {mercs::receiver::measure $run $header} pins]} {
+                leave_out $corner_name "" $dir $pins
+                continue
+            }
+            dict set measured rows $corner_name $cell pins [dict get $run slew_index] $pins
+            continue
+        }
+        if {[catch {measure_clocked $run $header} tables]} {
+            leave_out $corner_name $arc $dir $tables
+            continue
+        }
+        dict set measured rows $corner_name $cell arcs [dict get $arc name] [dict get $run slew_index] $tables
+        dict incr measured points [llength [dict get $run loads]]
+        dict incr measured timepoints [timepoints $dir]
+    }
+    return $measured
+}
+
+# The timepoints ngspice took over every run of a deck.
+proc mercs::char::timepoints {dir} {
+    set total 0
+    foreach {- count} [regexp -all -inline -line {^Transient timepoints = (\d+)$} \
+            [mercs::kit::read_file [file join $dir stdout.log]]] {
+        incr total $count
+    }
+    return $total
+}
+
+# TABLES
+# Rows of every arc and pin that no run left out, by slew index.
+proc mercs::char::assemble {corner_names cell_names measured slew_index} {
+    variable ::mercs::results
+    set rows [dict get $measured rows]
+    foreach corner_name $corner_names {
+        foreach cell $cell_names {
+            if {[dict exists $results $corner_name $cell]} {
+                dict unset results $corner_name $cell
+            }
+            foreach arc $::mercs::arcs {
+                if {[dict get $arc cell] ne $cell || [is_left_out $corner_name $arc]} {
+                    continue
+                }
+                set by_slew [dict get $rows $corner_name $cell arcs [dict get $arc name]]
+                set tables [dict create]
+                foreach index [lsort -integer [dict keys $by_slew]] {
+                    dict for {group row} [dict get $by_slew $index] {
+                        dict lappend tables $group $row
+                    }
+                }
+                dict set results $corner_name $cell arcs [dict get $arc name] $tables
+            }
+            if {[is_left_out $corner_name "" $cell]} {
+                continue
+            }
+            set by_slew [dict get $rows $corner_name $cell pins]
+            dict for {pin values} [dict get $by_slew $slew_index] {
+                set entry [dict create rise [dict get $values rise] fall [dict get $values fall]]
+                foreach name {c1_rise c1_fall c2_rise c2_fall} {
+                    dict set entry receiver $name [lmap index [lsort -integer [dict keys $by_slew]] {
+                        dict get $by_slew $index $pin $name
+                    }]
+                }
+                dict set results $corner_name $cell pins $pin $entry
+            }
+        }
+    }
+}
+
+# RESULTS ON DISK
+# The results and the left-out items are kept beside the runs, so that the
+# libraries can be written again without simulating.
+proc mercs::char::save_results {base} {
+    file mkdir $base
+    set channel [open [file join $base results.tcl] w]
+    puts $channel [list mercs_results 1 results $::mercs::results left_out $::mercs::left_out]
+    close $channel
+}
+
+mercs::define_cmd_args load_results {[-dir folder]}
+
+proc mercs::load_results {args} {
+    variable results
+    variable left_out
+    parse_key_args load_results args keys {-dir}
+    check_argc load_results $args 0
+    set base [expr {[dict exists $keys -dir] ? [dict get $keys -dir] : "build/char"}]
+    set filename [file join $base results.tcl]
+    set text [kit::read_file $filename]
+    if {[catch {dict get $text mercs_results} version] || $version != 1
+            || ![dict exists $text results] || ![dict exists $text left_out]} {
+        mercs_error 740 "load_results: $filename does not hold mercs results"
+    }
+    set results [dict get $text results]
+    set left_out [dict get $text left_out]
+    return [dict size $results]
 }
 
 # The preset, first and second states of a clocked arc: the first measured
@@ -190,7 +262,7 @@ proc mercs::char::arc_states {cell arc} {
 proc mercs::char::leave_out {corner_name arc dir reason} {
     variable ::mercs::left_out
     if {$arc eq ""} {
-        set key "pincap:$corner_name/[file tail [file dirname $dir]]"
+        set key [pins_key $corner_name [file tail [file dirname [file dirname $dir]]]]
         set required 1
     } else {
         set key [arc_key $corner_name $arc]
@@ -213,24 +285,21 @@ proc mercs::char::arc_key {corner_name arc} {
     return "arc:[dict get $arc cell]/$corner_name/[dict get $arc name]"
 }
 
-proc mercs::char::is_left_out {corner_name arc} {
-    expr {[lsearch -index 0 -exact $::mercs::left_out [arc_key $corner_name $arc]] >= 0}
+proc mercs::char::pins_key {corner_name cell} {
+    return "pins:$cell/$corner_name"
 }
 
-# Reads the points of a clocked deck and measures both edges of each.
+proc mercs::char::is_left_out {corner_name arc {cell ""}} {
+    set key [expr {$arc eq "" ? [pins_key $corner_name $cell] : [arc_key $corner_name $arc]}]
+    expr {[lsearch -index 0 -exact $::mercs::left_out $key] >= 0}
+}
+
+# Reads the points of a clocked deck and measures both edges of each. Each
+# output edge, between its slew thresholds, must lie inside the step grid
+# the deck placed for it.
 proc mercs::char::measure_clocked {run header} {
     set dir [dict get $run dir]
-    set holds [dict create]
-    foreach line [split [mercs::kit::read_file [file join $dir stdout.log]] \n] {
-        if {[regexp {^mercs point cload=(\S+) hold=(\S+) tmax=(\S+)$} $line -> load hold tmax]} {
-            if {![string is double -strict $hold]} {
-                mercs::mercs_error 720 "garbled point line in [file tail $dir]: $line"
-            }
-            dict set holds $load $hold
-        } elseif {[string match "mercs point*" $line]} {
-            mercs::mercs_error 721 "garbled point line in [file tail $dir]: $line"
-        }
-    }
+    set points [point_lines $dir [dict get $run loads]]
     set arc [dict get $run arc]
     set timeline [dict get $run timeline]
     set vdd [dict get $run vdd]
@@ -238,12 +307,10 @@ proc mercs::char::measure_clocked {run header} {
     set input v([string tolower [dict get $arc from]])
     set output v([string tolower [dict get $arc to]])
     set tables [dict create]
-    foreach load [dict get $run loads] {
-        if {![dict exists $holds $load]} {
-            mercs::mercs_error 722 "no point line for load $load in [file tail $dir]"
-        }
-        set hold [dict get $holds $load]
-        set data [mercs::measure::read_data [file join $dir point_$load]]
+    set index 0
+    foreach point $points {
+        set hold [dict get $point hold]
+        set data [mercs::measure::read_data [file join $dir point_$index]]
         set last [lindex [dict get $data time] end]
         set at {name {
             upvar 1 timeline timeline hold hold
@@ -253,40 +320,70 @@ proc mercs::char::measure_clocked {run header} {
             [apply $at start] [apply $at first] [apply $at first_return] $vdd $header]
         set rise [mercs::measure::edge $data $input $output $input_edge rise \
             [apply $at first_return] [apply $at second] [expr {min([apply $at stop], $last)}] $vdd $header]
+        foreach edge [list $fall $rise] window [list [dict get $point window1] [dict get $point window2]] name {fall rise} {
+            lassign [dict get $edge span] from to
+            lassign $window low high
+            if {$from < $low || $to > $high} {
+                mercs::mercs_error 723 "point $index of [file tail $dir]: the $name edge's thresholds lie at [format %.4g $from] to [format %.4g $to] s, outside its step grid [format %.4g $low] to [format %.4g $high] s"
+            }
+        }
         dict lappend tables cell_fall [dict get $fall delay]
         dict lappend tables fall_transition [dict get $fall transition]
         dict lappend tables cell_rise [dict get $rise delay]
         dict lappend tables rise_transition [dict get $rise transition]
+
+        # CCS
+        set load [lindex [dict get $run loads] $index]
+        dict lappend tables output_current_fall [mercs::ccs::vector $data $input $output $input_edge fall \
+            [apply $at first] [apply $at first_return] $vdd $header $load]
+        dict lappend tables output_current_rise [mercs::ccs::vector $data $input $output $input_edge rise \
+            [apply $at second] [expr {min([apply $at stop], $last)}] $vdd $header $load]
+        incr index
     }
     return $tables
 }
 
-proc mercs::char::measure_pincap {run header} {
-    set dir [dict get $run dir]
-    set data [mercs::measure::read_data [file join $dir pincap]]
-    set times [dict get $data time]
-    set vdd [dict get $run vdd]
-    set result [dict create]
-    foreach window [dict get $run windows] {
-        lassign $window pin edge from to
-        set currents [mercs::measure::column $data i(v[string tolower $pin])]
-        set charge [mercs::measure::pin_charge $times $currents $from $to]
-        set capacitance [expr {$edge eq "rise" ? $charge / $vdd : -$charge / $vdd}]
-        if {$capacitance <= 0} {
-            mercs::mercs_error 730 "$pin $edge draws a charge of [format %.4g $charge] C, of the wrong sign"
+# The deck's line for each point, in the order of its loads: its hold and
+# the step grids of its two output edges.
+proc mercs::char::point_lines {dir loads} {
+    set points [dict create]
+    set pattern {^mercs point (\d+) cload=(\S+) hold=(\S+) tries=(\S+) window1=(\S+),(\S+) window2=(\S+),(\S+)$}
+    foreach line [split [mercs::kit::read_file [file join $dir stdout.log]] \n] {
+        if {![string match "mercs point*" $line]} {
+            continue
         }
-        dict set result $pin $edge $capacitance
+        if {![regexp $pattern $line -> index load hold tries low1 high1 low2 high2]} {
+            mercs::mercs_error 721 "garbled point line in [file tail $dir]: $line"
+        }
+        foreach value [list $load $hold $low1 $high1 $low2 $high2] {
+            if {![string is double -strict $value]} {
+                mercs::mercs_error 720 "garbled point line in [file tail $dir]: $line"
+            }
+        }
+        set expected [lindex $loads $index]
+        if {$expected eq "" || abs($load - $expected) > 1e-6 * $expected} {
+            mercs::mercs_error 724 "point $index of [file tail $dir] ran at load $load, not [expr {$expected eq "" ? "any of the deck's" : $expected}]"
+        }
+        dict set points $index [dict create hold $hold window1 [list $low1 $high1] window2 [list $low2 $high2]]
+    }
+    set result [list]
+    for {set index 0} {$index < [llength $loads]} {incr index} {
+        if {![dict exists $points $index]} {
+            mercs::mercs_error 722 "no point line for load [lindex $loads $index] in [file tail $dir]"
+        }
+        lappend result [dict get $points $index]
     }
     return $result
 }
 
-proc mercs::char::write_summary {base corner_names cell_names decks points wall cpu jobs} {
+proc mercs::char::write_summary {base corner_names cell_names decks points timepoints wall cpu jobs} {
     file mkdir $base
     set lines [list \
         "corners [join $corner_names " "]" \
         "cells [join $cell_names " "]" \
         "decks $decks" \
         "table_points $points" \
+        "timepoints_per_point [expr {$points ? [format %.0f [expr {double($timepoints) / $points}]] : "none"}]" \
         "jobs $jobs" \
         "cores [mercs::pool::core_count]" \
         "wall_seconds [format %.1f $wall]" \

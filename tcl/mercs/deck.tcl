@@ -3,11 +3,21 @@ namespace eval mercs::deck {
     variable window_lead 20e-12
     variable settle_min 300e-12
     variable settle_slews 10
-    variable coarse_tmax 20e-12
     variable coarse_hold 1e-9
     variable hold_min 100e-12
     variable hold_factor 4
     variable tstep 0.1e-12
+    variable setup_slew ""              ;# edges that set the state; empty: the template's first slew
+
+    # STEP CONTROL
+    variable abstol 1e-9                ;# A, against load currents of tens of uA
+    variable tmax 20e-12                ;# outside the grids
+    variable coarse_tmax 20e-12         ;# the coarse run, which has no grids
+    variable slew_divisor 13            ;# output grid spacing: output transition over this
+    variable output_half_count 20       ;# output grid corners each side of the expected crossing
+    variable input_grid_ramp 100e-12    ;# input ramps at least this long get an input grid
+    variable input_divisor 100          ;# input grid spacing: the ramp over this
+    variable input_half_count 12        ;# input grid corners each side of the input crossing
 }
 
 # Full ramp of a straight edge whose thresholded time, derated, is the slew.
@@ -148,15 +158,31 @@ proc mercs::deck::write_clocked {dir corner_name cell arc slew loads preset firs
     variable hold_min
     variable hold_factor
     variable tstep
+    variable tmax
+    variable slew_divisor
+    variable output_half_count
+    variable setup_slew
     set corner [dict get $mercs::corners $corner_name]
     set header [dict get $mercs::headers [dict get $corner header]]
     set definition [dict get $mercs::cells $cell]
     set scale [dict get $header time_scale]
     set fast_slew [expr {[lindex [mercs::delay_template $header] 0 0] * $scale}]
+    if {$setup_slew ne ""} {
+        set fast_slew $setup_slew
+    }
     set timeline [clocked_timeline $header $slew $fast_slew]
     set vdd [dict get $corner voltage]
     set levels [levels $header $vdd]
     set input_edge [expr {[dict get $arc type] eq "falling_edge" ? "fall" : "rise"}]
+    set ramp [dict get $timeline ramp]
+    set crossing [expr {[dict get $header thresholds input_threshold_pct_$input_edge] / 100.0}]
+    if {$input_edge eq "fall"} {
+        set crossing [expr {1.0 - $crossing}]
+    }
+    foreach name {first second} {
+        lassign [dict get $timeline $name] constant holds
+        dict set timeline ${name}_mid [list [expr {$constant + $crossing * $ramp}] $holds]
+    }
 
     file mkdir $dir
     set netlist [file join $dir cell.sp]
@@ -166,6 +192,8 @@ proc mercs::deck::write_clocked {dir corner_name cell arc slew loads preset firs
     write_spiceinit $dir
 
     set load_words [lmap load $loads {number $load}]
+    lassign [dict get $timeline first_mid] first_mid_constant first_mid_holds
+    lassign [dict get $timeline second_mid] second_mid_constant second_mid_holds
     set text [fill clocked.sp [list \
         @TITLE@ "$cell [dict get $arc name] [dict get $arc type] slew [number $slew] s at $corner_name" \
         @MODELS@ [dict get $corner models] \
@@ -175,17 +203,28 @@ proc mercs::deck::write_clocked {dir corner_name cell arc slew loads preset firs
         @VDD_RAMP@ [number $mercs::deck::vdd_ramp] \
         @LOAD_FIRST@ [lindex $load_words 0] \
         @HOLD_FIRST@ [number $coarse_hold] \
+        @SPACING_FIRST@ [number [expr {$ramp / 10.0}]] \
         @SOURCES@ [clocked_sources $definition $arc $timeline $preset $first $second] \
+        @INPUT_GRID@ [input_grid $timeline $ramp] \
+        @OUTPUT_GRID@ [output_grid $timeline] \
         @PORTS@ [ports [dict get $mercs::netlists $cell ports]] \
         @CELL@ $cell \
         @INPUT@ [string tolower [dict get $arc from]] \
         @OUTPUT@ [string tolower [dict get $arc to]] \
         @TMAX_COARSE@ [number $coarse_tmax] \
-        @LOADS@ [join [concat [lindex $load_words 0] $load_words] " "] \
+        @TMAX@ [number $tmax] \
+        @ABSTOL@ [number $mercs::deck::abstol] \
+        @LOADS@ [join $load_words " "] \
         @STOP_CONST@ [number [lindex [dict get $timeline stop] 0]] \
         @STOP_HOLDS@ [lindex [dict get $timeline stop] 1] \
         @START_CONST@ [number [lindex [dict get $timeline start] 0]] \
         @START_HOLDS@ [lindex [dict get $timeline start] 1] \
+        @FIRST_MID_CONST@ [number $first_mid_constant] \
+        @FIRST_MID_HOLDS@ $first_mid_holds \
+        @SECOND_MID_CONST@ [number $second_mid_constant] \
+        @SECOND_MID_HOLDS@ $second_mid_holds \
+        @HALF_COUNT@ $output_half_count \
+        @SLEW_DIVISOR@ $slew_divisor \
         @TSTEP@ [number $tstep] \
         @INPUT_EDGE@ $input_edge \
         @IN_MID@ [dict get $levels input_threshold_pct_$input_edge] \
@@ -203,14 +242,75 @@ proc mercs::deck::write_clocked {dir corner_name cell arc slew loads preset firs
     return [dict create dir $dir loads $load_words timeline $timeline slew $slew vdd $vdd]
 }
 
-# PIN CAPACITANCE
-# Each input in turn rises and falls while the others hold the state its
-# definition names; the charge drawn from the pin's source over each edge is
-# divided by the swing.
+# STEP GRIDS
+# Corners of an idle PWL source at times written for the deck: a constant
+# plus holds, an offset in deck parameters, and gridshift, which moves the
+# whole grid past the coarse run's end.
 
-proc mercs::deck::write_pincap {dir corner_name cell slew} {
+proc mercs::deck::grid_corner {constant holds offset} {
+    set time [number $constant]
+    if {$holds != 0} {
+        append time "+$holds*hold"
+    }
+    if {$offset ne ""} {
+        append time "+$offset"
+    }
+    return "\{$time+gridshift\} 0"
+}
+
+# Around the input's threshold crossing of each measured edge, for ramps
+# long enough that the switching inside the cell is slow.
+proc mercs::deck::input_grid {timeline ramp} {
+    variable input_grid_ramp
+    variable input_divisor
+    variable input_half_count
+    if {$ramp < $input_grid_ramp} {
+        return ""
+    }
+    set spacing [expr {$ramp / $input_divisor}]
+    set corners [list]
+    foreach name {first_mid second_mid} {
+        lassign [dict get $timeline $name] constant holds
+        for {set k -$input_half_count} {$k <= $input_half_count} {incr k} {
+            lappend corners [grid_corner [expr {$constant + $k * $spacing}] $holds ""]
+        }
+    }
+    return "vgridin gridin 0 pwl(0 0 [join $corners " "])\nrgridin gridin 0 1k"
+}
+
+# Around each expected output crossing, spaced by the expected transition.
+proc mercs::deck::output_grid {timeline} {
+    variable output_half_count
+    set corners [list]
+    foreach name {first_mid second_mid} edge {1 2} {
+        lassign [dict get $timeline $name] constant holds
+        for {set k -$output_half_count} {$k <= $output_half_count} {incr k} {
+            set offset [expr {$k < 0 ? "delay$edge-[expr {-$k}]*spacing$edge" : "delay$edge+$k*spacing$edge"}]
+            lappend corners [grid_corner $constant $holds $offset]
+        }
+    }
+    return [join $corners " "]
+}
+
+proc mercs::deck::write_spiceinit {dir} {
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel "set num_threads=1"
+    puts $channel "set ngbehavior=hsa"
+    puts $channel "osdi $mercs::kit_osdi"
+    close $channel
+}
+
+# RECEIVER CAPACITANCE
+# Each input in turn rises and falls while the others hold the state its
+# definition names. Each pin's voltage is written beside its source current
+# so that an edge can be split at the input threshold. The windows hold the
+# times as the deck writes them, and the run goes on one fast ramp past the
+# last window, so that no rounding puts a window's end outside the waveform.
+
+proc mercs::deck::write_receiver {dir corner_name cell slew} {
     variable vdd_ramp
     variable settle_min
+    variable tstep
     set corner [dict get $mercs::corners $corner_name]
     set header [dict get $mercs::headers [dict get $corner header]]
     set definition [dict get $mercs::cells $cell]
@@ -221,6 +321,7 @@ proc mercs::deck::write_pincap {dir corner_name cell slew} {
     set settle [expr {max($settle_min, 10 * $slew)}]
     set inputs [dict get $definition inputs]
 
+    # STIMULUS
     set levels [dict create]
     set edges [dict create]
     foreach pin $inputs {
@@ -244,24 +345,26 @@ proc mercs::deck::write_pincap {dir corner_name cell slew} {
         }
         foreach {from to edge} {0 1 rise 1 0 fall} {
             dict lappend edges $pin [list [list $time 0] $from $to $ramp]
-            lappend windows [list $pin $edge $time [expr {$time + $ramp + $settle}]]
+            lappend windows [list $pin $edge [number $time] [number [expr {$time + $ramp + $settle}]]]
             set time [expr {$time + $ramp + $settle}]
         }
     }
     set sources [list]
-    set currents [list]
+    set vectors [list]
     foreach pin $inputs {
-        lappend sources "v[string tolower $pin] [string tolower $pin] 0 [pwl 0 [dict get $edges $pin]]"
-        lappend currents "i(v[string tolower $pin])"
+        set name [string tolower $pin]
+        lappend sources "v$name $name 0 [pwl 0 [dict get $edges $pin]]"
+        lappend vectors v($name) i(v$name)
     }
 
+    # FILES
     file mkdir $dir
     set channel [open [file join $dir cell.sp] w]
     puts $channel [dict get $mercs::netlists $cell text]
     close $channel
     write_spiceinit $dir
-    set text [fill pincap.sp [list \
-        @TITLE@ "$cell input capacitance, slew [number $slew] s at $corner_name" \
+    set text [fill receiver.sp [list \
+        @TITLE@ "$cell receiver capacitance, slew [number $slew] s at $corner_name" \
         @MODELS@ [dict get $corner models] \
         @NETLIST@ cell.sp \
         @TEMP@ [dict get $corner temperature] \
@@ -270,20 +373,12 @@ proc mercs::deck::write_pincap {dir corner_name cell slew} {
         @SOURCES@ [join $sources \n] \
         @PORTS@ [ports [dict get $mercs::netlists $cell ports]] \
         @CELL@ $cell \
-        @TSTOP@ [number $time] \
+        @TSTOP@ [number [expr {$time + $fast}]] \
         @TMAX@ [number [expr {$ramp / 20.0}]] \
-        @TSTEP@ [number $mercs::deck::tstep] \
-        @CURRENTS@ [join $currents " "]]]
+        @TSTEP@ [number $tstep] \
+        @VECTORS@ [join $vectors " "]]]
     set channel [open [file join $dir deck.sp] w]
     puts -nonewline $channel $text
     close $channel
-    return [dict create dir $dir windows $windows vdd [dict get $corner voltage] slew $slew]
-}
-
-proc mercs::deck::write_spiceinit {dir} {
-    set channel [open [file join $dir .spiceinit] w]
-    puts $channel "set num_threads=1"
-    puts $channel "set ngbehavior=hsa"
-    puts $channel "osdi $mercs::kit_osdi"
-    close $channel
+    return [dict create dir $dir windows $windows vdd [dict get $corner voltage] slew $slew ramp $ramp]
 }

@@ -1,4 +1,8 @@
-namespace eval mercs::liberty {}
+namespace eval mercs::liberty {
+    variable ccs_template ccs_template
+    variable receiver_template receiver_capacitance_template
+    variable current_units {a 1 ma 1e-3 ua 1e-6 na 1e-9}
+}
 
 mercs::define_cmd_args write_liberty {-corner corner_name [-cells pattern] [-sample] [-ccs] filename}
 
@@ -14,9 +18,8 @@ proc mercs::write_liberty {args} {
     if {![dict exists $corners $corner_name]} {
         mercs_error 601 "write_liberty: no corner named $corner_name"
     }
-    if {[dict exists $flags -ccs]} {
-        mercs_error 602 "write_liberty: CCS tables are not built yet"
-    }
+    set ccs [dict exists $flags -ccs]
+    set sample [dict exists $flags -sample]
     set pattern [expr {[dict exists $keys -cells] ? [dict get $keys -cells] : "*"}]
     set corner [dict get $corners $corner_name]
     set header [dict get $headers [dict get $corner header]]
@@ -33,9 +36,9 @@ proc mercs::write_liberty {args} {
         mercs_error 603 "write_liberty: no characterised cell matches '$pattern' at $corner_name"
     }
 
-    set text [liberty::library_header $library $corner_name $corner $header]
+    set text [liberty::library_header $library $corner_name $corner $header $ccs]
     foreach cell $names {
-        append text [liberty::cell_group $cell $corner_name $header]
+        append text [liberty::cell_group $cell $corner_name $header $ccs $sample]
     }
     append text "\}\n"
     file mkdir [file dirname $filename]
@@ -49,6 +52,9 @@ proc mercs::liberty::number {value} {
     set text [format %.6g $value]
     if {[string match *e* $text]} {
         set text [format %.6f $value]
+    }
+    if {$text in {0.000000 -0.000000}} {
+        set text 0
     }
     return $text
 }
@@ -66,7 +72,19 @@ proc mercs::liberty::condition_name {voltage temperature} {
     return "PVT_${volts}V_${degrees}C"
 }
 
-proc mercs::liberty::library_header {library corner_name corner header} {
+proc mercs::liberty::current_scale {header} {
+    variable current_units
+    set text [dict get $header current_unit]
+    if {![regexp {^([0-9.]+)\s*([A-Za-z]+)$} $text -> number unit]
+            || ![dict exists $current_units [string tolower $unit]]} {
+        mercs::mercs_error 604 "write_liberty: CCS needs a current_unit mercs knows, not '$text'"
+    }
+    return [expr {$number * [dict get $current_units [string tolower $unit]]}]
+}
+
+proc mercs::liberty::library_header {library corner_name corner header ccs} {
+    variable ccs_template
+    variable receiver_template
     set voltage [number [dict get $corner voltage]]
     set temperature [number [dict get $corner temperature]]
     set condition [condition_name $voltage $temperature]
@@ -112,6 +130,19 @@ proc mercs::liberty::library_header {library corner_name corner header} {
         "    index_1 (\"[join [lmap value $slews {number $value}] ", "]\");" \
         "    index_2 (\"[join [lmap value $loads {number $value}] ", "]\");" \
         "  \}"
+    if {$ccs} {
+        current_scale $header
+        lappend lines \
+            "  lu_table_template ($receiver_template) \{" \
+            "    variable_1 : input_net_transition;" \
+            "    index_1 (\"[join [lmap value $slews {number $value}] ", "]\");" \
+            "  \}" \
+            "  output_current_template ($ccs_template) \{" \
+            "    variable_1 : input_net_transition;" \
+            "    variable_2 : total_output_net_capacitance;" \
+            "    variable_3 : time;" \
+            "  \}"
+    }
     return "[join $lines \n]\n"
 }
 
@@ -131,7 +162,60 @@ proc mercs::liberty::table {indent group template slews loads values time_scale}
         "$pad\}"] \n]
 }
 
-proc mercs::liberty::cell_group {cell corner_name header} {
+# OUTPUT CURRENT
+# One vector per table point, times in the library's unit from the start of
+# the input ramp, current out of the cell positive. A sample keeps the four
+# corners of the grid.
+proc mercs::liberty::output_current {indent group slews loads rows header sample} {
+    variable ccs_template
+    set pad [string repeat " " $indent]
+    set time_scale [dict get $header time_scale]
+    set current_scale [current_scale $header]
+    set lines [list "$pad$group () \{"]
+    set last_slew [expr {[llength $slews] - 1}]
+    set last_load [expr {[llength $loads] - 1}]
+    set slew_index 0
+    foreach slew $slews row $rows {
+        set load_index 0
+        foreach load $loads vector $row {
+            set corner [expr {$slew_index in [list 0 $last_slew] && $load_index in [list 0 $last_load]}]
+            incr load_index
+            if {$sample && !$corner} {
+                continue
+            }
+            lappend lines \
+                "$pad  vector ($ccs_template) \{" \
+                "$pad    reference_time : [number [expr {[dict get $vector reference_time] / $time_scale}]];" \
+                "$pad    index_1 (\"[number $slew]\");" \
+                "$pad    index_2 (\"[number $load]\");" \
+                "$pad    index_3 (\"[join [lmap time [dict get $vector times] {number [expr {$time / $time_scale}]}] ", "]\");" \
+                "$pad    values (\"[join [lmap current [dict get $vector currents] {number [expr {$current / $current_scale}]}] ", "]\");" \
+                "$pad  \}"
+        }
+        incr slew_index
+    }
+    lappend lines "$pad\}"
+    return [join $lines \n]
+}
+
+# RECEIVER CAPACITANCE
+proc mercs::liberty::receiver_capacitance {indent slews receiver load_scale} {
+    variable receiver_template
+    set pad [string repeat " " $indent]
+    set lines [list "${pad}receiver_capacitance () \{"]
+    foreach {name group} {c1_rise receiver_capacitance1_rise c1_fall receiver_capacitance1_fall
+                          c2_rise receiver_capacitance2_rise c2_fall receiver_capacitance2_fall} {
+        lappend lines \
+            "$pad  $group ($receiver_template) \{" \
+            "$pad    index_1 (\"[join [lmap value $slews {number $value}] ", "]\");" \
+            "$pad    values (\"[join [lmap value [dict get $receiver $name] {number [expr {$value / $load_scale}]}] ", "]\");" \
+            "$pad  \}"
+    }
+    lappend lines "$pad\}"
+    return [join $lines \n]
+}
+
+proc mercs::liberty::cell_group {cell corner_name header ccs sample} {
     set definition [dict get $mercs::cells $cell]
     set result [dict get $mercs::results $corner_name $cell]
     set time_scale [dict get $header time_scale]
@@ -175,6 +259,12 @@ proc mercs::liberty::cell_group {cell corner_name header} {
                     "      capacitance : [number [expr {max($rise, $fall) / $load_scale}]];" \
                     "      rise_capacitance : [number [expr {$rise / $load_scale}]];" \
                     "      fall_capacitance : [number [expr {$fall / $load_scale}]];"
+                if {$ccs} {
+                    if {![dict exists $result pins $pin receiver]} {
+                        mercs::mercs_error 605 "write_liberty: $cell pin $pin has no receiver capacitance for -ccs"
+                    }
+                    lappend lines [receiver_capacitance 6 $slews [dict get $result pins $pin receiver] $load_scale]
+                }
             }
             lappend lines "      max_transition : [number [lindex $slews end]];"
         } else {
@@ -205,6 +295,16 @@ proc mercs::liberty::cell_group {cell corner_name header} {
                         lappend lines [table 8 $group $template $slews $loads [dict get $tables $group] $time_scale]
                     }
                 }
+                foreach group {output_current_rise output_current_fall} {
+                    set edge [string range $group 15 end]
+                    if {!$ccs || ![dict exists $tables cell_$edge]} {
+                        continue
+                    }
+                    if {![dict exists $tables $group]} {
+                        mercs::mercs_error 605 "write_liberty: $cell [dict get $arc name] has no $group for -ccs"
+                    }
+                    lappend lines [output_current 8 $group $slews $loads [dict get $tables $group] $header $sample]
+                }
                 lappend lines "      \}"
             }
         }
@@ -212,4 +312,70 @@ proc mercs::liberty::cell_group {cell corner_name header} {
     }
     lappend lines "  \}"
     return "[join $lines \n]\n"
+}
+
+# READING
+# A written library is read back with the header parser's tokenizer. Groups
+# are {group NAME ARGS BODY}, attributes {simple NAME VALUE} and complex
+# attributes {complex NAME ARGS}.
+
+proc mercs::liberty::read_library {filename} {
+    set text [mercs::kit::read_file $filename]
+    set tokens [mercs::kit::tokenize $text $filename]
+    lassign [mercs::kit::parse_statements $tokens 0 $filename 0] statements index how
+    if {$how ne "end" || [llength $statements] != 1 || [lindex $statements 0 1] ne "library"} {
+        mercs::mercs_error 620 "$filename does not hold one closed library group"
+    }
+    return [lindex $statements 0]
+}
+
+# The groups named `name` directly in a body, optionally with the first
+# argument `argument`.
+proc mercs::liberty::groups {body name {argument ""}} {
+    set found [list]
+    foreach statement $body {
+        lassign $statement kind statement_name arguments
+        if {$kind eq "group" && $statement_name eq $name
+                && ($argument eq "" || [lindex $arguments 0] eq $argument)} {
+            lappend found $statement
+        }
+    }
+    return $found
+}
+
+proc mercs::liberty::group {body name {argument ""}} {
+    set found [groups $body $name $argument]
+    if {[llength $found] != 1} {
+        mercs::mercs_error 621 "[llength $found] groups $name ($argument) where one belongs"
+    }
+    return [lindex $found 0]
+}
+
+proc mercs::liberty::body {group} {
+    return [lindex $group 3]
+}
+
+# Numbers of a complex attribute such as index_1 ("5, 10") or a values list,
+# one list per quoted row.
+proc mercs::liberty::numbers {body name} {
+    foreach statement $body {
+        lassign $statement kind statement_name arguments
+        if {$kind ne "complex" || $statement_name ne $name} {
+            continue
+        }
+        set rows [list]
+        foreach argument $arguments {
+            set row [list]
+            foreach word [split $argument ,] {
+                set word [string trim $word]
+                if {![string is double -strict $word]} {
+                    mercs::mercs_error 622 "$name holds '$word', not a number"
+                }
+                lappend row $word
+            }
+            lappend rows $row
+        }
+        return $rows
+    }
+    mercs::mercs_error 623 "no $name where one belongs"
 }

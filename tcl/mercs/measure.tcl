@@ -195,7 +195,8 @@ proc mercs::measure::edge {data input output input_edge output_edge check_from s
         mercs::mercs_error 525 "output is at [format %.4g $after] V, not settled, when the next input event begins"
     }
     return [dict create delay [expr {$output_time - $input_time}] \
-        transition [expr {($second - $first) * [dict get $header slew_derate]}]]
+        transition [expr {($second - $first) * [dict get $header slew_derate]}] \
+        input_time $input_time span [list $first $second]]
 }
 
 # CHARGE OVER SWING

@@ -9,7 +9,7 @@ namespace eval mercs {
     variable script ""
 
     namespace export read_kit_header define_corner define_template define_cell \
-        define_arc characterize write_liberty
+        define_arc characterize load_results write_liberty replay_ccs
 }
 
 # COMMAND ARGUMENTS
@@ -102,7 +102,7 @@ proc mercs::reset_all {} {
 }
 mercs::reset_all
 
-foreach part {kit define deck pool measure liberty characterize} {
+foreach part {kit define deck pool measure ccs receiver liberty replay characterize} {
     source [file join $mercs::home $part.tcl]
 }
 unset part

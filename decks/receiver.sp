@@ -17,7 +17,8 @@ xdut @PORTS@ @CELL@
 set wr_singlescale
 set wr_vecnames
 tran @TSTEP@ @TSTOP@ 0 @TMAX@ uic
-wrdata pincap @CURRENTS@
+wrdata receiver @VECTORS@
+* MEASURES
 echo "mercs done"
 .endc
 .end

@@ -15,22 +15,71 @@ Every point follows the same sequence:
 3. With the clock idle, the data inputs change, and they are settled 300 ps (or ten of their own slews, whichever is longer) before each measured edge.
 4. The first measured clock edge makes the output fall and the second makes it rise.
 
-The measured clock edges are straight ramps whose thresholded time, over the slew derate, equals the index slew (the full ramp is slew/0.8 with the kit's 10 and 90% thresholds). The set-up edges and the data edges use the template's first slew. The clock stays active for a hold time after each edge, which gives the output time to settle before the next input moves.
+The measured clock edges are straight ramps whose thresholded time, over the slew derate, equals the index slew (the full ramp is slew/0.8 with the kit's 10 and 90% thresholds). The set-up edges and the data edges use the template's first slew. The clock stays active for a hold time after each edge, which gives the output time to settle before the next input moves. The hold is four times the larger delay plus transition of the point before, but not less than 100 ps.
 
-The hold and the maximum time step are adapted inside the deck. A coarse first run at the lightest load (20 ps maximum step, 1 ns hold) measures delay and transition. Each point then uses a maximum step of a twentieth of the smaller output transition of the point before it, and a hold of four times the larger delay plus transition of the point before it, but not less than 100 ps. Loads grow by at most a factor of two along the kit's grid, so the hold keeps a margin of about two. The options are `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`, and each `tran` stores data only from 20 ps before the first measured edge.
+The options are `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9`, and each `tran` stores data only from 20 ps before the first measured edge. The `abstol` of 1 nA sits five decades under the load currents, and the step study below shows that it moves no figure.
+
+### Step control
+
+A maximum step fine enough for a 20 ps output edge would cost thousands of steps over the set-up and the holds, where nothing moves. The deck therefore runs at a 20 ps maximum step and bounds the step only where it matters, with idle PWL sources whose corners ngspice must land on:
+
+- around each measured output edge, 41 corners spaced a thirteenth of the expected output transition, centred on the expected 50% crossing;
+- for input ramps of 100 ps and longer, 25 corners spaced a hundredth of the ramp around the input's threshold crossing, where the clock buffers inside the cell switch slowly.
+
+ngspice cuts the step to a tenth of the spacing after each corner and then grows it again, so the largest step inside a grid is about 0.4 of its spacing. The expected delay and transition come from the point before, extrapolated linearly in load from the last two points. The first point takes them from a coarse run at the same load without grids, which writes no data. When an output edge of a point lands outside its grid, the point runs again once with grids placed from that run, and the measurement rejects a point whose edge still lies outside (MERCS-0723).
+
+The settings come from a step study (`bin/mercs bench/convergence.tcl`, written to `reports/convergence.md`) on DFFHQNx1 at ff_0p77v_0c and ss_0p63v_125c, at 5, 40 and 320 ps and at both ends of the load axis. Halving every step and grid spacing at the same grid widths moves no delay or transition by more than 0.15 %, and the load's charge over each CCS vector by no more than 0.02 %. Doubling every hold and settling time moves nothing by more than 0.13 %, and ngspice's default `abstol` against ours by no more than 0.04 %. The written vector's own charge moves by up to 0.37 % (at ff_0p77v_0c, 5 ps and 0.72 fF, where the fall vector holds four lobes), because the point selection below keeps other samples when the samples change. That misses the study's 0.2 % and stands on `signoff/pending` as `plan:step-study`.
+
+### Measurement
 
 The delay runs from the input's threshold crossing to the output's, at the header's `input_threshold_pct` and `output_threshold_pct`. The transition is the time between the slew thresholds, times `slew_derate_from_library`. A point is an error, and gets no value, if:
 
 - the run's exit status is not 0, or its log holds "aborted", "failed", "error" or "timestep too small" in any case, or lacks the deck's end marker,
 - a waveform file is missing, short, or holds a value that is not a number,
 - the output is more than 1% of VDD from its rail when the input edge starts, or crosses its threshold before that edge,
-- the output misses a threshold, or is more than 1% of VDD from its final rail when the next input event starts.
+- the output misses a threshold, or is more than 1% of VDD from its final rail when the next input event starts,
+- an output edge lies outside its step grid,
+- its CCS vector fails the charge check below.
 
 The model cards' "unrecognized parameter" warnings are expected and removed before the scan. An arc with an erroneous point is left out of the library at that corner and is written to `signoff/pending` with the run folder, and `bin/mercs` then exits with status 1.
 
-## Pin capacitance
+## CCS output current
 
-For each input pin, the other inputs are set to the state the cell definition names for that pin (for DFFHQN: D low while CLK moves, CLK low while D moves). The pin then rises and falls at the template's fourth slew (40 ps), and the charge from its source over each edge and the 300 ps after it, less the steady current before the edge, is divided by VDD. `rise_capacitance` and `fall_capacitance` are the two edges, and `capacitance` is the larger.
+Each point's load current `i(vload)` comes from the same run as its delay. The load is an ideal capacitor in series with a 0 V source, so the current is exactly C dV/dt of the output, and current out of the cell is positive: `output_current_rise` holds mostly positive values and `output_current_fall` mostly negative ones, which is what OpenSTA's `ccs_ceff` integrates.
+
+For each edge the vector runs from the first to the last time `|i|` exceeds 1% of its peak, between the start of the measured input ramp and the next input event. The Miller lobe of opposite sign before the main pulse is therefore kept, and at the lightest load and fastest slew the fall vector holds four lobes. Of the samples in that window the vector keeps the fewest that hold linear interpolation within 1% of the peak current at every sample, always with the peak sample, by a shortest path over feasible segments. Among selections of that count it keeps the one whose net charge error is least, because the chord errors of a minimal selection mostly share one sign. Over the CI sample's 490 vectors (`bin/mercs chars/ci.tcl`) the written charge lies between -0.75% and +0.56% of C dV, with an rms of 0.21%, and every vector holds 15 to 23 points.
+
+`reference_time` is the input's threshold crossing. Every time of a vector is counted from the start of the input ramp, because OpenSTA keeps one reference time per input slew for all loads. Times are written in the library's time unit and currents in its `current_unit`.
+
+Before a vector is written, its charge (the trapezoid over its points) must equal the load capacitance times the output's voltage change between its first and last time in the same run, within 1%, and both the net charge and the peak must have the edge's sign. A vector that fails is an error for its point. The review's light-load case shows why the whole window is kept: at 5 ps and 0.72 fF the main lobe alone misses C dV by 2.4 to 2.6% (`tests/review.test`, review-ccs-1).
+
+`write_liberty -ccs` writes an `output_current_template` (input_net_transition, total_output_net_capacitance, time) in the header and one `vector` per table point in each arc's `output_current_rise` and `output_current_fall`, beside the NLDM tables. With `-sample` only the four corners of the grid are written.
+
+## Receiver capacitance
+
+One receiver deck per cell and input slew drives each input pin in turn, rising and then falling, while the other inputs hold the state the cell definition names for that pin (for DFFHQN: D low while CLK moves, CLK low while D moves). The charge into the pin, less the steady current before the edge, is split at the input threshold. C1 is the charge from the edge's first slew threshold to the input threshold, and C2 from there to its last slew threshold, each over its own voltage step, so for a falling edge C1 runs from 90% down to 50%. They are written in `receiver_capacitance1_rise`, `_fall`, `receiver_capacitance2_rise` and `_fall`, indexed by the template's slews.
+
+The deck at the template's fourth slew (40 ps) also gives the pin capacitance: the charge over each edge and the 300 ps after it, over VDD, is `rise_capacitance` and `fall_capacitance`, and `capacitance` is the larger.
+
+Receiver capacitance depends on slew. On DFFHQNx1, CLK's C2 at 40 ps lies 12 to 26% below its value at 160 ps (`reports/ccs_checks.md`).
+
+## Checks of CCS and receiver capacitance
+
+`bin/mercs chars/ccs_checks.tcl` runs three checks on the CI sample at ss_0p63v_125c and ff_0p77v_125c, and CI fails when one misses:
+
+| check | how | bound |
+|---|---|---|
+| replay | each vector of the four grid corners and the middle point (40 ps, 5.76 fF), both edges, drives the load capacitor alone in ngspice as a PWL current; delay from `reference_time` and transition against the library's NLDM entry | 5% or 2 ps |
+| OpenSTA point | DFFHQNx1 CLK to QN at 250 ps and 35 fF, off the grid in both axes and in the last interval, timed by `report_checks` under `ccs_ceff` against a direct ngspice run; the default calculator on the NLDM tables is printed beside it | 5% or 2 ps |
+| receiver second method | a ramp four times slower than the 40 ps capacitance slew into the same state, with the charges taken by ngspice's own `meas ... integ`, against the library's entry at the slower ramp's slew (160 ps) | 10% |
+
+OpenSTA uses the CCS tables only when the output has a driver parasitic, so the point loads QN with a pi model (`sta::set_pi_model`) in place of `set_load`, and the check fails unless OpenSTA prints its `ccs_dcalc` lines. Its `report_dcalc` crashes under `ccs_ceff`, so the arrival is read from `report_checks`. This OpenSTA reads a pin's `receiver_capacitance` group without using it.
+
+The second method is compared at the slower ramp's own slew because the 40 ps entries differ from a 160 ps ramp by up to 26% on a correct library, while the two methods agree within 0.2% at the same slew.
+
+## Cost
+
+`bin/mercs bench/cost.tcl` runs one of our decks (40 ps, seven loads) and `signoff`'s own arcs deck for DFFHQNx1 at tt_0p70v_25c side by side and reports CPU seconds a point for each (`reports/bench.md`). A point of ours measures both output edges with their CCS vectors; each run of `signoff`'s deck counts as a point. Ours costs 2.4 times as much, above the bar of 1.5, so `plan:bench` stays on `signoff/pending`. The same report splits a point's timepoints into those before the stored window (power-up and state setting) and those of the two measured edges, where the grids that make the transitions converge cost most.
 
 ## Side states
 
