@@ -34,6 +34,15 @@ library (asap7sc7p5t_SEQ_RVT_ss_0p63v_125c_mercs) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
+  lu_table_template (receiver_capacitance_template) {
+    variable_1 : input_net_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  output_current_template (ccs_template) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    variable_3 : time;
+  }
   cell (DFFHQNx1_ASAP7_75t_R) {
     area : 0.2916;
     pg_pin (VDD) {
@@ -53,9 +62,27 @@ library (asap7sc7p5t_SEQ_RVT_ss_0p63v_125c_mercs) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.443178;
-      rise_capacitance : 0.443178;
+      capacitance : 0.443181;
+      rise_capacitance : 0.443181;
       fall_capacitance : 0.442948;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.300082, 0.304659, 0.310211, 0.316756, 0.323847, 0.330899, 0.338188");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.302678, 0.308272, 0.314839, 0.321764, 0.328802, 0.336457, 0.345371");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.31761, 0.337501, 0.374956, 0.446138, 0.55808, 0.601594, 0.606873");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.309151, 0.327513, 0.361434, 0.424343, 0.520739, 0.573988, 0.599138");
+        }
+      }
       max_transition : 320;
     }
     pin (D) {
@@ -64,7 +91,25 @@ library (asap7sc7p5t_SEQ_RVT_ss_0p63v_125c_mercs) {
       related_ground_pin : VSS;
       capacitance : 0.524842;
       rise_capacitance : 0.524842;
-      fall_capacitance : 0.521833;
+      fall_capacitance : 0.521841;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.388821, 0.395799, 0.40288, 0.412957, 0.42997, 0.460449, 0.49737");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.38741, 0.397918, 0.412404, 0.436312, 0.467605, 0.483307, 0.491418");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.449163, 0.509257, 0.557397, 0.59616, 0.639024, 0.631067, 0.60048");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.453601, 0.49886, 0.51717, 0.543621, 0.574852, 0.589207, 0.587767");
+        }
+      }
       max_transition : 320;
     }
     pin (QN) {
@@ -81,53 +126,113 @@ library (asap7sc7p5t_SEQ_RVT_ss_0p63v_125c_mercs) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "73.0516, 81.2378, 94.6477, 117.067, 157.28, 235.475, 391.152", \
-            "74.5142, 82.7037, 96.1049, 118.528, 158.729, 236.935, 392.593", \
-            "77.6527, 85.8403, 99.198, 121.562, 161.809, 240.014, 395.675", \
-            "83.9352, 92.1226, 105.513, 127.876, 167.996, 246.24, 401.917", \
-            "95.0459, 103.236, 116.647, 139.076, 179.197, 257.271, 412.987", \
-            "111.755, 119.952, 133.371, 155.823, 195.98, 274.046, 429.603", \
-            "135.957, 144.163, 157.58, 180.037, 220.21, 298.3, 453.714" \
+            "73.0392, 81.2289, 94.5943, 117.016, 157.223, 235.45, 391.127", \
+            "74.4987, 82.6918, 96.1039, 118.489, 158.709, 236.921, 392.583", \
+            "77.5725, 85.7516, 99.1914, 121.594, 161.777, 240.021, 395.654", \
+            "83.823, 92.0214, 105.385, 127.845, 168.027, 246.265, 401.889", \
+            "94.8974, 103.077, 116.409, 138.94, 179.171, 257.309, 412.891", \
+            "111.793, 120.003, 133.287, 155.717, 196.005, 274.202, 429.859", \
+            "135.959, 144.179, 157.486, 179.911, 220.215, 298.431, 454.094" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "30.3185, 41.966, 62.8853, 103.379, 185.808, 354.164, 695.699", \
-            "30.2964, 41.9697, 62.8972, 103.374, 185.817, 354.174, 695.716", \
-            "30.2808, 41.9567, 62.895, 103.361, 185.79, 354.177, 695.678", \
-            "30.2731, 41.9416, 62.8606, 103.384, 185.806, 354.192, 695.725", \
-            "30.314, 41.9634, 62.8995, 103.392, 185.806, 354.197, 695.693", \
-            "30.3142, 41.9629, 62.9069, 103.414, 185.836, 354.151, 695.694", \
-            "30.3619, 42.0332, 62.9697, 103.416, 185.846, 354.203, 695.73" \
+            "30.2295, 41.9062, 62.8963, 103.412, 185.962, 354.3, 695.811", \
+            "30.2305, 41.9042, 62.8789, 103.421, 185.891, 354.302, 695.814", \
+            "30.2297, 41.9041, 62.8824, 103.422, 185.962, 354.303, 695.811", \
+            "30.2282, 41.8999, 62.89, 103.41, 185.881, 354.302, 695.815", \
+            "30.2337, 41.9058, 62.8937, 103.404, 185.901, 354.303, 695.814", \
+            "30.2336, 41.9214, 62.9049, 103.418, 185.894, 354.309, 695.81", \
+            "30.2898, 41.9727, 62.9609, 103.451, 185.967, 354.313, 695.803" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "74.82, 83.8781, 98.1235, 118.874, 152.86, 215.252, 337.499", \
-            "76.3038, 85.3579, 99.609, 120.354, 154.339, 216.749, 338.991", \
-            "79.4543, 88.5134, 102.712, 123.406, 157.43, 219.831, 342.079", \
-            "85.7374, 94.7967, 109.011, 129.696, 163.609, 226.027, 348.309", \
-            "96.8746, 105.931, 120.199, 140.934, 174.811, 237.142, 359.396", \
-            "113.681, 122.722, 136.976, 157.768, 191.715, 253.949, 376.055", \
-            "138.087, 147.097, 161.344, 182.147, 216.162, 278.452, 400.37" \
+            "74.8082, 83.8648, 98.0986, 118.83, 152.781, 215.204, 337.426", \
+            "76.3036, 85.3614, 99.5963, 120.361, 154.274, 216.707, 338.918", \
+            "79.3784, 88.4397, 102.667, 123.462, 157.383, 219.781, 342.046", \
+            "85.583, 94.6385, 108.902, 129.722, 163.639, 226.01, 348.247", \
+            "96.6572, 105.716, 119.932, 140.788, 174.806, 237.155, 359.376", \
+            "113.638, 122.692, 136.903, 157.674, 191.682, 254.105, 376.386", \
+            "138.035, 147.076, 161.24, 182.042, 216.092, 278.551, 400.845" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "33.6595, 43.8755, 59.9845, 88.8744, 145.626, 262.941, 505.308", \
-            "33.6765, 43.86, 59.9916, 88.876, 145.626, 262.957, 505.323", \
-            "33.6472, 43.8912, 59.9975, 88.8834, 145.629, 262.972, 505.291", \
-            "33.6763, 43.9084, 60.0123, 88.8957, 145.598, 262.946, 505.299", \
-            "33.7479, 43.9552, 60.0647, 88.9337, 145.604, 262.971, 505.319", \
-            "33.7883, 44.008, 60.0736, 88.9593, 145.653, 262.997, 505.334", \
-            "33.8637, 44.0427, 60.1759, 89.0027, 145.692, 262.98, 505.217" \
+            "33.581, 43.8178, 59.9268, 88.813, 145.607, 262.988, 505.318", \
+            "33.5797, 43.8199, 59.9211, 88.8114, 145.582, 262.983, 505.311", \
+            "33.5871, 43.8279, 59.9201, 88.8181, 145.573, 262.972, 505.315", \
+            "33.6065, 43.8373, 59.9452, 88.8297, 145.608, 262.99, 505.293", \
+            "33.652, 43.8979, 59.9864, 88.8684, 145.617, 262.998, 505.278", \
+            "33.7124, 43.9437, 60.0326, 88.8715, 145.634, 263.012, 505.318", \
+            "33.7634, 44.0138, 60.1061, 88.9452, 145.671, 263.04, 505.298" \
           );
+        }
+        output_current_rise () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0399996, 0.11704, 6.26528, 6.35699, 7.215, 9.41353, 43.4866, 48.6135, 51.8132, 55.711, 63.169, 67.3447, 71.7537, 76.2315, 76.3595, 80.0044, 83.6416, 85.2148, 93.1468, 97.1145, 101.96, 109.419, 118.934");
+            values ("0.000144435, 0.000381201, -0.00049517, -0.000784641, -0.000414659, -0.000004, -0.0001946, 0.000452244, 0.00150567, 0.00377797, 0.00972982, 0.0122546, 0.0138756, 0.0144432, 0.0144435, 0.0139916, 0.0125179, 0.011515, 0.00536303, 0.0030296, 0.00143988, 0.000466956, 0.000144435");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.10435, 7.18189, 46.6097, 52.6215, 57.4155, 68.2962, 76.4212, 88.8952, 109.514, 129.263, 144.054, 265.567, 445.023, 767.087, 903.391, 1062.85, 1245.46, 1557.31");
+            values ("0.000484075, -0.00100685, -0.000694708, 0.00260204, 0.0077017, 0.0215594, 0.0290571, 0.0375447, 0.0450956, 0.0479939, 0.0484075, 0.0453289, 0.0375321, 0.0162043, 0.0094428, 0.00472238, 0.00205998, 0.000484075");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("292.553, 301.751, 307.473, 311.132, 314.509, 324.109, 328.581, 331.552, 336.017, 337.618, 341.503, 344.702, 353.212, 356.94, 361.829, 368.592, 378.815");
+            values ("-0.000144023, -0.000243665, 0.000298524, 0.00135911, 0.00313896, 0.0105149, 0.0128764, 0.013836, 0.0144023, 0.0143282, 0.0134149, 0.0117171, 0.00519404, 0.00303096, 0.00142833, 0.000511604, 0.000144023");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("279.722, 302.888, 308.81, 313.619, 322.783, 331.124, 346.201, 368.512, 381.928, 405.7, 525.401, 704.864, 1026.94, 1186.41, 1345.87, 1535.33, 1817.1");
+            values ("-0.000484187, -0.0012934, 0.000234038, 0.00375693, 0.0150571, 0.0246513, 0.0361736, 0.044826, 0.0473615, 0.0484187, 0.0453291, 0.0375321, 0.0162035, 0.00856019, 0.00425579, 0.00179417, 0.000484187");
+          }
+        }
+        output_current_fall () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0593179, 0.37841, 6.25, 6.3697, 9.37066, 22.78, 38.8004, 44.2753, 50.3855, 66.3554, 72.8893, 76.793, 83.1599, 85.9352, 88.8475, 92.0484, 97.1699, 100.357, 104.176, 109.254, 117.642");
+            values ("0.000127226, 0.000409115, -0.000589088, -0.000921175, -0.00011573, 0.000844177, 0.000126038, -0.000660972, -0.00255808, -0.00961376, -0.0115073, -0.0122173, -0.0127226, -0.0124211, -0.0112164, -0.00879663, -0.0044043, -0.00251952, -0.00121083, -0.0004567, -0.000127226");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.165464, 6.35915, 26.7435, 41.4088, 48.3951, 74.0549, 89.9205, 101.092, 113.444, 132.321, 147.768, 190.021, 220.021, 345.176, 433.753, 641.197, 732.063, 840.929, 969.795, 1153.37");
+            values ("0.000585308, -0.0013461, 0.00251093, 0.00129937, -0.00201668, -0.0230622, -0.032389, -0.0403961, -0.0477899, -0.0541571, -0.0567891, -0.0585308, -0.058229, -0.0538658, -0.0467908, -0.0191911, -0.0108491, -0.00521094, -0.00212901, -0.000585308");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("269.243, 291.569, 300.898, 306.318, 312.579, 326.005, 329.682, 336.662, 342.917, 346.114, 348.17, 350.45, 356.986, 360.174, 364.04, 369.324, 377.793");
+            values ("0.000127055, 0.00031889, -0.000091, -0.00110693, -0.00326929, -0.00937898, -0.0106211, -0.0121473, -0.0127055, -0.0123833, -0.0116372, -0.0102017, -0.00463134, -0.00266863, -0.00127601, -0.00046171, -0.000127055");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("271.749, 292.138, 303.501, 311.494, 331.455, 373.724, 391.971, 408.411, 450.306, 571.178, 609.469, 694.051, 901.505, 992.377, 1101.25, 1230.12, 1413.76");
+            values ("0.00058491, 0.00172021, 0.000332134, -0.00413153, -0.0209874, -0.0477562, -0.0539816, -0.0566507, -0.058491, -0.0555294, -0.0536425, -0.0467904, -0.0191896, -0.0108478, -0.00521005, -0.00212855, -0.00058491");
+          }
         }
       }
     }

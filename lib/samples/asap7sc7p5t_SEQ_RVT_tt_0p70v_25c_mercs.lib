@@ -34,6 +34,15 @@ library (asap7sc7p5t_SEQ_RVT_tt_0p70v_25c_mercs) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
+  lu_table_template (receiver_capacitance_template) {
+    variable_1 : input_net_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  output_current_template (ccs_template) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    variable_3 : time;
+  }
   cell (DFFHQNx1_ASAP7_75t_R) {
     area : 0.2916;
     pg_pin (VDD) {
@@ -55,16 +64,52 @@ library (asap7sc7p5t_SEQ_RVT_tt_0p70v_25c_mercs) {
       related_ground_pin : VSS;
       capacitance : 0.469774;
       rise_capacitance : 0.469774;
-      fall_capacitance : 0.469478;
+      fall_capacitance : 0.469477;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.323192, 0.328921, 0.335378, 0.342171, 0.348809, 0.355566, 0.363245");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.32706, 0.333227, 0.339314, 0.344677, 0.349577, 0.354587, 0.359962");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.347206, 0.379218, 0.441086, 0.549168, 0.6268, 0.642955, 0.633605");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.339137, 0.365567, 0.41525, 0.504287, 0.589068, 0.639591, 0.635378");
+        }
+      }
       max_transition : 320;
     }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.552983;
-      rise_capacitance : 0.552983;
-      fall_capacitance : 0.550686;
+      capacitance : 0.552982;
+      rise_capacitance : 0.552982;
+      fall_capacitance : 0.55069;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.424025, 0.430286, 0.437277, 0.447652, 0.465819, 0.498377, 0.527607");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.421612, 0.429606, 0.439924, 0.456847, 0.484521, 0.503323, 0.512532");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.512261, 0.566504, 0.603947, 0.657412, 0.667474, 0.647701, 0.625667");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.510014, 0.538897, 0.565629, 0.61389, 0.630195, 0.6293, 0.627905");
+        }
+      }
       max_transition : 320;
     }
     pin (QN) {
@@ -81,53 +126,113 @@ library (asap7sc7p5t_SEQ_RVT_tt_0p70v_25c_mercs) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.9268, 53.9921, 62.2427, 75.9184, 100.215, 147.165, 240.516", \
-            "50.3736, 55.4388, 63.6845, 77.3688, 101.652, 148.601, 241.961", \
-            "53.3976, 58.4632, 66.701, 80.3535, 104.636, 151.59, 244.953", \
-            "59.049, 64.1162, 72.362, 86.0195, 110.25, 157.195, 250.573", \
-            "67.8036, 72.8738, 81.1319, 94.8126, 119.053, 165.913, 259.265", \
-            "80.1685, 85.2428, 93.5009, 107.183, 131.445, 178.306, 271.563", \
-            "97.3046, 102.384, 110.64, 124.333, 148.6, 195.491, 288.708" \
+            "48.9158, 53.9856, 62.2109, 75.8976, 100.194, 147.14, 240.496", \
+            "50.3605, 55.4304, 63.6539, 77.3453, 101.652, 148.591, 241.943", \
+            "53.3428, 58.4176, 66.6298, 80.3434, 104.638, 151.574, 244.925", \
+            "58.9736, 64.0418, 72.251, 85.9927, 110.269, 157.203, 250.571", \
+            "67.6721, 72.762, 80.9553, 94.6835, 119.022, 165.973, 259.311", \
+            "80.1642, 85.2426, 93.4376, 107.13, 131.431, 178.417, 271.786", \
+            "97.2848, 102.37, 110.574, 124.275, 148.597, 195.564, 288.925" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.5012, 25.5749, 38.1556, 62.2341, 111.024, 210.637, 413.078", \
-            "18.5078, 25.5729, 38.1537, 62.227, 111.004, 210.671, 413.078", \
-            "18.4999, 25.5648, 38.1631, 62.2299, 111.023, 210.679, 413.08", \
-            "18.4985, 25.5558, 38.1627, 62.2336, 111.023, 210.652, 413.055", \
-            "18.5126, 25.5831, 38.1725, 62.2425, 111.027, 210.681, 413.085", \
-            "18.523, 25.5935, 38.1786, 62.2366, 111.013, 210.653, 413.031", \
-            "18.5461, 25.6125, 38.2032, 62.2742, 111.032, 210.663, 413.04" \
+            "18.4558, 25.5364, 38.1461, 62.2726, 111.085, 210.757, 413.238", \
+            "18.4559, 25.5362, 38.1504, 62.2723, 111.081, 210.757, 413.238", \
+            "18.4563, 25.536, 38.145, 62.2691, 111.088, 210.757, 413.238", \
+            "18.4584, 25.5374, 38.1499, 62.2746, 111.087, 210.759, 413.241", \
+            "18.4643, 25.5448, 38.1469, 62.2826, 111.074, 210.76, 413.239", \
+            "18.4771, 25.5575, 38.1554, 62.2644, 111.066, 210.753, 413.246", \
+            "18.4944, 25.5753, 38.1869, 62.3187, 111.08, 210.742, 413.241" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.1615, 53.6836, 62.4021, 75.4031, 97.0198, 137.111, 215.93", \
-            "49.627, 55.1543, 63.8643, 76.8641, 98.4898, 138.578, 217.397", \
-            "52.6715, 58.1958, 66.8998, 79.8657, 101.482, 141.57, 220.406", \
-            "58.4123, 63.9389, 72.6457, 85.6165, 107.185, 147.278, 226.132", \
-            "67.3834, 72.9018, 81.6283, 94.6338, 116.212, 156.221, 235.061", \
-            "80.1103, 85.6246, 94.35, 107.374, 128.991, 169.007, 247.719", \
-            "97.9538, 103.446, 112.155, 125.177, 146.821, 186.861, 265.54" \
+            "48.162, 53.6871, 62.3908, 75.3825, 96.9881, 137.06, 215.894", \
+            "49.6284, 55.1556, 63.8551, 76.8543, 98.45, 138.544, 217.356", \
+            "52.6309, 58.1597, 66.8487, 79.8622, 101.466, 141.547, 220.38", \
+            "58.3434, 63.8683, 72.5603, 85.569, 107.204, 147.252, 226.104", \
+            "67.2597, 72.791, 81.4709, 94.477, 116.168, 156.22, 235.038", \
+            "80.1053, 85.6201, 94.2818, 107.318, 128.954, 169.063, 247.927", \
+            "97.9491, 103.44, 112.102, 125.113, 146.768, 186.899, 265.756" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.6954, 26.1, 36.4527, 55.2654, 92.4003, 168.968, 326.472", \
-            "19.695, 26.0971, 36.4516, 55.2628, 92.4259, 168.967, 326.477", \
-            "19.7082, 26.1118, 36.4596, 55.2892, 92.402, 168.973, 326.397", \
-            "19.723, 26.1383, 36.4787, 55.3028, 92.4113, 168.962, 326.481", \
-            "19.7429, 26.1378, 36.4911, 55.2886, 92.4086, 168.957, 326.434", \
-            "19.8084, 26.2157, 36.5535, 55.3454, 92.4625, 168.976, 326.476", \
-            "19.858, 26.2561, 36.5883, 55.3696, 92.4403, 168.965, 326.482" \
+            "19.6387, 26.0508, 36.4218, 55.2373, 92.4336, 169.013, 326.544", \
+            "19.6388, 26.0583, 36.4223, 55.2367, 92.4303, 169.002, 326.618", \
+            "19.6503, 26.0655, 36.4293, 55.2409, 92.4204, 169.02, 326.642", \
+            "19.6766, 26.0921, 36.451, 55.2523, 92.4397, 169.023, 326.618", \
+            "19.6883, 26.1055, 36.4628, 55.2628, 92.435, 169.022, 326.549", \
+            "19.7465, 26.1692, 36.5239, 55.3347, 92.4888, 169.028, 326.543", \
+            "19.8029, 26.2157, 36.5562, 55.3254, 92.4725, 169.045, 326.549" \
           );
+        }
+        output_current_rise () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0932231, 6.29513, 9.34121, 32.0854, 34.9403, 37.2253, 39.107, 43.7663, 46.4481, 49.2149, 52.2126, 54.2966, 56.4664, 57.871, 63.4895, 65.3294, 67.8598, 72.3245, 77.8105");
+            values ("0.000257889, -0.00065224, 0.000112505, -0.000591388, 0.000562037, 0.00299147, 0.00650883, 0.0175139, 0.0220033, 0.0247735, 0.0257889, 0.0252204, 0.0231155, 0.0206709, 0.00770332, 0.0048213, 0.00244932, 0.000775293, 0.000257889");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("5.2521, 31.1021, 34.8204, 37.5453, 48.0643, 55.8697, 57.677, 63.9495, 74.7194, 88.2782, 95.705, 155.514, 163.514, 277.699, 502.523, 597.162, 723.348, 929.222");
+            values ("-0.000893293, -0.00334753, -0.00113512, 0.00442891, 0.042624, 0.060772, 0.0645134, 0.0727435, 0.083901, 0.0887903, 0.0893293, 0.0850185, 0.0842098, 0.0691727, 0.0240029, 0.0121329, 0.00458097, 0.000893293");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("267.393, 274.8, 278.567, 281.258, 283.388, 289.075, 291.608, 294.526, 297.481, 300.013, 301.784, 302.786, 308.512, 310.917, 313.429, 317.191, 323.102");
+            values ("-0.000257077, -0.000691773, -0.000213078, 0.00153917, 0.00458672, 0.0176668, 0.0218642, 0.0247454, 0.0257077, 0.0248595, 0.0229664, 0.0212948, 0.00817883, 0.00442153, 0.0022556, 0.000851393, 0.000257077");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("261.551, 276.322, 280.184, 283.786, 292.071, 295.111, 305.027, 309.251, 319.961, 333.628, 341.018, 406.158, 521.044, 523.044, 747.85, 842.482, 968.657, 1174.54");
+            values ("-0.000893174, -0.00346478, -0.000976976, 0.00740432, 0.0386389, 0.0474036, 0.0679191, 0.0726566, 0.0837854, 0.0887732, 0.0893174, 0.0844918, 0.0694938, 0.0691659, 0.0239991, 0.0121314, 0.00458077, 0.000893174");
+          }
+        }
+        output_current_fall () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0588736, 0.17222, 6.65772, 8.23031, 10.2041, 16.656, 29.7531, 32.2548, 35.5417, 42.814, 46.6529, 50.6263, 54.3552, 56.2502, 57.705, 59.4858, 61.9963, 63.8072, 65.9311, 68.8814, 74.5824");
+            values ("0.000237543, 0.000509766, -0.00092807, -0.000095, 0.000137762, 0.00149682, 0, -0.00147848, -0.00516338, -0.016488, -0.0205369, -0.0229347, -0.0237543, -0.0231312, -0.0213909, -0.0171943, -0.00990501, -0.00585627, -0.00293915, -0.00109297, -0.000237543");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("5.19488, 5.54493, 9.70199, 18.0617, 25.5878, 30.7686, 35.111, 47.7393, 71.635, 82.7728, 98.812, 121.161, 145.982, 226.33, 280.85, 402.705, 464.334, 530.658, 618.85, 748.078");
+            values ("-0.00101392, -0.00119235, -0.00097409, 0.00428377, 0.00432482, 0.00189552, -0.00590988, -0.0397982, -0.082481, -0.0933518, -0.0997186, -0.101392, -0.100473, -0.0921496, -0.0798559, -0.0362556, -0.0202078, -0.0102417, -0.00403251, -0.00101392");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("253.53, 271.681, 276.283, 279.564, 283.043, 289.212, 292.295, 296.508, 296.825, 300.836, 302.175, 303.942, 305.466, 308.755, 310.808, 313.029, 316.278, 321.311");
+            values ("0.000236858, 0.000476988, -0.000071, -0.0020693, -0.00615598, -0.0158976, -0.0194529, -0.0224606, -0.0226118, -0.0236858, -0.0234776, -0.0220498, -0.0190433, -0.00971111, -0.00530471, -0.00255435, -0.000869348, -0.000236858");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("254.443, 271.341, 278.058, 282.8, 294.6, 318.459, 329.738, 345.661, 368.026, 451.496, 467.162, 521.433, 667.433, 728.136, 793.516, 876.634, 994.822");
+            values ("0.00101379, 0.00303066, 0.000389073, -0.00845471, -0.0398868, -0.0825624, -0.0934619, -0.0997121, -0.101379, -0.0952317, -0.0930849, -0.0815646, -0.0307814, -0.0170167, -0.00864844, -0.00358543, -0.00101379");
+          }
         }
       }
     }

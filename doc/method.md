@@ -79,7 +79,7 @@ The second method is compared at the slower ramp's own slew because the 40 ps en
 
 ## Cost
 
-`bin/mercs bench/cost.tcl` runs one of our decks (40 ps, seven loads) and `signoff`'s own arcs deck for DFFHQNx1 at tt_0p70v_25c side by side and reports CPU seconds a point for each (`reports/bench.md`). A point of ours measures both output edges with their CCS vectors; each run of `signoff`'s deck counts as a point. Ours costs 2.4 times as much, above the bar of 1.5, so `plan:bench` stays on `signoff/pending`. The same report splits a point's timepoints into those before the stored window (power-up and state setting) and those of the two measured edges, where the grids that make the transitions converge cost most.
+`bin/mercs bench/cost.tcl` runs one of our decks (40 ps, seven loads) and `signoff`'s own arcs deck for DFFHQNx1 at tt_0p70v_25c side by side and reports CPU seconds a point for each (`reports/bench.md`). A point of ours measures both output edges with their CCS vectors; each run of `signoff`'s deck counts as a point. Ours costs 2.26 times as much (the median of three rounds), above the bar of 1.5, so `plan:bench` stays on `signoff/pending`. The same report splits a point's timepoints into those before the stored window (power-up and state setting) and those of the two measured edges, where the grids that make the transitions converge cost most.
 
 ## Side states
 
