@@ -22,6 +22,18 @@ namespace eval mercs::replay {
     variable current_units {a 1 ma 1e-3 ua 1e-6 na 1e-9}
 }
 
+# REPORT
+# Writes the lines to a file in the run folder and prints them.
+proc mercs::replay::write_report {dir name lines} {
+    file mkdir $dir
+    set report [file join $dir $name]
+    set channel [open $report w]
+    puts $channel [join $lines \n]
+    close $channel
+    puts [join $lines \n]
+    return $report
+}
+
 # BOUND
 
 proc mercs::replay::bound {reference} {
@@ -99,13 +111,7 @@ proc mercs::replay_ccs {args} {
         }
     }
 
-    # REPORT
-    file mkdir $base
-    set report [file join $base replay.txt]
-    set channel [open $report w]
-    puts $channel [join $lines \n]
-    close $channel
-    puts [join $lines \n]
+    set report [replay::write_report $base replay.txt $lines]
     if {[llength $misses]} {
         mercs_error 875 "replay_ccs: [llength $misses] of [llength $cases] points missed ([pool::relative $report]): [join $misses "; "]"
     }
@@ -625,12 +631,7 @@ proc mercs::replay::sta_point {library {corner_name ss_0p63v_125c} {slew 250e-12
             [expr {$reference * 1e12}] [expr {$ccs * 1e12}] [expr {($ccs - $reference) * 1e12}] \
             [expr {$table * 1e12}] [expr {($table - $reference) * 1e12}] $result]
     }
-    file mkdir $dir
-    set report [file join $dir sta_point.txt]
-    set channel [open $report w]
-    puts $channel [join $lines \n]
-    close $channel
-    puts [join $lines \n]
+    set report [write_report $dir sta_point.txt $lines]
     if {[llength $misses]} {
         mercs::mercs_error 887 "sta_point: [join $misses "; "] ([mercs::pool::relative $report])"
     }
