@@ -88,7 +88,7 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - The wider figure is withdrawn. Every class is held to the specification's bounds; a class that misses is left out of the written report and listed on ``signoff/pending`` by name with its measured error.
      - not built: ``plan:prediction-bounds``
    * - 16
-     - The receiver second method as first written, a ramp four times slower than the 40 ps capacitance slew compared with the library's 40 ps entries, misses on a correct DFFHQNx1 library: CLK's C2 is 12 to 26% higher at 160 ps, while ngspice's own integration and ours agree within 0.2% at one slew.
+     - The receiver second method as first written, a ramp four times slower than the 40 ps capacitance slew compared with the library's 40 ps entries, misses on a correct DFFHQNx1 library: CLK's C2 is 26% higher at 160 ps than at 40 ps at ss_0p63v_125c, and D's C1 10% higher, while ngspice's own integration and ours agree within 0.2% at one slew (``reports/ccs_checks.md``).
      - medium
      - The slower ramp is compared with the library's entry at its own slew (160 ps); the 40 ps entry is printed beside it for information.
      - ``chars/ccs_checks.tcl`` (``reports/ccs_checks.md``); ``tests/receiver.test`` receiver-26 to receiver-30; the ``c1_c2_swap`` fault in ``signoff/ci.toml``
@@ -103,7 +103,7 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - The point loads QN with a pi model, and fails unless OpenSTA prints its ``ccs_dcalc`` lines (MERCS-0883).
      - ``tests/replay.test`` replay-sta-3
    * - 19
-     - A maximum step of a twentieth of the output transition over the whole run cost 2.2 to 2.7 CPU seconds a point and still moved the light-load transition by 0.4% when halved.
+     - A maximum step of a twentieth of the output transition over the whole run cost 2.2 to 2.7 CPU seconds a point (``reports/ci_sample.md`` at commit 391aa97 and the release run of that landing), most of it on power-up, state setting and holds where nothing moves.
      - medium
      - A 20 ps maximum step with step grids around each measured edge, ``abstol=1e-9``, all chosen by a step study.
      - ``bench/convergence.tcl`` (``reports/convergence.md``); ``bench/cost.tcl`` (``reports/bench.md``); ``tests/deck.test`` grid-1, grid-2; ``tests/pool.test`` points-5

@@ -28,7 +28,7 @@ A maximum step fine enough for a 20 ps output edge would cost thousands of steps
 
 ngspice cuts the step to a tenth of the spacing after each corner and then grows it again, so the largest step inside a grid is about 0.4 of its spacing. The expected delay and transition come from the point before, extrapolated linearly in load from the last two points. The first point takes them from a coarse run at the same load without grids, which writes no data. When an output edge of a point lands outside its grid, the point runs again once with grids placed from that run, and the measurement rejects a point whose edge still lies outside (MERCS-0723).
 
-The settings come from a step study (`bin/mercs bench/convergence.tcl`, written to `reports/convergence.md`) on DFFHQNx1 at ff_0p77v_0c and ss_0p63v_125c, at 5, 40 and 320 ps and at both ends of the load axis. Halving every step and grid spacing at the same grid widths moves no delay or transition by more than 0.15 %, and the load's charge over each CCS vector by no more than 0.02 %. Doubling every hold and settling time moves nothing by more than 0.13 %, and ngspice's default `abstol` against ours by no more than 0.04 %. The written vector's own charge moves by up to 0.37 % (at ff_0p77v_0c, 5 ps and 0.72 fF, where the fall vector holds four lobes), because the point selection below keeps other samples when the samples change. That misses the study's 0.2 % and stands on `signoff/pending` as `plan:step-study`.
+The settings come from a step study (`bin/mercs bench/convergence.tcl`, written to `reports/convergence.md`) on DFFHQNx1 at ff_0p77v_0c and ss_0p63v_125c, at 5, 40 and 320 ps and at both ends of the load axis. Halving every step and grid spacing at the same grid widths moves no delay or transition by more than 0.15 %, and the load's charge over each CCS vector by no more than 0.02 %. Doubling every hold and settling time moves no delay or transition by more than 0.12 % and no charge by more than 0.19 %. Taking ngspice's default `abstol` in place of ours moves no delay, transition or load charge by more than 0.04 %. The written vector's own charge moves by up to 0.33 % when the step is halved and 0.37 % with the default `abstol` (both at ff_0p77v_0c, 5 ps and 0.72 fF, where the fall vector holds four lobes), because the point selection below keeps other samples when the samples change. That misses the study's 0.2 % and stands on `signoff/pending` as `plan:step-study`.
 
 ### Measurement
 
@@ -61,7 +61,7 @@ One receiver deck per cell and input slew drives each input pin in turn, rising 
 
 The deck at the template's fourth slew (40 ps) also gives the pin capacitance: the charge over each edge and the 300 ps after it, over VDD, is `rise_capacitance` and `fall_capacitance`, and `capacitance` is the larger.
 
-Receiver capacitance depends on slew. On DFFHQNx1, CLK's C2 at 40 ps lies 12 to 26% below its value at 160 ps (`reports/ccs_checks.md`).
+Receiver capacitance depends on slew. On DFFHQNx1, CLK's C2 at 40 ps lies 26% below its value at 160 ps at ss_0p63v_125c, and 5 to 12% below at ff_0p77v_125c (`reports/ccs_checks.md`).
 
 ## Checks of CCS and receiver capacitance
 
@@ -75,7 +75,7 @@ Receiver capacitance depends on slew. On DFFHQNx1, CLK's C2 at 40 ps lies 12 to 
 
 OpenSTA uses the CCS tables only when the output has a driver parasitic, so the point loads QN with a pi model (`sta::set_pi_model`) in place of `set_load`, and the check fails unless OpenSTA prints its `ccs_dcalc` lines. Its `report_dcalc` crashes under `ccs_ceff`, so the arrival is read from `report_checks`. This OpenSTA reads a pin's `receiver_capacitance` group without using it.
 
-The second method is compared at the slower ramp's own slew because the 40 ps entries differ from a 160 ps ramp by up to 26% on a correct library, while the two methods agree within 0.2% at the same slew.
+The second method is compared at the slower ramp's own slew because the 40 ps entries differ from a 160 ps ramp by up to 26% on a correct library, while the two methods agree within 0.2% at the same slew (`reports/ccs_checks.md`).
 
 ## Cost
 
