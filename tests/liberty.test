@@ -158,6 +158,15 @@ test liberty-9 {receiver capacitance: C1 and C2 of each edge by slew, in fF, on 
         }]
 } -result {0.52 {receiver_capacitance_template 320 2.1 2.16} {receiver_capacitance_template 320 2.2 2.26} {receiver_capacitance_template 320 2.3 2.36} {receiver_capacitance_template 320 2.4 2.46}}
 
+test liberty-11 {CCS needs a current_unit mercs knows} -setup ccs_setup -body {
+    set results {}
+    foreach unit {1kA 1mA x ""} {
+        dict set mercs::headers kit_ss current_unit $unit
+        lappend results [lindex [error_of {written -ccs}] 0]
+    }
+    set results
+} -result {MERCS-0604 no MERCS-0604 MERCS-0604}
+
 test liberty-10 {without -ccs no CCS and no receiver capacitance is written} -setup ccs_setup -body {
     set text [written]
     list [regexp {output_current|receiver_capacitance|ccs_template} $text] [regexp {cell_rise} $text]

@@ -1,5 +1,6 @@
 namespace eval mercs::kit {
     variable netlist_cache [dict create]
+    variable current_units {a 1 ma 1e-3 ua 1e-6 na 1e-9}
 }
 
 # LIBERTY HEADER

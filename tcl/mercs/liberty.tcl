@@ -1,7 +1,6 @@
 namespace eval mercs::liberty {
     variable ccs_template ccs_template
     variable receiver_template receiver_capacitance_template
-    variable current_units {a 1 ma 1e-3 ua 1e-6 na 1e-9}
 }
 
 mercs::define_cmd_args write_liberty {-corner corner_name [-cells pattern] [-sample] [-ccs] filename}
@@ -73,13 +72,11 @@ proc mercs::liberty::condition_name {voltage temperature} {
 }
 
 proc mercs::liberty::current_scale {header} {
-    variable current_units
     set text [dict get $header current_unit]
-    if {![regexp {^([0-9.]+)\s*([A-Za-z]+)$} $text -> number unit]
-            || ![dict exists $current_units [string tolower $unit]]} {
+    if {[catch {mercs::kit::unit_scale [dict get $header file] current_unit $text $mercs::kit::current_units} scale]} {
         mercs::mercs_error 604 "write_liberty: CCS needs a current_unit mercs knows, not '$text'"
     }
-    return [expr {$number * [dict get $current_units [string tolower $unit]]}]
+    return $scale
 }
 
 proc mercs::liberty::library_header {library corner_name corner header ccs} {

@@ -18,8 +18,6 @@ namespace eval mercs::replay {
     variable sta_instance flop
     variable sta_rpi 0.001
     variable sta_c1 0.001
-
-    variable current_units {a 1 ma 1e-3 ua 1e-6 na 1e-9}
 }
 
 # REPORT
@@ -123,7 +121,6 @@ proc mercs::replay_ccs {args} {
 # timing group of the matching cells: cell, arc and the group's body.
 
 proc mercs::replay::read_ccs {filename pattern} {
-    variable current_units
     set header [mercs::kit::parse_header $filename]
     set library [mercs::liberty::read_library $filename]
     set body [mercs::liberty::body $library]
@@ -143,7 +140,7 @@ proc mercs::replay::read_ccs {filename pattern} {
     if {$current_text eq ""} {
         mercs::mercs_error 872 "$filename has no current_unit"
     }
-    set current_scale [mercs::kit::unit_scale $filename current_unit $current_text $current_units]
+    set current_scale [mercs::kit::unit_scale $filename current_unit $current_text $mercs::kit::current_units]
 
     set arcs [list]
     set cell_count 0
