@@ -24,3 +24,21 @@ foreach cell {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R} {
         -pin_states {CLK {D 0} D {CLK 0}}
     define_arc $cell -from CLK -to QN -type rising_edge
 }
+
+# The scan flop: QN takes SI where SE is high, else D.
+define_cell SDFHx1_ASAP7_75t_R -pins {CLK D SE SI QN} -clock CLK \
+    -ff {IQN IQNN} -clocked_on CLK -next_state {!((D * !SE) + (SI * SE))} -function {QN IQN} \
+    -pin_states {CLK {D 0 SE 0 SI 0} D {CLK 0 SE 0 SI 0} SE {CLK 0 D 0 SI 1} SI {CLK 0 D 0 SE 1}}
+define_arc SDFHx1_ASAP7_75t_R -from CLK -to QN -type rising_edge
+
+# The asynchronous set and reset flop: RESETN low sets IQN, SETN low clears
+# it, and with both low IQN and IQNN are both low.
+define_cell DFFASRHQNx1_ASAP7_75t_R -pins {CLK D RESETN SETN QN} -clock CLK \
+    -ff {IQN IQNN} -clocked_on CLK -next_state !D -function {QN IQN} \
+    -preset !RESETN -clear !SETN -clear_preset_var1 L -clear_preset_var2 L \
+    -pin_states {CLK {D 0 RESETN 1 SETN 1} D {CLK 0 RESETN 1 SETN 1} \
+                 RESETN {CLK 0 D 0 SETN 1} SETN {CLK 0 D 0 RESETN 1}}
+define_arc DFFASRHQNx1_ASAP7_75t_R -from CLK -to QN -type rising_edge
+define_arc DFFASRHQNx1_ASAP7_75t_R -from RESETN -to QN -type preset -sense negative_unate
+define_arc DFFASRHQNx1_ASAP7_75t_R -from SETN -to QN -type clear -sense positive_unate
+define_arc DFFASRHQNx1_ASAP7_75t_R -from SETN -to QN -type preset -sense positive_unate

@@ -34,12 +34,15 @@ let delay2 = 0
 let spacing2 = @SPACING_FIRST@
 let tstop = 0
 let tstart = 0
+let first = 0
+let second = 0
 let span = 0
 let load_before = 0
 let fall_delay_before = 0
 let fall_slew_before = 0
 let rise_delay_before = 0
 let rise_slew_before = 0
+let span_next = 0
 
 * Point -1 is a coarse run at the lightest load with the grids shifted past
 * its end; it only places the grids and sets the hold of point 0, and writes
@@ -76,12 +79,14 @@ while point < count
       tran @TSTEP@ $&tstop $&tstart @TMAX@ uic
     end
     rusage tranpoints
-    meas tran fall_delay trig v(@INPUT@) val=@IN_MID@ @INPUT_EDGE@=1 targ v(@OUTPUT@) val=@OUT_MID_FALL@ fall=1
-    meas tran fall_upper when v(@OUTPUT@)=@FALL_UPPER@ fall=1
-    meas tran fall_lower when v(@OUTPUT@)=@FALL_LOWER@ fall=1
-    meas tran rise_delay trig v(@INPUT@) val=@IN_MID@ @INPUT_EDGE@=2 targ v(@OUTPUT@) val=@OUT_MID_RISE@ rise=1
-    meas tran rise_lower when v(@OUTPUT@)=@RISE_LOWER@ rise=1
-    meas tran rise_upper when v(@OUTPUT@)=@RISE_UPPER@ rise=1
+    let first = @FIRST_CONST@ + @FIRST_HOLDS@ * hold
+    let second = @SECOND_CONST@ + @SECOND_HOLDS@ * hold
+    meas tran fall_delay trig v(@INPUT1@) val=@IN_MID1@ @INPUT_EDGE1@=1 td=$&first targ v(@OUTPUT@) val=@OUT_MID_FALL@ fall=1 td=$&first
+    meas tran fall_upper when v(@OUTPUT@)=@FALL_UPPER@ fall=1 td=$&first
+    meas tran fall_lower when v(@OUTPUT@)=@FALL_LOWER@ fall=1 td=$&first
+    meas tran rise_delay trig v(@INPUT2@) val=@IN_MID2@ @INPUT_EDGE2@=1 td=$&second targ v(@OUTPUT@) val=@OUT_MID_RISE@ rise=1 td=$&second
+    meas tran rise_lower when v(@OUTPUT@)=@RISE_LOWER@ rise=1 td=$&second
+    meas tran rise_upper when v(@OUTPUT@)=@RISE_UPPER@ rise=1 td=$&second
     let fall_slew = fall_lower - fall_upper
     let rise_slew = rise_upper - rise_lower
 
@@ -110,12 +115,13 @@ while point < count
   end
   if coarse < 1
     echo "mercs point $&point cload=$&cl hold=$&hold tries=$&tries window1=$&window1_low,$&window1_high window2=$&window2_low,$&window2_high"
-    wrdata point_$&point v(@INPUT@) v(@OUTPUT@) i(vload)
+    wrdata point_$&point @VECTORS@ v(@OUTPUT@) i(vload)
   end
 
   * HOLD AND GRIDS OF THE NEXT POINT
   * Delay and transition are extrapolated linearly in load from the last
   * two real points; the first real point takes the coarse run's values.
+  * The hold covers the extrapolated span too, for loads far apart.
   let span = fall_delay + fall_slew
   if rise_delay + rise_slew > span
     let span = rise_delay + rise_slew
@@ -134,6 +140,13 @@ while point < count
     let fall_slew_next = fall_slew + ratio * (fall_slew - fall_slew_before)
     let rise_delay_next = rise_delay + ratio * (rise_delay - rise_delay_before)
     let rise_slew_next = rise_slew + ratio * (rise_slew - rise_slew_before)
+  end
+  let span_next = fall_delay_next + fall_slew_next
+  if rise_delay_next + rise_slew_next > span_next
+    let span_next = rise_delay_next + rise_slew_next
+  end
+  if @HOLD_NEXT_FACTOR@ * span_next > hold
+    let hold = @HOLD_NEXT_FACTOR@ * span_next
   end
   let delay1 = fall_delay_next
   let spacing1 = fall_slew_next / @SLEW_DIVISOR@

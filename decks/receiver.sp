@@ -2,7 +2,7 @@
 .include "@MODELS@"
 .include "@NETLIST@"
 .temp @TEMP@
-.options klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
+.options klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=@ABSTOL@
 .param vdd=@VDD@
 
 * SUPPLIES AND INPUTS
@@ -12,6 +12,9 @@ vvss vss 0 0
 
 * CELL
 xdut @PORTS@ @CELL@
+
+* STEP GRID
+@GRID@
 
 .control
 set wr_singlescale

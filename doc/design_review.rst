@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers who had no part in the plan worked concrete cases through it with ngspice and OpenSTA. A second review read the plan against the specification, and its cases were then simulated here where a simulation could show them. Findings 16 to 19 are cases that building CCS and receiver capacitance ran into, each shown by a simulation. Each finding below keeps its failing case, its severity, the fix (or the reason for none) and what covers it now. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named.
+Before any design work, reviewers who had no part in the plan worked concrete cases through it with ngspice and OpenSTA. A second review read the plan against the specification, and its cases were then simulated here where a simulation could show them. Findings 16 to 19 are cases that building CCS and receiver capacitance ran into, and findings 20 to 24 cases that building the side states, preset and clear ran into, each shown by a simulation or an OpenSTA run. Each finding below keeps its failing case, its severity, the fix (or the reason for none) and what covers it now. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named.
 
 .. list-table::
    :header-rows: 1
@@ -75,13 +75,13 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
    * - 13
      - DFFASRHQNx1's RESETN to QN "with CLK low" is 47.9 ps in the kit's TT table against 61.4 ps with CLK high; a preset arc asked for a fall edge never crosses.
      - high
-     - Edges follow from timing_type, and an arc with no ``when`` takes the slowest state. Finding 14 adds arcs for the fastest state.
-     - ``tests/define.test`` arc-2; ``tests/measure.test`` state-1 to state-4; the ``side_state_first`` fault in ``signoff/ci.toml``; ``plan:cell:DFFASRHQNx1_ASAP7_75t_R``
+     - Edges follow from timing_type, and the related pin's edge from the sense; the states come from the cell's function, with preset, clear and ``clear_preset_var``. Each state is run at the four grid corners, and an arc with no ``when`` takes the slowest. Finding 14 adds arcs for the faster groups.
+     - ``tests/define.test`` arc-2, async-1 to async-7; ``tests/measure.test`` state-1 to state-4; ``tests/pool.test`` sides-1; ``tests/review.test`` review-14 (the RESETN case in both orders); the ``side_state_first`` and ``side_state_resetn`` faults in ``signoff/ci.toml``; the release's arcs items in ``signoff run signoff/mercs.toml``
    * - 14
      - Second review: one slowest-state table per arc makes early arrivals optimistic. At TT, slew 5 ps and 0.72 fF, QN rises 49.7 ps after RESETN falls with CLK low and 63.9 ps with CLK high (``tests/review.test`` review-4). A library holding only the slower table reports the early arrival 14.2 ps (29%) late, so a hold violation of that size passes.
      - high
-     - Where side states differ in delay, the arc is written once per state with a ``when`` condition, covering at least the fastest and the slowest state of each edge, each characterised in its own state, so that a timing engine takes both bounds.
-     - ``tests/review.test`` review-4 keeps the case; the fix is not built: ``plan:when-arcs``, ``plan:cell:DFFASRHQNx1_ASAP7_75t_R``
+     - States within 5% or 2 ps of their group's slowest at all four grid corners form a group; where an edge has more than one, the arc is also written once per group with its ``when``, each group characterised over the whole grid in its slowest state, so that a timing engine takes both bounds.
+     - ``tests/review.test`` review-4 keeps the case; ``tests/measure.test`` group-1 to group-11; ``tests/define.test`` when-1 to when-10 and when-cells-1 to when-cells-3; OpenSTA's min and max arrivals through RESETN to QN against ngspice in ``chars/bounds.tcl`` (``reports/async_bounds.md``)
    * - 15
      - Second review: the plan let a prediction class that misses the 5% bound pass on one wider figure of up to 10% with a written reason, so a class 8% off on unseen points would pass with nothing pending.
      - high
@@ -95,7 +95,7 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
    * - 17
      - The fewest points that hold the 1% interpolation leave chord errors of mostly one sign, so the vector's charge lies up to 1% off C dV while the samples lie within 0.1%. DFFHQNx1's fall at ff_0p77v_125c, 5 ps and 0.72 fF missed the 1% charge check by 1.0% and its arc was left out.
      - high
-     - The count stays the least, and among selections of that count the one with the least net charge error is kept. Over the CI sample's 490 vectors the charge then lies between -0.75% and +0.56% of C dV. Where every selection of the least count errs one way, a vector can still fail, and is then left out with its point.
+     - The count stays the least, and among selections of that count the one with the least net charge error is kept. Over the CI sample's 490 vectors the charge then lies between -0.75% and +0.56% of C dV. Where the selection still misses by more than 1% (finding 24), the tolerance is halved and the points chosen again, at most three times; a vector that misses after that is left out with its point.
      - ``tests/review.test`` review-ccs-1 at ff_0p77v_125c; ``tests/ccs.test`` ccs-net-1 to ccs-net-6
    * - 18
      - OpenSTA's ``ccs_ceff`` uses the CCS tables only when the driver has a parasitic; with ``set_load`` alone it times the arc on the NLDM tables with no message, so an OpenSTA point built that way checks nothing of CCS.
@@ -107,3 +107,28 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - medium
      - A 20 ps maximum step with step grids around each measured edge, ``abstol=1e-9``, all chosen by a step study.
      - ``bench/convergence.tcl`` (``reports/convergence.md``); ``bench/cost.tcl`` (``reports/bench.md``); ``tests/deck.test`` grid-1, grid-2; ``tests/pool.test`` points-5
+   * - 20
+     - A side-state deck with only the first and last load took the last point's hold from the first: in the first side-state run of DFFASRHQNx1 at tt_0p70v_25c and 5 ps, the hold after the 0.72 fF point was 210 ps, QN's rise at 46.08 fF did not finish inside it, and ngspice's measure failed, so every asynchronous arc was left out. With the second load added and the hold unchanged, the rise still missed its 90% threshold.
+     - high
+     - The side-state decks run the second load too, so that the last point is extrapolated from two, and every hold is at least twice the next point's extrapolated delay plus transition.
+     - ``tests/review.test`` review-14 (0.72, 1.44 and 46.08 fF in one deck); the side-state runs of ``make lib``
+   * - 21
+     - The receiver deck held its maximum step to a twentieth of the ramp over the whole run, 0.31 ps over 4.5 ns at 5 ps: SDFHx1's deck at tt_0p70v_25c and 5 ps spent 127 CPU seconds in its first run, and DFFASRHQNx1's 23.6 s.
+     - medium
+     - An idle source's corners bound the step to a twentieth of the ramp over each measured edge only, with the clocked decks' 20 ps maximum elsewhere.
+     - ``tests/receiver.test`` receiver-deck-1 (the grid's spacing over every measured ramp); the second method in ``chars/ccs_checks.tcl``
+   * - 22
+     - ``signoff`` does not simulate DFFASRHQNx1's SETN arcs with RESETN held low (its note: no allowed input sequence shows them), so the clear in that state and SETN's release would stand on no check.
+     - medium
+     - A deck written by hand runs SETN's fall and release with RESETN low, against the product's deck; the item stays open as a ``tool:`` row.
+     - ``tests/review.test`` review-15; ``plan:async-release``
+   * - 23
+     - OpenSTA leaves preset and clear arcs out of its timing graph by default: a path from RESETN through QN reports "No paths found", and a check that read it as no arrival would pass nothing.
+     - medium
+     - The bounds script sets ``sta_preset_clear_arcs_enabled``, and a report without the launching flop's QN line is an error (MERCS-0895).
+     - ``tests/replay.test`` replay-bounds-parse-1, replay-bounds-parse-2, replay-bounds-1; ``chars/bounds.tcl`` (``reports/async_bounds.md``)
+   * - 24
+     - DFFASRHQNx1's RESETN preset at ff_0p77v_125c, 5 ps and 0.72 fF: the 24 fewest points with the least net charge error carry 1.2% more than C dV, while the samples carry 0.02% less, so the side-state run failed the charge check and the clear and preset arcs were left out at that corner; the remaining preset items then had no fall to pair with, and that one failed pairing left out CLK to QN too (a CI run with DFFASRHQNx1 added to the sample).
+     - high
+     - The interpolation tolerance is halved and the points chosen again where the charge misses, at most three times (36 points, +0.28%). An asynchronous arc without a partner edge pairs with a helper state of another preset or clear arc, and a pairing failure leaves out only its own group's arcs.
+     - ``tests/review.test`` review-17; ``tests/pool.test`` pairs-1

@@ -105,4 +105,84 @@ test fill-1 {a template field without a value is an error} -body {
     error_of {mercs::deck::fill receiver.sp {@TITLE@ x}}
 } -match glob -result {MERCS-0401 deck template receiver.sp has no value for @*@}
 
+# ASYNCHRONOUS PAIR
+
+proc setup_asr_deck {} {
+    mercs::reset_all
+    read_kit_header -name kit_tt [file join $::fixtures asap7sc7p5t_SEQ_RVT_TT_header.lib]
+    define_corner tt_0p70v_25c -process tt -voltage 0.70 -temperature 25 -header kit_tt
+    define_cell DFFASRHQNx1_ASAP7_75t_R -pins {CLK D RESETN SETN QN} -clock CLK \
+        -ff {IQN IQNN} -clocked_on CLK -next_state !D -function {QN IQN} \
+        -preset !RESETN -clear !SETN -clear_preset_var1 L -clear_preset_var2 L
+    define_arc DFFASRHQNx1_ASAP7_75t_R -from RESETN -to QN -type preset -sense negative_unate
+    define_arc DFFASRHQNx1_ASAP7_75t_R -from SETN -to QN -type clear -sense positive_unate
+    define_arc DFFASRHQNx1_ASAP7_75t_R -from SETN -to QN -type preset -sense positive_unate
+    dict set mercs::netlists DFFASRHQNx1_ASAP7_75t_R \
+        [mercs::kit::cell_netlist $mercs::kit_netlist DFFASRHQNx1_ASAP7_75t_R]
+}
+
+proc asr_pair {fall_arc fall_state rise_arc rise_state} {
+    set cell DFFASRHQNx1_ASAP7_75t_R
+    return [dict create \
+        fall [mercs::char::item [mercs::char::arc_named $cell $fall_arc] fall $fall_state] \
+        rise [mercs::char::item [mercs::char::arc_named $cell $rise_arc] rise $rise_state]]
+}
+
+# The levels of each input in time order, from the deck's sources.
+proc source_levels {text} {
+    set levels [dict create]
+    foreach pin {clk d resetn setn} {
+        regexp -line "^v$pin $pin 0 (.*)\$" $text -> source
+        set points [pwl_points $source 1e-10 0.7]
+        set sequence [list]
+        foreach {time level} $points {
+            set level [expr {$level > 0.35}]
+            if {[lindex $sequence end] ne $level} {
+                lappend sequence $level
+            }
+        }
+        dict set levels $pin $sequence
+    }
+    return $levels
+}
+
+test async-deck-1 {a clear with RESETN high then a preset with CLK high: RESETN pulses QN high, SETN falls, all move to the second state, SETN pulses QN low, RESETN falls; times by hand with a 100 ps hold} -setup {
+    setup_asr_deck
+} -body {
+    set deck [asr_pair SETN-QN-clear {CLK 0 D 0 RESETN 1} RESETN-QN-preset {CLK 1 D 0 SETN 1}]
+    set run [mercs::char::write_pair [file join $scratch async] tt_0p70v_25c DFFASRHQNx1_ASAP7_75t_R \
+        $deck 20e-12 {0.72e-15 46.08e-15}]
+    set text [mercs::kit::read_file [file join $scratch async deck.sp]]
+    set timeline [dict get $run timeline]
+    list [source_levels $text] [dict get $run edges] \
+        [lmap name {set_edge set_return first change set2_edge set2_return second stop} {
+            format %.2f [expr {[mercs::deck::at [dict get $timeline $name] 100e-12] * 1e12}]
+        }] [regexp -line {^\s*meas tran rise_delay trig v\(resetn\) val=0.35 fall=1 td=\$&second } $text] \
+        [regexp -line {^\s*wrdata point_\$&point v\(setn\) v\(resetn\) v\(qn\) i\(vload\)$} $text]
+} -result {{clk {0 1} d 0 resetn {0 1 0 1 0} setn {0 1 0 1 0 1}} {{input SETN input_edge fall} {input RESETN input_edge fall}} {500.00 606.25 912.50 1037.50 1050.00 1156.25 1462.50 1587.50} 1 1}
+
+test async-deck-2 {SETN's fall and release with RESETN held low need no setting pulse} -setup {
+    setup_asr_deck
+} -body {
+    set deck [asr_pair SETN-QN-clear {CLK 1 D 0 RESETN 0} SETN-QN-preset {CLK 1 D 0 RESETN 0}]
+    mercs::char::write_pair [file join $scratch async] tt_0p70v_25c DFFASRHQNx1_ASAP7_75t_R \
+        $deck 20e-12 {0.72e-15}
+    source_levels [mercs::kit::read_file [file join $scratch async deck.sp]]
+} -result {clk {0 1} d 0 resetn 0 setn {0 1 0 1}}
+
+test async-deck-3 {an input without a level, a move to the level it holds, or a related pin off its starting level is an error} -setup {
+    setup_asr_deck
+} -body {
+    set definition [dict get $mercs::cells DFFASRHQNx1_ASAP7_75t_R]
+    set timeline [mercs::deck::async_timeline [dict get $mercs::headers kit_tt] 20e-12 5e-12]
+    set fall [dict create pin SETN before 1 after 0 levels {CLK 0 D 0 RESETN 1 SETN 1} setter {RESETN 0}]
+    set rise [dict create pin RESETN before 1 after 0 levels {CLK 0 D 0 RESETN 1 SETN 1} setter {SETN 0}]
+    list [lindex [error_of {mercs::deck::async_sources $definition $timeline \
+            [dict replace $fall levels {CLK 0 D 0 RESETN 1}] $rise}] 0] \
+        [lindex [error_of {mercs::deck::async_sources $definition $timeline \
+            [dict replace $fall setter {RESETN 1}] $rise}] 0] \
+        [lindex [error_of {mercs::deck::async_sources $definition $timeline \
+            [dict replace $fall before 0] $rise}] 0]
+} -result {MERCS-0410 MERCS-0411 MERCS-0412}
+
 cleanupTests

@@ -8,6 +8,17 @@ proc setup_dff {} {
         -ff {IQN IQNN} -clocked_on CLK -next_state !D -function {QN IQN}
 }
 
+# The release's cell definitions, on the kit header fixture.
+proc source_setup {} {
+    mercs::reset_all
+    foreach process {tt ss ff} {
+        read_kit_header -name kit_$process [file join $::fixtures asap7sc7p5t_SEQ_RVT_TT_header.lib]
+    }
+    set ::flow_home [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
+    set text [mercs::kit::read_file [file join $::project chars setup.tcl]]
+    eval [string range $text [string first "# CORNERS" $text] end]
+}
+
 # COMMAND ARGUMENTS
 
 test args-1 {a key without its value is an error} -body {
@@ -74,14 +85,18 @@ test arc-1 {an arc on an input that is not there is an error} -body {
 
 test arc-2 {edges follow from timing_type} -body {
     setup_dff
-    define_cell LATCH -pins {CLK D Q} -function {Q D}
+    define_cell LATCH -pins {CLK D R S Q} -function {Q IQ} -ff {IQ IQN} -clocked_on CLK -next_state D \
+        -preset !S -clear !R -clear_preset_var1 L -clear_preset_var2 L
     set result {}
-    foreach type {rising_edge preset clear combinational_rise combinational_fall combinational} {
+    foreach type {rising_edge combinational_rise combinational_fall combinational} {
         define_arc LATCH -from CLK -to Q -type $type
         lappend result [dict get [lindex $mercs::arcs end] edges]
     }
-    set result
-} -result {{rise fall} rise fall rise fall {rise fall}}
+    define_arc LATCH -from S -to Q -type preset -sense negative_unate
+    lappend result [dict get [lindex $mercs::arcs end] edges]
+    define_arc LATCH -from R -to Q -type clear -sense positive_unate
+    lappend result [dict get [lindex $mercs::arcs end] edges] [dict get [lindex $mercs::arcs end] name]
+} -result {{rise fall} rise fall {rise fall} rise fall R-Q-clear}
 
 test arc-3 {an unknown timing_type is an error} -body {
     setup_dff
@@ -123,5 +138,261 @@ test states-3 {a when condition keeps only its states} -body {
     define_arc SDF -from CLK -to QN -type rising_edge -when {!SE}
     mercs::edge_states SDF [lindex $mercs::arcs end]
 } -result {0 {{D 1 SE 0 SI 0} {D 1 SE 0 SI 1}} 1 {{D 0 SE 0 SI 0} {D 0 SE 0 SI 1}}}
+
+# WHEN CONDITIONS
+
+# every assignment of pins on which the expression and the states disagree
+proc when_misses {pins states expression} {
+    set count [llength $pins]
+    set given [lmap state $states {
+        lmap pin $pins {dict get $state $pin}
+    }]
+    set misses [list]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set values [dict create]
+        for {set bit 0} {$bit < $count} {incr bit} {
+            dict set values [lindex $pins $bit] [expr {($code >> ($count - 1 - $bit)) & 1}]
+        }
+        set wanted [expr {[dict values $values] in $given}]
+        set held [expr {$expression eq "" ? 1 : [mercs::evaluate $expression $values]}]
+        if {$held != $wanted} {
+            lappend misses $values
+        }
+    }
+    return $misses
+}
+
+test when-1 {two states one pin apart merge into one term} -body {
+    mercs::when_expression {CLK D SETN} {{CLK 1 D 0 SETN 1} {CLK 1 D 1 SETN 1}}
+} -result {(CLK * SETN)}
+
+test when-2 {one state names every pin} -body {
+    mercs::when_expression {CLK D SETN} {{CLK 0 D 1 SETN 1}}
+} -result {(!CLK * D * SETN)}
+
+test when-3 {pins are written in the order given, whatever the order in the state} -body {
+    list [mercs::when_expression {SETN D CLK} {{CLK 0 D 1 SETN 1}}] \
+        [mercs::when_expression {CLK D SETN} {{SETN 1 D 1 CLK 0}}]
+} -result {{(SETN * D * !CLK)} {(!CLK * D * SETN)}}
+
+test when-4 {every assignment gives no condition} -body {
+    set states {}
+    foreach code {5 0 7 2 1 6 3 4} {
+        lappend states [dict create A [expr {$code >> 2 & 1}] B [expr {$code >> 1 & 1}] C [expr {$code & 1}]]
+    }
+    list [mercs::when_expression {A B C} $states] [mercs::when_expression {A} {{A 1} {A 0}}]
+} -result {{} {}}
+
+test when-5 {a set that is no cube needs two terms, in either order} -body {
+    list [mercs::when_expression {A B} {{A 1 B 0} {A 0 B 1}}] \
+        [mercs::when_expression {A B} {{A 0 B 1} {A 1 B 0}}]
+} -result {{(!A * B) + (A * !B)} {(!A * B) + (A * !B)}}
+
+test when-6 {duplicate states count once} -body {
+    list [mercs::when_expression {A B} {{A 1 B 0} {A 1 B 0}}] \
+        [mercs::when_expression {A B} {{A 0 B 0} {A 0 B 0} {A 0 B 1} {A 1 B 0}}]
+} -result {{(A * !B)} {(!A) + (!B)}}
+
+test when-7 {a lone literal is written bare, as the kit writes it} -body {
+    mercs::when_expression {SE SI} {{SE 0 SI 0} {SE 0 SI 1}}
+} -result {!SE}
+
+test when-8 {a cyclic set without essential terms is covered by three of its six primes} -body {
+    mercs::when_expression {A B C} {{A 0 B 0 C 0} {A 0 B 0 C 1} {A 0 B 1 C 0} {A 1 B 0 C 1} {A 1 B 1 C 0} {A 1 B 1 C 1}}
+} -result {(!A * !B) + (A * C) + (B * !C)}
+
+test when-9 {the expression holds exactly on its states, for 1 to 4 pins} -body {
+    mercs::reset_all
+    define_cell SDFHx1 -pins {CLK D SE SI QN} -clock CLK -ff {IQN IQNN} -clocked_on CLK \
+        -next_state {!((D*!SE)+(SI*SE))} -function {QN IQN}
+    define_arc SDFHx1 -from CLK -to QN -type rising_edge
+    set scan [mercs::edge_states SDFHx1 [lindex $mercs::arcs end]]
+    set sets [list \
+        {A} {{A 0}} \
+        {D SE SI} [dict get $scan 0] \
+        {D SE SI} [dict get $scan 1] \
+        {A B C} {{A 0 B 0 C 0} {A 0 B 0 C 1} {A 0 B 1 C 0} {A 1 B 0 C 1} {A 1 B 1 C 0} {A 1 B 1 C 1}}]
+    # parity of four pins, which merges nowhere
+    set parity {}
+    for {set code 0} {$code < 16} {incr code} {
+        set values [dict create CLK [expr {$code >> 3 & 1}] D [expr {$code >> 2 & 1}] \
+            SE [expr {$code >> 1 & 1}] SI [expr {$code & 1}]]
+        if {([dict get $values CLK] + [dict get $values D] + [dict get $values SE] + [dict get $values SI]) % 2} {
+            lappend parity $values
+        }
+    }
+    lappend sets {CLK D SE SI} $parity
+    # seeded sets of four pins
+    expr {srand(7)}
+    for {set draw 0} {$draw < 6} {incr draw} {
+        set states {}
+        for {set code 0} {$code < 16} {incr code} {
+            if {rand() < 0.5} {
+                lappend states [dict create CLK [expr {$code >> 3 & 1}] D [expr {$code >> 2 & 1}] \
+                    SE [expr {$code >> 1 & 1}] SI [expr {$code & 1}]]
+            }
+        }
+        lappend sets {CLK D SE SI} $states
+    }
+    set result [list]
+    foreach {pins states} $sets {
+        lappend result [llength $states] [llength [when_misses $pins $states [mercs::when_expression $pins $states]]]
+    }
+
+    # the check itself sees a wrong expression
+    set wrong [list [when_misses {A} {{A 0}} A] [when_misses {A B} {{A 1 B 0} {A 0 B 1}} {(A * !B)}]]
+    list [mercs::when_expression {CLK D SE SI} $parity] $result $wrong
+} -result {{(!CLK * !D * !SE * SI) + (!CLK * !D * SE * !SI) + (!CLK * D * !SE * !SI) + (!CLK * D * SE * SI) + (CLK * !D * !SE * !SI) + (CLK * !D * SE * SI) + (CLK * D * !SE * SI) + (CLK * D * SE * !SI)} {1 0 4 0 4 0 6 0 8 0 5 0 5 0 9 0 10 0 6 0 9 0} {{{A 0} {A 1}} {{A 0 B 1}}}}
+
+test when-10 {missing, stray or garbled pins and values are errors} -body {
+    list [lindex [error_of {mercs::when_expression {A B} {}}] 0] \
+        [lindex [error_of {mercs::when_expression {A B} {{A 1}}}] 0] \
+        [lindex [error_of {mercs::when_expression {A B} {{A 1 B}}}] 0] \
+        [lindex [error_of {mercs::when_expression {A B} {{A 1 B 0 C 1}}}] 0] \
+        [lindex [error_of {mercs::when_expression {A B} {{A 1 A 0 B 0}}}] 0] \
+        [lindex [error_of {mercs::when_expression {A B} {{A 1 B 2}}}] 0] \
+        [lindex [error_of {mercs::when_expression {A B} {{A 1 B x}}}] 0] \
+        [lindex [error_of {mercs::when_expression {} {{A 1}}}] 0] \
+        [lindex [error_of {mercs::when_expression {A A} {{A 1}}}] 0]
+} -result {MERCS-0355 MERCS-0356 MERCS-0356 MERCS-0357 MERCS-0357 MERCS-0358 MERCS-0358 MERCS-0359 MERCS-0359}
+
+# ASYNCHRONOUS INPUTS
+
+proc setup_asr {} {
+    mercs::reset_all
+    define_cell ASR -pins {CLK D RESETN SETN QN} -clock CLK \
+        -ff {IQN IQNN} -clocked_on CLK -next_state !D -function {QN IQN} \
+        -preset !RESETN -clear !SETN -clear_preset_var1 L -clear_preset_var2 L
+    define_arc ASR -from CLK -to QN -type rising_edge
+    define_arc ASR -from RESETN -to QN -type preset -sense negative_unate
+    define_arc ASR -from SETN -to QN -type clear -sense positive_unate
+    define_arc ASR -from SETN -to QN -type preset -sense positive_unate
+}
+
+proc arc_of {cell name} {
+    return [mercs::char::arc_named $cell $name]
+}
+
+test async-1 {the clock moves QN only with RESETN and SETN high} -body {
+    setup_asr
+    mercs::edge_states ASR [arc_of ASR CLK-QN]
+} -result {0 {{D 1 RESETN 1 SETN 1}} 1 {{D 0 RESETN 1 SETN 1}}}
+
+test async-2 {RESETN falling raises QN only with SETN high; with both low clear_preset_var1 holds QN low} -body {
+    setup_asr
+    list [dict get [mercs::async_states ASR [arc_of ASR RESETN-QN-preset]] 1] \
+        [dict get [mercs::async_states ASR [arc_of ASR RESETN-QN-preset]] 0]
+} -result {{{CLK 0 D 0 SETN 1} {CLK 0 D 1 SETN 1} {CLK 1 D 0 SETN 1} {CLK 1 D 1 SETN 1}} {}}
+
+test async-3 {SETN falling lowers QN at either RESETN; SETN rising raises it only with RESETN held low} -body {
+    setup_asr
+    set clear [dict get [mercs::async_states ASR [arc_of ASR SETN-QN-clear]] 0]
+    set release [dict get [mercs::async_states ASR [arc_of ASR SETN-QN-preset]] 1]
+    list [llength $clear] [lsort -unique [lmap state $clear {dict get $state RESETN}]] \
+        [llength $release] [lsort -unique [lmap state $release {dict get $state RESETN}]]
+} -result {8 {0 1} 4 0}
+
+test async-4 {clear_preset_var1 H makes SETN's release move nothing and RESETN's fall move QN at either SETN} -body {
+    mercs::reset_all
+    define_cell ASRH -pins {CLK D RESETN SETN QN} -clock CLK \
+        -ff {IQN IQNN} -clocked_on CLK -next_state !D -function {QN IQN} \
+        -preset !RESETN -clear !SETN -clear_preset_var1 H -clear_preset_var2 L
+    define_arc ASRH -from RESETN -to QN -type preset -sense negative_unate
+    define_arc ASRH -from SETN -to QN -type preset -sense positive_unate
+    list [llength [dict get [mercs::async_states ASRH [arc_of ASRH RESETN-QN-preset]] 1]] \
+        [dict get [mercs::async_states ASRH [arc_of ASRH SETN-QN-preset]] 1]
+} -result {8 {}}
+
+test async-5 {a pulse of the other asynchronous input sets the starting rail; a held one needs none} -body {
+    setup_asr
+    list [mercs::setter ASR QN {CLK 0 D 0 RESETN 1 SETN 1} 1] \
+        [mercs::setter ASR QN {CLK 1 D 1 RESETN 1 SETN 1} 0] \
+        [mercs::setter ASR QN {CLK 0 D 0 RESETN 0 SETN 1} 1] \
+        [mercs::setter ASR QN {CLK 0 D 0 RESETN 0 SETN 0} 0]
+} -result {{RESETN 0} {SETN 0} {} {}}
+
+test async-6 {a rail that preset and clear hold against the edge is an error} -body {
+    setup_asr
+    list [lindex [error_of {mercs::setter ASR QN {CLK 0 D 0 RESETN 0 SETN 1} 0}] 0] \
+        [lindex [error_of {mercs::setter ASR QN {CLK 0 D 0 RESETN 0 SETN 0} 1}] 0]
+} -result {MERCS-0360 MERCS-0360}
+
+test async-7 {a preset or clear arc needs a unate sense and the ff group's preset or clear} -body {
+    setup_asr
+    define_cell NOCLEAR -pins {CLK D SETN QN} -clock CLK \
+        -ff {IQN IQNN} -clocked_on CLK -next_state !D -function {QN IQN}
+    list [lindex [error_of {define_arc ASR -from RESETN -to QN -type preset}] 0] \
+        [lindex [error_of {define_arc ASR -from RESETN -to QN -type preset -sense non_unate}] 0] \
+        [lindex [error_of {define_arc NOCLEAR -from SETN -to QN -type clear -sense positive_unate}] 0] \
+        [lindex [error_of {define_cell X -pins {CLK R S Q} -ff {I IN} -clocked_on CLK -next_state R \
+            -function {Q I} -preset !R -clear !S}] 0] \
+        [lindex [error_of {define_cell X -pins {CLK R S Q} -ff {I IN} -clocked_on CLK -next_state R \
+            -function {Q I} -preset !R -clear !S -clear_preset_var1 X -clear_preset_var2 L}] 0] \
+        [lindex [error_of {define_cell X -pins {R Q} -function {Q R} -preset !R}] 0]
+} -result {MERCS-0334 MERCS-0334 MERCS-0335 MERCS-0326 MERCS-0325 MERCS-0327}
+
+# WHEN CONDITIONS OF THE RELEASE CELLS
+# Each timing group's condition holds on the states of its groups and only
+# on states in which its edge moves the output.
+
+proc when_groups {cell arc_name groups} {
+    set arc [arc_of $cell $arc_name]
+    set lists [mercs::char::edge_state_lists $cell $arc]
+    set pick [dict create]
+    dict for {edge states} $lists {
+        set chosen [list]
+        foreach group [dict get $groups $edge] {
+            lappend chosen [lmap state $states {
+                expr {[apply [list state [list expr $group]] $state] ? $state : [continue]}
+            }]
+        }
+        dict set pick $edge [dict create states $states slowest [lindex $chosen 0 0] groups $chosen]
+    }
+    set result [list]
+    foreach timing [mercs::char::timings $cell $arc $pick] {
+        set when [dict get $timing when]
+        set wrong 0
+        set pins [lmap pin [dict get $mercs::cells $cell inputs] {
+            expr {$pin eq [dict get $arc from] ? [continue] : $pin}
+        }]
+        for {set code 0} {$code < (1 << [llength $pins])} {incr code} {
+            set values [dict create]
+            foreach pin $pins bit [lrange [split [format %08b $code] ""] end-[expr {[llength $pins] - 1}] end] {
+                dict set values $pin $bit
+            }
+            if {$when ne "" && [mercs::evaluate $when $values]} {
+                set moves 0
+                dict for {edge states} $lists {
+                    if {$values in $states} {
+                        set moves 1
+                    }
+                }
+                incr wrong [expr {!$moves}]
+            }
+        }
+        lappend result [dict get $timing name] $when $wrong
+    }
+    return $result
+}
+
+test when-cells-1 {DFFASRHQNx1 RESETN to QN: one condition for CLK high and one for CLK low} -body {
+    source_setup
+    when_groups DFFASRHQNx1_ASAP7_75t_R RESETN-QN-preset \
+        {rise {{[dict get $state CLK] == 1} {[dict get $state CLK] == 0}}}
+} -result {RESETN-QN-preset {} 0 RESETN-QN-preset~1 {(CLK * SETN)} 0 RESETN-QN-preset~2 {(!CLK * SETN)} 0}
+
+test when-cells-2 {DFFASRHQNx1 SETN to QN: clear by RESETN level, release only with RESETN low} -body {
+    source_setup
+    concat [when_groups DFFASRHQNx1_ASAP7_75t_R SETN-QN-clear \
+            {fall {{[dict get $state RESETN] == 1} {[dict get $state RESETN] == 0}}}] \
+        [when_groups DFFASRHQNx1_ASAP7_75t_R SETN-QN-preset \
+            {rise {{[dict get $state CLK] == 1} {[dict get $state CLK] == 0}}}]
+} -result {SETN-QN-clear {} 0 SETN-QN-clear~1 RESETN 0 SETN-QN-clear~2 !RESETN 0 SETN-QN-preset {} 0 SETN-QN-preset~1 {(CLK * !RESETN)} 0 SETN-QN-preset~2 {(!CLK * !RESETN)} 0}
+
+test when-cells-3 {SDFHx1 CLK to QN: the data path and the scan path each give one condition over both edges} -body {
+    source_setup
+    when_groups SDFHx1_ASAP7_75t_R CLK-QN \
+        {rise {{[dict get $state SE] == 1} {[dict get $state SE] == 0}} fall {{[dict get $state SE] == 1} {[dict get $state SE] == 0}}}
+} -result {CLK-QN {} 0 CLK-QN~1 SE 0 CLK-QN~2 !SE 0}
 
 cleanupTests

@@ -194,4 +194,83 @@ test state-4 {a garbled or missing delay is an error} -body {
         [lindex [error_of {mercs::measure::slowest_state {a {1 2} b}}] 0]
 } -result {MERCS-0533 MERCS-0531 MERCS-0532 MERCS-0530 MERCS-0534}
 
+test group-1 {one state makes one group} -body {
+    set groups [mercs::measure::group_states {clk_low {48e-12 50e-12 230e-12 238e-12}}]
+    list [llength $groups] [lindex $groups 0]
+} -result {1 clk_low}
+
+test group-2 {5% of the leader, just inside and just past, in either order} -body {
+    set slow {100e-12 200e-12 150e-12 300e-12}
+    set inside {95.1e-12 200e-12 150e-12 300e-12}
+    set past {94.9e-12 200e-12 150e-12 300e-12}
+    list [mercs::measure::group_states [list a $slow b $inside]] \
+        [mercs::measure::group_states [list b $inside a $slow]] \
+        [mercs::measure::group_states [list a $slow c $past]] \
+        [mercs::measure::group_states [list c $past a $slow]]
+} -result {{{a b}} {{a b}} {a c} {a c}}
+
+test group-3 {2 ps where it exceeds 5%, just inside and just past} -body {
+    set slow {20e-12 40e-12 60e-12 80e-12}
+    set inside {18.1e-12 40e-12 60e-12 80e-12}
+    set past {17.9e-12 40e-12 60e-12 80e-12}
+    list [mercs::measure::group_states [list a $slow b $inside]] \
+        [mercs::measure::group_states [list a $slow c $past]]
+} -result {{{a b}} {a c}}
+
+test group-4 {a state apart at only one of the four points is split, at the first or the last} -body {
+    list [mercs::measure::group_states {a {100e-12 200e-12 300e-12 400e-12} b {100e-12 200e-12 300e-12 370e-12}}] \
+        [mercs::measure::group_states {a {130e-12 200e-12 300e-12 400e-12} b {100e-12 200e-12 300e-12 400e-12}}]
+} -result {{a b} {a b}}
+
+test group-5 {unequal states give the same groups in either order} -body {
+    set forward {fast {50e-12 60e-12 70e-12 80e-12} slow {80e-12 90e-12 100e-12 110e-12} \
+        fast_too {49e-12 59e-12 69e-12 79e-12} slow_too {78e-12 88e-12 98e-12 108e-12}}
+    set backward [concat {*}[lreverse [lmap {state delays} $forward {list $state $delays}]]]
+    list [mercs::measure::group_states $forward] [mercs::measure::group_states $backward]
+} -result {{{slow slow_too} {fast fast_too}} {{slow slow_too} {fast fast_too}}}
+
+test group-6 {a state slower than the leader at one point joins within 5% of the leader} -body {
+    list [mercs::measure::group_states {a {100e-12 300e-12} b {104.9e-12 290e-12}}] \
+        [mercs::measure::group_states {a {100e-12 300e-12} b {105.1e-12 290e-12}}]
+} -result {{{a b}} {a b}}
+
+test group-7 {an exact tie in mean keeps the input order, as for the slowest state} -body {
+    list [mercs::measure::group_states {a {1e-12 2e-12} b {2e-12 1e-12}}] \
+        [mercs::measure::group_states {b {2e-12 1e-12} a {1e-12 2e-12}}]
+} -result {{{a b}} {{b a}}}
+
+test group-8 {a chain of near states is cut at the leader's bound} -body {
+    # B is near A and C is near B, but C is 8% below A
+    set a {100e-12 100e-12 100e-12 100e-12}
+    set b {96e-12 96e-12 96e-12 96e-12}
+    set c {92e-12 92e-12 92e-12 92e-12}
+    list [mercs::measure::group_states [list A $a B $b C $c]] \
+        [mercs::measure::group_states [list C $c B $b A $a]]
+} -result {{{A B} C} {{A B} C}}
+
+test group-9 {worked example: DFFASRHQNx1 RESETN to QN at TT splits CLK low from CLK high} -body {
+    # The first corner (5 ps, 0.72 fF) holds the review's figures and the other
+    # three are made up. The 14.2 ps gap is 22% of 63.9 ps.
+    set clk_low {49.7e-12 312.0e-12 71.5e-12 333.0e-12}
+    set clk_high {63.9e-12 326.0e-12 86.0e-12 347.5e-12}
+    list [mercs::measure::group_states [list clk_low $clk_low clk_high $clk_high]] \
+        [mercs::measure::group_states [list clk_high $clk_high clk_low $clk_low]]
+} -result {{clk_high clk_low} {clk_high clk_low}}
+
+test group-10 {the first group's leader is the slowest state} -body {
+    set candidates {a {10e-12 10e-12 10e-12 90e-12} b {20e-12 20e-12 20e-12 50e-12} c {19e-12 20e-12 20e-12 50e-12}}
+    list [lindex [mercs::measure::group_states $candidates] 0 0] [mercs::measure::slowest_state $candidates]
+} -result {a a}
+
+test group-11 {a garbled, negative or missing delay is an error} -body {
+    list [lindex [error_of {mercs::measure::group_states {}}] 0] \
+        [lindex [error_of {mercs::measure::group_states {a {1e-12 2e-12} b}}] 0] \
+        [lindex [error_of {mercs::measure::group_states {a {} b {1e-12 2e-12}}}] 0] \
+        [lindex [error_of {mercs::measure::group_states {a {1e-12 2e-12} b {1e-12 2e-12 3e-12}}}] 0] \
+        [lindex [error_of {mercs::measure::group_states {a {1e-12 x} b {1e-12 2e-12}}}] 0] \
+        [lindex [error_of {mercs::measure::group_states {a {1e-12 -1e-12} b {1e-12 2e-12}}}] 0] \
+        [lindex [error_of {mercs::measure::group_states {a {1e-12 nan} b {1e-12 2e-12}}}] 0] \
+        [lindex [error_of {mercs::measure::group_states {a {1e-12 inf} b {1e-12 2e-12}}}] 0]
+} -result {MERCS-0535 MERCS-0536 MERCS-0537 MERCS-0538 MERCS-0539 MERCS-0539 MERCS-0539 MERCS-0539}
+
 cleanupTests

@@ -123,8 +123,8 @@ test points-2 {a load with no point line is an error} -body {
 test points-3 {a point line without its waveform file is an error} -body {
     set dir [fake_run nodata "$point_line\nmercs done"]
     file copy -force [file join $dir fake_stdout.txt] [file join $dir stdout.log]
-    error_of {mercs::char::measure_clocked [dict create dir $dir \
-        arc {from CLK to QN type rising_edge} timeline {} vdd 0.7 loads {7.2e-16}] {}}
+    error_of {mercs::char::measure_clocked [dict create dir $dir output QN \
+        edges {{input CLK input_edge rise} {input CLK input_edge rise}} timeline {} vdd 0.7 loads {7.2e-16}] {}}
 } -match glob -result {MERCS-0501 waveform file point_0 is missing}
 
 test points-4 {a point run at another load than the deck's is an error} -body {
@@ -149,9 +149,10 @@ proc hand_point {name windows} {
     set channel [open [file join $dir point_0] w]
     puts $channel [join $lines \n]
     close $channel
-    set timeline [dict create start {80e-12 0} first {100e-12 0} first_return {400e-12 0} \
-        second {500e-12 0} stop {900e-12 0}]
-    return [dict create dir $dir arc {from CLK to QN type rising_edge} timeline $timeline vdd 0.7 loads 1e-15]
+    set timeline [dict create fall_check {80e-12 0} first {100e-12 0} fall_end {400e-12 0} \
+        rise_check {400e-12 0} second {500e-12 0} stop {900e-12 0}]
+    return [dict create dir $dir output QN edges {{input CLK input_edge rise} {input CLK input_edge rise}} \
+        timeline $timeline vdd 0.7 loads 1e-15]
 }
 
 test points-5 {an output edge outside its step grid is an error, inside it is measured} -body {
@@ -195,6 +196,73 @@ test characterize-1 {an arc whose runs fail is left out, listed with its run fol
 } -cleanup {
     set mercs::exit_code 0
 } -result {1 3 plan:ccs arc:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/CLK-QN 1 0}
+
+test sides-1 {a failed or garbled side-state run leaves its arcs out with the reason, never a default; a missing outcome is an error} -setup {
+    mercs::reset_all
+    read_kit_header -name kit_tt [file join $fixtures asap7sc7p5t_SEQ_RVT_TT_header.lib]
+    define_corner tt_0p70v_25c -process tt -voltage 0.70 -temperature 25 -header kit_tt
+    set cell DFFASRHQNx1_ASAP7_75t_R
+    define_cell $cell -pins {CLK D RESETN SETN QN} -clock CLK \
+        -ff {IQN IQNN} -clocked_on CLK -next_state !D -function {QN IQN} \
+        -preset !RESETN -clear !SETN -clear_preset_var1 L -clear_preset_var2 L
+    define_arc $cell -from CLK -to QN -type rising_edge
+    define_arc $cell -from RESETN -to QN -type preset -sense negative_unate
+    define_arc $cell -from SETN -to QN -type clear -sense positive_unate
+    dict set mercs::netlists $cell [mercs::kit::cell_netlist $mercs::kit_netlist $cell]
+} -body {
+    set runs [mercs::char::plan_side_runs tt_0p70v_25c $cell [file join $scratch sides]]
+    set outcomes [dict create]
+    set first 1
+    dict for {dir run} $runs {
+        if {$first} {
+            dict set outcomes $dir [dict create status error reason "log has no end marker" cpu 0.1]
+            set first 0
+            continue
+        }
+        set channel [open [file join $dir stdout.log] w]
+        puts $channel "mercs point 0 cload=garbled hold=1e-10\nmercs done"
+        close $channel
+        dict set outcomes $dir [dict create status ok reason "" cpu 0.1]
+    }
+    set picks [mercs::char::pick_states tt_0p70v_25c $cell $runs $outcomes]
+    set reasons [lmap item $mercs::left_out {
+        list [lindex $item 0] [regexp {side-state run: (log has no end marker|MERCS-0720 garbled point line)} [lindex $item 1]]
+    }]
+    set mercs::left_out [list]
+    list [dict size $runs] [dict keys [dict get $picks tt_0p70v_25c $cell]] $reasons \
+        [lindex [error_of {mercs::char::pick_states tt_0p70v_25c $cell $runs [dict create]}] 0]
+} -result {16 CLK-QN {{arc:DFFASRHQNx1_ASAP7_75t_R/tt_0p70v_25c/SETN-QN-clear 1} {arc:DFFASRHQNx1_ASAP7_75t_R/tt_0p70v_25c/RESETN-QN-preset 1}} MERCS-0715}
+
+test pairs-1 {each fall takes the rise needing the fewest setting pulses, a half more for another related pin; rises left over pair with the cheapest fall, measured twice; a missing direction takes helpers, and a cell with none fails its items} -setup {
+    mercs::reset_all
+    set cell DFFASRHQNx1_ASAP7_75t_R
+    define_cell $cell -pins {CLK D RESETN SETN QN} -clock CLK \
+        -ff {IQN IQNN} -clocked_on CLK -next_state !D -function {QN IQN} \
+        -preset !RESETN -clear !SETN -clear_preset_var1 L -clear_preset_var2 L
+    define_arc $cell -from RESETN -to QN -type preset -sense negative_unate
+    define_arc $cell -from SETN -to QN -type clear -sense positive_unate
+    define_arc $cell -from SETN -to QN -type preset -sense positive_unate
+} -body {
+    set items [list]
+    foreach arc [lrange $mercs::arcs 0 end] {
+        dict for {edge states} [mercs::char::edge_state_lists $cell $arc] {
+            foreach state [lrange $states 0 1] {
+                lappend items [mercs::char::item $arc $edge $state]
+            }
+        }
+    }
+    set decks [mercs::char::pair_items $cell $items]
+    set names [lmap deck [dict get $decks decks] {mercs::char::deck_name $deck}]
+    set costs [lmap deck [dict get $decks decks] {mercs::char::pair_cost $cell [dict get $deck fall] [dict get $deck rise]}]
+    set clears [lmap item $items {expr {[dict get $item edge] eq "fall" ? $item : [continue]}}]
+    set helped [lmap deck [dict get [mercs::char::pair_items $cell $clears] decks] {mercs::char::deck_name $deck}]
+    define_cell CLEARONLY -pins {CLK D SETN QN} -clock CLK \
+        -ff {IQN IQNN} -clocked_on CLK -next_state !D -function {QN IQN} -clear !SETN
+    define_arc CLEARONLY -from SETN -to QN -type clear -sense positive_unate
+    set alone [mercs::char::item [mercs::char::arc_named CLEARONLY SETN-QN-clear] fall {CLK 0 D 0}]
+    list $names $costs $helped [dict get [mercs::char::pair_items $cell $clears] failures] \
+        [lindex [dict get [mercs::char::pair_items CLEARONLY [list $alone]] failures] 1 0]
+} -result {{SETN-QN-clear.CLK0D0RESETN0+SETN-QN-preset.CLK0D0RESETN0 SETN-QN-clear.CLK0D0RESETN1+SETN-QN-preset.CLK0D1RESETN0 SETN-QN-clear.CLK0D0RESETN0+RESETN-QN-preset.CLK0D0SETN1 SETN-QN-clear.CLK0D0RESETN0+RESETN-QN-preset.CLK0D1SETN1} {0.0 1.0 1.5 1.5} {SETN-QN-clear.CLK0D0RESETN0+SETN-QN-preset.CLK0D0RESETN0 SETN-QN-clear.CLK0D0RESETN1+RESETN-QN-preset.CLK0D0SETN1} {} MERCS-0714}
 
 test results-1 {saved results read back; a missing, foreign or garbled results file is an error} -body {
     set dir [file join $pool_dir results]

@@ -215,6 +215,27 @@ proc fake_output {dir cell stdout} {
 
 # DECK
 
+# The largest gap between the step grid's corners over each measured ramp,
+# the ramp's own ends counted, as a share of the ramp; the grid itself must
+# stay off those ends.
+proc grid_spacing {text windows ramp} {
+    regexp {\nvgrid grid 0 pwl\(0 0 ([^)]*)\)} $text -> corners
+    set times [lmap {time level} $corners {set time}]
+    set widest 0
+    foreach window $windows {
+        set start [lindex $window 2]
+        set inside [lmap time $times {expr {$time > $start - 0.5 * $ramp && $time < $start + 1.5 * $ramp ? $time : [continue]}}]
+        if {[lindex $inside 0] <= $start + 1e-15 || [lindex $inside end] >= $start + $ramp - 1e-15} {
+            return "the grid at $start reaches the ramp's ends"
+        }
+        set inside [concat $start $inside [expr {$start + $ramp}]]
+        foreach earlier [lrange $inside 0 end-1] later [lrange $inside 1 end] {
+            set widest [expr {max($widest, ($later - $earlier) / $ramp)}]
+        }
+    }
+    return [format %.3g $widest]
+}
+
 test receiver-deck-1 {each pin moves in the state its definition names, and its voltage and current are written} -setup {
     setup_cells
     define_cell PAIRCELL -pins {A B Y} -function {Y A} -netlist [file join $cases capacitor_cell.sp] \
@@ -230,9 +251,10 @@ test receiver-deck-1 {each pin moves in the state its definition names, and its 
     set b_up [lindex [regexp -inline {pwl\(0 0 (\S+) 0} $pwl_b] 1]
     list [lsort [dict keys $run]] [lmap window $windows {lrange $window 0 1}] \
         [expr {$b_up < [lindex $windows 0 2]}] [regexp {wrdata receiver v\(a\) i\(va\) v\(b\) i\(vb\)\n} $text] \
-        [format %.3g [expr {$tmax / [dict get $run ramp]}]] [string match "*\n* MEASURES\n*" $text] \
+        [format %.3g [expr {$tmax / 20e-12}]] [grid_spacing $text $windows [dict get $run ramp]] \
+        [string match "*\n* MEASURES\n*" $text] \
         [expr {[llength [regexp -all -inline {\{vdd\}} $pwl_b]] == 4}]
-} -result {{dir ramp slew vdd windows} {{A rise} {A fall} {B rise} {B fall}} 1 1 0.05 1 1}
+} -result {{dir ramp slew vdd windows} {{A rise} {A fall} {B rise} {B fall}} 1 1 1 0.05 1 1}
 
 # SPLIT BY HAND
 

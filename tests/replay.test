@@ -399,4 +399,58 @@ test replay-sta-point-2 {the hand-written library is not the cell: the point run
         [lindex $fall 0] [expr {[lindex $fall 1] > 253.949 && [lindex $fall 1] < 400.37}] [lindex $fall 2] [lindex $fall end]
 } -result {MERCS-0887 1 rise 1 193.160 MISS fall 1 152.778 MISS}
 
+# RESETN BOUNDS
+
+set bounds_text [mercs::kit::read_file [file join $cases bounds_report.txt]]
+
+proc bounds_setup {} {
+    mercs::reset_all
+    read_kit_header -name kit_ss [file join $::fixtures asap7sc7p5t_SEQ_RVT_SS_header.lib]
+    define_corner ss_0p63v_125c -process ss -voltage 0.63 -temperature 125 -header kit_ss
+    set mercs::results [dict create ss_0p63v_125c [dict create DFFASRHQNx1_ASAP7_75t_R [dict create \
+        sides [dict create RESETN-QN-preset [dict create rise [dict create \
+            groups {{{CLK 1 D 0 SETN 1}} {{CLK 0 D 0 SETN 1}}}]]]]]]
+}
+
+proc with_d_capacitance {} {
+    set pin "pin (D) \{\n      direction : input;"
+    mapped d_capacitance [list $pin "$pin\n      rise_capacitance : 0.6;"]
+}
+
+test replay-bounds-parse-1 {the RESETN to QN delays of a real OpenSTA min and max report} -body {
+    mercs::replay::parse_bounds $bounds_text
+} -result {min 76.0128 max 91.8021}
+
+test replay-bounds-parse-2 {a garbled delay, a falling QN, a doubled or missing report and a cut output are errors} -body {
+    set max_at [string first "mercs report max" $bounds_text]
+    list [error_of {mercs::replay::parse_bounds [string map {"91.8021   91.8021 ^" "nan   91.8021 ^"} $bounds_text]}] \
+        [error_of {mercs::replay::parse_bounds [string map {"76.0128   76.0128 ^" "76.0128   76.0128 v"} $bounds_text]}] \
+        [lindex [error_of {mercs::replay::parse_bounds [string map {"mercs report max" "mercs report min"} $bounds_text]}] 0] \
+        [error_of {mercs::replay::parse_bounds [string replace $bounds_text $max_at [string first "mercs done" $bounds_text]-1]}] \
+        [error_of {mercs::replay::parse_bounds [string map {"mercs done" ""} $bounds_text]}] \
+        [error_of {mercs::replay::parse_bounds [string map {"^ launch/QN" "^ other/QN"} $bounds_text]}]
+} -result {{MERCS-0895 the sta max report gives QN's delay as 'nan'} {MERCS-0895 the sta min report shows QN with edge 'v', not '^'} MERCS-0894 {MERCS-0894 the sta output has no max report} {MERCS-0893 the sta output has no end marker} {MERCS-0895 the sta min report has 0 lines for launch/QN, not one}}
+
+test replay-bounds-1 {the bounds fail cleanly without results or with one group, on a bad slew or load, a library without D's capacitance, a failing sta, and an early arrival not below the late one} -setup bounds_setup -body {
+    set library [with_d_capacitance]
+    set dir [file join $replay_dir bounds]
+    set one_group $mercs::results
+    dict set one_group ss_0p63v_125c DFFASRHQNx1_ASAP7_75t_R sides RESETN-QN-preset rise groups {{{CLK 1 D 0 SETN 1}}}
+    set results [list [lindex [error_of {mercs::replay::async_bounds $library ss_0p63v_125c -10e-12 5.76e-15 $dir}] 0] \
+        [lindex [error_of {mercs::replay::async_bounds $library tt_0p70v_25c 10e-12 5.76e-15 $dir}] 0] \
+        [lindex [error_of {mercs::replay::async_bounds $small ss_0p63v_125c 10e-12 5.76e-15 $dir}] 0] \
+        [lindex [error_of {mercs::replay::async_bounds $library ss_0p63v_125c 10e-12 0.5e-15 $dir}] 0]]
+    with_sta [file join $cases fake_sta_exit.sh] {
+        lappend results [lindex [error_of {mercs::replay::async_bounds $library ss_0p63v_125c 10e-12 5.76e-15 $dir}] 0]
+    }
+    with_sta [file join $cases fake_sta_bounds_swapped.sh] {
+        lappend results [error_of {mercs::replay::async_bounds $library ss_0p63v_125c 10e-12 5.76e-15 $dir}]
+    }
+    set saved $mercs::results
+    set mercs::results $one_group
+    lappend results [lindex [error_of {mercs::replay::async_bounds $library ss_0p63v_125c 10e-12 5.76e-15 $dir}] 0]
+    set mercs::results $saved
+    set results
+} -result {MERCS-0896 MERCS-0890 MERCS-0891 MERCS-0896 MERCS-0892 {MERCS-0897 async_bounds: OpenSTA's early arrival 91.8021 ps is not below its late one 76.0128 ps, so one table serves both} MERCS-0890}
+
 cleanupTests

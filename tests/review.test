@@ -25,7 +25,7 @@ proc review_setup {} {
 }
 
 proc clocked_run {name corner slew loads} {
-    set arc [lindex $mercs::arcs end]
+    set arc [mercs::char::arc_named DFFHQNx1_ASAP7_75t_R CLK-QN]
     lassign [mercs::char::arc_states DFFHQNx1_ASAP7_75t_R $arc] preset first second
     set run [mercs::deck::write_clocked [file join $::review_dir $name] $corner \
         DFFHQNx1_ASAP7_75t_R $arc $slew $loads $preset $first $second]
@@ -91,6 +91,56 @@ foreach level {low high} source {
     dict set runs resetn_clk_$level [dict create dir $dir]
 }
 
+# The side states of DFFASRHQNx1's RESETN to QN at the 5 ps row's load
+# corners, CLK low and CLK high, each paired with a clear, as the product's
+# side-state runs are; and SETN's fall and release with RESETN held low,
+# which signoff does not simulate, in the product's deck and in a deck
+# written by hand.
+define_cell DFFASRHQNx1_ASAP7_75t_R -pins {CLK D RESETN SETN QN} -clock CLK \
+    -ff {IQN IQNN} -clocked_on CLK -next_state !D -function {QN IQN} \
+    -preset !RESETN -clear !SETN -clear_preset_var1 L -clear_preset_var2 L
+define_arc DFFASRHQNx1_ASAP7_75t_R -from RESETN -to QN -type preset -sense negative_unate
+define_arc DFFASRHQNx1_ASAP7_75t_R -from SETN -to QN -type clear -sense positive_unate
+define_arc DFFASRHQNx1_ASAP7_75t_R -from SETN -to QN -type preset -sense positive_unate
+dict set mercs::netlists DFFASRHQNx1_ASAP7_75t_R $side_netlist
+
+proc async_run {name fall rise slew loads {corner tt_0p70v_25c}} {
+    set cell DFFASRHQNx1_ASAP7_75t_R
+    lassign $fall fall_arc fall_state
+    lassign $rise rise_arc rise_state
+    set deck [dict create \
+        fall [mercs::char::item [mercs::char::arc_named $cell $fall_arc] fall $fall_state] \
+        rise [mercs::char::item [mercs::char::arc_named $cell $rise_arc] rise $rise_state]]
+    return [mercs::char::write_pair [file join $::review_dir $name] $corner $cell $deck $slew $loads]
+}
+
+foreach level {0 1} name {asr_clk_low asr_clk_high} {
+    dict set runs $name [async_run $name [list SETN-QN-clear [list CLK $level D 0 RESETN 1]] \
+        [list RESETN-QN-preset [list CLK $level D 0 SETN 1]] 5e-12 {0.72e-15 1.44e-15 46.08e-15}]
+}
+lassign [mercs::char::async_edges DFFASRHQNx1_ASAP7_75t_R \
+    [mercs::char::item [mercs::char::arc_named DFFASRHQNx1_ASAP7_75t_R SETN-QN-clear] fall {CLK 0 D 0 RESETN 1}] \
+    [mercs::char::item [mercs::char::arc_named DFFASRHQNx1_ASAP7_75t_R RESETN-QN-preset] rise {CLK 0 D 0 SETN 1}]] \
+    fall_edge rise_edge
+dict set runs asr_wrong_rail [mercs::deck::write_async [file join $review_dir asr_wrong_rail] tt_0p70v_25c \
+    DFFASRHQNx1_ASAP7_75t_R [dict replace $fall_edge setter {SETN 0}] $rise_edge 5e-12 {0.72e-15}]
+dict set runs asr_refine [async_run asr_refine {SETN-QN-clear {CLK 1 D 1 RESETN 0}} \
+    {RESETN-QN-preset {CLK 1 D 0 SETN 1}} 5e-12 {0.72e-15} ff_0p77v_125c]
+dict set runs asr_release [async_run asr_release {SETN-QN-clear {CLK 1 D 0 RESETN 0}} \
+    {SETN-QN-preset {CLK 1 D 0 RESETN 0}} 5e-12 {0.72e-15}]
+set dir [file join $review_dir setn_release]
+file mkdir $dir
+foreach {name text} [list cell.sp [dict get $side_netlist text] deck.sp [string map [list \
+        @RAMP@ [mercs::deck::number [mercs::deck::ramp_time 5e-12 [dict get $mercs::headers kit_tt]]] \
+        @MODELS@ [file join $mercs::pdk_root asap7 models ngspice 7nm_TT.pm]] \
+        [mercs::kit::read_file [file join $cases setn_release.sp]]]] {
+    set channel [open [file join $dir $name] w]
+    puts $channel $text
+    close $channel
+}
+mercs::deck::write_spiceinit $dir
+dict set runs setn_release [dict create dir $dir]
+
 # The CCS cases: four lobes in the fall vector at the lightest load and the
 # fastest slew, and the fall at 40 ps and 5.76 fF, whose load current first
 # passes 1% of its peak in the Miller lobe.
@@ -139,6 +189,56 @@ test review-4 {DFFASRHQNx1: QN rises after RESETN falls at least 10 ps sooner wi
     list [dict get [outcome resetn_clk_low] status] [dict get [outcome resetn_clk_high] status] \
         [expr {$high - $low >= 10}]
 } -result {ok ok 1}
+
+test review-14 {DFFASRHQNx1 RESETN to QN at the 5 ps row: CLK high is the slowest state whichever comes first, and the two states stay apart} -body {
+    set header_tt [dict get $mercs::headers kit_tt]
+    set candidates [list]
+    foreach name {asr_clk_low asr_clk_high} code {CLK0D0SETN1 CLK1D0SETN1} {
+        set rise [dict get [mercs::char::measure_clocked [dict get $runs $name] $header_tt] cell_rise]
+        lappend candidates $code [list [lindex $rise 0] [lindex $rise end]]
+    }
+    puts "RESETN to QN at TT, 5 ps, 0.72 and 46.08 fF: [join [lmap {code delays} $candidates {
+        format "%s %s ps" $code [join [lmap delay $delays {format %.1f [expr {$delay * 1e12}]}] " and "]
+    }] ", "]"
+    list [mercs::measure::slowest_state $candidates] \
+        [mercs::measure::slowest_state [concat [lrange $candidates 2 3] [lrange $candidates 0 1]]] \
+        [mercs::measure::group_states $candidates]
+} -result {CLK1D0SETN1 CLK1D0SETN1 {CLK1D0SETN1 CLK0D0SETN1}}
+
+test review-15 {SETN's fall and release with RESETN low: the product's deck against a deck written by hand, within 2% or 1 ps} -body {
+    set header_tt [dict get $mercs::headers kit_tt]
+    set tables [mercs::char::measure_clocked [dict get $runs asr_release] $header_tt]
+    set data [mercs::measure::read_data [file join [dict get $runs setn_release dir] point]]
+    set hand_fall [mercs::measure::edge $data v(setn) v(qn) fall fall 900e-12 1000e-12 2000e-12 0.7 $header_tt]
+    set hand_rise [mercs::measure::edge $data v(setn) v(qn) rise rise 1900e-12 2000e-12 3000e-12 0.7 $header_tt]
+    set result [list [dict get [outcome setn_release] status]]
+    foreach group {cell_fall fall_transition cell_rise rise_transition} \
+            hand [list [dict get $hand_fall delay] [dict get $hand_fall transition] \
+                      [dict get $hand_rise delay] [dict get $hand_rise transition]] {
+        set product [lindex [dict get $tables $group] 0]
+        puts [format "SETN with RESETN low, %s: product %.2f ps, by hand %.2f ps" $group \
+            [expr {$product * 1e12}] [expr {$hand * 1e12}]]
+        lappend result [expr {abs($product - $hand) <= max(0.02 * $hand, 1e-12)}]
+    }
+    set result
+} -result {ok 1 1 1 1}
+
+test review-16 {a clear whose setting pulse leaves QN low, not at its starting rail, is an error} -body {
+    list [dict get $fall_edge setter] [dict get [outcome asr_wrong_rail] status] \
+        [error_of {mercs::char::measure_clocked [dict get $runs asr_wrong_rail] [dict get $mercs::headers kit_tt]}]
+} -match glob -result {{RESETN 0} * {MERCS-0522 output is at * V, not at its rail, when the input edge starts}}
+
+test review-17 {RESETN's preset at ff_0p77v_125c, 5 ps and 0.72 fF: the fewest points miss C dV by more than 1%, and the halved tolerance keeps more points within it} -body {
+    set run [dict get $runs asr_refine]
+    set saved $mercs::ccs::refine_count
+    set mercs::ccs::refine_count 0
+    set fewest [error_of {mercs::char::measure_clocked $run $header_ff}]
+    set mercs::ccs::refine_count $saved
+    set vector [lindex [dict get [mercs::char::measure_clocked $run $header_ff] output_current_rise] 0]
+    set error [expr {100.0 * ([dict get $vector charge] / [dict get $vector expected_charge] - 1)}]
+    puts [format "asr_refine: %d points, charge %+.2f %% of C dV" [llength [dict get $vector times]] $error]
+    list [lindex $fewest 0] [expr {abs($error) <= 1.0}] [expr {[llength [dict get $vector times]] > 24}]
+} -result {MERCS-0813 1 1}
 
 # The fall vector of a one-point run, and the charge of its main lobe alone:
 # the stretch around the peak sample where the current keeps the peak's sign.

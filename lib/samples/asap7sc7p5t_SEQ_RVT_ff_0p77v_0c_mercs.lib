@@ -62,25 +62,25 @@ library (asap7sc7p5t_SEQ_RVT_ff_0p77v_0c_mercs) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.511224;
-      rise_capacitance : 0.510989;
-      fall_capacitance : 0.511224;
+      capacitance : 0.511001;
+      rise_capacitance : 0.511001;
+      fall_capacitance : 0.510778;
       receiver_capacitance () {
         receiver_capacitance1_rise (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.361645, 0.36967, 0.378472, 0.387476, 0.396704, 0.407197, 0.420181");
+          values ("0.36174, 0.369611, 0.378302, 0.387297, 0.396916, 0.408046, 0.421607");
         }
         receiver_capacitance1_fall (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.36761, 0.375362, 0.382471, 0.38851, 0.393883, 0.399132, 0.404533");
+          values ("0.367673, 0.375212, 0.382217, 0.388286, 0.394007, 0.399917, 0.405804");
         }
         receiver_capacitance2_rise (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.402497, 0.451872, 0.542553, 0.647515, 0.686583, 0.677287, 0.663422");
+          values ("0.402468, 0.451806, 0.542461, 0.648218, 0.687338, 0.678073, 0.663561");
         }
         receiver_capacitance2_fall (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.390824, 0.430999, 0.505342, 0.604125, 0.670246, 0.683581, 0.67768");
+          values ("0.390785, 0.431003, 0.505451, 0.604708, 0.670785, 0.684689, 0.678892");
         }
       }
       max_transition : 320;
@@ -89,25 +89,25 @@ library (asap7sc7p5t_SEQ_RVT_ff_0p77v_0c_mercs) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.614424;
-      rise_capacitance : 0.614424;
-      fall_capacitance : 0.612693;
+      capacitance : 0.614324;
+      rise_capacitance : 0.614324;
+      fall_capacitance : 0.61204;
       receiver_capacitance () {
         receiver_capacitance1_rise (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.482095, 0.491615, 0.504747, 0.526786, 0.562025, 0.586206, 0.600577");
+          values ("0.481573, 0.491274, 0.504457, 0.526464, 0.562304, 0.586793, 0.601673");
         }
         receiver_capacitance1_fall (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.48232, 0.493578, 0.509653, 0.535897, 0.55754, 0.567213, 0.574124");
+          values ("0.481694, 0.492931, 0.509224, 0.535986, 0.558135, 0.568419, 0.575306");
         }
         receiver_capacitance2_rise (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.60416, 0.642438, 0.690339, 0.721266, 0.705291, 0.687931, 0.679496");
+          values ("0.604231, 0.643388, 0.69207, 0.722957, 0.706308, 0.688341, 0.679566");
         }
         receiver_capacitance2_fall (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.583855, 0.606293, 0.646583, 0.688354, 0.698563, 0.696053, 0.695636");
+          values ("0.584428, 0.607863, 0.648582, 0.689386, 0.699027, 0.696462, 0.696171");
         }
       }
       max_transition : 320;

@@ -62,25 +62,25 @@ library (asap7sc7p5t_SEQ_RVT_ff_0p77v_125c_mercs) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.515968;
-      rise_capacitance : 0.515968;
-      fall_capacitance : 0.515575;
+      capacitance : 0.515597;
+      rise_capacitance : 0.515597;
+      fall_capacitance : 0.515333;
       receiver_capacitance () {
         receiver_capacitance1_rise (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.36486, 0.374084, 0.385353, 0.398269, 0.412147, 0.426766, 0.442829");
+          values ("0.364907, 0.374029, 0.385242, 0.398179, 0.412325, 0.427707, 0.444371");
         }
         receiver_capacitance1_fall (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.372957, 0.382771, 0.393058, 0.402898, 0.412248, 0.421247, 0.430289");
+          values ("0.372901, 0.382583, 0.39277, 0.402674, 0.412292, 0.421904, 0.431589");
         }
         receiver_capacitance2_rise (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.409001, 0.453327, 0.533587, 0.638757, 0.676842, 0.670285, 0.653184");
+          values ("0.408889, 0.453325, 0.533697, 0.639006, 0.678046, 0.671952, 0.654484");
         }
         receiver_capacitance2_fall (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.394716, 0.434304, 0.504764, 0.595456, 0.660552, 0.675922, 0.666057");
+          values ("0.394741, 0.4344, 0.505168, 0.595869, 0.661027, 0.676804, 0.6668");
         }
       }
       max_transition : 320;
@@ -89,25 +89,25 @@ library (asap7sc7p5t_SEQ_RVT_ff_0p77v_125c_mercs) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.63802;
-      rise_capacitance : 0.63802;
-      fall_capacitance : 0.635481;
+      capacitance : 0.636756;
+      rise_capacitance : 0.636756;
+      fall_capacitance : 0.634599;
       receiver_capacitance () {
         receiver_capacitance1_rise (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.489472, 0.50587, 0.530745, 0.570839, 0.605039, 0.622129, 0.633156");
+          values ("0.48881, 0.505388, 0.530409, 0.570921, 0.605944, 0.623477, 0.634519");
         }
         receiver_capacitance1_fall (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.498764, 0.52318, 0.557384, 0.581431, 0.594066, 0.602041, 0.60757");
+          values ("0.497949, 0.522384, 0.557419, 0.582367, 0.595333, 0.603246, 0.608653");
         }
         receiver_capacitance2_rise (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.626234, 0.665398, 0.701635, 0.728223, 0.716156, 0.70438, 0.696448");
+          values ("0.626169, 0.666262, 0.703527, 0.729177, 0.716519, 0.705028, 0.696907");
         }
         receiver_capacitance2_fall (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.598152, 0.612106, 0.636955, 0.687531, 0.711973, 0.710585, 0.709148");
+          values ("0.598578, 0.613682, 0.638586, 0.687598, 0.711845, 0.711052, 0.709848");
         }
       }
       max_transition : 320;

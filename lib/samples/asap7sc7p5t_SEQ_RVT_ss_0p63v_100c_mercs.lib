@@ -62,25 +62,25 @@ library (asap7sc7p5t_SEQ_RVT_ss_0p63v_100c_mercs) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.441899;
-      rise_capacitance : 0.441651;
-      fall_capacitance : 0.441899;
+      capacitance : 0.441104;
+      rise_capacitance : 0.441092;
+      fall_capacitance : 0.441104;
       receiver_capacitance () {
         receiver_capacitance1_rise (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.299277, 0.303633, 0.308836, 0.314853, 0.321198, 0.327393, 0.333683");
+          values ("0.299354, 0.303632, 0.308753, 0.314681, 0.320952, 0.327256, 0.33395");
         }
         receiver_capacitance1_fall (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.300945, 0.306212, 0.312265, 0.318479, 0.324641, 0.331348, 0.339133");
+          values ("0.300974, 0.306139, 0.312085, 0.31816, 0.32431, 0.331161, 0.339396");
         }
         receiver_capacitance2_rise (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.314256, 0.333606, 0.370259, 0.440656, 0.554459, 0.600232, 0.60742");
+          values ("0.314179, 0.333533, 0.370164, 0.440642, 0.55518, 0.602148, 0.610113");
         }
         receiver_capacitance2_fall (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.307177, 0.324953, 0.357894, 0.419364, 0.517625, 0.572961, 0.601504");
+          values ("0.307172, 0.324957, 0.357914, 0.419547, 0.518375, 0.574111, 0.603648");
         }
       }
       max_transition : 320;
@@ -89,25 +89,25 @@ library (asap7sc7p5t_SEQ_RVT_ss_0p63v_100c_mercs) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.519528;
-      rise_capacitance : 0.519528;
-      fall_capacitance : 0.51773;
+      capacitance : 0.519305;
+      rise_capacitance : 0.519305;
+      fall_capacitance : 0.516679;
       receiver_capacitance () {
         receiver_capacitance1_rise (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.387369, 0.393621, 0.399606, 0.407723, 0.421128, 0.445362, 0.484518");
+          values ("0.386821, 0.393176, 0.399303, 0.40738, 0.420689, 0.445028, 0.485118");
         }
         receiver_capacitance1_fall (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.384065, 0.392939, 0.404513, 0.423489, 0.453715, 0.47528, 0.485148");
+          values ("0.383521, 0.392303, 0.40394, 0.422859, 0.453898, 0.476183, 0.4866");
         }
         receiver_capacitance2_rise (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.442971, 0.501671, 0.549892, 0.589507, 0.635048, 0.633892, 0.602871");
+          values ("0.442849, 0.501863, 0.550314, 0.591212, 0.636677, 0.635491, 0.60417");
         }
         receiver_capacitance2_fall (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.448392, 0.494678, 0.514836, 0.544184, 0.57694, 0.586436, 0.584531");
+          values ("0.448623, 0.49505, 0.515931, 0.54581, 0.577363, 0.587095, 0.585462");
         }
       }
       max_transition : 320;

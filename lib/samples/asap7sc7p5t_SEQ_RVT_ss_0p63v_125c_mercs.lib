@@ -62,25 +62,25 @@ library (asap7sc7p5t_SEQ_RVT_ss_0p63v_125c_mercs) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.443181;
-      rise_capacitance : 0.443181;
-      fall_capacitance : 0.442948;
+      capacitance : 0.443239;
+      rise_capacitance : 0.443239;
+      fall_capacitance : 0.442539;
       receiver_capacitance () {
         receiver_capacitance1_rise (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.300082, 0.304659, 0.310211, 0.316756, 0.323847, 0.330899, 0.338188");
+          values ("0.300159, 0.304663, 0.310131, 0.31661, 0.323621, 0.330837, 0.338461");
         }
         receiver_capacitance1_fall (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.302678, 0.308272, 0.314839, 0.321764, 0.328802, 0.336457, 0.345371");
+          values ("0.302691, 0.308189, 0.314646, 0.321443, 0.328479, 0.336346, 0.345725");
         }
         receiver_capacitance2_rise (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.31761, 0.337501, 0.374956, 0.446138, 0.55808, 0.601594, 0.606873");
+          values ("0.317494, 0.337402, 0.37486, 0.446132, 0.558804, 0.60322, 0.609621");
         }
         receiver_capacitance2_fall (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.309151, 0.327513, 0.361434, 0.424343, 0.520739, 0.573988, 0.599138");
+          values ("0.309164, 0.327506, 0.361462, 0.424526, 0.521404, 0.575113, 0.601073");
         }
       }
       max_transition : 320;
@@ -89,25 +89,25 @@ library (asap7sc7p5t_SEQ_RVT_ss_0p63v_125c_mercs) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.524842;
-      rise_capacitance : 0.524842;
-      fall_capacitance : 0.521841;
+      capacitance : 0.524738;
+      rise_capacitance : 0.524738;
+      fall_capacitance : 0.521894;
       receiver_capacitance () {
         receiver_capacitance1_rise (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.388821, 0.395799, 0.40288, 0.412957, 0.42997, 0.460449, 0.49737");
+          values ("0.388279, 0.395338, 0.40256, 0.412592, 0.42954, 0.460303, 0.498313");
         }
         receiver_capacitance1_fall (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.38741, 0.397918, 0.412404, 0.436312, 0.467605, 0.483307, 0.491418");
+          values ("0.386855, 0.397262, 0.41181, 0.435774, 0.467978, 0.484134, 0.492729");
         }
         receiver_capacitance2_rise (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.449163, 0.509257, 0.557397, 0.59616, 0.639024, 0.631067, 0.60048");
+          values ("0.448991, 0.509399, 0.557775, 0.597822, 0.640547, 0.632535, 0.601627");
         }
         receiver_capacitance2_fall (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.453601, 0.49886, 0.51717, 0.543621, 0.574852, 0.589207, 0.587767");
+          values ("0.453859, 0.49921, 0.518211, 0.545011, 0.57507, 0.589832, 0.588551");
         }
       }
       max_transition : 320;

@@ -62,25 +62,25 @@ library (asap7sc7p5t_SEQ_RVT_tt_0p70v_25c_mercs) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.469774;
-      rise_capacitance : 0.469774;
-      fall_capacitance : 0.469477;
+      capacitance : 0.469002;
+      rise_capacitance : 0.469002;
+      fall_capacitance : 0.468895;
       receiver_capacitance () {
         receiver_capacitance1_rise (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.323192, 0.328921, 0.335378, 0.342171, 0.348809, 0.355566, 0.363245");
+          values ("0.323283, 0.328898, 0.335245, 0.341907, 0.348531, 0.355738, 0.364217");
         }
         receiver_capacitance1_fall (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.32706, 0.333227, 0.339314, 0.344677, 0.349577, 0.354587, 0.359962");
+          values ("0.327129, 0.33313, 0.339121, 0.344406, 0.349371, 0.354776, 0.360836");
         }
         receiver_capacitance2_rise (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.347206, 0.379218, 0.441086, 0.549168, 0.6268, 0.642955, 0.633605");
+          values ("0.347146, 0.379147, 0.441084, 0.549551, 0.628454, 0.644354, 0.63485");
         }
         receiver_capacitance2_fall (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.339137, 0.365567, 0.41525, 0.504287, 0.589068, 0.639591, 0.635378");
+          values ("0.339095, 0.365523, 0.415284, 0.504744, 0.590195, 0.641011, 0.637347");
         }
       }
       max_transition : 320;
@@ -89,25 +89,25 @@ library (asap7sc7p5t_SEQ_RVT_tt_0p70v_25c_mercs) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.552982;
-      rise_capacitance : 0.552982;
-      fall_capacitance : 0.55069;
+      capacitance : 0.552694;
+      rise_capacitance : 0.552694;
+      fall_capacitance : 0.550312;
       receiver_capacitance () {
         receiver_capacitance1_rise (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.424025, 0.430286, 0.437277, 0.447652, 0.465819, 0.498377, 0.527607");
+          values ("0.423537, 0.429907, 0.436962, 0.447337, 0.46553, 0.498278, 0.52838");
         }
         receiver_capacitance1_fall (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.421612, 0.429606, 0.439924, 0.456847, 0.484521, 0.503323, 0.512532");
+          values ("0.421116, 0.428988, 0.439309, 0.456327, 0.484795, 0.504449, 0.514036");
         }
         receiver_capacitance2_rise (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.512261, 0.566504, 0.603947, 0.657412, 0.667474, 0.647701, 0.625667");
+          values ("0.512372, 0.566799, 0.605281, 0.658476, 0.669615, 0.648899, 0.626198");
         }
         receiver_capacitance2_fall (receiver_capacitance_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("0.510014, 0.538897, 0.565629, 0.61389, 0.630195, 0.6293, 0.627905");
+          values ("0.510472, 0.539745, 0.567449, 0.615838, 0.631597, 0.630048, 0.628426");
         }
       }
       max_transition : 320;

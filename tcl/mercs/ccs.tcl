@@ -3,6 +3,7 @@ namespace eval mercs::ccs {
     variable point_fraction 0.01     ;# interpolation error, of |peak|
     variable charge_fraction 0.01    ;# charge against C dV
     variable kept_sums 64            ;# error sums at each point
+    variable refine_count 3          ;# halvings of the tolerance for the charge
 }
 
 # COLUMNS
@@ -360,6 +361,7 @@ proc mercs::ccs::check_charge {charge expected peak output_edge} {
 # input slew for all loads, so the origin must not depend on a run's length.
 proc mercs::ccs::vector {data input output input_edge output_edge from to vdd header load} {
     variable point_fraction
+    variable refine_count
 
     # ARGUMENTS
     foreach edge [list $input_edge $output_edge] {
@@ -392,24 +394,36 @@ proc mercs::ccs::vector {data input output input_edge output_edge from to vdd he
     set input_values [numbers $data $input $count]
     set output_values [numbers $data $output $count]
 
-    # WINDOW AND POINTS
+    # WINDOW
     set window [window $times $currents $from $to]
     set peak [dict get $window peak]
     set candidate_times [dict get $window times]
     set candidate_currents [dict get $window currents]
-    set kept [select $candidate_times $candidate_currents [dict get $window peak_index] \
-        [expr {$point_fraction * abs($peak)}]]
-    set vector_times [lmap i $kept {lindex $candidate_times $i}]
-    set vector_currents [lmap i $kept {lindex $candidate_currents $i}]
-
-    # CHARGE
     set first [dict get $window first]
     set last [dict get $window last]
-    set charge [charge $vector_times $vector_currents]
     set swing [expr {[mercs::measure::value_at $times $output_values $last]
         - [mercs::measure::value_at $times $output_values $first]}]
     set expected [expr {$load * $swing}]
-    check_charge $charge $expected $peak $output_edge
+
+    # POINTS AND CHARGE
+    # Where the fewest points carry a charge more than 1% from C dV, the
+    # interpolation tolerance is halved and the points chosen again, which
+    # keeps more of them; the charge check itself stays at 1%.
+    set tolerance [expr {$point_fraction * abs($peak)}]
+    for {set round 0} {1} {incr round} {
+        set kept [select $candidate_times $candidate_currents [dict get $window peak_index] $tolerance]
+        set vector_times [lmap i $kept {lindex $candidate_times $i}]
+        set vector_currents [lmap i $kept {lindex $candidate_currents $i}]
+        set charge [charge $vector_times $vector_currents]
+        if {[catch {check_charge $charge $expected $peak $output_edge} message options]} {
+            if {$round < $refine_count && [string match "MERCS-0813 *" $message]} {
+                set tolerance [expr {$tolerance / 2.0}]
+                continue
+            }
+            return -options $options $message
+        }
+        break
+    }
 
     # REFERENCE TIME
     set level [expr {[dict get $header thresholds $threshold_name] / 100.0 * $vdd}]

@@ -11,7 +11,7 @@ proc mercs::delay_template {header} {
     mercs_error 701 "header [dict get $header file] has no delay template of input_net_transition by total_output_net_capacitance"
 }
 
-mercs::define_cmd_args characterize {[-cells pattern] [-corners pattern] [-jobs count] \
+mercs::define_cmd_args characterize {[-cells patterns] [-corners pattern] [-jobs count] \
     [-dir folder] [-capacitance_slew index] [-pending file]}
 
 proc mercs::characterize {args} {
@@ -31,21 +31,35 @@ proc mercs::characterize {args} {
 
     set corner_names [lsort [lmap name [dict keys $corners] {
         expr {[string match $corner_pattern $name] ? $name : [continue]}}]]
-    set cell_names [lmap name [dict keys $cells] {
-        expr {[string match $cell_pattern $name] ? $name : [continue]}}]
+    set cell_names [list]
+    foreach name [dict keys $cells] {
+        foreach pattern $cell_pattern {
+            if {[string match $pattern $name]} {
+                lappend cell_names $name
+                break
+            }
+        }
+    }
     if {![llength $corner_names] || ![llength $cell_names]} {
         mercs_error 702 "characterize: no corner matches '$corner_pattern' or no cell matches '$cell_pattern'"
     }
     set left_out [list]
     char::load_netlists $cell_names
-
-    set runs [char::plan_runs $corner_names $cell_names $base]
     set started [clock milliseconds]
-    set outcomes [pool::run [dict keys $runs] $jobs]
+
+    # SIDE STATES
+    set side_runs [char::plan_side_runs $corner_names $cell_names $base]
+    set outcomes [pool::run [dict keys $side_runs] $jobs "side states "]
+    set picks [char::pick_states $corner_names $cell_names $side_runs $outcomes]
+
+    # TABLES
+    set runs [char::plan_runs $corner_names $cell_names $base $picks]
+    set outcomes [dict merge $outcomes [pool::run [dict keys $runs] $jobs]]
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
     set measured [char::measure_runs $runs $outcomes]
-    char::assemble $corner_names $cell_names $measured $slew_index
+    char::assemble $corner_names $cell_names $measured $slew_index $picks
     char::save_results $base
+    set runs [dict merge $side_runs $runs]
 
     # SUMMARY
     set cpu 0.0
@@ -80,33 +94,413 @@ proc mercs::char::load_netlists {cell_names} {
     }
 }
 
-# PLAN
-# One clocked deck per arc and input slew, holding every load, and one
-# receiver deck per cell and input slew, holding every input pin.
-proc mercs::char::plan_runs {corner_names cell_names base} {
+# STATES AND ITEMS
+# An item is one output edge of one arc in one state of the other inputs.
+# A deck measures two items: the first makes the output fall, the second
+# makes it rise.
+
+# The states of each output edge of an arc, as {fall states rise states}.
+proc mercs::char::edge_state_lists {cell arc} {
+    if {[dict get $arc type] in {rising_edge falling_edge}} {
+        set states [mercs::edge_states $cell $arc]
+    } elseif {[dict get $arc type] in {preset clear}} {
+        set states [mercs::async_states $cell $arc]
+    } else {
+        mercs::mercs_error 710 "timing_type [dict get $arc type] is not characterised yet"
+    }
+    set lists [dict create]
+    foreach edge [dict get $arc edges] {
+        set value [expr {$edge eq "rise" ? 1 : 0}]
+        if {![llength [dict get $states $value]]} {
+            mercs::mercs_error 711 "no input state drives [dict get $arc to] to $value"
+        }
+        dict set lists $edge [dict get $states $value]
+    }
+    return $lists
+}
+
+# A state as a short name: D1SE0SI1.
+proc mercs::char::state_code {state} {
+    set code ""
+    dict for {pin value} $state {
+        append code $pin$value
+    }
+    return $code
+}
+
+proc mercs::char::item {arc edge state} {
+    return [dict create arc [dict get $arc name] edge $edge state $state \
+        key "[dict get $arc name]/$edge/[state_code $state]"]
+}
+
+proc mercs::char::arc_named {cell name} {
+    foreach arc $::mercs::arcs {
+        if {[dict get $arc cell] eq $cell && [dict get $arc name] eq $name} {
+            return $arc
+        }
+    }
+    mercs::mercs_error 713 "$cell has no arc $name"
+}
+
+# Pairs fall and rise items into decks. A clocked arc's items pair among
+# themselves; asynchronous items pair across the cell's preset and clear
+# arcs, the pair needing the fewest setting pulses first. An item left over
+# is measured again beside one already paired. Returns the decks, and the
+# items of each group that cannot pair, with the reason.
+proc mercs::char::pair_items {cell items} {
+    set groups [dict create]
+    foreach item $items {
+        set arc [arc_named $cell [dict get $item arc]]
+        set group [expr {[dict get $arc type] in {preset clear} ? "async" : [dict get $arc name]}]
+        dict lappend groups $group $item
+    }
+    set decks [list]
+    set failures [list]
+    dict for {group members} $groups {
+        if {$group eq "async"} {
+            set members [concat $members [helper_items $cell $members]]
+        }
+        if {[catch {pair_group $cell $group $members} paired]} {
+            foreach item $members {
+                lappend failures $item $paired
+            }
+            continue
+        }
+        lappend decks {*}$paired
+    }
+    return [dict create decks $decks failures $failures]
+}
+
+# Where the asynchronous items hold no edge of one direction, as when an
+# arc was left out, the first state of each preset or clear arc with that
+# edge pairs with them; its rows are not written.
+proc mercs::char::helper_items {cell members} {
+    set edges [lsort -unique [lmap item $members {dict get $item edge}]]
+    set helpers [list]
+    foreach arc $::mercs::arcs {
+        if {[dict get $arc cell] ne $cell || [dict get $arc type] ni {preset clear}} {
+            continue
+        }
+        set edge [lindex [dict get $arc edges] 0]
+        if {$edge in $edges} {
+            continue
+        }
+        lappend helpers [item $arc $edge [lindex [dict get [edge_state_lists $cell $arc] $edge] 0]]
+    }
+    return $helpers
+}
+
+proc mercs::char::pair_group {cell group members} {
+    set decks [list]
+    set falls [lmap item $members {expr {[dict get $item edge] eq "fall" ? $item : [continue]}}]
+    set rises [lmap item $members {expr {[dict get $item edge] eq "rise" ? $item : [continue]}}]
+    if {![llength $falls] || ![llength $rises]} {
+        mercs::mercs_error 714 "$cell: the items of $group have no [expr {[llength $falls] ? "rise" : "fall"}] edge to pair with"
+    }
+    set used [dict create]
+    foreach fall $falls {
+        set best ""
+        set best_cost ""
+        foreach rise $rises {
+            set cost [pair_cost $cell $fall $rise]
+            if {[dict exists $used [dict get $rise key]]} {
+                set cost [expr {$cost + 10}]
+            }
+            if {$best_cost eq "" || $cost < $best_cost} {
+                set best $rise
+                set best_cost $cost
+            }
+        }
+        dict set used [dict get $best key] 1
+        lappend decks [dict create fall $fall rise $best]
+    }
+    foreach rise $rises {
+        if {[dict exists $used [dict get $rise key]]} {
+            continue
+        }
+        set best ""
+        set best_cost ""
+        foreach fall $falls {
+            set cost [pair_cost $cell $fall $rise]
+            if {$best_cost eq "" || $cost < $best_cost} {
+                set best $fall
+                set best_cost $cost
+            }
+        }
+        lappend decks [dict create fall $best rise $rise]
+    }
+    return $decks
+}
+
+# Setting pulses a pair needs, and a half for two related pins.
+proc mercs::char::pair_cost {cell fall rise} {
+    set arc [arc_named $cell [dict get $fall arc]]
+    if {[dict get $arc type] ni {preset clear}} {
+        return 0
+    }
+    set cost 0.0
+    foreach edge [async_edges $cell $fall $rise] {
+        if {[dict get $edge setter] ne ""} {
+            set cost [expr {$cost + 1}]
+        }
+    }
+    if {[dict get $fall arc] ne [dict get $rise arc]
+            && [dict get [arc_named $cell [dict get $fall arc]] from] ne [dict get [arc_named $cell [dict get $rise arc]] from]} {
+        set cost [expr {$cost + 0.5}]
+    }
+    return $cost
+}
+
+# The two edges of an asynchronous deck as deck::write_async takes them.
+proc mercs::char::async_edges {cell fall rise} {
+    set edges [list]
+    foreach item [list $fall $rise] start {1 0} {
+        set arc [arc_named $cell [dict get $item arc]]
+        lassign [mercs::async_edge $arc] before after
+        set levels [dict merge [dict get $item state] [dict create [dict get $arc from] $before]]
+        set ordered [dict create]
+        foreach pin [dict get $::mercs::cells $cell inputs] {
+            dict set ordered $pin [dict get $levels $pin]
+        }
+        lappend edges [dict create arc [dict get $arc name] pin [dict get $arc from] output [dict get $arc to] \
+            before $before after $after levels $ordered \
+            setter [mercs::setter $cell [dict get $arc to] $ordered $start]]
+    }
+    return $edges
+}
+
+proc mercs::char::deck_name {deck} {
+    set fall [dict get $deck fall]
+    set rise [dict get $deck rise]
+    if {[dict get $fall arc] eq [dict get $rise arc]} {
+        if {[dict exists $deck single]} {
+            return [dict get $fall arc]
+        }
+        return "[dict get $fall arc].[state_code [dict get $fall state]]+[state_code [dict get $rise state]]"
+    }
+    return "[dict get $fall arc].[state_code [dict get $fall state]]+[dict get $rise arc].[state_code [dict get $rise state]]"
+}
+
+# Writes one deck of a pair at one slew.
+proc mercs::char::write_pair {dir corner_name cell deck slew loads} {
+    set fall [dict get $deck fall]
+    set rise [dict get $deck rise]
+    set arc [arc_named $cell [dict get $fall arc]]
+    if {[dict get $arc type] in {preset clear}} {
+        lassign [async_edges $cell $fall $rise] fall_edge rise_edge
+        return [mercs::deck::write_async $dir $corner_name $cell $fall_edge $rise_edge $slew $loads]
+    }
+    set run [mercs::deck::write_clocked $dir $corner_name $cell $arc $slew $loads \
+        [dict get $rise state] [dict get $fall state] [dict get $rise state]]
+    return [dict merge $run [dict create arc $arc]]
+}
+
+# The template's slews and loads of a corner, in seconds and farads.
+proc mercs::char::grid {corner_name} {
+    set header [dict get $::mercs::headers [dict get $::mercs::corners $corner_name header]]
+    lassign [mercs::delay_template $header] slews loads
+    return [list [lmap slew $slews {expr {$slew * [dict get $header time_scale]}}] \
+        [lmap load $loads {expr {$load * [dict get $header load_scale]}}]]
+}
+
+# SIDE-STATE RUNS
+# Every state of an edge that has more than one is run at the four grid
+# corners: two decks, the first and last slew, each at the first and last
+# load. The second load runs between them, so that the deck extrapolates
+# the last point's hold and step grid from two points.
+proc mercs::char::plan_side_runs {corner_names cell_names base} {
     set runs [dict create]
     foreach corner_name $corner_names {
+        lassign [grid $corner_name] slews loads
+        set corner_loads [list [lindex $loads 0] [lindex $loads 1] [lindex $loads end]]
+        foreach cell $cell_names {
+            set items [list]
+            foreach arc $::mercs::arcs {
+                if {[dict get $arc cell] ne $cell || [catch {edge_state_lists $cell $arc} lists]} {
+                    continue
+                }
+                set many [expr {max([llength [lindex [dict values $lists] 0]], [llength [lindex [dict values $lists] end]]) > 1}]
+                if {!$many} {
+                    continue
+                }
+                dict for {edge states} $lists {
+                    foreach state $states {
+                        lappend items [item $arc $edge $state]
+                    }
+                }
+            }
+            if {![llength $items]} {
+                continue
+            }
+            set paired [pair_items $cell $items]
+            foreach {item reason} [dict get $paired failures] {
+                leave_out $corner_name [arc_named $cell [dict get $item arc]] "" $reason
+            }
+            foreach deck [dict get $paired decks] {
+                foreach index [list 0 [expr {[llength $slews] - 1}]] {
+                    set dir [file join $base $corner_name $cell sides [deck_name $deck] slew_$index]
+                    dict set runs $dir [dict merge [write_pair $dir $corner_name $cell $deck [lindex $slews $index] $corner_loads] \
+                        [dict create kind pair corner $corner_name cell $cell deck $deck slew_index $index]]
+                }
+            }
+        }
+    }
+    return $runs
+}
+
+# For every arc and edge: the states with their delays at the four corners,
+# the slowest state and the groups of states within 5% or 2 ps of each
+# other, slowest first. An edge with one state needs no run.
+proc mercs::char::pick_states {corner_names cell_names runs outcomes} {
+    set delays [dict create]
+    dict for {dir run} $runs {
+        set corner_name [dict get $run corner]
+        set cell [dict get $run cell]
         set header [dict get $::mercs::headers [dict get $::mercs::corners $corner_name header]]
-        lassign [mercs::delay_template $header] slews loads
-        set slews [lmap slew $slews {expr {$slew * [dict get $header time_scale]}}]
-        set loads [lmap load $loads {expr {$load * [dict get $header load_scale]}}]
+        set deck [dict get $run deck]
+        if {![dict exists $outcomes $dir]} {
+            mercs::mercs_error 715 "side-state run [mercs::pool::relative $dir] has no outcome"
+        }
+        set outcome [dict get $outcomes $dir]
+        set reason ""
+        if {[dict get $outcome status] ne "ok"} {
+            set reason [dict get $outcome reason]
+        } elseif {[catch {measure_clocked $run $header} tables]} {
+            set reason $tables
+        }
+        foreach edge {fall rise} {
+            set item [dict get $deck $edge]
+            set arc [arc_named $cell [dict get $item arc]]
+            if {$reason ne ""} {
+                leave_out $corner_name $arc $dir "side-state run: $reason"
+                continue
+            }
+            set key [list $corner_name $cell [dict get $item key]]
+            set row [dict get $tables cell_$edge]
+            dict set delays $key [dict get $run slew_index] [list [lindex $row 0] [lindex $row end]]
+        }
+    }
+    set picks [dict create]
+    foreach corner_name $corner_names {
         foreach cell $cell_names {
             foreach arc $::mercs::arcs {
-                if {[dict get $arc cell] ne $cell} {
+                if {[dict get $arc cell] ne $cell || [is_left_out $corner_name $arc]} {
                     continue
                 }
-                if {[catch {arc_states $cell $arc} states]} {
-                    leave_out $corner_name $arc "" $states
+                if {[catch {edge_state_lists $cell $arc} lists]} {
+                    leave_out $corner_name $arc "" $lists
                     continue
                 }
-                lassign $states preset first second
-                set index 0
-                foreach slew $slews {
-                    set dir [file join $base $corner_name $cell [dict get $arc name] slew_$index]
-                    dict set runs $dir [dict merge \
-                        [mercs::deck::write_clocked $dir $corner_name $cell $arc $slew $loads $preset $first $second] \
-                        [dict create kind clocked corner $corner_name cell $cell arc $arc slew_index $index]]
-                    incr index
+                dict for {edge states} $lists {
+                    set pick [dict create states $states delays {} slowest [lindex $states 0] groups [list $states]]
+                    if {[llength $states] > 1} {
+                        set candidates [list]
+                        foreach state $states {
+                            set by_slew [dict get $delays [list $corner_name $cell [dict get [item $arc $edge $state] key]]]
+                            lappend candidates [state_code $state] [concat {*}[lmap index [lsort -integer [dict keys $by_slew]] {
+                                dict get $by_slew $index
+                            }]]
+                        }
+                        set by_code [dict create]
+                        foreach state $states {
+                            dict set by_code [state_code $state] $state
+                        }
+                        dict set pick delays $candidates
+                        dict set pick slowest [dict get $by_code [mercs::measure::slowest_state $candidates]]
+                        dict set pick groups [lmap group [mercs::measure::group_states $candidates] {
+                            lmap code $group {dict get $by_code $code}
+                        }]
+                    }
+                    dict set picks $corner_name $cell [dict get $arc name] $edge $pick
+                }
+            }
+        }
+    }
+    return $picks
+}
+
+# TIMINGS
+# The timing groups of an arc: the arc itself in the slowest state of each
+# edge, and, where an edge's states fall into more than one group, one
+# group per rank with its `when`, in the slowest state of each of its
+# groups.
+proc mercs::char::timings {cell arc pick} {
+    set name [dict get $arc name]
+    set base [dict create name $name arc $name when [dict get $arc when]]
+    set counts [list]
+    dict for {edge edge_pick} $pick {
+        dict set base $edge [item $arc $edge [dict get $edge_pick slowest]]
+        lappend counts [llength [dict get $edge_pick groups]]
+    }
+    set timings [list $base]
+    set count [tcl::mathfunc::max {*}$counts]
+    if {$count < 2} {
+        return $timings
+    }
+    set pins [lmap pin [dict get $::mercs::cells $cell inputs] {
+        expr {$pin eq [dict get $arc from] ? [continue] : $pin}
+    }]
+    for {set rank 0} {$rank < $count} {incr rank} {
+        set timing [dict create name "$name~[expr {$rank + 1}]" arc $name]
+        set states [list]
+        dict for {edge edge_pick} $pick {
+            set groups [dict get $edge_pick groups]
+            set group [lindex $groups [expr {min($rank, [llength $groups] - 1)}]]
+            dict set timing $edge [item $arc $edge [lindex $group 0]]
+            lappend states {*}$group
+        }
+        dict set timing when [mercs::when_expression $pins $states]
+        lappend timings $timing
+    }
+    return $timings
+}
+
+# PLAN
+# One deck per pair of items and input slew, holding every load, and one
+# receiver deck per cell and input slew, holding every input pin.
+proc mercs::char::plan_runs {corner_names cell_names base picks} {
+    set runs [dict create]
+    foreach corner_name $corner_names {
+        lassign [grid $corner_name] slews loads
+        foreach cell $cell_names {
+            set items [dict create]
+            set single [dict create]
+            foreach arc $::mercs::arcs {
+                if {[dict get $arc cell] ne $cell || [is_left_out $corner_name $arc]} {
+                    continue
+                }
+                set pick [dict get $picks $corner_name $cell [dict get $arc name]]
+                foreach timing [timings $cell $arc $pick] {
+                    foreach edge {fall rise} {
+                        if {[dict exists $timing $edge]} {
+                            dict set items [dict get $timing $edge key] [dict get $timing $edge]
+                        }
+                    }
+                }
+                set single_arc 1
+                dict for {edge edge_pick} $pick {
+                    if {[llength [dict get $edge_pick states]] > 1} {
+                        set single_arc 0
+                    }
+                }
+                dict set single [dict get $arc name] $single_arc
+            }
+            if {[dict size $items]} {
+                set paired [pair_items $cell [dict values $items]]
+                foreach {item reason} [dict get $paired failures] {
+                    leave_out $corner_name [arc_named $cell [dict get $item arc]] "" $reason
+                }
+                foreach deck [dict get $paired decks] {
+                    if {[dict get $deck fall arc] eq [dict get $deck rise arc] && [dict get $single [dict get $deck fall arc]]} {
+                        dict set deck single 1
+                    }
+                    set index 0
+                    foreach slew $slews {
+                        set dir [file join $base $corner_name $cell [deck_name $deck] slew_$index]
+                        dict set runs $dir [dict merge [write_pair $dir $corner_name $cell $deck $slew $loads] \
+                            [dict create kind pair corner $corner_name cell $cell deck $deck slew_index $index]]
+                        incr index
+                    }
                 }
             }
             set index 0
@@ -123,9 +517,9 @@ proc mercs::char::plan_runs {corner_names cell_names base} {
 }
 
 # MEASUREMENT
-# Returns a dict of corner, cell, arc or pins, slew index to the measured
-# rows, with the table point and timepoint counts. A failed run leaves its
-# arc or its cell's pins out.
+# Returns a dict of corner, cell, items or pins, slew index to the measured
+# rows, with the table point and timepoint counts. A failed run leaves out
+# the arcs of its items, or its cell's pins.
 proc mercs::char::measure_runs {runs outcomes} {
     set measured [dict create points 0 timepoints 0 rows {}]
     dict for {dir run} $runs {
@@ -133,24 +527,35 @@ proc mercs::char::measure_runs {runs outcomes} {
         set corner_name [dict get $run corner]
         set cell [dict get $run cell]
         set header [dict get $::mercs::headers [dict get $::mercs::corners $corner_name header]]
-        set arc [expr {[dict get $run kind] eq "clocked" ? [dict get $run arc] : ""}]
-        if {[dict get $outcome status] ne "ok"} {
-            leave_out $corner_name $arc $dir [dict get $outcome reason]
-            continue
-        }
         if {[dict get $run kind] eq "receiver"} {
-            if {[catch {mercs::receiver::measure $run $header} pins]} {
+            if {[dict get $outcome status] ne "ok"} {
+                leave_out $corner_name "" $dir [dict get $outcome reason]
+            } elseif {[catch {mercs::receiver::measure $run $header} pins]} {
                 leave_out $corner_name "" $dir $pins
-                continue
+            } else {
+                dict set measured rows $corner_name $cell pins [dict get $run slew_index] $pins
             }
-            dict set measured rows $corner_name $cell pins [dict get $run slew_index] $pins
             continue
         }
-        if {[catch {measure_clocked $run $header} tables]} {
-            leave_out $corner_name $arc $dir $tables
+        set reason ""
+        if {[dict get $outcome status] ne "ok"} {
+            set reason [dict get $outcome reason]
+        } elseif {[catch {measure_clocked $run $header} tables]} {
+            set reason $tables
+        }
+        if {$reason ne ""} {
+            foreach name [lsort -unique [list [dict get $run deck fall arc] [dict get $run deck rise arc]]] {
+                leave_out $corner_name [arc_named $cell $name] $dir $reason
+            }
             continue
         }
-        dict set measured rows $corner_name $cell arcs [dict get $arc name] [dict get $run slew_index] $tables
+        foreach edge {fall rise} {
+            set key [dict get $run deck $edge key]
+            foreach group [list cell_$edge ${edge}_transition output_current_$edge] {
+                dict set measured rows $corner_name $cell items $key [dict get $run slew_index] $group \
+                    [dict get $tables $group]
+            }
+        }
         dict incr measured points [llength [dict get $run loads]]
         dict incr measured timepoints [timepoints $dir]
     }
@@ -168,8 +573,8 @@ proc mercs::char::timepoints {dir} {
 }
 
 # TABLES
-# Rows of every arc and pin that no run left out, by slew index.
-proc mercs::char::assemble {corner_names cell_names measured slew_index} {
+# Rows of every timing and pin that no run left out, by slew index.
+proc mercs::char::assemble {corner_names cell_names measured slew_index picks} {
     variable ::mercs::results
     set rows [dict get $measured rows]
     foreach corner_name $corner_names {
@@ -181,14 +586,23 @@ proc mercs::char::assemble {corner_names cell_names measured slew_index} {
                 if {[dict get $arc cell] ne $cell || [is_left_out $corner_name $arc]} {
                     continue
                 }
-                set by_slew [dict get $rows $corner_name $cell arcs [dict get $arc name]]
-                set tables [dict create]
-                foreach index [lsort -integer [dict keys $by_slew]] {
-                    dict for {group row} [dict get $by_slew $index] {
-                        dict lappend tables $group $row
+                set pick [dict get $picks $corner_name $cell [dict get $arc name]]
+                dict set results $corner_name $cell sides [dict get $arc name] $pick
+                foreach timing [timings $cell $arc $pick] {
+                    set tables [dict create when [dict get $timing when] arc [dict get $arc name]]
+                    foreach edge {fall rise} {
+                        if {![dict exists $timing $edge]} {
+                            continue
+                        }
+                        set by_slew [dict get $rows $corner_name $cell items [dict get $timing $edge key]]
+                        foreach index [lsort -integer [dict keys $by_slew]] {
+                            dict for {group row} [dict get $by_slew $index] {
+                                dict lappend tables $group $row
+                            }
+                        }
                     }
+                    dict set results $corner_name $cell arcs [dict get $timing name] $tables
                 }
-                dict set results $corner_name $cell arcs [dict get $arc name] $tables
             }
             if {[is_left_out $corner_name "" $cell]} {
                 continue
@@ -236,24 +650,22 @@ proc mercs::load_results {args} {
     return [dict size $results]
 }
 
-# The preset, first and second states of a clocked arc: the first measured
-# edge makes the output fall and the second makes it rise.
+# The preset, first and second states of a clocked arc with one state per
+# edge: the first measured edge makes the output fall and the second makes
+# it rise.
 proc mercs::char::arc_states {cell arc} {
     if {[dict get $arc type] ni {rising_edge falling_edge}} {
-        mercs::mercs_error 710 "timing_type [dict get $arc type] is not characterised yet"
+        mercs::mercs_error 710 "timing_type [dict get $arc type] is not a clocked arc"
     }
-    set states [mercs::edge_states $cell $arc]
-    foreach value {0 1} {
-        set count [llength [dict get $states $value]]
-        if {$count == 0} {
-            mercs::mercs_error 711 "no input state drives [dict get $arc to] to $value"
-        }
+    set lists [edge_state_lists $cell $arc]
+    foreach edge {fall rise} {
+        set count [llength [dict get $lists $edge]]
         if {$count > 1} {
-            mercs::mercs_error 712 "[dict get $arc to] reaches $value in $count side states; side-state runs are not wired into characterize yet"
+            mercs::mercs_error 712 "[dict get $arc to] ${edge}s in $count side states; pick one with the side-state runs"
         }
     }
-    set low [lindex [dict get $states 0] 0]
-    set high [lindex [dict get $states 1] 0]
+    set low [lindex [dict get $lists fall] 0]
+    set high [lindex [dict get $lists rise] 0]
     return [list $high $low $high]
 }
 
@@ -300,12 +712,10 @@ proc mercs::char::is_left_out {corner_name arc {cell ""}} {
 proc mercs::char::measure_clocked {run header} {
     set dir [dict get $run dir]
     set points [point_lines $dir [dict get $run loads]]
-    set arc [dict get $run arc]
     set timeline [dict get $run timeline]
     set vdd [dict get $run vdd]
-    set input_edge [expr {[dict get $arc type] eq "falling_edge" ? "fall" : "rise"}]
-    set input v([string tolower [dict get $arc from]])
-    set output v([string tolower [dict get $arc to]])
+    lassign [dict get $run edges] fall_input rise_input
+    set output v([string tolower [dict get $run output]])
     set tables [dict create]
     set index 0
     foreach point $points {
@@ -313,31 +723,27 @@ proc mercs::char::measure_clocked {run header} {
         set data [mercs::measure::read_data [file join $dir point_$index]]
         set last [lindex [dict get $data time] end]
         set at {name {
-            upvar 1 timeline timeline hold hold
-            mercs::deck::at [dict get $timeline $name] $hold
+            upvar 1 timeline timeline hold hold last last
+            expr {min([mercs::deck::at [dict get $timeline $name] $hold], $last)}
         }}
-        set fall [mercs::measure::edge $data $input $output $input_edge fall \
-            [apply $at start] [apply $at first] [apply $at first_return] $vdd $header]
-        set rise [mercs::measure::edge $data $input $output $input_edge rise \
-            [apply $at first_return] [apply $at second] [expr {min([apply $at stop], $last)}] $vdd $header]
-        foreach edge [list $fall $rise] window [list [dict get $point window1] [dict get $point window2]] name {fall rise} {
+        set load [lindex [dict get $run loads] $index]
+        foreach name {fall rise} input [list $fall_input $rise_input] window [list [dict get $point window1] [dict get $point window2]] \
+                check [list fall_check rise_check] start {first second} end {fall_end stop} {
+            set pin v([string tolower [dict get $input input]])
+            set edge [mercs::measure::edge $data $pin $output [dict get $input input_edge] $name \
+                [apply $at $check] [apply $at $start] [apply $at $end] $vdd $header]
             lassign [dict get $edge span] from to
             lassign $window low high
             if {$from < $low || $to > $high} {
                 mercs::mercs_error 723 "point $index of [file tail $dir]: the $name edge's thresholds lie at [format %.4g $from] to [format %.4g $to] s, outside its step grid [format %.4g $low] to [format %.4g $high] s"
             }
-        }
-        dict lappend tables cell_fall [dict get $fall delay]
-        dict lappend tables fall_transition [dict get $fall transition]
-        dict lappend tables cell_rise [dict get $rise delay]
-        dict lappend tables rise_transition [dict get $rise transition]
+            dict lappend tables cell_$name [dict get $edge delay]
+            dict lappend tables ${name}_transition [dict get $edge transition]
 
-        # CCS
-        set load [lindex [dict get $run loads] $index]
-        dict lappend tables output_current_fall [mercs::ccs::vector $data $input $output $input_edge fall \
-            [apply $at first] [apply $at first_return] $vdd $header $load]
-        dict lappend tables output_current_rise [mercs::ccs::vector $data $input $output $input_edge rise \
-            [apply $at second] [expr {min([apply $at stop], $last)}] $vdd $header $load]
+            # CCS
+            dict lappend tables output_current_$name [mercs::ccs::vector $data $pin $output \
+                [dict get $input input_edge] $name [apply $at $start] [apply $at $end] $vdd $header $load]
+        }
         incr index
     }
     return $tables

@@ -6,6 +6,7 @@ namespace eval mercs::deck {
     variable coarse_hold 1e-9
     variable hold_min 100e-12
     variable hold_factor 4
+    variable hold_next_factor 2         ;# the hold is at least this times the next point's span
     variable tstep 0.1e-12
     variable setup_slew ""              ;# edges that set the state; empty: the template's first slew
 
@@ -96,7 +97,93 @@ proc mercs::deck::clocked_timeline {corner_header slew fast_slew} {
         second_data [list [expr {$first + $ramp + $fast}] 2] \
         second [list $second 2] \
         stop [list [expr {$second + $ramp}] 3] \
-        start [list [expr {$first - $window_lead}] 1]]
+        start [list [expr {$first - $window_lead}] 1] \
+        fall_check [list [expr {$first - $window_lead}] 1] \
+        fall_end [list [expr {$first + $ramp}] 2] \
+        rise_check [list [expr {$first + $ramp}] 2]]
+}
+
+# ASYNCHRONOUS PAIR
+# Each measured edge has its own related pin and state. Before each, a
+# preset or clear pulse of one hold puts the output at its starting rail
+# where the state leaves it free; between the edges every input moves to
+# the second state at once.
+
+proc mercs::deck::async_timeline {corner_header slew fast_slew} {
+    variable vdd_ramp
+    variable settle_min
+    variable settle_slews
+    variable window_lead
+    set ramp [ramp_time $slew $corner_header]
+    set fast [ramp_time $fast_slew $corner_header]
+    set settle [expr {max($settle_slews * $fast_slew, $settle_min)}]
+    set set_edge [expr {$vdd_ramp + $settle}]
+    set first [expr {$set_edge + 2 * $fast + $settle}]
+    set change [expr {$first + $ramp}]
+    set second [expr {$change + 4 * $fast + $settle}]
+    return [dict create ramp $ramp fast $fast settle $settle \
+        set_edge [list $set_edge 0] \
+        set_return [list [expr {$set_edge + $fast}] 1] \
+        first [list $first 1] \
+        change [list $change 2] \
+        set2_edge [list [expr {$change + 2 * $fast}] 2] \
+        set2_return [list [expr {$change + 3 * $fast}] 3] \
+        second [list $second 3] \
+        stop [list [expr {$second + $ramp}] 4] \
+        start [list [expr {$first - $window_lead}] 1] \
+        fall_check [list [expr {$first - $window_lead}] 1] \
+        fall_end [list $change 2] \
+        rise_check [list [expr {$change + 4 * $fast}] 3]]
+}
+
+# fall and rise: the measured edges, each a dict of related pin, its levels
+# before and after, the levels of every input before the edge, the setter
+# pulse (pin and active level, or empty) and the output.
+proc mercs::deck::async_sources {definition timeline fall rise} {
+    set ramp [dict get $timeline ramp]
+    set fast [dict get $timeline fast]
+    set levels [dict get $fall levels]
+    set edges [dict create]
+    foreach pin [dict get $definition inputs] {
+        dict set edges $pin {}
+        if {![dict exists $levels $pin] || ![dict exists $rise levels $pin]} {
+            mercs::mercs_error 410 "async deck: no level for input $pin"
+        }
+    }
+    set change {{time pin to ramp} {
+        upvar 1 levels levels edges edges
+        set from [dict get $levels $pin]
+        if {$from == $to} {
+            mercs::mercs_error 411 "async deck: $pin is already at $to when it should move"
+        }
+        dict lappend edges $pin [list $time $from $to $ramp]
+        dict set levels $pin $to
+    }}
+    set start $levels
+    foreach edge [list $fall $rise] pulse {set_edge set2_edge} back {set_return set2_return} \
+            at {first second} {
+        if {$edge eq $rise} {
+            dict for {pin level} [dict get $rise levels] {
+                if {[dict get $levels $pin] != $level} {
+                    apply $change [dict get $timeline change] $pin $level $fast
+                }
+            }
+        }
+        if {[dict get $edge setter] ne ""} {
+            lassign [dict get $edge setter] pin active
+            apply $change [dict get $timeline $pulse] $pin $active $fast
+            apply $change [dict get $timeline $back] $pin [expr {!$active}] $fast
+        }
+        if {[dict get $levels [dict get $edge pin]] != [dict get $edge before]} {
+            mercs::mercs_error 412 "async deck: [dict get $edge pin] is not at [dict get $edge before] before its edge"
+        }
+        apply $change [dict get $timeline $at] [dict get $edge pin] [dict get $edge after] $ramp
+    }
+    set sources [list]
+    foreach pin [dict get $definition inputs] {
+        lappend sources "v[string tolower $pin] [string tolower $pin] 0 [pwl [dict get $start $pin] [dict get $edges $pin]]"
+    }
+    return [join $sources \n]
 }
 
 proc mercs::deck::at {time hold} {
@@ -153,36 +240,73 @@ proc mercs::deck::levels {header vdd} {
 }
 
 proc mercs::deck::write_clocked {dir corner_name cell arc slew loads preset first second} {
+    set header [dict get $mercs::headers [dict get $mercs::corners $corner_name header]]
+    set timeline [clocked_timeline $header $slew [setup_slew $header]]
+    set sources [clocked_sources [dict get $mercs::cells $cell] $arc $timeline $preset $first $second]
+    set input_edge [expr {[dict get $arc type] eq "falling_edge" ? "fall" : "rise"}]
+    set edge [dict create input [dict get $arc from] input_edge $input_edge]
+    return [write_deck $dir $corner_name $cell \
+        "[dict get $arc name] [dict get $arc type]" $timeline $sources [list $edge $edge] [dict get $arc to] \
+        $slew $loads]
+}
+
+# fall and rise as async_sources takes them, each with its arc's name.
+proc mercs::deck::write_async {dir corner_name cell fall rise slew loads} {
+    set header [dict get $mercs::headers [dict get $mercs::corners $corner_name header]]
+    set timeline [async_timeline $header $slew [setup_slew $header]]
+    set sources [async_sources [dict get $mercs::cells $cell] $timeline $fall $rise]
+    set edges [lmap edge [list $fall $rise] {
+        dict create input [dict get $edge pin] \
+            input_edge [expr {[dict get $edge after] ? "rise" : "fall"}]
+    }]
+    return [write_deck $dir $corner_name $cell \
+        "[dict get $fall arc] fall then [dict get $rise arc] rise" $timeline $sources $edges \
+        [dict get $fall output] $slew $loads]
+}
+
+# The slew of the edges that set the state.
+proc mercs::deck::setup_slew {header} {
+    variable setup_slew
+    if {$setup_slew ne ""} {
+        return $setup_slew
+    }
+    return [expr {[lindex [mercs::delay_template $header] 0 0] * [dict get $header time_scale]}]
+}
+
+# Writes a deck of two measured edges, the first making the output fall and
+# the second making it rise; edges gives each one's related pin and edge.
+proc mercs::deck::write_deck {dir corner_name cell title timeline sources edges output slew loads} {
     variable coarse_tmax
     variable coarse_hold
     variable hold_min
     variable hold_factor
+    variable hold_next_factor
     variable tstep
     variable tmax
     variable slew_divisor
     variable output_half_count
-    variable setup_slew
     set corner [dict get $mercs::corners $corner_name]
     set header [dict get $mercs::headers [dict get $corner header]]
-    set definition [dict get $mercs::cells $cell]
-    set scale [dict get $header time_scale]
-    set fast_slew [expr {[lindex [mercs::delay_template $header] 0 0] * $scale}]
-    if {$setup_slew ne ""} {
-        set fast_slew $setup_slew
-    }
-    set timeline [clocked_timeline $header $slew $fast_slew]
     set vdd [dict get $corner voltage]
     set levels [levels $header $vdd]
-    set input_edge [expr {[dict get $arc type] eq "falling_edge" ? "fall" : "rise"}]
     set ramp [dict get $timeline ramp]
-    set crossing [expr {[dict get $header thresholds input_threshold_pct_$input_edge] / 100.0}]
-    if {$input_edge eq "fall"} {
-        set crossing [expr {1.0 - $crossing}]
-    }
-    foreach name {first second} {
+    foreach name {first second} edge $edges {
+        set input_edge [dict get $edge input_edge]
+        set crossing [expr {[dict get $header thresholds input_threshold_pct_$input_edge] / 100.0}]
+        if {$input_edge eq "fall"} {
+            set crossing [expr {1.0 - $crossing}]
+        }
         lassign [dict get $timeline $name] constant holds
         dict set timeline ${name}_mid [list [expr {$constant + $crossing * $ramp}] $holds]
     }
+    set vectors [list]
+    foreach edge $edges {
+        set vector v([string tolower [dict get $edge input]])
+        if {$vector ni $vectors} {
+            lappend vectors $vector
+        }
+    }
+    lassign $edges edge1 edge2
 
     file mkdir $dir
     set netlist [file join $dir cell.sp]
@@ -195,7 +319,7 @@ proc mercs::deck::write_clocked {dir corner_name cell arc slew loads preset firs
     lassign [dict get $timeline first_mid] first_mid_constant first_mid_holds
     lassign [dict get $timeline second_mid] second_mid_constant second_mid_holds
     set text [fill clocked.sp [list \
-        @TITLE@ "$cell [dict get $arc name] [dict get $arc type] slew [number $slew] s at $corner_name" \
+        @TITLE@ "$cell $title, slew [number $slew] s at $corner_name" \
         @MODELS@ [dict get $corner models] \
         @NETLIST@ cell.sp \
         @TEMP@ [dict get $corner temperature] \
@@ -204,13 +328,15 @@ proc mercs::deck::write_clocked {dir corner_name cell arc slew loads preset firs
         @LOAD_FIRST@ [lindex $load_words 0] \
         @HOLD_FIRST@ [number $coarse_hold] \
         @SPACING_FIRST@ [number [expr {$ramp / 10.0}]] \
-        @SOURCES@ [clocked_sources $definition $arc $timeline $preset $first $second] \
+        @SOURCES@ $sources \
         @INPUT_GRID@ [input_grid $timeline $ramp] \
         @OUTPUT_GRID@ [output_grid $timeline] \
         @PORTS@ [ports [dict get $mercs::netlists $cell ports]] \
         @CELL@ $cell \
-        @INPUT@ [string tolower [dict get $arc from]] \
-        @OUTPUT@ [string tolower [dict get $arc to]] \
+        @INPUT1@ [string tolower [dict get $edge1 input]] \
+        @INPUT2@ [string tolower [dict get $edge2 input]] \
+        @VECTORS@ [join $vectors " "] \
+        @OUTPUT@ [string tolower $output] \
         @TMAX_COARSE@ [number $coarse_tmax] \
         @TMAX@ [number $tmax] \
         @ABSTOL@ [number $mercs::deck::abstol] \
@@ -226,8 +352,14 @@ proc mercs::deck::write_clocked {dir corner_name cell arc slew loads preset firs
         @HALF_COUNT@ $output_half_count \
         @SLEW_DIVISOR@ $slew_divisor \
         @TSTEP@ [number $tstep] \
-        @INPUT_EDGE@ $input_edge \
-        @IN_MID@ [dict get $levels input_threshold_pct_$input_edge] \
+        @INPUT_EDGE1@ [dict get $edge1 input_edge] \
+        @INPUT_EDGE2@ [dict get $edge2 input_edge] \
+        @IN_MID1@ [dict get $levels input_threshold_pct_[dict get $edge1 input_edge]] \
+        @IN_MID2@ [dict get $levels input_threshold_pct_[dict get $edge2 input_edge]] \
+        @FIRST_CONST@ [number [lindex [dict get $timeline first] 0]] \
+        @FIRST_HOLDS@ [lindex [dict get $timeline first] 1] \
+        @SECOND_CONST@ [number [lindex [dict get $timeline second] 0]] \
+        @SECOND_HOLDS@ [lindex [dict get $timeline second] 1] \
         @OUT_MID_FALL@ [dict get $levels output_threshold_pct_fall] \
         @OUT_MID_RISE@ [dict get $levels output_threshold_pct_rise] \
         @FALL_UPPER@ [dict get $levels slew_upper_threshold_pct_fall] \
@@ -235,11 +367,13 @@ proc mercs::deck::write_clocked {dir corner_name cell arc slew loads preset firs
         @RISE_UPPER@ [dict get $levels slew_upper_threshold_pct_rise] \
         @RISE_LOWER@ [dict get $levels slew_lower_threshold_pct_rise] \
         @HOLD_FACTOR@ $hold_factor \
+        @HOLD_NEXT_FACTOR@ $hold_next_factor \
         @HOLD_MIN@ [number $hold_min]]]
     set channel [open [file join $dir deck.sp] w]
     puts -nonewline $channel $text
     close $channel
-    return [dict create dir $dir loads $load_words timeline $timeline slew $slew vdd $vdd]
+    return [dict create dir $dir loads $load_words timeline $timeline slew $slew vdd $vdd edges $edges \
+        output $output]
 }
 
 # STEP GRIDS
@@ -302,7 +436,10 @@ proc mercs::deck::write_spiceinit {dir} {
 
 # RECEIVER CAPACITANCE
 # Each input in turn rises and falls while the others hold the state its
-# definition names. Each pin's voltage is written beside its source current
+# definition names. An idle source's corners bound the step to a twentieth
+# of the ramp over each measured edge; elsewhere the step is the clocked
+# decks' maximum. The grid leaves out the ramp's own ends, which are corners
+# of the input's source already: two corners a rounding apart stall ngspice. Each pin's voltage is written beside its source current
 # so that an edge can be split at the input threshold. The windows hold the
 # times as the deck writes them, and the run goes on one fast ramp past the
 # last window, so that no rounding puts a window's end outside the waveform.
@@ -311,6 +448,8 @@ proc mercs::deck::write_receiver {dir corner_name cell slew} {
     variable vdd_ramp
     variable settle_min
     variable tstep
+    variable tmax
+    set grid_count 20
     set corner [dict get $mercs::corners $corner_name]
     set header [dict get $mercs::headers [dict get $corner header]]
     set definition [dict get $mercs::cells $cell]
@@ -330,6 +469,7 @@ proc mercs::deck::write_receiver {dir corner_name cell slew} {
     }
     set time [expr {$vdd_ramp + $settle}]
     set windows [list]
+    set grid [list]
     foreach pin $inputs {
         dict for {other value} [dict get $definition pin_states $pin] {
             if {[dict get $levels $other] != $value} {
@@ -345,6 +485,9 @@ proc mercs::deck::write_receiver {dir corner_name cell slew} {
         }
         foreach {from to edge} {0 1 rise 1 0 fall} {
             dict lappend edges $pin [list [list $time 0] $from $to $ramp]
+            for {set k 1} {$k < $grid_count} {incr k} {
+                lappend grid [number [expr {$time + $k * $ramp / $grid_count}]] 0
+            }
             lappend windows [list $pin $edge [number $time] [number [expr {$time + $ramp + $settle}]]]
             set time [expr {$time + $ramp + $settle}]
         }
@@ -374,7 +517,9 @@ proc mercs::deck::write_receiver {dir corner_name cell slew} {
         @PORTS@ [ports [dict get $mercs::netlists $cell ports]] \
         @CELL@ $cell \
         @TSTOP@ [number [expr {$time + $fast}]] \
-        @TMAX@ [number [expr {$ramp / 20.0}]] \
+        @TMAX@ [number [expr {max($ramp / $grid_count, $tmax)}]] \
+        @GRID@ "vgrid grid 0 pwl(0 0 [join $grid " "])\nrgrid grid 0 1k" \
+        @ABSTOL@ [number $mercs::deck::abstol] \
         @TSTEP@ [number $tstep] \
         @VECTORS@ [join $vectors " "]]]
     set channel [open [file join $dir deck.sp] w]

@@ -101,6 +101,7 @@ proc mercs::define_template {args} {
 
 mercs::define_cmd_args define_cell {cell_name -pins pins [-clock pin] \
     [-ff {state state_bar}] [-clocked_on expr] [-next_state expr] \
+    [-preset expr] [-clear expr] [-clear_preset_var1 L|H] [-clear_preset_var2 L|H] \
     -function {pin expr ...} [-pin_states {pin {pin value ...} ...}] \
     [-netlist file] [-lef file]}
 
@@ -109,7 +110,7 @@ proc mercs::define_cell {args} {
     variable kit_netlist
     variable kit_lef
     parse_key_args define_cell args keys {-pins -clock -ff -clocked_on -next_state \
-        -function -pin_states -netlist -lef}
+        -preset -clear -clear_preset_var1 -clear_preset_var2 -function -pin_states -netlist -lef}
     check_argc define_cell $args 1
     require_keys define_cell $keys {-pins -function}
     set name [lindex $args 0]
@@ -146,7 +147,28 @@ proc mercs::define_cell {args} {
             mercs_error 323 "define_cell $name: -ff needs the state and its complement"
         }
         set ff [dict create variables [dict get $keys -ff] \
-            clocked_on [dict get $keys -clocked_on] next_state [dict get $keys -next_state]]
+            clocked_on [dict get $keys -clocked_on] next_state [dict get $keys -next_state] \
+            preset "" clear "" clear_preset_var1 "" clear_preset_var2 ""]
+        foreach key {preset clear clear_preset_var1 clear_preset_var2} {
+            if {[dict exists $keys -$key]} {
+                dict set ff $key [dict get $keys -$key]
+            }
+        }
+        foreach key {clear_preset_var1 clear_preset_var2} {
+            if {[dict get $ff $key] ni {"" L H}} {
+                mercs_error 325 "define_cell $name: -$key is [dict get $ff $key], not L or H"
+            }
+        }
+        if {[dict get $ff preset] ne "" && [dict get $ff clear] ne ""
+                && ([dict get $ff clear_preset_var1] eq "" || [dict get $ff clear_preset_var2] eq "")} {
+            mercs_error 326 "define_cell $name: a cell with preset and clear needs -clear_preset_var1 and -clear_preset_var2"
+        }
+    } else {
+        foreach key {-preset -clear -clear_preset_var1 -clear_preset_var2} {
+            if {[dict exists $keys $key]} {
+                mercs_error 327 "define_cell $name: $key needs -ff"
+            }
+        }
     }
     set pin_states [dict create]
     if {[dict exists $keys -pin_states]} {
@@ -209,10 +231,26 @@ proc mercs::define_arc {args} {
     if {$sense eq "" && $type in {rising_edge falling_edge}} {
         set sense non_unate
     }
+    if {$type in {preset clear}} {
+        if {$sense ni {positive_unate negative_unate}} {
+            mercs_error 334 "define_arc $cell: a $type arc needs -sense positive_unate or negative_unate"
+        }
+        set ff [dict get $cells $cell ff]
+        if {$ff eq "" || [dict get $ff $type] eq ""} {
+            mercs_error 335 "define_arc $cell: the cell's -ff group has no -$type"
+        }
+    }
     set when [expr {[dict exists $keys -when] ? [dict get $keys -when] : ""}]
     set arc [dict create cell $cell from $from to $to type $type sense $sense when $when \
         edges [dict get $type_edges $type] required [expr {![dict exists $flags -optional]}]]
-    dict set arc name "$from-$to[expr {$when eq "" ? "" : "-[string map {! n " " "" * _ & _ ( "" ) ""} $when]"}]"
+    set name "$from-$to"
+    if {$type in {preset clear}} {
+        append name -$type
+    }
+    if {$when ne ""} {
+        append name "-[string map {! n " " "" * _ & _ ( "" ) ""} $when]"
+    }
+    dict set arc name $name
     lappend arcs $arc
     return [dict get $arc name]
 }
@@ -284,6 +322,9 @@ proc mercs::edge_states {cell arc} {
         for {set bit 0} {$bit < $count} {incr bit} {
             dict set values [lindex $others $bit] [expr {($code >> ($count - 1 - $bit)) & 1}]
         }
+        if {[forced $ff [dict merge $values [dict create [dict get $arc from] 0]]]} {
+            continue
+        }
         set next [evaluate [dict get $ff next_state] $values]
         set full [dict merge $values [dict create $state $next $state_bar [expr {!$next}] [dict get $arc from] 0]]
         set output [evaluate [dict get $definition function [dict get $arc to]] $full]
@@ -293,4 +334,300 @@ proc mercs::edge_states {cell arc} {
         dict lappend states $output $values
     }
     return $states
+}
+
+# Returns a when expression over pins that holds exactly on the given states,
+# or an empty string when they hold every assignment. Terms are prime
+# implicants (Quine-McCluskey), picked essential first and then greedily.
+proc mercs::when_expression {pins states} {
+    if {![llength $pins] || [llength [lsort -unique $pins]] != [llength $pins]} {
+        mercs_error 359 "when pins '$pins' must name each side pin once"
+    }
+    if {![llength $states]} {
+        mercs_error 355 "no state to write a when condition for"
+    }
+
+    # states as strings of 0 and 1
+    set minterms [list]
+    foreach state $states {
+        if {[llength $state] % 2} {
+            mercs_error 356 "state '$state' is not pin and value pairs"
+        }
+        if {[dict size $state] != [llength $state] / 2} {
+            mercs_error 357 "state '$state' names a pin twice"
+        }
+        foreach pin [dict keys $state] {
+            if {$pin ni $pins} {
+                mercs_error 357 "state '$state' names $pin, which is not among $pins"
+            }
+        }
+        set code ""
+        foreach pin $pins {
+            if {![dict exists $state $pin]} {
+                mercs_error 356 "state '$state' gives no value for $pin"
+            }
+            set value [dict get $state $pin]
+            if {$value ni {0 1}} {
+                mercs_error 358 "state '$state' sets $pin to '$value', not 0 or 1"
+            }
+            append code $value
+        }
+        lappend minterms $code
+    }
+    set minterms [lsort -unique $minterms]
+    if {[llength $minterms] == (1 << [llength $pins])} {
+        return ""
+    }
+
+    # prime implicants
+    set primes [list]
+    set terms $minterms
+    while {[llength $terms]} {
+        set merged [list]
+        set used [dict create]
+        for {set i 0} {$i < [llength $terms]} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < [llength $terms]} {incr j} {
+                set first [lindex $terms $i]
+                set second [lindex $terms $j]
+                set differing [list]
+                for {set position 0} {$position < [string length $first]} {incr position} {
+                    if {[string index $first $position] ne [string index $second $position]} {
+                        lappend differing $position
+                    }
+                }
+                if {[llength $differing] != 1 || "-" in [list [string index $first $differing] \
+                        [string index $second $differing]]} {
+                    continue
+                }
+                set term [string replace $first $differing $differing -]
+                if {$term ni $merged} {
+                    lappend merged $term
+                }
+                dict set used $first 1
+                dict set used $second 1
+            }
+        }
+        foreach term $terms {
+            if {![dict exists $used $term]} {
+                lappend primes $term
+            }
+        }
+        set terms $merged
+    }
+
+    # cover, essential primes first
+    # Minterms never pass through expr, which would read 011 as octal 9.
+    set covers [dict create]
+    set holders [dict create]
+    foreach prime $primes {
+        dict set covers $prime {}
+        foreach minterm $minterms {
+            if {[string match [string map {- ?} $prime] $minterm]} {
+                dict lappend covers $prime $minterm
+                dict lappend holders $minterm $prime
+            }
+        }
+    }
+    set chosen [list]
+    foreach minterm $minterms {
+        set only [dict get $holders $minterm]
+        if {[llength $only] == 1 && $only ni $chosen} {
+            lappend chosen $only
+        }
+    }
+    set uncovered [list]
+    foreach minterm $minterms {
+        set covered 0
+        foreach prime [dict get $holders $minterm] {
+            if {$prime in $chosen} {
+                set covered 1
+            }
+        }
+        if {!$covered} {
+            lappend uncovered $minterm
+        }
+    }
+    while {[llength $uncovered]} {
+        set best ""
+        set best_count 0
+        foreach prime $primes {
+            set count 0
+            foreach minterm [dict get $covers $prime] {
+                if {$minterm in $uncovered} {
+                    incr count
+                }
+            }
+            if {$count > $best_count} {
+                set best $prime
+                set best_count $count
+            }
+        }
+        lappend chosen $best
+        set left [list]
+        foreach minterm $uncovered {
+            if {$minterm ni [dict get $covers $best]} {
+                lappend left $minterm
+            }
+        }
+        set uncovered $left
+    }
+
+    # write in the kit's form
+    set written [list]
+    foreach prime $chosen {
+        set literals [list]
+        foreach pin $pins value [split $prime ""] {
+            switch -- $value {
+                0 { lappend literals !$pin }
+                1 { lappend literals $pin }
+            }
+        }
+        lappend written $literals
+    }
+    # the kit writes a lone literal bare (when : "!SE")
+    if {[llength $written] == 1 && [llength [lindex $written 0]] == 1} {
+        return [lindex $written 0 0]
+    }
+    set terms [lmap literals $written {string cat ( [join $literals " * "] )}]
+    return [join [lsort $terms] " + "]
+}
+
+# ASYNCHRONOUS INPUTS
+# Preset sets the stored state and clear resets it; with both active the
+# state and its complement take clear_preset_var1 and clear_preset_var2.
+
+proc mercs::forced {ff values} {
+    foreach name {preset clear} {
+        if {[dict get $ff $name] ne "" && [evaluate [dict get $ff $name] $values]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# The output's level at these input levels, the stored state being `stored`
+# wherever preset and clear leave it alone.
+proc mercs::output_level {cell output values stored} {
+    set definition [dict get $mercs::cells $cell]
+    set ff [dict get $definition ff]
+    lassign [dict get $ff variables] state state_bar
+    set active [dict create]
+    foreach name {preset clear} {
+        dict set active $name [expr {[dict get $ff $name] ne "" && [evaluate [dict get $ff $name] $values]}]
+    }
+    if {[dict get $active preset] && [dict get $active clear]} {
+        set level [expr {[dict get $ff clear_preset_var1] eq "H"}]
+        set level_bar [expr {[dict get $ff clear_preset_var2] eq "H"}]
+    } elseif {[dict get $active preset]} {
+        lassign {1 0} level level_bar
+    } elseif {[dict get $active clear]} {
+        lassign {0 1} level level_bar
+    } else {
+        set level $stored
+        set level_bar [expr {!$stored}]
+    }
+    return [evaluate [dict get $definition function $output] \
+        [dict merge $values [dict create $state $level $state_bar $level_bar]]]
+}
+
+# The stored state left at these levels: forced, or the one kept.
+proc mercs::stored_level {cell values stored} {
+    set ff [dict get $mercs::cells $cell ff]
+    if {![forced $ff $values]} {
+        return $stored
+    }
+    return [forced_level $cell $values]
+}
+
+# The stored state that preset and clear force at these levels.
+proc mercs::forced_level {cell values} {
+    set ff [dict get $mercs::cells $cell ff]
+    set preset [expr {[dict get $ff preset] ne "" && [evaluate [dict get $ff preset] $values]}]
+    set clear [expr {[dict get $ff clear] ne "" && [evaluate [dict get $ff clear] $values]}]
+    if {$preset && $clear} {
+        return [expr {[dict get $ff clear_preset_var1] eq "H"}]
+    }
+    return $preset
+}
+
+# The related pin's levels before and after the edge of a preset or clear
+# arc, and the output's edge.
+proc mercs::async_edge {arc} {
+    set output_edge [lindex [dict get $arc edges] 0]
+    set input_edge $output_edge
+    if {[dict get $arc sense] eq "negative_unate"} {
+        set input_edge [expr {$output_edge eq "rise" ? "fall" : "rise"}]
+    }
+    set after [expr {$input_edge eq "rise" ? 1 : 0}]
+    return [list [expr {!$after}] $after $input_edge $output_edge]
+}
+
+# The states of the other inputs in which the related pin's edge moves the
+# output from one rail to the other, keyed like edge_states by the output's
+# value after the edge. Before the edge the stored state is what preset and
+# clear force, or either value where they are inactive.
+proc mercs::async_states {cell arc} {
+    set definition [dict get $mercs::cells $cell]
+    set ff [dict get $definition ff]
+    set from [dict get $arc from]
+    set output [dict get $arc to]
+    lassign [async_edge $arc] before_level after_level - output_edge
+    set start [expr {$output_edge eq "rise" ? 0 : 1}]
+    set others [lmap pin [dict get $definition inputs] {expr {$pin eq $from ? [continue] : $pin}}]
+    set states [dict create 0 {} 1 {}]
+    set count [llength $others]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set values [dict create]
+        for {set bit 0} {$bit < $count} {incr bit} {
+            dict set values [lindex $others $bit] [expr {($code >> ($count - 1 - $bit)) & 1}]
+        }
+        set before [dict merge $values [dict create $from $before_level]]
+        set after [dict merge $values [dict create $from $after_level]]
+        set moves 0
+        foreach stored {0 1} {
+            if {[output_level $cell $output $before $stored] != $start} {
+                continue
+            }
+            set kept [stored_level $cell $before $stored]
+            if {[output_level $cell $output $after $kept] == !$start} {
+                set moves 1
+            }
+        }
+        if {!$moves} {
+            continue
+        }
+        if {[dict get $arc when] ne ""} {
+            lassign [dict get $ff variables] state state_bar
+            set full [dict merge $before [dict create $state $start $state_bar [expr {!$start}]]]
+            if {![evaluate [dict get $arc when] $full]} {
+                continue
+            }
+        }
+        dict lappend states [expr {!$start}] $values
+    }
+    return $states
+}
+
+# The asynchronous pin and its active level that, pulsed alone from these
+# levels and released, leaves the output at `level`; empty where preset or
+# clear already hold the output there.
+proc mercs::setter {cell output values level} {
+    set ff [dict get $mercs::cells $cell ff]
+    if {[forced $ff $values]} {
+        if {[output_level $cell $output $values 0] != $level} {
+            mercs_error 360 "$cell: preset and clear hold [dict get $values] with $output at [expr {!$level}], not $level"
+        }
+        return ""
+    }
+    set pins [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} "[dict get $ff preset] [dict get $ff clear]"]
+    foreach pin [dict get $mercs::cells $cell inputs] {
+        if {$pin ni $pins} {
+            continue
+        }
+        set pulsed [dict merge $values [dict create $pin [expr {![dict get $values $pin]}]]]
+        if {[forced $ff $pulsed] && [output_level $cell $output $pulsed 0] == $level} {
+            return [list $pin [dict get $pulsed $pin]]
+        }
+    }
+    mercs_error 361 "$cell: no preset or clear pulse from [dict get $values] leaves $output at $level"
 }

@@ -233,11 +233,18 @@ proc mercs::liberty::cell_group {cell corner_name header ccs sample} {
         "    \}"]
     set ff [dict get $definition ff]
     if {$ff ne ""} {
-        lappend lines \
-            "    ff ([join [dict get $ff variables] ,]) \{" \
-            "      clocked_on : \"[dict get $ff clocked_on]\";" \
-            "      next_state : \"[dict get $ff next_state]\";" \
-            "    \}"
+        lappend lines "    ff ([join [dict get $ff variables] ,]) \{"
+        foreach name {clear clear_preset_var1 clear_preset_var2 clocked_on next_state preset} {
+            if {![dict exists $ff $name] || [dict get $ff $name] eq ""} {
+                continue
+            }
+            if {$name in {clear_preset_var1 clear_preset_var2}} {
+                lappend lines "      $name : [dict get $ff $name];"
+            } else {
+                lappend lines "      $name : \"[dict get $ff $name]\";"
+            }
+        }
+        lappend lines "    \}"
     }
     foreach pin [dict get $definition pins] {
         lappend lines "    pin ($pin) \{"
@@ -273,36 +280,45 @@ proc mercs::liberty::cell_group {cell corner_name header ccs sample} {
                 "      max_capacitance : [number [lindex $loads end]];"
             foreach arc $mercs::arcs {
                 if {[dict get $arc cell] ne $cell || [dict get $arc to] ne $pin
-                        || ![dict exists $result arcs [dict get $arc name]]} {
+                        || ![dict exists $result arcs]} {
                     continue
                 }
-                set tables [dict get $result arcs [dict get $arc name]]
-                lappend lines \
-                    "      timing () \{" \
-                    "        related_pin : \"[dict get $arc from]\";"
-                if {[dict get $arc sense] ne ""} {
-                    lappend lines "        timing_sense : [dict get $arc sense];"
-                }
-                lappend lines "        timing_type : [dict get $arc type];"
-                if {[dict get $arc when] ne ""} {
-                    lappend lines "        when : \"[dict get $arc when]\";"
-                }
-                foreach group {cell_rise rise_transition cell_fall fall_transition} {
-                    if {[dict exists $tables $group]} {
-                        lappend lines [table 8 $group $template $slews $loads [dict get $tables $group] $time_scale]
+                set names [list]
+                foreach name [dict keys [dict get $result arcs]] {
+                    if {$name eq [dict get $arc name] || [string first "[dict get $arc name]~" $name] == 0} {
+                        lappend names $name
                     }
                 }
-                foreach group {output_current_rise output_current_fall} {
-                    set edge [string range $group 15 end]
-                    if {!$ccs || ![dict exists $tables cell_$edge]} {
-                        continue
+                foreach name [lsort -dictionary $names] {
+                    set tables [dict get $result arcs $name]
+                    set when [expr {[dict exists $tables when] ? [dict get $tables when] : [dict get $arc when]}]
+                    lappend lines \
+                        "      timing () \{" \
+                        "        related_pin : \"[dict get $arc from]\";"
+                    if {[dict get $arc sense] ne ""} {
+                        lappend lines "        timing_sense : [dict get $arc sense];"
                     }
-                    if {![dict exists $tables $group]} {
-                        mercs::mercs_error 605 "write_liberty: $cell [dict get $arc name] has no $group for -ccs"
+                    lappend lines "        timing_type : [dict get $arc type];"
+                    if {$when ne ""} {
+                        lappend lines "        when : \"$when\";"
                     }
-                    lappend lines [output_current 8 $group $slews $loads [dict get $tables $group] $header $sample]
+                    foreach group {cell_rise rise_transition cell_fall fall_transition} {
+                        if {[dict exists $tables $group]} {
+                            lappend lines [table 8 $group $template $slews $loads [dict get $tables $group] $time_scale]
+                        }
+                    }
+                    foreach group {output_current_rise output_current_fall} {
+                        set edge [string range $group 15 end]
+                        if {!$ccs || ![dict exists $tables cell_$edge]} {
+                            continue
+                        }
+                        if {![dict exists $tables $group]} {
+                            mercs::mercs_error 605 "write_liberty: $cell $name has no $group for -ccs"
+                        }
+                        lappend lines [output_current 8 $group $slews $loads [dict get $tables $group] $header $sample]
+                    }
+                    lappend lines "      \}"
                 }
-                lappend lines "      \}"
             }
         }
         lappend lines "    \}"

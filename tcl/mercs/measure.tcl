@@ -246,3 +246,68 @@ proc mercs::measure::slowest_state {candidates} {
     }
     return $best
 }
+
+# Groups side states whose delays lie within 5% or 2 ps (the larger) of the
+# group's slowest state at every point. Returns the groups slowest first, each
+# led by its slowest state.
+proc mercs::measure::group_states {candidates} {
+    set fraction 0.05
+    set floor 2e-12
+
+    # check and order by mean
+    if {![llength $candidates]} {
+        mercs::mercs_error 535 "no side state to group"
+    }
+    if {[llength $candidates] % 2} {
+        mercs::mercs_error 536 "side states to group must come as state and delays pairs"
+    }
+    set count ""
+    set rows [list]
+    foreach {state delays} $candidates {
+        if {![llength $delays]} {
+            mercs::mercs_error 537 "side state $state has no delays to group by"
+        }
+        if {$count eq ""} {
+            set count [llength $delays]
+        } elseif {[llength $delays] != $count} {
+            mercs::mercs_error 538 "side state $state has [llength $delays] delays, not $count"
+        }
+        set sum 0.0
+        foreach delay $delays {
+            # string is double takes nan and inf, so the range check must reject them too
+            if {![string is double -strict $delay] || !($delay >= 0 && $delay < Inf)} {
+                mercs::mercs_error 539 "side state $state has delay '$delay', not a finite time of 0 or more"
+            }
+            set sum [expr {$sum + $delay}]
+        }
+        lappend rows [list $state [expr {$sum / $count}] $delays]
+    }
+    # lsort is stable, so an exact tie keeps the input order
+    set rows [lsort -real -decreasing -index 1 $rows]
+
+    # group around each slowest leftover
+    set groups [list]
+    while {[llength $rows]} {
+        set leader [lindex $rows 0 0]
+        set leader_delays [lindex $rows 0 2]
+        set group [list $leader]
+        set rest [list]
+        foreach row [lrange $rows 1 end] {
+            set near 1
+            foreach reference $leader_delays delay [lindex $row 2] {
+                if {abs($reference - $delay) > max($fraction * $reference, $floor)} {
+                    set near 0
+                    break
+                }
+            }
+            if {$near} {
+                lappend group [lindex $row 0]
+            } else {
+                lappend rest $row
+            }
+        }
+        lappend groups $group
+        set rows $rest
+    }
+    return $groups
+}

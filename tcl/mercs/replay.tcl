@@ -767,3 +767,206 @@ proc mercs::replay::run_clocked {corner_name arc slew load dir} {
     }
     return [dict create rise [lindex [dict get $tables cell_rise] 0] fall [lindex [dict get $tables cell_fall] 0]]
 }
+
+# ASYNCHRONOUS BOUNDS
+# One path through DFFASRHQNx1's RESETN to QN into a DFFHQNx1 D pin, timed
+# by OpenSTA for the early and the late arrival, against a direct ngspice
+# run of the state whose table each arrival takes: the leader of the
+# fastest group of states and of the slowest.
+
+namespace eval mercs::replay {
+    variable bounds_cell DFFASRHQNx1_ASAP7_75t_R
+    variable bounds_arc RESETN-QN-preset
+    variable bounds_capture DFFHQNx1_ASAP7_75t_R
+    variable bounds_instance launch
+}
+
+proc mercs::replay::async_bounds {library corner_name slew load dir} {
+    variable bounds_cell
+    variable bounds_arc
+    variable bounds_capture
+    mercs::check_number async_bounds slew $slew
+    mercs::check_number async_bounds load $load
+    if {$slew <= 0 || $load <= 0} {
+        mercs::mercs_error 896 "async_bounds: slew $slew s and load $load F must be positive"
+    }
+    if {![dict exists $mercs::results $corner_name $bounds_cell sides $bounds_arc rise groups]} {
+        mercs::mercs_error 890 "async_bounds: no side states of $bounds_cell $bounds_arc at $corner_name in the results"
+    }
+    set groups [dict get $mercs::results $corner_name $bounds_cell sides $bounds_arc rise groups]
+    if {[llength $groups] < 2} {
+        mercs::mercs_error 890 "async_bounds: $bounds_cell $bounds_arc has one group of states at $corner_name, so both arrivals take one table"
+    }
+    set states [dict create min [lindex $groups end 0] max [lindex $groups 0 0]]
+
+    # LOAD
+    # OpenSTA adds the capturing pin's capacitance to the net's load.
+    set parsed [mercs::liberty::read_library $library]
+    set header [mercs::kit::parse_header $library]
+    set pin_capacitance ""
+    foreach cell [mercs::liberty::groups [mercs::liberty::body $parsed] cell $bounds_capture] {
+        set pin [mercs::liberty::group [mercs::liberty::body $cell] pin D]
+        foreach statement [mercs::liberty::body $pin] {
+            if {[lindex $statement 0] eq "simple" && [lindex $statement 1] eq "rise_capacitance"} {
+                set pin_capacitance [expr {[lindex $statement 2] * [dict get $header load_scale]}]
+            }
+        }
+    }
+    if {$pin_capacitance eq ""} {
+        mercs::mercs_error 891 "async_bounds: [file tail $library] has no rise_capacitance on $bounds_capture pin D"
+    }
+    set net_load [expr {$load - $pin_capacitance}]
+    if {$net_load <= 0} {
+        mercs::mercs_error 896 "async_bounds: load $load F is below the D pin's [format %.4g $pin_capacitance] F"
+    }
+
+    set arrivals [run_bounds_sta $library $slew $net_load [file join $dir sta]]
+    if {[dict get $arrivals min] >= [dict get $arrivals max]} {
+        mercs::mercs_error 897 "async_bounds: OpenSTA's early arrival [ps [dict get $arrivals min]] ps is not below its late one [ps [dict get $arrivals max]] ps, so one table serves both"
+    }
+    set lines [list \
+        "OpenSTA min and max through $bounds_cell RESETN to QN at $corner_name, slew [ps $slew] ps, load [ff $load] fF with the D pin, [file tail $library]" \
+        [format "%-4s %-12s %10s %10s %8s %s" path state ngspice sta error result]]
+    set misses [list]
+    foreach path {min max} {
+        set state [dict get $states $path]
+        set reference [run_async_state $corner_name $state $slew $load [file join $dir ngspice_$path]]
+        set arrival [dict get $arrivals $path]
+        set result pass
+        if {![within $reference $arrival]} {
+            set result MISS
+            lappend misses [format "%s %.3f ps against ngspice %.3f ps (bound %.3f ps)" \
+                $path [expr {$arrival * 1e12}] [expr {$reference * 1e12}] [expr {[bound $reference] * 1e12}]]
+        }
+        lappend lines [format "%-4s %-12s %10.3f %10.3f %+8.3f %s" $path [mercs::char::state_code $state] \
+            [expr {$reference * 1e12}] [expr {$arrival * 1e12}] [expr {($arrival - $reference) * 1e12}] $result]
+    }
+    set report [write_report $dir bounds.txt $lines]
+    if {[llength $misses]} {
+        mercs::mercs_error 897 "async_bounds: [join $misses "; "] ([mercs::pool::relative $report])"
+    }
+    return $report
+}
+
+# Runs sta/async_bounds.tcl and returns the RESETN to QN delay of the early
+# and the late path, in seconds.
+proc mercs::replay::run_bounds_sta {library slew load dir} {
+    variable sta_command
+    set header [mercs::kit::parse_header $library]
+    set time_scale [dict get $header time_scale]
+    file delete -force $dir
+    file mkdir $dir
+    set sta_dir [file join $mercs::root sta]
+    set script [file join $dir run.tcl]
+    set channel [open $script w]
+    foreach {name value} [list \
+            library [file normalize $library] \
+            netlist [file join $sta_dir async_bounds.v] \
+            slew [number [expr {$slew / $time_scale}]] \
+            load [number [expr {$load / [dict get $header load_scale]}]]] {
+        puts $channel [list set $name $value]
+    }
+    puts $channel [list source [file join $sta_dir async_bounds.tcl]]
+    close $channel
+    set log [file join $dir sta.log]
+    if {[catch {exec $sta_command -no_init -no_splash -exit $script >& $log} message options]} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {
+                mercs::mercs_error 892 "sta exited with status [lindex $code 2]; see [mercs::pool::relative $log]"
+            }
+            CHILDKILLED {
+                mercs::mercs_error 892 "sta was killed by [lindex $code 2]; see [mercs::pool::relative $log]"
+            }
+            default {
+                mercs::mercs_error 892 "sta could not run: $message"
+            }
+        }
+    }
+    set delays [parse_bounds [mercs::kit::read_file $log]]
+    dict for {path delay} $delays {
+        dict set delays $path [expr {$delay * $time_scale}]
+    }
+    return $delays
+}
+
+# The delay of the launching flop's QN line in each report, in the
+# library's time unit; QN must rise.
+proc mercs::replay::parse_bounds {text} {
+    variable bounds_instance
+    if {[string first "mercs done" $text] < 0} {
+        mercs::mercs_error 893 "the sta output has no end marker"
+    }
+    set sections [dict create]
+    set key ""
+    foreach line [split $text \n] {
+        if {[regexp {^mercs report (min|max)$} $line -> key]} {
+            if {[dict exists $sections $key]} {
+                mercs::mercs_error 894 "the sta output has two $key reports"
+            }
+            dict set sections $key [list]
+        } elseif {$line eq "mercs done"} {
+            set key ""
+        } elseif {$key ne ""} {
+            dict lappend sections $key $line
+        }
+    }
+    set delays [dict create]
+    foreach path {min max} {
+        if {![dict exists $sections $path]} {
+            mercs::mercs_error 894 "the sta output has no $path report"
+        }
+        set found [list]
+        foreach line [dict get $sections $path] {
+            if {[regexp "^\\s*(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+$bounds_instance/QN\\s" $line -> delay arrival mark]} {
+                lappend found [list $delay $mark]
+            }
+        }
+        if {[llength $found] != 1} {
+            mercs::mercs_error 895 "the sta $path report has [llength $found] lines for $bounds_instance/QN, not one"
+        }
+        lassign [lindex $found 0] delay mark
+        if {$mark ne "^"} {
+            mercs::mercs_error 895 "the sta $path report shows QN with edge '$mark', not '^'"
+        }
+        if {![string is double -strict $delay] || [string match -nocase *n* $delay]} {
+            mercs::mercs_error 895 "the sta $path report gives QN's delay as '$delay'"
+        }
+        dict set delays $path $delay
+    }
+    return $delays
+}
+
+# The product's asynchronous deck of one RESETN state at one slew and load,
+# the preset paired with the slowest clear; returns the preset's delay.
+proc mercs::replay::run_async_state {corner_name state slew load dir} {
+    variable bounds_cell
+    variable bounds_arc
+    set cell $bounds_cell
+    if {![dict exists $mercs::netlists $cell]} {
+        dict set mercs::netlists $cell [mercs::kit::cell_netlist [dict get $mercs::cells $cell netlist] $cell]
+    }
+    set arc [mercs::char::arc_named $cell $bounds_arc]
+    set clear ""
+    foreach candidate $mercs::arcs {
+        if {[dict get $candidate cell] eq $cell && [dict get $candidate type] eq "clear"} {
+            set clear $candidate
+        }
+    }
+    if {$clear eq ""} {
+        mercs::mercs_error 898 "async_bounds: $cell has no clear arc to pair the preset with"
+    }
+    set clear_state [lindex [dict get [mercs::char::edge_state_lists $cell $clear] fall] end]
+    set deck [dict create fall [mercs::char::item $clear fall $clear_state] rise [mercs::char::item $arc rise $state]]
+    file delete -force $dir
+    set run [mercs::char::write_pair $dir $corner_name $cell $deck $slew [list $load]]
+    set outcome [dict get [mercs::pool::run [list $dir] 1 "async bounds "] $dir]
+    if {[dict get $outcome status] ne "ok"} {
+        mercs::mercs_error 898 "async_bounds: ngspice failed in [mercs::pool::relative $dir]: [dict get $outcome reason]"
+    }
+    set header [dict get $mercs::headers [dict get $mercs::corners $corner_name header]]
+    if {[catch {mercs::char::measure_clocked $run $header} tables]} {
+        mercs::mercs_error 898 "async_bounds: the ngspice run in [mercs::pool::relative $dir] did not measure: [lindex [split $tables \n] 0]"
+    }
+    return [lindex [dict get $tables cell_rise] 0]
+}

@@ -7,10 +7,16 @@ mercs characterises ASAP7 sequential cells. It drives ngspice, with BSIM-CMG loa
     define_cell DFFHQNx1_ASAP7_75t_R -pins {CLK D QN} -clock CLK \
         -ff {IQN IQNN} -clocked_on CLK -next_state !D -function {QN IQN}
     define_arc DFFHQNx1_ASAP7_75t_R -from CLK -to QN -type rising_edge
+    define_cell DFFASRHQNx1_ASAP7_75t_R -pins {CLK D RESETN SETN QN} -clock CLK \
+        -ff {IQN IQNN} -clocked_on CLK -next_state !D -function {QN IQN} \
+        -preset !RESETN -clear !SETN -clear_preset_var1 L -clear_preset_var2 L
+    define_arc DFFASRHQNx1_ASAP7_75t_R -from RESETN -to QN -type preset -sense negative_unate
     characterize -jobs 8
     write_liberty -corner ss_0p63v_125c -ccs build/lib/release/asap7sc7p5t_SEQ_RVT_ss_0p63v_125c_mercs.lib
 
 and runs as `bin/mercs SCRIPT.tcl`. Every table comes from mercs' own ngspice runs; the kit's Liberty gives only its header (units, thresholds and index grids).
+
+Where an edge moves the output in several states of the other inputs (side states), each state is run at the four corners of the delay table. The arc is written in its slowest state, and, where the states differ by more than 5% or 2 ps, once more per group of states with its `when`, so that a timing engine bounds both the early and the late arrival. `doc/method.md` gives the rule and `reports/side_states.md` the spread of every arc's states.
 
 ## Set-up
 
@@ -19,7 +25,7 @@ and runs as `bin/mercs SCRIPT.tcl`. Every table comes from mercs' own ngspice ru
 
 mercs needs tclsh 8.6 with tcllib, ngspice with OSDI, OpenSTA (`sta`), GNU time, the ASAP7 kit in `$PDK_ROOT` and the ASAP7 platform of OpenROAD-flow-scripts in `$FLOW_HOME`. `.ci/run` installs what it uses and runs everything that CI runs.
 
-The CCS vectors and the receiver capacitance are checked by simulation in `bin/mercs chars/ccs_checks.tcl`, which CI runs on the sample: each vector of a fixed point list drives its load alone in ngspice and must reproduce the NLDM delay and transition within 5% or 2 ps, one path off the grid is timed by OpenSTA with `ccs_ceff` against ngspice, and receiver capacitance is measured again by a second method. `bench/convergence.tcl` is the step study behind the deck's settings and `bench/cost.tcl` times a deck against `signoff`'s own.
+After `make lib`, `bin/mercs chars/bounds.tcl` times a path through DFFASRHQNx1's RESETN to QN into a DFFHQNx1 with OpenSTA and holds its early and late arrivals to ngspice runs of the fastest and slowest states (`reports/async_bounds.md`). The CCS vectors and the receiver capacitance are checked by simulation in `bin/mercs chars/ccs_checks.tcl`, which CI runs on the sample: each vector of a fixed point list drives its load alone in ngspice and must reproduce the NLDM delay and transition within 5% or 2 ps, one path off the grid is timed by OpenSTA with `ccs_ceff` against ngspice, and receiver capacitance is measured again by a second method. `bench/convergence.tcl` is the step study behind the deck's settings and `bench/cost.tcl` times a deck against `signoff`'s own.
 
 ## Sign-off
 
@@ -27,7 +33,7 @@ The project needs the `signoff` command. `signoff run signoff/mercs.toml` judges
 
 ## Cells
 
-The first release covers DFFHQNx1, DFFHQNx3, DHLx1, SDFHx1, DFFASRHQNx1 and ICGx2 (all `_ASAP7_75t_R`). The kit on this machine holds no netlist of ASYNC_DFFHx1, so DFFASRHQNx1, the asynchronous set and reset flop it does hold, stands in for it. `signoff/pending` lists the cells not built yet.
+The first release covers DFFHQNx1, DFFHQNx3, DHLx1, SDFHx1, DFFASRHQNx1 and ICGx2 (all `_ASAP7_75t_R`). The kit on this machine holds no netlist of ASYNC_DFFHx1, so DFFASRHQNx1, the asynchronous set and reset flop it does hold, stands in for it. Built so far: DFFHQNx1 and DFFHQNx3 (CLK to QN), SDFHx1 (CLK to QN over D with SE low and SI with SE high), and DFFASRHQNx1 (CLK to QN, RESETN to QN as a preset, SETN to QN as a clear, and SETN's release while RESETN is held low, which `clear_preset_var1 : L` makes a preset). `signoff/pending` lists the cells not built yet.
 
 ## Layout
 
@@ -38,7 +44,7 @@ The first release covers DFFHQNx1, DFFHQNx3, DHLx1, SDFHx1, DFFASRHQNx1 and ICGx
 | `decks/` | ngspice deck templates |
 | `chars/` | characterisation scripts: `release.tcl` and `ci.tcl` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `sta/` | the OpenSTA script and netlist of the `ccs_ceff` point |
+| `sta/` | the OpenSTA scripts and netlists of the `ccs_ceff` point and of the RESETN bounds |
 | `bench/` | the step study and the cost of a table point |
 | `tests/` | tcltest files, with `cases/`, `fixtures/` and `faults/` |
 | `lib/samples/` | the committed Liberty samples, rebuilt in CI |

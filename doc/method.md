@@ -47,7 +47,7 @@ The model cards' "unrecognized parameter" warnings are expected and removed befo
 
 Each point's load current `i(vload)` comes from the same run as its delay. The load is an ideal capacitor in series with a 0 V source, so the current is exactly C dV/dt of the output, and current out of the cell is positive: `output_current_rise` holds mostly positive values and `output_current_fall` mostly negative ones, which is what OpenSTA's `ccs_ceff` integrates.
 
-For each edge the vector runs from the first to the last time `|i|` exceeds 1% of its peak, between the start of the measured input ramp and the next input event. The Miller lobe of opposite sign before the main pulse is therefore kept, and at the lightest load and fastest slew the fall vector holds four lobes. Of the samples in that window the vector keeps the fewest that hold linear interpolation within 1% of the peak current at every sample, always with the peak sample, by a shortest path over feasible segments. Among selections of that count it keeps the one whose net charge error is least, because the chord errors of a minimal selection mostly share one sign. Over the CI sample's 490 vectors (`bin/mercs chars/ci.tcl`) the written charge lies between -0.75% and +0.56% of C dV, with an rms of 0.21%, and every vector holds 15 to 23 points.
+For each edge the vector runs from the first to the last time `|i|` exceeds 1% of its peak, between the start of the measured input ramp and the next input event. The Miller lobe of opposite sign before the main pulse is therefore kept, and at the lightest load and fastest slew the fall vector holds four lobes. Of the samples in that window the vector keeps the fewest that hold linear interpolation within 1% of the peak current at every sample, always with the peak sample, by a shortest path over feasible segments. Among selections of that count it keeps the one whose net charge error is least, because the chord errors of a minimal selection mostly share one sign. Over the CI sample's 490 vectors (`bin/mercs chars/ci.tcl` at the commit of issue 6's landing) the written charge lies between -0.75% and +0.56% of C dV, with an rms of 0.21%, and every vector holds 15 to 23 points. Where even that selection misses C dV by more than 1%, the interpolation tolerance is halved and the points chosen again, at most three times, which keeps more points; the charge check stays at 1%. DFFASRHQNx1's RESETN preset at ff_0p77v_125c, 5 ps and 0.72 fF is such a case: its 24 fewest points carry 1.2% more than C dV, while all its samples carry 0.02% less, and the halved tolerance keeps 36 points within 0.28% (`tests/review.test`, review-17).
 
 `reference_time` is the input's threshold crossing. Every time of a vector is counted from the start of the input ramp, because OpenSTA keeps one reference time per input slew for all loads. Times are written in the library's time unit and currents in its `current_unit`.
 
@@ -83,7 +83,31 @@ The second method is compared at the slower ramp's own slew because the 40 ps en
 
 ## Side states
 
-Where more than one state of the other inputs leaves the output at the wanted value, each state is a side state. With no `when`, the arc is measured in its slowest state, picked by the mean delay over the four grid corners. Where side states differ in delay, the arc is written once per state with a `when` condition, covering at least the fastest and the slowest state of each edge, each characterised in its own state, so that a timing engine bounds both the early and the late arrival. DFFASRHQNx1's RESETN to QN is the case that needs this: at TT, 5 ps and 0.72 fF, QN rises 49.7 ps after RESETN with CLK low and 63.9 ps with CLK high (`tests/review.test`, review-4). Only the pick is built so far; the runs and the `when` arcs stand on `signoff/pending`.
+Where more than one state of the other inputs lets an edge move the output, each state is a side state. The states come from the cell's function: for a clocked arc, every input level at which the clock edge stores a value that moves the output, with preset and clear inactive; for a preset or clear arc, every level of the other inputs at which the related pin's edge takes the output from one rail to the other, with `clear_preset_var1` and `clear_preset_var2` where both are active. An edge with one state needs no side-state run.
+
+Every side state is run at the four corners of the delay table: one deck at the first and one at the last slew, each with the first, second and last load (the second load lets the deck extrapolate the last point's hold and step grid from two points). The pick and the grouping then follow `signoff`'s rule and the second review's:
+
+- the arc with no `when` is characterised over the whole grid in its slowest state, the one with the largest mean delay over the four corners (an exact tie keeps the first);
+- the states are grouped from the slowest down: the slowest state not yet grouped leads a group, and every other state within 5% of its delay or 2 ps, whichever is larger, at all four corners joins it;
+- where an edge has more than one group, the arc is also written once per group rank with its `when`, the union of its groups' states over the other inputs reduced to prime implicants, and each group is characterised over the whole grid in its slowest state. The slowest group's table equals the arc's own, and the fastest group's table bounds the early arrival.
+
+A failed or garbled side-state run leaves its arc out at that corner, with the run folder, and never gives a default state.
+
+The spread of each arc's states, and its groups, at every corner are in `reports/side_states.md` (`make lib` at the commit it names). At tt_0p70v_25c:
+
+| cell and arc | edge | states | groups at tt_0p70v_25c | spread |
+|---|---|---|---|---|
+| DFFASRHQNx1 RESETN to QN, preset | rise | CLK and D, SETN high: 4 | 2: CLK high, CLK low | 16.6 ps, 22.4% |
+| DFFASRHQNx1 SETN to QN, clear | fall | CLK, D and RESETN: 8 | 3: CLK high with RESETN high, CLK high with RESETN low, CLK low | 24.2 ps, 18.1% |
+| DFFASRHQNx1 SETN to QN, preset (released with RESETN low) | rise | CLK and D, RESETN low: 4 | 2: CLK high, CLK low | 16.5 ps, 16.4% |
+| SDFHx1 CLK to QN | rise | D, SE and SI: 4 | 1 | 0.1 ps, 0.1% |
+| SDFHx1 CLK to QN | fall | D, SE and SI: 4 | 1 | 0.1 ps, 0.1% |
+
+DFFASRHQNx1's CLK to QN has one state per edge (RESETN and SETN high). Its asynchronous arcs split by CLK at every corner, and SETN's clear also by RESETN at all but ff_0p77v_0c, where the two CLK-high groups join; at ff_0p77v_125c and ss_0p63v_125c it has four groups. SDFHx1's scan and data paths lie within 0.2 ps of each other at every corner, so its arc has no `when` groups.
+
+### Asynchronous arcs
+
+A deck measures two edges, the first making the output fall and the second making it rise, each with its own related pin and state. Clocked arcs pair their own states; the preset and clear arcs of a cell pair across arcs, the pair needing the fewest setting pulses first, and an edge left over is run again beside one already paired. Before each asynchronous edge, where preset and clear leave the output free, a pulse of the other asynchronous input, one hold long, puts the output at its starting rail; between the two edges every input moves to the second state at once, and the pulse comes after, so that a clock edge among the moves cannot leave a wrong stored value. DFFASRHQNx1's SETN fall with RESETN held low is a clear (both low give QN low, `clear_preset_var1 : L`), and SETN's release in that state a preset, which the transistors show: in the deck written by hand for `tests/review.test` review-15, QN falls when SETN falls with RESETN low and rises when SETN is released, as in the product's deck within 2% or 1 ps. An output that is not at its starting rail when the edge starts is an error (MERCS-0522).
 
 ## Prediction bounds
 
