@@ -1,10 +1,12 @@
 # Writes reports/ci_sample.md from a finished .ci/run: its log, the
 # characterisation summary and signoff's report.
-# Usage: tclsh reports/ci_sample.tcl CI_LOG COMMAND
+# Usage: tclsh reports/ci_sample.tcl CI_LOG COMMAND [TRIAL_LOG TRIAL_CELL]
+# TRIAL_LOG is the log of a .ci/run with TRIAL_CELL added to the sample; its
+# wall time decides whether the cell joins the sample (under 30 minutes).
 
 package require json
 
-lassign $argv ci_log command
+lassign $argv ci_log command trial_log trial_cell
 proc read_text {filename} {
     set channel [open $filename r]
     set text [read $channel]
@@ -54,6 +56,25 @@ foreach {name value} [dict get $report figures] {
 lappend lines "" \
     "The kit ships no tables at ss_0p63v_125c and ff_0p77v_125c, so they have no kit median." \
     "The plan budgets about 1.4 CPU seconds a table point. The CPU time includes the receiver decks, and ngspice's timepoints count every run of a deck, its coarse run included."
+if {$trial_log ne ""} {
+    set trial [read_text $trial_log]
+    if {![regexp -line {^rc (\d+) wall (\d+)$} $trial -> trial_status trial_seconds]} {
+        error "$trial_log has no closing wall time"
+    }
+    set trial_summary [dict create]
+    foreach name {decks table_points wall_seconds cpu_seconds} {
+        set found [regexp -all -inline -line "^$name (\\S+)$" $trial]
+        if {![llength $found]} {
+            error "$trial_log has no $name line"
+        }
+        dict set trial_summary $name [lindex $found end]
+    }
+    set trial_verdict "no signoff verdict"
+    regexp -line {^SIGNOFF \S+.*$} $trial trial_verdict
+    set joins [expr {$trial_seconds < 1800 && $trial_status == 0}]
+    lappend lines "" \
+        "With $trial_cell added to \`chars/ci.tcl\` and \`signoff/ci.toml\` (the \`\[\[rebuilt\]\]\` view left out, since the samples would then hold a second cell), one run of the same command on the same machine and cores took $trial_seconds s, exit status $trial_status: its characterisation ran [dict get $trial_summary decks] decks for [dict get $trial_summary table_points] table points in [dict get $trial_summary wall_seconds] s ([dict get $trial_summary cpu_seconds] CPU s), and the last line was \"$trial_verdict\". [expr {$joins ? "That is under 30 minutes, so the cell joins the sample." : "That is not under 30 minutes, so the CI sample keeps DFFHQNx1 alone."}]"
+}
 if {[string match "*not applicable: lock*" $verdict]} {
     lappend lines "The clone lay outside the workspace, so signoff found no lock there to compare with."
 }

@@ -1,6 +1,6 @@
 # CCS and receiver checks
 
-Written by `tclsh reports/ccs_checks.tcl` from one run of `bin/mercs chars/ccs_checks.tcl` at commit a96295e, on the CI sample (DFFHQNx1_ASAP7_75t_R, CLK to QN). Times are in ps, capacitances in fF, and each bound is 5% or 2 ps (replay, OpenSTA) or 10% (receiver capacitance).
+Written by `tclsh reports/ccs_checks.tcl` from one run of `bin/mercs chars/ccs_checks.tcl` at commit 9a7888a, on the CI sample (DFFHQNx1_ASAP7_75t_R, CLK to QN). Times are in ps, capacitances in fF, and each bound is 5% or 2 ps (replay, OpenSTA) or 10% (receiver capacitance).
 
 ## ss_0p63v_125c
 
@@ -33,14 +33,14 @@ Receiver capacitance at 160 ps against ngspice's own integration of a ramp four 
 
 ```
 cell pin capacitance library_fF_at_160ps second_method_fF error_pct library_fF_at_40ps difference_pct
-DFFHQNx1_ASAP7_75t_R CLK c1_rise 0.3309 0.3304 +0.16 0.3168 -4.13
-DFFHQNx1_ASAP7_75t_R CLK c2_rise 0.6016 0.6025 -0.15 0.4461 -25.95
-DFFHQNx1_ASAP7_75t_R CLK c1_fall 0.3365 0.3361 +0.12 0.3218 -4.26
-DFFHQNx1_ASAP7_75t_R CLK c2_fall 0.5740 0.5749 -0.16 0.4243 -26.19
-DFFHQNx1_ASAP7_75t_R D c1_rise 0.4604 0.4602 +0.04 0.4130 -10.27
-DFFHQNx1_ASAP7_75t_R D c2_rise 0.6311 0.6302 +0.14 0.5962 -5.40
-DFFHQNx1_ASAP7_75t_R D c1_fall 0.4833 0.4831 +0.04 0.4363 -9.69
-DFFHQNx1_ASAP7_75t_R D c2_fall 0.5892 0.5892 -0.00 0.5436 -7.74
+DFFHQNx1_ASAP7_75t_R CLK c1_rise 0.3308 0.3308 -0.00 0.3166 -4.30
+DFFHQNx1_ASAP7_75t_R CLK c2_rise 0.6032 0.6032 -0.00 0.4461 -26.04
+DFFHQNx1_ASAP7_75t_R CLK c1_fall 0.3363 0.3363 -0.00 0.3214 -4.43
+DFFHQNx1_ASAP7_75t_R CLK c2_fall 0.5751 0.5751 +0.00 0.4245 -26.18
+DFFHQNx1_ASAP7_75t_R D c1_rise 0.4603 0.4603 -0.00 0.4126 -10.37
+DFFHQNx1_ASAP7_75t_R D c2_rise 0.6325 0.6325 -0.00 0.5978 -5.49
+DFFHQNx1_ASAP7_75t_R D c1_fall 0.4841 0.4841 -0.00 0.4358 -9.99
+DFFHQNx1_ASAP7_75t_R D c2_fall 0.5898 0.5898 +0.00 0.5450 -7.60
 ```
 
 ## ff_0p77v_125c
@@ -74,12 +74,12 @@ Receiver capacitance at 160 ps against ngspice's own integration of a ramp four 
 
 ```
 cell pin capacitance library_fF_at_160ps second_method_fF error_pct library_fF_at_40ps difference_pct
-DFFHQNx1_ASAP7_75t_R CLK c1_rise 0.4268 0.4262 +0.14 0.3983 -6.54
-DFFHQNx1_ASAP7_75t_R CLK c2_rise 0.6703 0.6703 -0.00 0.6388 -4.70
-DFFHQNx1_ASAP7_75t_R CLK c1_fall 0.4212 0.4208 +0.12 0.4029 -4.24
-DFFHQNx1_ASAP7_75t_R CLK c2_fall 0.6759 0.6760 -0.01 0.5955 -11.92
-DFFHQNx1_ASAP7_75t_R D c1_rise 0.6221 0.6222 -0.01 0.5708 -8.26
-DFFHQNx1_ASAP7_75t_R D c2_rise 0.7044 0.7044 -0.00 0.7282 +3.38
-DFFHQNx1_ASAP7_75t_R D c1_fall 0.6020 0.6026 -0.09 0.5814 -3.51
-DFFHQNx1_ASAP7_75t_R D c2_fall 0.7106 0.7108 -0.03 0.6875 -3.27
+DFFHQNx1_ASAP7_75t_R CLK c1_rise 0.4277 0.4277 -0.00 0.3982 -6.90
+DFFHQNx1_ASAP7_75t_R CLK c2_rise 0.6720 0.6720 -0.00 0.6390 -4.90
+DFFHQNx1_ASAP7_75t_R CLK c1_fall 0.4219 0.4219 +0.00 0.4027 -4.56
+DFFHQNx1_ASAP7_75t_R CLK c2_fall 0.6768 0.6768 -0.00 0.5959 -11.96
+DFFHQNx1_ASAP7_75t_R D c1_rise 0.6235 0.6235 -0.00 0.5709 -8.43
+DFFHQNx1_ASAP7_75t_R D c2_rise 0.7050 0.7050 -0.00 0.7292 +3.43
+DFFHQNx1_ASAP7_75t_R D c1_fall 0.6032 0.6032 +0.00 0.5824 -3.46
+DFFHQNx1_ASAP7_75t_R D c2_fall 0.7111 0.7111 -0.00 0.6876 -3.30
 ```
