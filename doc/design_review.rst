@@ -76,7 +76,7 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - DFFASRHQNx1's RESETN to QN "with CLK low" is 47.9 ps in the kit's TT table against 61.4 ps with CLK high; a preset arc asked for a fall edge never crosses.
      - high
      - Edges follow from timing_type, and the related pin's edge from the sense; the states come from the cell's function, with preset, clear and ``clear_preset_var``. Each state is run at the four grid corners, and an arc with no ``when`` takes the slowest. Finding 14 adds arcs for the faster groups.
-     - ``tests/define.test`` arc-2, async-1 to async-7; ``tests/measure.test`` state-1 to state-4; ``tests/pool.test`` sides-1; ``tests/review.test`` review-14 (the RESETN case in both orders); the ``side_state_first`` and ``side_state_resetn`` faults in ``signoff/ci.toml``; the release's arcs items in ``signoff run signoff/mercs.toml``
+     - ``tests/define.test`` arc-2, async-1 to async-7; ``tests/measure.test`` state-1 to state-4; ``tests/pool.test`` sides-1, pairs-1; ``tests/deck.test`` async-deck-1 to async-deck-3; ``tests/review.test`` review-14 (the RESETN case in both orders) and review-16 (a clear or preset whose output is off its starting rail); the ``side_state_first`` and ``side_state_resetn`` faults in ``signoff/ci.toml``; the release's arcs items in ``signoff run signoff/mercs.toml``
    * - 14
      - Second review: one slowest-state table per arc makes early arrivals optimistic. At TT, slew 5 ps and 0.72 fF, QN rises 49.7 ps after RESETN falls with CLK low and 63.9 ps with CLK high (``tests/review.test`` review-4). A library holding only the slower table reports the early arrival 14.2 ps (29%) late, so a hold violation of that size passes.
      - high

@@ -126,6 +126,8 @@ dict set runs asr_wrong_rail [mercs::deck::write_async [file join $review_dir as
     DFFASRHQNx1_ASAP7_75t_R [dict replace $fall_edge setter {SETN 0}] $rise_edge 5e-12 {0.72e-15}]
 dict set runs asr_refine [async_run asr_refine {SETN-QN-clear {CLK 1 D 1 RESETN 0}} \
     {RESETN-QN-preset {CLK 1 D 0 SETN 1}} 5e-12 {0.72e-15} ff_0p77v_125c]
+dict set runs asr_wrong_rail_preset [mercs::deck::write_async [file join $review_dir asr_wrong_rail_preset] \
+    tt_0p70v_25c DFFASRHQNx1_ASAP7_75t_R $fall_edge [dict replace $rise_edge setter {RESETN 0}] 5e-12 {0.72e-15}]
 dict set runs asr_release [async_run asr_release {SETN-QN-clear {CLK 1 D 0 RESETN 0}} \
     {SETN-QN-preset {CLK 1 D 0 RESETN 0}} 5e-12 {0.72e-15}]
 set dir [file join $review_dir setn_release]
@@ -223,10 +225,11 @@ test review-15 {SETN's fall and release with RESETN low: the product's deck agai
     set result
 } -result {ok 1 1 1 1}
 
-test review-16 {a clear whose setting pulse leaves QN low, not at its starting rail, is an error} -body {
-    list [dict get $fall_edge setter] [dict get [outcome asr_wrong_rail] status] \
-        [error_of {mercs::char::measure_clocked [dict get $runs asr_wrong_rail] [dict get $mercs::headers kit_tt]}]
-} -match glob -result {{RESETN 0} * {MERCS-0522 output is at * V, not at its rail, when the input edge starts}}
+test review-16 {a clear whose setting pulse leaves QN low, or a preset whose pulse leaves it high, not at its starting rail, is an error} -body {
+    list [dict get $fall_edge setter] [dict get $rise_edge setter] \
+        [error_of {mercs::char::measure_clocked [dict get $runs asr_wrong_rail] [dict get $mercs::headers kit_tt]}] \
+        [error_of {mercs::char::measure_clocked [dict get $runs asr_wrong_rail_preset] [dict get $mercs::headers kit_tt]}]
+} -match glob -result {{RESETN 0} {SETN 0} {MERCS-0522 output is at * V, not at its rail, when the input edge starts} {MERCS-0522 output is at * V, not at its rail, when the input edge starts}}
 
 test review-17 {RESETN's preset at ff_0p77v_125c, 5 ps and 0.72 fF: the fewest points miss C dV by more than 1%, and the halved tolerance keeps more points within it} -body {
     set run [dict get $runs asr_refine]
