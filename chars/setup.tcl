@@ -42,3 +42,18 @@ define_arc DFFASRHQNx1_ASAP7_75t_R -from CLK -to QN -type rising_edge
 define_arc DFFASRHQNx1_ASAP7_75t_R -from RESETN -to QN -type preset -sense negative_unate
 define_arc DFFASRHQNx1_ASAP7_75t_R -from SETN -to QN -type clear -sense positive_unate
 define_arc DFFASRHQNx1_ASAP7_75t_R -from SETN -to QN -type preset -sense positive_unate
+
+# The latch: transparent while CLK is high.
+define_cell DHLx1_ASAP7_75t_R -pins {CLK D Q} -clock CLK \
+    -latch {IQ IQN} -enable CLK -data_in D -function {Q IQ} \
+    -pin_states {CLK {D 0} D {CLK 0}}
+define_arc DHLx1_ASAP7_75t_R -from CLK -to Q -type rising_edge
+define_arc DHLx1_ASAP7_75t_R -from D -to Q -type combinational -sense positive_unate
+
+# The integrated clock gate: its latch is open while CLK is low and holds
+# ENA or SE, and GCLK passes CLK while the latch holds a 1.
+define_cell ICGx2_ASAP7_75t_R -pins {CLK ENA SE GCLK} -clock CLK \
+    -latch {IQ IQN} -enable !CLK -data_in {(ENA + SE)} -function {GCLK {(CLK * IQ)}} \
+    -clock_gate {type latch_posedge_precontrol clock CLK enable ENA test SE out GCLK} \
+    -pin_states {CLK {ENA 1 SE 0} ENA {CLK 0 SE 0} SE {CLK 0 ENA 0}}
+define_arc ICGx2_ASAP7_75t_R -from CLK -to GCLK -type combinational -sense positive_unate

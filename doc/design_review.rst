@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers who had no part in the plan worked concrete cases through it with ngspice and OpenSTA. A second review read the plan against the specification, and its cases were then simulated here where a simulation could show them. Findings 16 to 19 are cases that building CCS and receiver capacitance ran into, and findings 20 to 24 cases that building the side states, preset and clear ran into, each shown by a simulation or an OpenSTA run. Each finding below keeps its failing case, its severity, the fix (or the reason for none) and what covers it now. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named.
+Before any design work, reviewers who had no part in the plan worked concrete cases through it with ngspice and OpenSTA. A second review read the plan against the specification, and its cases were then simulated here where a simulation could show them. Findings 16 to 19 are cases that building CCS and receiver capacitance ran into, and findings 20 to 25 cases that building the side states, preset, clear, the latch and the clock gate ran into, each shown by a simulation or an OpenSTA run. Each finding below keeps its failing case, its severity, the fix (or the reason for none) and what covers it now. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,8 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - high
      - The interpolation tolerance is halved and the points chosen again where the charge misses, at most three times (36 points, +0.28%). An asynchronous arc without a partner edge pairs with a helper state of another preset or clear arc, and a pairing failure leaves out only its own group's arcs.
      - ``tests/review.test`` review-17; ``tests/pool.test`` pairs-1
+   * - 25
+     - The pair deck put an output at its starting rail with one preset or clear pulse. ICGx2's GCLK must be high before CLK falls with ENA and SE low, which only the gate's latch holding a 1 from before the enable dropped gives; no pulse of any input does it, so the deck could not be written.
+     - high
+     - Setting steps: a pulse where one does it, else a clock edge or an open latch storing the value, then the data and last the clock to the state's levels, each step with its own hold.
+     - ``tests/define.test`` icg-1, icg-2, setting-1; ``tests/deck.test`` async-deck-1 to async-deck-3; ``tests/review.test`` review-16 and review-19

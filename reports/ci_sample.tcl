@@ -1,12 +1,13 @@
 # Writes reports/ci_sample.md from a finished .ci/run: its log, the
 # characterisation summary and signoff's report.
-# Usage: tclsh reports/ci_sample.tcl CI_LOG COMMAND [TRIAL_LOG TRIAL_CELL]
-# TRIAL_LOG is the log of a .ci/run with TRIAL_CELL added to the sample; its
-# wall time decides whether the cell joins the sample (under 30 minutes).
+# Usage: tclsh reports/ci_sample.tcl CI_LOG COMMAND [TRIAL_LOG TRIAL_CELL TRIAL_COMMIT]
+# TRIAL_LOG is the log of a .ci/run with TRIAL_CELL added to the sample of
+# TRIAL_COMMIT; its wall time decides whether the cell joins the sample
+# (under 30 minutes).
 
 package require json
 
-lassign $argv ci_log command trial_log trial_cell
+lassign $argv ci_log command trial_log trial_cell trial_commit
 proc read_text {filename} {
     set channel [open $filename r]
     set text [read $channel]
@@ -32,7 +33,7 @@ set commit [exec git rev-parse --short HEAD]
 set lines [list \
     "# CI sample" \
     "" \
-    "Written by \`tclsh reports/ci_sample.tcl\` from one run of \`$command\` on a clean clone of commit $commit. The sample is DFFHQNx1_ASAP7_75t_R, CLK to QN, at the five corners, with NLDM, CCS and receiver capacitance." \
+    "Written by \`tclsh reports/ci_sample.tcl\` from one run of \`$command\` on a clean clone of commit $commit. The sample is DFFHQNx1_ASAP7_75t_R (CLK to QN) and ICGx2_ASAP7_75t_R (CLK to GCLK) at the five corners, with NLDM, CCS and receiver capacitance." \
     "" \
     "| figure | value |" \
     "|---|---|" \
@@ -71,9 +72,10 @@ if {$trial_log ne ""} {
     }
     set trial_verdict "no signoff verdict"
     regexp -line {^SIGNOFF \S+.*$} $trial trial_verdict
+    set trial_failures [regexp -all -inline -line {^\s+(?:error|fail) .*$} $trial]
     set joins [expr {$trial_seconds < 1800 && $trial_status == 0}]
     lappend lines "" \
-        "With $trial_cell added to \`chars/ci.tcl\` and \`signoff/ci.toml\` (the \`\[\[rebuilt\]\]\` view left out, since the samples would then hold a second cell), one run of the same command on the same machine and cores took $trial_seconds s, exit status $trial_status: its characterisation ran [dict get $trial_summary decks] decks for [dict get $trial_summary table_points] table points in [dict get $trial_summary wall_seconds] s ([dict get $trial_summary cpu_seconds] CPU s), and the last line was \"$trial_verdict\". [expr {$joins ? "That is under 30 minutes, so the cell joins the sample." : "That is not under 30 minutes, so the CI sample keeps DFFHQNx1 alone."}]"
+        "With $trial_cell added to \`chars/ci.tcl\` and \`signoff/ci.toml\` at commit $trial_commit, whose sample was DFFHQNx1 alone (the \`\[\[rebuilt\]\]\` view left out, since the samples would then hold a second cell), one run of the same command on the same machine and cores took $trial_seconds s, exit status $trial_status: its characterisation ran [dict get $trial_summary decks] decks for [dict get $trial_summary table_points] table points in [dict get $trial_summary wall_seconds] s ([dict get $trial_summary cpu_seconds] CPU s), and the last line was \"$trial_verdict\". [expr {$joins ? "That is under 30 minutes, so the cell joins the sample." : "That is not under 30 minutes, so $trial_cell stays out of the CI sample."}][expr {[llength $trial_failures] ? " Its failed items: [join [lmap line $trial_failures {string trim $line}] "; "]." : ""}]"
 }
 if {[string match "*not applicable: lock*" $verdict]} {
     lappend lines "The clone lay outside the workspace, so signoff found no lock there to compare with."

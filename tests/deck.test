@@ -146,7 +146,7 @@ proc source_levels {text} {
     return $levels
 }
 
-test async-deck-1 {a clear with RESETN high then a preset with CLK high: RESETN pulses QN high, SETN falls, all move to the second state, SETN pulses QN low, RESETN falls; times by hand with a 100 ps hold} -setup {
+test async-deck-1 {a clear with RESETN high then a preset with CLK high: RESETN low from power-up sets QN high and rises, SETN falls, all move to the second state with SETN low, SETN rises, RESETN falls; times by hand with a 100 ps hold} -setup {
     setup_asr_deck
 } -body {
     set deck [asr_pair SETN-QN-clear {CLK 0 D 0 RESETN 1} RESETN-QN-preset {CLK 1 D 0 SETN 1}]
@@ -155,11 +155,11 @@ test async-deck-1 {a clear with RESETN high then a preset with CLK high: RESETN 
     set text [mercs::kit::read_file [file join $scratch async deck.sp]]
     set timeline [dict get $run timeline]
     list [source_levels $text] [dict get $run edges] \
-        [lmap name {set_edge set_return first change set2_edge set2_return second stop} {
+        [lmap name {step1_1 first change step2_1 second stop} {
             format %.2f [expr {[mercs::deck::at [dict get $timeline $name] 100e-12] * 1e12}]
         }] [regexp -line {^\s*meas tran rise_delay trig v\(resetn\) val=0.35 fall=1 td=\$&second } $text] \
         [regexp -line {^\s*wrdata point_\$&point v\(setn\) v\(resetn\) v\(qn\) i\(vload\)$} $text]
-} -result {{clk {0 1} d 0 resetn {0 1 0 1 0} setn {0 1 0 1 0 1}} {{input SETN input_edge fall} {input RESETN input_edge fall}} {500.00 606.25 912.50 1037.50 1050.00 1156.25 1462.50 1587.50} 1 1}
+} -result {{clk {0 1} d 0 resetn {0 1 0} setn {0 1 0 1}} {{input SETN input_edge fall} {input RESETN input_edge fall}} {500.00 906.25 1031.25 1137.50 1543.75 1668.75} 1 1}
 
 test async-deck-2 {SETN's fall and release with RESETN held low need no setting pulse} -setup {
     setup_asr_deck
@@ -170,19 +170,22 @@ test async-deck-2 {SETN's fall and release with RESETN held low need no setting 
     source_levels [mercs::kit::read_file [file join $scratch async deck.sp]]
 } -result {clk {0 1} d 0 resetn 0 setn {0 1 0 1}}
 
-test async-deck-3 {an input without a level, a move to the level it holds, or a related pin off its starting level is an error} -setup {
+test async-deck-3 {an input without a level, setting steps that end elsewhere than the edge's levels, or a related pin off its starting level is an error} -setup {
     setup_asr_deck
 } -body {
     set definition [dict get $mercs::cells DFFASRHQNx1_ASAP7_75t_R]
-    set timeline [mercs::deck::async_timeline [dict get $mercs::headers kit_tt] 20e-12 5e-12]
-    set fall [dict create pin SETN before 1 after 0 levels {CLK 0 D 0 RESETN 1 SETN 1} setter {RESETN 0}]
-    set rise [dict create pin RESETN before 1 after 0 levels {CLK 0 D 0 RESETN 1 SETN 1} setter {SETN 0}]
-    list [lindex [error_of {mercs::deck::async_sources $definition $timeline \
+    set timeline [mercs::deck::async_timeline [dict get $mercs::headers kit_tt] 20e-12 5e-12 2 2]
+    set fall [dict create pin SETN before 1 after 0 levels {CLK 0 D 0 RESETN 1 SETN 1} \
+        steps {{CLK 0 D 0 RESETN 0 SETN 1} {CLK 0 D 0 RESETN 1 SETN 1}}]
+    set rise [dict create pin RESETN before 1 after 0 levels {CLK 0 D 0 RESETN 1 SETN 1} \
+        steps {{CLK 0 D 0 RESETN 1 SETN 0} {CLK 0 D 0 RESETN 1 SETN 1}}]
+    list [lindex [split [mercs::deck::async_sources $definition $timeline $fall $rise]] 0] \
+        [lindex [error_of {mercs::deck::async_sources $definition $timeline \
             [dict replace $fall levels {CLK 0 D 0 RESETN 1}] $rise}] 0] \
         [lindex [error_of {mercs::deck::async_sources $definition $timeline \
-            [dict replace $fall setter {RESETN 1}] $rise}] 0] \
+            [dict replace $fall steps {{CLK 0 D 0 RESETN 0 SETN 1}}] $rise}] 0] \
         [lindex [error_of {mercs::deck::async_sources $definition $timeline \
             [dict replace $fall before 0] $rise}] 0]
-} -result {MERCS-0410 MERCS-0411 MERCS-0412}
+} -result {vclk MERCS-0410 MERCS-0413 MERCS-0412}
 
 cleanupTests

@@ -395,4 +395,70 @@ test when-cells-3 {SDFHx1 CLK to QN: the data path and the scan path each give o
         {rise {{[dict get $state SE] == 1} {[dict get $state SE] == 0}} fall {{[dict get $state SE] == 1} {[dict get $state SE] == 0}}}
 } -result {CLK-QN {} 0 CLK-QN~1 SE 0 CLK-QN~2 !SE 0}
 
+# LATCH
+
+proc setup_latch {} {
+    mercs::reset_all
+    define_cell DHL -pins {CLK D Q} -clock CLK -latch {IQ IQN} -enable CLK -data_in D -function {Q IQ}
+    define_arc DHL -from CLK -to Q -type rising_edge
+    define_arc DHL -from D -to Q -type combinational -sense positive_unate
+}
+
+test latch-1 {a latch opening stores D; D moves Q only while CLK is high, in either direction} -body {
+    setup_latch
+    list [mercs::char::edge_state_lists DHL [arc_of DHL CLK-Q]] [mercs::char::edge_state_lists DHL [arc_of DHL D-Q]] \
+        [mercs::setter DHL Q {CLK 1 D 1} 1] [lindex [error_of {mercs::setter DHL Q {CLK 1 D 1} 0}] 0]
+} -result {{rise {{D 1}} fall {{D 0}}} {rise {{CLK 1}} fall {{CLK 1}}} {} MERCS-0360}
+
+test latch-2 {D to Q with CLK low moves nothing, so it has no state; a non-unate combinational arc has no edge} -body {
+    setup_latch
+    define_arc DHL -from D -to Q -type combinational -sense positive_unate -when !CLK
+    define_arc DHL -from D -to Q -type combinational
+    list [lindex [error_of {mercs::char::edge_state_lists DHL [lindex $mercs::arcs end-1]}] 0] \
+        [lindex [error_of {mercs::char::edge_state_lists DHL [lindex $mercs::arcs end]}] 0]
+} -result {MERCS-0711 MERCS-0362}
+
+test latch-3 {-latch needs -enable and -data_in and excludes -ff; -enable alone is an error} -body {
+    mercs::reset_all
+    list [lindex [split [error_of {define_cell X -pins {CLK D Q} -latch {IQ IQN} -enable CLK -function {Q IQ}}]] 0] \
+        [lindex [error_of {define_cell X -pins {CLK D Q} -latch {IQ IQN} -enable CLK -data_in D \
+            -ff {IQ IQN} -clocked_on CLK -next_state D -function {Q IQ}}] 0] \
+        [lindex [error_of {define_cell X -pins {CLK D Q} -enable CLK -function {Q D}}] 0]
+} -result {MERCS-0104 MERCS-0328 MERCS-0329}
+
+# CLOCK GATE
+
+proc setup_icg {} {
+    mercs::reset_all
+    define_cell ICG -pins {CLK ENA SE GCLK} -clock CLK \
+        -latch {IQ IQN} -enable !CLK -data_in {(ENA + SE)} -function {GCLK {(CLK * IQ)}} \
+        -clock_gate {type latch_posedge_precontrol clock CLK enable ENA test SE out GCLK}
+    define_arc ICG -from CLK -to GCLK -type combinational -sense positive_unate
+}
+
+test icg-1 {GCLK rises with CLK only while ENA or SE is high; it falls with CLK in every state, the enable dropped while CLK was high among them} -body {
+    setup_icg
+    mercs::char::edge_state_lists ICG [arc_of ICG CLK-GCLK]
+} -result {rise {{ENA 0 SE 1} {ENA 1 SE 0} {ENA 1 SE 1}} fall {{ENA 0 SE 0} {ENA 0 SE 1} {ENA 1 SE 0} {ENA 1 SE 1}}}
+
+test icg-2 {GCLK high with the enable dropped is set by opening the latch on SE, closing it, then dropping SE; low with CLK low needs no step} -body {
+    setup_icg
+    list [mercs::setting_steps ICG GCLK {CLK 1 ENA 0 SE 0} 1] [mercs::setting_steps ICG GCLK {CLK 1 ENA 1 SE 0} 1] \
+        [mercs::setting_steps ICG GCLK {CLK 0 ENA 1 SE 0} 0] \
+        [lindex [error_of {mercs::setting_steps ICG GCLK {CLK 0 ENA 1 SE 0} 1}] 0]
+} -result {{{CLK 0 ENA 0 SE 1} {CLK 1 ENA 0 SE 1} {CLK 1 ENA 0 SE 0}} {{CLK 0 ENA 1 SE 0} {CLK 1 ENA 1 SE 0}} {} MERCS-0360}
+
+test icg-3 {a clock-gate role needs a pin of the cell, and a kind} -body {
+    mercs::reset_all
+    list [lindex [error_of {define_cell X -pins {CLK E G} -function {G CLK} -clock_gate {clock CLK}}] 0] \
+        [lindex [error_of {define_cell X -pins {CLK E G} -function {G CLK} -clock_gate {type t enable NOPE}}] 0] \
+        [lindex [error_of {define_cell X -pins {CLK E G} -function {G CLK} -clock_gate {type t gate E}}] 0]
+} -result {MERCS-0318 MERCS-0319 MERCS-0319}
+
+test setting-1 {DFFHQN's QN is set by a clock edge on D, then D and the clock move to the state's levels} -body {
+    setup_dff
+    define_arc DFFHQNx1_ASAP7_75t_R -from CLK -to QN -type rising_edge
+    list [mercs::setting_steps DFFHQNx1_ASAP7_75t_R QN {CLK 0 D 0} 0] [mercs::setting_steps DFFHQNx1_ASAP7_75t_R QN {CLK 1 D 1} 1]
+} -result {{{CLK 0 D 1} {CLK 1 D 1} {CLK 1 D 0} {CLK 0 D 0}} {{CLK 0 D 0} {CLK 1 D 0} {CLK 1 D 1}}}
+
 cleanupTests

@@ -178,4 +178,36 @@ test liberty-6 {an arc left out is not written} -setup liberty_setup -body {
     list [regexp {timing \(\)} $text] [regexp {pin \(QN\)} $text]
 } -result {0 1}
 
+test liberty-12 {a latch writes its latch group, and an arc's when groups follow it with their conditions} -setup liberty_setup -body {
+    define_cell DHLx1_ASAP7_75t_R -pins {CLK D Q} -clock CLK \
+        -latch {IQ IQN} -enable CLK -data_in D -function {Q IQ}
+    define_arc DHLx1_ASAP7_75t_R -from D -to Q -type combinational -sense positive_unate
+    set tables [dict get $mercs::results ss_0p63v_125c DFFHQNx1_ASAP7_75t_R arcs CLK-QN]
+    set cell DHLx1_ASAP7_75t_R
+    dict set mercs::results ss_0p63v_125c $cell arcs D-Q [dict merge $tables {when "" arc D-Q}]
+    dict set mercs::results ss_0p63v_125c $cell arcs D-Q~1 [dict merge $tables {when CLK arc D-Q}]
+    dict set mercs::results ss_0p63v_125c $cell pins CLK {rise 0.45e-15 fall 0.47e-15}
+    dict set mercs::results ss_0p63v_125c $cell pins D {rise 0.53e-15 fall 0.52e-15}
+    set text [written -cells DHLx1*]
+    regexp {latch \(IQ,IQN\) \{([^\}]*)\}} $text -> latch
+    list [string trim [regsub -all {\s+} $latch " "]] [regexp -all {timing \(\)} $text] \
+        [regexp -all {when : "CLK";} $text] [regexp -all {timing_type : combinational;} $text]
+} -result {{enable : "CLK"; data_in : "D";} 2 1 2}
+
+test liberty-13 {a clock gate writes its kind, its latch and each pin's role} -setup liberty_setup -body {
+    define_cell ICGx2_ASAP7_75t_R -pins {CLK ENA SE GCLK} -clock CLK \
+        -latch {IQ IQN} -enable !CLK -data_in {(ENA + SE)} -function {GCLK {(CLK * IQ)}} \
+        -clock_gate {type latch_posedge_precontrol clock CLK enable ENA test SE out GCLK}
+    set cell ICGx2_ASAP7_75t_R
+    foreach pin {CLK ENA SE} {
+        dict set mercs::results ss_0p63v_125c $cell pins $pin {rise 0.45e-15 fall 0.47e-15}
+    }
+    dict set mercs::results ss_0p63v_125c $cell arcs {}
+    set text [written -cells ICGx2*]
+    list [regexp {clock_gating_integrated_cell : latch_posedge_precontrol;} $text] \
+        [regexp {pin \(CLK\) \{\s+clock_gate_clock_pin : true;} $text] [regexp {pin \(ENA\) \{\s+clock_gate_enable_pin : true;} $text] \
+        [regexp {pin \(SE\) \{\s+clock_gate_test_pin : true;} $text] [regexp {pin \(GCLK\) \{\s+clock_gate_out_pin : true;} $text] \
+        [regexp {enable : "!CLK";\s+data_in : "\(ENA \+ SE\)";} $text] [regexp {function : "\(CLK \* IQ\)";} $text]
+} -result {1 1 1 1 1 1 1}
+
 cleanupTests

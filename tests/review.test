@@ -123,11 +123,34 @@ lassign [mercs::char::async_edges DFFASRHQNx1_ASAP7_75t_R \
     [mercs::char::item [mercs::char::arc_named DFFASRHQNx1_ASAP7_75t_R RESETN-QN-preset] rise {CLK 0 D 0 SETN 1}]] \
     fall_edge rise_edge
 dict set runs asr_wrong_rail [mercs::deck::write_async [file join $review_dir asr_wrong_rail] tt_0p70v_25c \
-    DFFASRHQNx1_ASAP7_75t_R [dict replace $fall_edge setter {SETN 0}] $rise_edge 5e-12 {0.72e-15}]
+    DFFASRHQNx1_ASAP7_75t_R [dict replace $fall_edge steps [list [dict replace [dict get $fall_edge levels] SETN 0] \
+        [dict get $fall_edge levels]]] $rise_edge 5e-12 {0.72e-15}]
 dict set runs asr_refine [async_run asr_refine {SETN-QN-clear {CLK 1 D 1 RESETN 0}} \
     {RESETN-QN-preset {CLK 1 D 0 SETN 1}} 5e-12 {0.72e-15} ff_0p77v_125c]
 dict set runs asr_wrong_rail_preset [mercs::deck::write_async [file join $review_dir asr_wrong_rail_preset] \
-    tt_0p70v_25c DFFASRHQNx1_ASAP7_75t_R $fall_edge [dict replace $rise_edge setter {RESETN 0}] 5e-12 {0.72e-15}]
+    tt_0p70v_25c DFFASRHQNx1_ASAP7_75t_R $fall_edge [dict replace $rise_edge steps [list \
+        [dict replace [dict get $rise_edge levels] RESETN 0] [dict get $rise_edge levels]]] 5e-12 {0.72e-15}]
+# DHLx1's D to Q with CLK low: a CLK pulse stores D high, and D then falls
+# and rises while the latch is closed.
+define_cell DHLx1_ASAP7_75t_R -pins {CLK D Q} -clock CLK \
+    -latch {IQ IQN} -enable CLK -data_in D -function {Q IQ}
+dict set mercs::netlists DHLx1_ASAP7_75t_R [mercs::kit::cell_netlist $mercs::kit_netlist DHLx1_ASAP7_75t_R]
+dict set runs dhl_clk_low [mercs::deck::write_async [file join $review_dir dhl_clk_low] tt_0p70v_25c DHLx1_ASAP7_75t_R \
+    {arc D-Q pin D output Q before 1 after 0 levels {CLK 0 D 1} steps {{CLK 1 D 1} {CLK 0 D 1}}} \
+    {arc D-Q pin D output Q before 0 after 1 levels {CLK 0 D 0} steps {}} 20e-12 {0.72e-15}]
+# ICGx2 with ENA and SE low: after a clock fall with the gate enabled, CLK
+# rises again while the gate's latch holds a 0.
+define_cell ICGx2_ASAP7_75t_R -pins {CLK ENA SE GCLK} -clock CLK \
+    -latch {IQ IQN} -enable !CLK -data_in {(ENA + SE)} -function {GCLK {(CLK * IQ)}} \
+    -clock_gate {type latch_posedge_precontrol clock CLK enable ENA test SE out GCLK}
+define_arc ICGx2_ASAP7_75t_R -from CLK -to GCLK -type combinational -sense positive_unate
+dict set mercs::netlists ICGx2_ASAP7_75t_R [mercs::kit::cell_netlist $mercs::kit_netlist ICGx2_ASAP7_75t_R]
+set icg_fall [lindex [mercs::char::async_edges ICGx2_ASAP7_75t_R \
+    [mercs::char::item [mercs::char::arc_named ICGx2_ASAP7_75t_R CLK-GCLK] fall {ENA 1 SE 0}] \
+    [mercs::char::item [mercs::char::arc_named ICGx2_ASAP7_75t_R CLK-GCLK] rise {ENA 1 SE 0}]] 0]
+dict set runs icg_disabled [mercs::deck::write_async [file join $review_dir icg_disabled] tt_0p70v_25c ICGx2_ASAP7_75t_R \
+    $icg_fall {arc CLK-GCLK pin CLK output GCLK before 0 after 1 levels {CLK 0 ENA 0 SE 0} steps {}} \
+    20e-12 {0.72e-15}]
 dict set runs asr_release [async_run asr_release {SETN-QN-clear {CLK 1 D 0 RESETN 0}} \
     {SETN-QN-preset {CLK 1 D 0 RESETN 0}} 5e-12 {0.72e-15}]
 set dir [file join $review_dir setn_release]
@@ -226,10 +249,10 @@ test review-15 {SETN's fall and release with RESETN low: the product's deck agai
 } -result {ok 1 1 1 1}
 
 test review-16 {a clear whose setting pulse leaves QN low, or a preset whose pulse leaves it high, not at its starting rail, is an error} -body {
-    list [dict get $fall_edge setter] [dict get $rise_edge setter] \
+    list [dict get $fall_edge steps] [dict get $rise_edge steps] \
         [error_of {mercs::char::measure_clocked [dict get $runs asr_wrong_rail] [dict get $mercs::headers kit_tt]}] \
         [error_of {mercs::char::measure_clocked [dict get $runs asr_wrong_rail_preset] [dict get $mercs::headers kit_tt]}]
-} -match glob -result {{RESETN 0} {SETN 0} {MERCS-0522 output is at * V, not at its rail, when the input edge starts} {MERCS-0522 output is at * V, not at its rail, when the input edge starts}}
+} -match glob -result {{{CLK 0 D 0 RESETN 0 SETN 1} {CLK 0 D 0 RESETN 1 SETN 1}} {{CLK 0 D 0 RESETN 1 SETN 0} {CLK 0 D 0 RESETN 1 SETN 1}} {MERCS-0522 output is at * V, not at its rail, when the input edge starts} {MERCS-0522 output is at * V, not at its rail, when the input edge starts}}
 
 test review-17 {RESETN's preset at ff_0p77v_125c, 5 ps and 0.72 fF: the fewest points miss C dV by more than 1%, and the halved tolerance keeps more points within it} -body {
     set run [dict get $runs asr_refine]
@@ -242,6 +265,25 @@ test review-17 {RESETN's preset at ff_0p77v_125c, 5 ps and 0.72 fF: the fewest p
     puts [format "asr_refine: %d points, charge %+.2f %% of C dV" [llength [dict get $vector times]] $error]
     list [lindex $fewest 0] [expr {abs($error) <= 1.0}] [expr {[llength [dict get $vector times]] > 24}]
 } -result {MERCS-0813 1 1}
+
+test review-18 {DHLx1's D to Q with CLK low: Q does not move, and the measurement is an error, not a delay} -body {
+    error_of {mercs::char::measure_clocked [dict get $runs dhl_clk_low] [dict get $mercs::headers kit_tt]}
+} -match glob -result {MERCS-0523 output does not cross * V (fall) before * s}
+
+test review-19 {ICGx2 disabled: GCLK stays low while CLK rises, and the measurement is an error, not a delay} -body {
+    set run [dict get $runs icg_disabled]
+    set data [mercs::measure::read_data [file join [dict get $run dir] point_0]]
+    set hold [dict get [lindex [mercs::char::point_lines [dict get $run dir] [dict get $run loads]] 0] hold]
+    set change [mercs::deck::at [dict get $run timeline change] $hold]
+    set highest 0
+    foreach value [dict get $data v(gclk)] time [dict get $data time] {
+        if {$time > $change && $value > $highest} {
+            set highest $value
+        }
+    }
+    list [expr {$highest < 0.07}] \
+        [error_of {mercs::char::measure_clocked [dict get $runs icg_disabled] [dict get $mercs::headers kit_tt]}]
+} -match glob -result {1 {MERCS-0523 output does not cross * V (rise) before * s}}
 
 # The fall vector of a one-point run, and the charge of its main lobe alone:
 # the stretch around the peak sample where the current keeps the peak's sign.

@@ -103,7 +103,7 @@ proc mercs::char::load_netlists {cell_names} {
 proc mercs::char::edge_state_lists {cell arc} {
     if {[dict get $arc type] in {rising_edge falling_edge}} {
         set states [mercs::edge_states $cell $arc]
-    } elseif {[dict get $arc type] in {preset clear}} {
+    } elseif {[dict get $arc type] in {preset clear combinational combinational_rise combinational_fall}} {
         set states [mercs::async_states $cell $arc]
     } else {
         mercs::mercs_error 710 "timing_type [dict get $arc type] is not characterised yet"
@@ -235,12 +235,12 @@ proc mercs::char::pair_group {cell group members} {
 # Setting pulses a pair needs, and a half for two related pins.
 proc mercs::char::pair_cost {cell fall rise} {
     set arc [arc_named $cell [dict get $fall arc]]
-    if {[dict get $arc type] ni {preset clear}} {
+    if {[dict get $arc type] in {rising_edge falling_edge}} {
         return 0
     }
     set cost 0.0
     foreach edge [async_edges $cell $fall $rise] {
-        if {[dict get $edge setter] ne ""} {
+        if {[llength [dict get $edge steps]]} {
             set cost [expr {$cost + 1}]
         }
     }
@@ -251,12 +251,13 @@ proc mercs::char::pair_cost {cell fall rise} {
     return $cost
 }
 
-# The two edges of an asynchronous deck as deck::write_async takes them.
+# The two edges of an asynchronous or combinational deck as
+# deck::write_async takes them.
 proc mercs::char::async_edges {cell fall rise} {
     set edges [list]
     foreach item [list $fall $rise] start {1 0} {
         set arc [arc_named $cell [dict get $item arc]]
-        lassign [mercs::async_edge $arc] before after
+        lassign [mercs::async_edge $arc [dict get $item edge]] before after
         set levels [dict merge [dict get $item state] [dict create [dict get $arc from] $before]]
         set ordered [dict create]
         foreach pin [dict get $::mercs::cells $cell inputs] {
@@ -264,7 +265,7 @@ proc mercs::char::async_edges {cell fall rise} {
         }
         lappend edges [dict create arc [dict get $arc name] pin [dict get $arc from] output [dict get $arc to] \
             before $before after $after levels $ordered \
-            setter [mercs::setter $cell [dict get $arc to] $ordered $start]]
+            steps [mercs::setting_steps $cell [dict get $arc to] $ordered $start]]
     }
     return $edges
 }
@@ -286,7 +287,7 @@ proc mercs::char::write_pair {dir corner_name cell deck slew loads} {
     set fall [dict get $deck fall]
     set rise [dict get $deck rise]
     set arc [arc_named $cell [dict get $fall arc]]
-    if {[dict get $arc type] in {preset clear}} {
+    if {[dict get $arc type] ni {rising_edge falling_edge}} {
         lassign [async_edges $cell $fall $rise] fall_edge rise_edge
         return [mercs::deck::write_async $dir $corner_name $cell $fall_edge $rise_edge $slew $loads]
     }

@@ -104,12 +104,14 @@ proc mercs::deck::clocked_timeline {corner_header slew fast_slew} {
 }
 
 # ASYNCHRONOUS PAIR
-# Each measured edge has its own related pin and state. Before each, a
-# preset or clear pulse of one hold puts the output at its starting rail
-# where the state leaves it free; between the edges every input moves to
-# the second state at once.
+# Each measured edge has its own related pin and state. Where the state
+# leaves the output free, setting steps put it at its starting rail first:
+# a preset or clear pulse, or a clock edge or an open latch storing the
+# value. The first edge's steps start at power-up; between the edges every
+# input moves to the second edge's first step at once. Each step has a hold
+# of its own, so that the output settles before the next.
 
-proc mercs::deck::async_timeline {corner_header slew fast_slew} {
+proc mercs::deck::async_timeline {corner_header slew fast_slew {first_steps 1} {second_steps 1}} {
     variable vdd_ramp
     variable settle_min
     variable settle_slews
@@ -117,67 +119,85 @@ proc mercs::deck::async_timeline {corner_header slew fast_slew} {
     set ramp [ramp_time $slew $corner_header]
     set fast [ramp_time $fast_slew $corner_header]
     set settle [expr {max($settle_slews * $fast_slew, $settle_min)}]
-    set set_edge [expr {$vdd_ramp + $settle}]
-    set first [expr {$set_edge + 2 * $fast + $settle}]
+    set start [expr {$vdd_ramp + $settle}]
+    set timeline [dict create ramp $ramp fast $fast settle $settle]
+    for {set k 1} {$k < $first_steps} {incr k} {
+        dict set timeline step1_$k [list [expr {$start + ($k - 1) * $fast}] [expr {$k - 1}]]
+    }
+    set first_holds [expr {max($first_steps - 1, 0)}]
+    set first [expr {$start + $first_holds * $fast + $settle}]
     set change [expr {$first + $ramp}]
-    set second [expr {$change + 4 * $fast + $settle}]
-    return [dict create ramp $ramp fast $fast settle $settle \
-        set_edge [list $set_edge 0] \
-        set_return [list [expr {$set_edge + $fast}] 1] \
-        first [list $first 1] \
-        change [list $change 2] \
-        set2_edge [list [expr {$change + 2 * $fast}] 2] \
-        set2_return [list [expr {$change + 3 * $fast}] 3] \
-        second [list $second 3] \
-        stop [list [expr {$second + $ramp}] 4] \
-        start [list [expr {$first - $window_lead}] 1] \
-        fall_check [list [expr {$first - $window_lead}] 1] \
-        fall_end [list $change 2] \
-        rise_check [list [expr {$change + 4 * $fast}] 3]]
+    set change_holds [expr {$first_holds + 1}]
+    for {set k 1} {$k < $second_steps} {incr k} {
+        dict set timeline step2_$k [list [expr {$change + $k * $fast}] [expr {$change_holds + $k}]]
+    }
+    set second_holds [expr {$change_holds + max($second_steps, 1)}]
+    set second [expr {$change + max($second_steps, 1) * $fast + $settle}]
+    return [dict merge $timeline [dict create \
+        first [list $first $first_holds] \
+        change [list $change $change_holds] \
+        second [list $second $second_holds] \
+        stop [list [expr {$second + $ramp}] [expr {$second_holds + 1}]] \
+        start [list [expr {$first - $window_lead}] $first_holds] \
+        fall_check [list [expr {$first - $window_lead}] $first_holds] \
+        fall_end [list $change $change_holds] \
+        rise_check [list [expr {$second - $settle}] $second_holds]]]
 }
 
 # fall and rise: the measured edges, each a dict of related pin, its levels
-# before and after, the levels of every input before the edge, the setter
-# pulse (pin and active level, or empty) and the output.
+# before and after, the levels of every input before the edge, the setting
+# steps (input levels, the last of them the edge's) and the output.
 proc mercs::deck::async_sources {definition timeline fall rise} {
     set ramp [dict get $timeline ramp]
     set fast [dict get $timeline fast]
-    set levels [dict get $fall levels]
     set edges [dict create]
     foreach pin [dict get $definition inputs] {
         dict set edges $pin {}
-        if {![dict exists $levels $pin] || ![dict exists $rise levels $pin]} {
-            mercs::mercs_error 410 "async deck: no level for input $pin"
-        }
-    }
-    set change {{time pin to ramp} {
-        upvar 1 levels levels edges edges
-        set from [dict get $levels $pin]
-        if {$from == $to} {
-            mercs::mercs_error 411 "async deck: $pin is already at $to when it should move"
-        }
-        dict lappend edges $pin [list $time $from $to $ramp]
-        dict set levels $pin $to
-    }}
-    set start $levels
-    foreach edge [list $fall $rise] pulse {set_edge set2_edge} back {set_return set2_return} \
-            at {first second} {
-        if {$edge eq $rise} {
-            dict for {pin level} [dict get $rise levels] {
-                if {[dict get $levels $pin] != $level} {
-                    apply $change [dict get $timeline change] $pin $level $fast
+        foreach edge [list $fall $rise] {
+            foreach step [concat [list [dict get $edge levels]] [dict get $edge steps]] {
+                if {![dict exists $step $pin]} {
+                    mercs::mercs_error 410 "async deck: no level for input $pin"
                 }
             }
         }
-        if {[dict get $edge setter] ne ""} {
-            lassign [dict get $edge setter] pin active
-            apply $change [dict get $timeline $pulse] $pin $active $fast
-            apply $change [dict get $timeline $back] $pin [expr {!$active}] $fast
+    }
+    foreach edge [list $fall $rise] {
+        set steps [dict get $edge steps]
+        if {[llength $steps] && [lindex $steps end] ne [dict get $edge levels]} {
+            mercs::mercs_error 413 "async deck: the setting steps of [dict get $edge pin] end at [lindex $steps end], not at [dict get $edge levels]"
         }
-        if {[dict get $levels [dict get $edge pin]] != [dict get $edge before]} {
-            mercs::mercs_error 412 "async deck: [dict get $edge pin] is not at [dict get $edge before] before its edge"
+    }
+    set move {{time step} {
+        upvar 1 levels levels edges edges fast fast
+        dict for {pin to} $step {
+            if {[dict get $levels $pin] != $to} {
+                dict lappend edges $pin [list $time [dict get $levels $pin] $to $fast]
+                dict set levels $pin $to
+            }
         }
-        apply $change [dict get $timeline $at] [dict get $edge pin] [dict get $edge after] $ramp
+    }}
+
+    # FIRST EDGE
+    set steps [dict get $fall steps]
+    set levels [expr {[llength $steps] ? [lindex $steps 0] : [dict get $fall levels]}]
+    set start $levels
+    for {set k 1} {$k < [llength $steps]} {incr k} {
+        apply $move [dict get $timeline step1_$k] [lindex $steps $k]
+    }
+    foreach edge [list $fall $rise] at {first second} {
+        if {$edge eq $rise} {
+            set steps [dict get $rise steps]
+            apply $move [dict get $timeline change] [expr {[llength $steps] ? [lindex $steps 0] : [dict get $rise levels]}]
+            for {set k 1} {$k < [llength $steps]} {incr k} {
+                apply $move [dict get $timeline step2_$k] [lindex $steps $k]
+            }
+        }
+        set pin [dict get $edge pin]
+        if {[dict get $levels $pin] != [dict get $edge before]} {
+            mercs::mercs_error 412 "async deck: $pin is not at [dict get $edge before] before its edge"
+        }
+        dict lappend edges $pin [list [dict get $timeline $at] [dict get $edge before] [dict get $edge after] $ramp]
+        dict set levels $pin [dict get $edge after]
     }
     set sources [list]
     foreach pin [dict get $definition inputs] {
@@ -253,7 +273,8 @@ proc mercs::deck::write_clocked {dir corner_name cell arc slew loads preset firs
 # fall and rise as async_sources takes them, each with its arc's name.
 proc mercs::deck::write_async {dir corner_name cell fall rise slew loads} {
     set header [dict get $mercs::headers [dict get $mercs::corners $corner_name header]]
-    set timeline [async_timeline $header $slew [setup_slew $header]]
+    set timeline [async_timeline $header $slew [setup_slew $header] \
+        [llength [dict get $fall steps]] [llength [dict get $rise steps]]]
     set sources [async_sources [dict get $mercs::cells $cell] $timeline $fall $rise]
     set edges [lmap edge [list $fall $rise] {
         dict create input [dict get $edge pin] \

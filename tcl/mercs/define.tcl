@@ -101,6 +101,8 @@ proc mercs::define_template {args} {
 
 mercs::define_cmd_args define_cell {cell_name -pins pins [-clock pin] \
     [-ff {state state_bar}] [-clocked_on expr] [-next_state expr] \
+    [-latch {state state_bar}] [-enable expr] [-data_in expr] \
+    [-clock_gate {type kind clock pin enable pin test pin out pin}] \
     [-preset expr] [-clear expr] [-clear_preset_var1 L|H] [-clear_preset_var2 L|H] \
     -function {pin expr ...} [-pin_states {pin {pin value ...} ...}] \
     [-netlist file] [-lef file]}
@@ -110,6 +112,7 @@ proc mercs::define_cell {args} {
     variable kit_netlist
     variable kit_lef
     parse_key_args define_cell args keys {-pins -clock -ff -clocked_on -next_state \
+        -latch -enable -data_in -clock_gate \
         -preset -clear -clear_preset_var1 -clear_preset_var2 -function -pin_states -netlist -lef}
     check_argc define_cell $args 1
     require_keys define_cell $keys {-pins -function}
@@ -140,13 +143,32 @@ proc mercs::define_cell {args} {
             }
         }
     }
+    # A latch is kept in the same form as a flip-flop: its enable in
+    # clocked_on and its data_in in next_state, with kind latch.
     set ff ""
+    if {[dict exists $keys -ff] && [dict exists $keys -latch]} {
+        mercs_error 328 "define_cell $name: -ff and -latch exclude each other"
+    }
+    if {[dict exists $keys -latch]} {
+        require_keys define_cell $keys {-enable -data_in}
+        dict set keys -ff [dict get $keys -latch]
+        dict set keys -clocked_on [dict get $keys -enable]
+        dict set keys -next_state [dict get $keys -data_in]
+        set kind latch
+    } else {
+        foreach key {-enable -data_in} {
+            if {[dict exists $keys $key]} {
+                mercs_error 329 "define_cell $name: $key needs -latch"
+            }
+        }
+        set kind ff
+    }
     if {[dict exists $keys -ff]} {
         require_keys define_cell $keys {-clocked_on -next_state}
         if {[llength [dict get $keys -ff]] != 2} {
-            mercs_error 323 "define_cell $name: -ff needs the state and its complement"
+            mercs_error 323 "define_cell $name: -$kind needs the state and its complement"
         }
-        set ff [dict create variables [dict get $keys -ff] \
+        set ff [dict create kind $kind variables [dict get $keys -ff] \
             clocked_on [dict get $keys -clocked_on] next_state [dict get $keys -next_state] \
             preset "" clear "" clear_preset_var1 "" clear_preset_var2 ""]
         foreach key {preset clear clear_preset_var1 clear_preset_var2} {
@@ -191,7 +213,26 @@ proc mercs::define_cell {args} {
         }
         dict set pin_states $pin $state
     }
+    # CLOCK GATE
+    # The integrated clock gate's kind and its pins by role, as Liberty's
+    # clock_gating_integrated_cell and clock_gate_*_pin write them.
+    set clock_gate ""
+    if {[dict exists $keys -clock_gate]} {
+        set clock_gate [dict get $keys -clock_gate]
+        if {[llength $clock_gate] % 2 || ![dict exists $clock_gate type]} {
+            mercs_error 318 "define_cell $name: -clock_gate needs a type and pins by role"
+        }
+        dict for {role pin} $clock_gate {
+            if {$role eq "type"} {
+                continue
+            }
+            if {$role ni {clock enable test out} || $pin ni $pins} {
+                mercs_error 319 "define_cell $name: -clock_gate names $role pin '$pin'"
+            }
+        }
+    }
     dict set cells $name [dict create \
+        clock_gate $clock_gate \
         pins $pins inputs $inputs outputs $outputs clocks $clocks \
         ff $ff function $function pin_states $pin_states \
         netlist [expr {[dict exists $keys -netlist] ? [dict get $keys -netlist] : $kit_netlist}] \
@@ -502,7 +543,14 @@ proc mercs::forced {ff values} {
             return 1
         }
     }
-    return 0
+    return [transparent $ff $values]
+}
+
+# Whether a latch's enable is active at these levels, so that its state
+# follows data_in.
+proc mercs::transparent {ff values} {
+    return [expr {[dict exists $ff kind] && [dict get $ff kind] eq "latch"
+        && [evaluate [dict get $ff clocked_on] $values]}]
 }
 
 # The output's level at these input levels, the stored state being `stored`
@@ -522,6 +570,9 @@ proc mercs::output_level {cell output values stored} {
         lassign {1 0} level level_bar
     } elseif {[dict get $active clear]} {
         lassign {0 1} level level_bar
+    } elseif {[transparent $ff $values]} {
+        set level [evaluate [dict get $ff next_state] $values]
+        set level_bar [expr {!$level}]
     } else {
         set level $stored
         set level_bar [expr {!$stored}]
@@ -547,13 +598,21 @@ proc mercs::forced_level {cell values} {
     if {$preset && $clear} {
         return [expr {[dict get $ff clear_preset_var1] eq "H"}]
     }
+    if {!$preset && !$clear && [transparent $ff $values]} {
+        return [evaluate [dict get $ff next_state] $values]
+    }
     return $preset
 }
 
 # The related pin's levels before and after the edge of a preset or clear
 # arc, and the output's edge.
-proc mercs::async_edge {arc} {
-    set output_edge [lindex [dict get $arc edges] 0]
+proc mercs::async_edge {arc {output_edge ""}} {
+    if {$output_edge eq ""} {
+        set output_edge [lindex [dict get $arc edges] 0]
+    }
+    if {[dict get $arc sense] ni {positive_unate negative_unate}} {
+        mercs_error 362 "[dict get $arc name]: a [dict get $arc type] arc needs a unate sense to find its related pin's edge"
+    }
     set input_edge $output_edge
     if {[dict get $arc sense] eq "negative_unate"} {
         set input_edge [expr {$output_edge eq "rise" ? "fall" : "rise"}]
@@ -564,58 +623,62 @@ proc mercs::async_edge {arc} {
 
 # The states of the other inputs in which the related pin's edge moves the
 # output from one rail to the other, keyed like edge_states by the output's
-# value after the edge. Before the edge the stored state is what preset and
-# clear force, or either value where they are inactive.
+# value after the edge, for preset, clear and combinational arcs. Before the
+# edge the stored state is what preset and clear force, or a transparent
+# latch's data, or either value where none holds it.
 proc mercs::async_states {cell arc} {
     set definition [dict get $mercs::cells $cell]
     set ff [dict get $definition ff]
     set from [dict get $arc from]
     set output [dict get $arc to]
-    lassign [async_edge $arc] before_level after_level - output_edge
-    set start [expr {$output_edge eq "rise" ? 0 : 1}]
     set others [lmap pin [dict get $definition inputs] {expr {$pin eq $from ? [continue] : $pin}}]
     set states [dict create 0 {} 1 {}]
     set count [llength $others]
-    for {set code 0} {$code < (1 << $count)} {incr code} {
-        set values [dict create]
-        for {set bit 0} {$bit < $count} {incr bit} {
-            dict set values [lindex $others $bit] [expr {($code >> ($count - 1 - $bit)) & 1}]
-        }
-        set before [dict merge $values [dict create $from $before_level]]
-        set after [dict merge $values [dict create $from $after_level]]
-        set moves 0
-        foreach stored {0 1} {
-            if {[output_level $cell $output $before $stored] != $start} {
+    foreach output_edge [dict get $arc edges] {
+        lassign [async_edge $arc $output_edge] before_level after_level
+        set start [expr {$output_edge eq "rise" ? 0 : 1}]
+        for {set code 0} {$code < (1 << $count)} {incr code} {
+            set values [dict create]
+            for {set bit 0} {$bit < $count} {incr bit} {
+                dict set values [lindex $others $bit] [expr {($code >> ($count - 1 - $bit)) & 1}]
+            }
+            set before [dict merge $values [dict create $from $before_level]]
+            set after [dict merge $values [dict create $from $after_level]]
+            set moves 0
+            foreach stored {0 1} {
+                if {[output_level $cell $output $before $stored] != $start} {
+                    continue
+                }
+                set kept [stored_level $cell $before $stored]
+                if {[output_level $cell $output $after $kept] == !$start} {
+                    set moves 1
+                }
+            }
+            if {!$moves} {
                 continue
             }
-            set kept [stored_level $cell $before $stored]
-            if {[output_level $cell $output $after $kept] == !$start} {
-                set moves 1
+            if {[dict get $arc when] ne ""} {
+                lassign [dict get $ff variables] state state_bar
+                set full [dict merge $before [dict create $state $start $state_bar [expr {!$start}]]]
+                if {![evaluate [dict get $arc when] $full]} {
+                    continue
+                }
             }
+            dict lappend states [expr {!$start}] $values
         }
-        if {!$moves} {
-            continue
-        }
-        if {[dict get $arc when] ne ""} {
-            lassign [dict get $ff variables] state state_bar
-            set full [dict merge $before [dict create $state $start $state_bar [expr {!$start}]]]
-            if {![evaluate [dict get $arc when] $full]} {
-                continue
-            }
-        }
-        dict lappend states [expr {!$start}] $values
     }
     return $states
 }
 
 # The asynchronous pin and its active level that, pulsed alone from these
-# levels and released, leaves the output at `level`; empty where preset or
-# clear already hold the output there.
+# levels and released, leaves the output at `level`; empty where preset,
+# clear or an open latch already hold the output there, and where no pulse
+# can.
 proc mercs::setter {cell output values level} {
     set ff [dict get $mercs::cells $cell ff]
     if {[forced $ff $values]} {
         if {[output_level $cell $output $values 0] != $level} {
-            mercs_error 360 "$cell: preset and clear hold [dict get $values] with $output at [expr {!$level}], not $level"
+            mercs_error 360 "$cell: preset, clear or the open latch hold [dict get $values] with $output at [expr {!$level}], not $level"
         }
         return ""
     }
@@ -625,9 +688,102 @@ proc mercs::setter {cell output values level} {
             continue
         }
         set pulsed [dict merge $values [dict create $pin [expr {![dict get $values $pin]}]]]
-        if {[forced $ff $pulsed] && [output_level $cell $output $pulsed 0] == $level} {
+        if {[forced $ff $pulsed] && ![transparent $ff $pulsed] && [output_level $cell $output $pulsed 0] == $level} {
             return [list $pin [dict get $pulsed $pin]]
         }
     }
-    mercs_error 361 "$cell: no preset or clear pulse from [dict get $values] leaves $output at $level"
+    return ""
+}
+
+# The input levels, in order, that leave the output at `level` with the
+# inputs at `values` at the end: none where the levels hold it there; else
+# a preset or clear pulse; else a clock edge or an open latch storing the
+# value that gives it, the data then moving to their levels and the clock
+# last.
+proc mercs::setting_steps {cell output values level} {
+    set ff [dict get $mercs::cells $cell ff]
+    set pulse [setter $cell $output $values $level]
+    if {[forced $ff $values]} {
+        return [list]
+    }
+    if {$pulse ne ""} {
+        lassign $pulse pin active
+        return [list [dict replace $values $pin $active] $values]
+    }
+    foreach stored {0 1} {
+        if {[output_level $cell $output $values $stored] == $level} {
+            return [capture_steps $cell $values $stored]
+        }
+    }
+    mercs_error 361 "$cell: no stored value leaves $output at $level with [dict get $values]"
+}
+
+# Steps that store `stored` and end at `values`, through the cell's clock:
+# the capturing levels nearest the end's, with the clock's edge or the
+# latch's opening alone doing the storing.
+proc mercs::capture_steps {cell values stored} {
+    set definition [dict get $mercs::cells $cell]
+    set ff [dict get $definition ff]
+    set clocks [dict get $definition clocks]
+    if {[llength $clocks] != 1} {
+        mercs_error 363 "$cell: a stored value is set through one clock pin, not [llength $clocks]"
+    }
+    set clock [lindex $clocks 0]
+    set latch [expr {[dict get $ff kind] eq "latch"}]
+    set others [lmap pin [dict get $definition inputs] {expr {$pin eq $clock ? [continue] : $pin}}]
+    set count [llength $others]
+    set best ""
+    set best_distance ""
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set capture [dict create]
+        foreach pin [dict get $definition inputs] {
+            dict set capture $pin [dict get $values $pin]
+        }
+        for {set bit 0} {$bit < $count} {incr bit} {
+            dict set capture [lindex $others $bit] [expr {($code >> ($count - 1 - $bit)) & 1}]
+        }
+        foreach active {0 1} {
+            dict set capture $clock $active
+            set idle [dict replace $capture $clock [expr {!$active}]]
+            if {$latch} {
+                set works [expr {[transparent $ff $capture] && ![forced $ff $idle]
+                    && [forced_level $cell $capture] == $stored
+                    && ![forced $ff [dict replace $values $clock [expr {!$active}]]]}]
+            } else {
+                set works [expr {[evaluate [dict get $ff clocked_on] $capture]
+                    && ![evaluate [dict get $ff clocked_on] $idle]
+                    && ![forced $ff $capture] && ![forced $ff $idle]
+                    && [evaluate [dict get $ff next_state] $capture] == $stored}]
+            }
+            if {!$works} {
+                continue
+            }
+            set distance 0
+            foreach pin $others {
+                incr distance [expr {[dict get $capture $pin] != [dict get $values $pin]}]
+            }
+            if {$best_distance eq "" || $distance < $best_distance} {
+                set best [list $idle $capture]
+                set best_distance $distance
+            }
+        }
+    }
+    if {$best eq ""} {
+        mercs_error 364 "$cell: no clock edge or open latch stores $stored and leaves the inputs at [dict get $values]"
+    }
+    lassign $best idle capture
+    set active [dict get $capture $clock]
+    if {$latch} {
+        set steps [list $capture [dict replace $capture $clock [expr {!$active}]] \
+            [dict replace $values $clock [expr {!$active}]] $values]
+    } else {
+        set steps [list $idle $capture [dict replace $values $clock $active] $values]
+    }
+    set kept [list]
+    foreach step $steps {
+        if {$step ne [lindex $kept end]} {
+            lappend kept $step
+        }
+    }
+    return $kept
 }

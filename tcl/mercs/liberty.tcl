@@ -220,6 +220,15 @@ proc mercs::liberty::cell_group {cell corner_name header ccs sample} {
     lassign [mercs::delay_template $header] slews loads template
     set area [mercs::kit::cell_area [dict get $definition lef] $cell]
 
+    set clock_gate [expr {[dict exists $definition clock_gate] ? [dict get $definition clock_gate] : ""}]
+    set gate_roles [dict create]
+    if {$clock_gate ne ""} {
+        dict for {role pin} $clock_gate {
+            if {$role ne "type"} {
+                dict set gate_roles $pin $role
+            }
+        }
+    }
     set lines [list \
         "  cell ($cell) \{" \
         "    area : [number $area];" \
@@ -231,11 +240,19 @@ proc mercs::liberty::cell_group {cell corner_name header ccs sample} {
         "      pg_type : primary_ground;" \
         "      voltage_name : \"VSS\";" \
         "    \}"]
+    if {$clock_gate ne ""} {
+        set lines [linsert $lines 2 "    clock_gating_integrated_cell : [dict get $clock_gate type];"]
+    }
     set ff [dict get $definition ff]
     if {$ff ne ""} {
-        lappend lines "    ff ([join [dict get $ff variables] ,]) \{"
+        set kind [expr {[dict exists $ff kind] ? [dict get $ff kind] : "ff"}]
+        lappend lines "    $kind ([join [dict get $ff variables] ,]) \{"
         foreach name {clear clear_preset_var1 clear_preset_var2 clocked_on next_state preset} {
             if {![dict exists $ff $name] || [dict get $ff $name] eq ""} {
+                continue
+            }
+            if {$kind eq "latch" && $name in {clocked_on next_state}} {
+                lappend lines "      [dict get {clocked_on enable next_state data_in} $name] : \"[dict get $ff $name]\";"
                 continue
             }
             if {$name in {clear_preset_var1 clear_preset_var2}} {
@@ -248,6 +265,9 @@ proc mercs::liberty::cell_group {cell corner_name header ccs sample} {
     }
     foreach pin [dict get $definition pins] {
         lappend lines "    pin ($pin) \{"
+        if {[dict exists $gate_roles $pin]} {
+            lappend lines "      clock_gate_[dict get $gate_roles $pin]_pin : true;"
+        }
         if {$pin in [dict get $definition inputs]} {
             lappend lines "      direction : input;"
             if {$pin in [dict get $definition clocks]} {

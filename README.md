@@ -29,11 +29,11 @@ After `make lib`, `bin/mercs chars/bounds.tcl` times a path through DFFASRHQNx1'
 
 ## Sign-off
 
-The project needs the `signoff` command. `signoff run signoff/mercs.toml` judges the release libraries and `signoff run signoff/ci.toml` the CI sample (DFFHQNx1 at the five corners). Only a last line of SIGNOFF PASS is signed off. What is not built or not met yet stands in `signoff/pending`, which CI prints.
+The project needs the `signoff` command. `signoff run signoff/mercs.toml` judges the release libraries and `signoff run signoff/ci.toml` the CI sample (DFFHQNx1 and ICGx2 at the five corners). Only a last line of SIGNOFF PASS is signed off. What is not built or not met yet stands in `signoff/pending`, which CI prints.
 
 ## Cells
 
-The first release covers DFFHQNx1, DFFHQNx3, DHLx1, SDFHx1, DFFASRHQNx1 and ICGx2 (all `_ASAP7_75t_R`). The kit on this machine holds no netlist of ASYNC_DFFHx1, so DFFASRHQNx1, the asynchronous set and reset flop it does hold, stands in for it. Built so far: DFFHQNx1 and DFFHQNx3 (CLK to QN), SDFHx1 (CLK to QN over D with SE low and SI with SE high), and DFFASRHQNx1 (CLK to QN, RESETN to QN as a preset, SETN to QN as a clear, and SETN's release while RESETN is held low, which `clear_preset_var1 : L` makes a preset). `signoff/pending` lists the cells not built yet.
+The first release covers DFFHQNx1, DFFHQNx3, DHLx1, SDFHx1, DFFASRHQNx1 and ICGx2 (all `_ASAP7_75t_R`). The kit on this machine holds no netlist of ASYNC_DFFHx1, so DFFASRHQNx1, the asynchronous set and reset flop it does hold, stands in for it. Built so far, each with NLDM, CCS and receiver capacitance at the five corners: DFFHQNx1 and DFFHQNx3 (CLK to QN), SDFHx1 (CLK to QN over D with SE low and SI with SE high), DFFASRHQNx1 (CLK to QN, RESETN to QN as a preset, SETN to QN as a clear, and SETN's release while RESETN is held low, which `clear_preset_var1 : L` makes a preset), DHLx1 (CLK to Q and D to Q with CLK high) and ICGx2 (CLK to GCLK, as `latch_posedge_precontrol`). Leakage is not written yet. `signoff/pending` lists what is not built.
 
 ## Layout
 
