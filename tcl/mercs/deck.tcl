@@ -109,7 +109,8 @@ proc mercs::deck::clocked_timeline {corner_header slew fast_slew} {
 # a preset or clear pulse, or a clock edge or an open latch storing the
 # value. The first edge's steps start at power-up; between the edges every
 # input moves to the second edge's first step at once. Each step has a hold
-# of its own, so that the output settles before the next.
+# of its own, so that the output settles before the next, and the first
+# edge waits at least one hold after power-up.
 
 proc mercs::deck::async_timeline {corner_header slew fast_slew {first_steps 1} {second_steps 1}} {
     variable vdd_ramp
@@ -124,7 +125,7 @@ proc mercs::deck::async_timeline {corner_header slew fast_slew {first_steps 1} {
     for {set k 1} {$k < $first_steps} {incr k} {
         dict set timeline step1_$k [list [expr {$start + ($k - 1) * $fast}] [expr {$k - 1}]]
     }
-    set first_holds [expr {max($first_steps - 1, 0)}]
+    set first_holds [expr {max($first_steps - 1, 1)}]
     set first [expr {$start + $first_holds * $fast + $settle}]
     set change [expr {$first + $ramp}]
     set change_holds [expr {$first_holds + 1}]

@@ -102,7 +102,7 @@ proc mercs::reset_all {} {
 }
 mercs::reset_all
 
-foreach part {kit define deck pool measure ccs receiver liberty replay characterize} {
+foreach part {kit define deck pool measure ccs receiver liberty replay characterize synth} {
     source [file join $mercs::home $part.tcl]
 }
 unset part

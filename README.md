@@ -23,9 +23,9 @@ Where an edge moves the output in several states of the other inputs (side state
     make lib     # the release characterisation, into build/lib/release/
     make test    # the tests, closing with "N passed, N failed"
 
-mercs needs tclsh 8.6 with tcllib, ngspice with OSDI, OpenSTA (`sta`), GNU time, the ASAP7 kit in `$PDK_ROOT` and the ASAP7 platform of OpenROAD-flow-scripts in `$FLOW_HOME`. `.ci/run` installs what it uses and runs everything that CI runs.
+mercs needs tclsh 8.6 with tcllib, ngspice with OSDI, OpenSTA (`sta`), Yosys, GNU time, the ASAP7 kit in `$PDK_ROOT` and the ASAP7 platform of OpenROAD-flow-scripts in `$FLOW_HOME`. `.ci/run` installs what it uses and runs everything that CI runs.
 
-After `make lib`, `bin/mercs chars/bounds.tcl` times a path through DFFASRHQNx1's RESETN to QN into a DFFHQNx1 with OpenSTA and holds its early and late arrivals to ngspice runs of the fastest and slowest states (`reports/async_bounds.md`). The CCS vectors and the receiver capacitance are checked by simulation in `bin/mercs chars/ccs_checks.tcl`, which CI runs on the sample: each vector of a fixed point list drives its load alone in ngspice and must reproduce the NLDM delay and transition within 5% or 2 ps, one path off the grid is timed by OpenSTA with `ccs_ceff` against ngspice, and receiver capacitance is measured again by a second method. `bench/convergence.tcl` is the step study behind the deck's settings and `bench/cost.tcl` times a deck against `signoff`'s own.
+After `make lib`, `bin/mercs synth/map.tcl` maps `designs/gated.v` (a plain flop, a latch and four flops with a shared enable) onto each release library with Yosys, and fails unless the enabled flops are clocked through ICGx2, the latch is DHLx1 and the plain flop takes the clock itself; `bin/mercs chars/bounds.tcl` times a path through DFFASRHQNx1's RESETN to QN into a DFFHQNx1 with OpenSTA and holds its early and late arrivals to ngspice runs of the fastest and slowest states (`reports/async_bounds.md`). The CCS vectors and the receiver capacitance are checked by simulation in `bin/mercs chars/ccs_checks.tcl`, which CI runs on the sample: each vector of a fixed point list drives its load alone in ngspice and must reproduce the NLDM delay and transition within 5% or 2 ps, one path off the grid is timed by OpenSTA with `ccs_ceff` against ngspice, and receiver capacitance is measured again by a second method. `bench/convergence.tcl` is the step study behind the deck's settings and `bench/cost.tcl` times a deck against `signoff`'s own.
 
 ## Sign-off
 
@@ -46,6 +46,7 @@ The first release covers DFFHQNx1, DFFHQNx3, DHLx1, SDFHx1, DFFASRHQNx1 and ICGx
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `sta/` | the OpenSTA scripts and netlists of the `ccs_ceff` point and of the RESETN bounds |
 | `bench/` | the step study and the cost of a table point |
+| `designs/`, `synth/` | the design Yosys maps onto each library, and the mapping script |
 | `tests/` | tcltest files, with `cases/`, `fixtures/` and `faults/` |
 | `lib/samples/` | the committed Liberty samples, rebuilt in CI |
 | `reports/` | short reports, each naming the run that made it |

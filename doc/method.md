@@ -117,6 +117,10 @@ DHLx1 is a latch: `-latch {IQ IQN} -enable CLK -data_in D`, written as Liberty's
 
 ICGx2 is written as `clock_gating_integrated_cell : latch_posedge_precontrol`, with the clock, enable, test and out pin roles, a latch open while CLK is low holding ENA or SE (`enable : "!CLK"`, `data_in : "(ENA + SE)"`), and GCLK's function `(CLK * IQ)`. Its CLK to GCLK arc is combinational and positive unate: GCLK rises with CLK in the three states with ENA or SE high, and falls with CLK in all four, among them the one with both low, where the latch still holds the 1 it took before the enable dropped. That state's setting steps open the latch on SE, close it with CLK's rise and then drop SE. With ENA and SE low while the latch holds 0, GCLK stays low when CLK rises, and a deck that tries is an error (`tests/review.test` review-19). At every corner its states lie within 5% or 2 ps of each other, so the arc has no `when` groups (`reports/side_states.md`).
 
+## Mapping with Yosys
+
+`designs/gated.v` holds a plain flop, a latch and four flops with a shared enable. `synth/map.ys` reads it with one written library and the kit's inverter library, runs `synth`, `clockgate -liberty` (which turns the enabled flops into plain flops behind the library's clock gate), `dfflibmap -liberty` and a techmap of the inverters that the flops' QN outputs leave. The check (`mercs::synth::check`) fails unless nothing is left unmapped, one clock gate takes clk and en and clocks exactly the four enabled flops, the latch is DHLx1 on g, d[0] and q_lat, and the plain flop on clk takes d[1]. A library without a latch makes Yosys itself fail, which is an error too.
+
 ## Prediction bounds
 
 The peak-current predictions (not built yet) are held to the specification's bounds over points the fit never saw: 5% of the ngspice value for currents, 5% or 2 ps for times and 5% of VDD for voltages. No class gets a wider figure. A class that misses is left out of the written report and stands on `signoff/pending` by name with its measured error.
