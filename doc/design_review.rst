@@ -131,7 +131,7 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - DFFASRHQNx1's RESETN preset at ff_0p77v_125c, 5 ps and 0.72 fF: the 24 fewest points with the least net charge error carry 1.2% more than C dV, while the samples carry 0.02% less, so the side-state run failed the charge check and the clear and preset arcs were left out at that corner; the remaining preset items then had no fall to pair with, and that one failed pairing left out CLK to QN too (a CI run with DFFASRHQNx1 added to the sample).
      - high
      - The interpolation tolerance is halved and the points chosen again where the charge misses, at most three times (36 points, +0.28%). An asynchronous arc without a partner edge pairs with a helper state of another preset or clear arc, and a pairing failure leaves out only its own group's arcs.
-     - ``tests/review.test`` review-17; ``tests/pool.test`` pairs-1
+     - ``tests/pool.test`` pairs-1; ``tests/review.test`` review-17 and review-17b, both listed misses since the deck of finding 25 (the point no longer misses with the fewest points), so no test reaches the halving
    * - 25
      - The pair deck put an output at its starting rail with one preset or clear pulse. ICGx2's GCLK must be high before CLK falls with ENA and SE low, which only the gate's latch holding a 1 from before the enable dropped gives; no pulse of any input does it, so the deck could not be written.
      - high

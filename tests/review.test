@@ -48,6 +48,7 @@ proc edit_deck {run edits} {
 review_setup
 set header_ss [dict get $mercs::headers kit_ss]
 set header_ff [dict get $mercs::headers kit_ff]
+set header_tt [dict get $mercs::headers kit_tt]
 
 # DECKS
 # The cold start: the product's deck at ss -40 C, and the review's form of
@@ -284,6 +285,21 @@ test review-19 {ICGx2 disabled: GCLK stays low while CLK rises, and the measurem
     list [expr {$highest < 0.07}] \
         [error_of {mercs::char::measure_clocked [dict get $runs icg_disabled] [dict get $mercs::headers kit_tt]}]
 } -match glob -result {1 {MERCS-0523 output does not cross * V (rise) before * s}}
+
+test review-17b {the fall at tt, 5 ps and 0.72 fF with a 20% interpolation tolerance: the fewest points miss C dV by more than 1%, and three halvings keep it within} -body {
+    set run [dict get $runs lobes_tt]
+    set saved [list $mercs::ccs::point_fraction $mercs::ccs::refine_count]
+    set mercs::ccs::point_fraction 0.2
+    set mercs::ccs::refine_count 0
+    set fewest [lindex [error_of {mercs::char::measure_clocked $run $header_tt}] 0]
+    set mercs::ccs::refine_count 3
+    set refined [catch {mercs::char::measure_clocked $run $header_tt} tables]
+    lassign $saved mercs::ccs::point_fraction mercs::ccs::refine_count
+    set vector [lindex [dict get $tables output_current_fall] 0]
+    set error [expr {100.0 * ([dict get $vector charge] / [dict get $vector expected_charge] - 1)}]
+    puts [format "lobes_tt at 20%%: %d points after halving, charge %+.2f %% of C dV" [llength [dict get $vector times]] $error]
+    list $fewest $refined [expr {abs($error) <= 1.0}]
+} -result {MERCS-0813 0 1}
 
 # The fall vector of a one-point run, and the charge of its main lobe alone:
 # the stretch around the peak sample where the current keeps the peak's sign.

@@ -237,4 +237,230 @@ library (asap7sc7p5t_SEQ_RVT_ff_0p77v_0c_mercs) {
       }
     }
   }
+  cell (ICGx2_ASAP7_75t_R) {
+    area : 0.27702;
+    clock_gating_integrated_cell : latch_posedge_precontrol;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    latch (IQ,IQN) {
+      enable : "!CLK";
+      data_in : "(ENA + SE)";
+    }
+    pin (CLK) {
+      clock_gate_clock_pin : true;
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 2.30798;
+      rise_capacitance : 2.29585;
+      fall_capacitance : 2.30798;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("1.67527, 1.7494, 1.81141, 1.86526, 1.91758, 1.97437, 2.04422");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("1.65067, 1.73605, 1.79815, 1.84135, 1.87349, 1.89908, 1.91923");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("1.82521, 2.15837, 2.60689, 2.88901, 2.92693, 2.85447, 2.7818");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("1.98325, 2.27331, 2.69833, 2.91944, 2.98358, 2.95354, 2.93258");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (ENA) {
+      clock_gate_enable_pin : true;
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.462975;
+      rise_capacitance : 0.462975;
+      fall_capacitance : 0.462704;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.323451, 0.334101, 0.34717, 0.360528, 0.373129, 0.386307, 0.402359");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.333162, 0.341064, 0.347554, 0.352456, 0.356631, 0.360564, 0.364032");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.38579, 0.438163, 0.526381, 0.611901, 0.609267, 0.59603, 0.578774");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.296754, 0.320488, 0.371356, 0.460132, 0.582437, 0.615773, 0.61396");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (SE) {
+      clock_gate_test_pin : true;
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.456505;
+      rise_capacitance : 0.455374;
+      fall_capacitance : 0.456505;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.356538, 0.360143, 0.365438, 0.372239, 0.38023, 0.389468, 0.400242");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.352596, 0.359156, 0.368674, 0.382882, 0.394853, 0.40231, 0.407256");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.377878, 0.414266, 0.480037, 0.555634, 0.562112, 0.555982, 0.546491");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.398107, 0.415891, 0.448628, 0.500821, 0.548053, 0.556072, 0.55301");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (GCLK) {
+      clock_gate_out_pin : true;
+      direction : output;
+      function : "(CLK * IQ)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 46.08;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "9.67181, 11.0128, 13.3168, 17.4364, 25.2929, 40.7839, 71.6794", \
+            "10.9545, 12.2812, 14.5876, 18.7155, 26.5853, 42.0931, 72.9923", \
+            "13.2068, 14.5667, 16.8928, 21.0431, 28.9315, 44.4558, 75.3695", \
+            "16.0616, 17.4425, 19.8227, 24.1142, 32.1277, 47.6626, 78.5816", \
+            "19.832, 21.2826, 23.6821, 27.9392, 35.9541, 51.7073, 82.6507", \
+            "24.4081, 26.063, 28.6302, 32.9114, 40.8683, 56.4985, 87.6338", \
+            "29.1889, 31.1618, 34.1469, 38.7326, 46.7604, 62.372, 93.4249" \
+          );
+        }
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "4.98259, 7.1001, 11.3131, 19.8054, 36.9914, 71.6697, 141.3", \
+            "5.01045, 7.13297, 11.3388, 19.8248, 37.0024, 71.6783, 141.339", \
+            "5.36976, 7.44176, 11.5661, 19.9519, 37.0513, 71.6937, 141.342", \
+            "5.82301, 7.87689, 12.0566, 20.4042, 37.4132, 71.9319, 141.37", \
+            "6.79777, 8.69853, 12.5876, 20.771, 37.7681, 72.2097, 141.692", \
+            "8.42333, 10.3021, 13.9112, 21.6258, 38.1469, 72.5014, 141.92", \
+            "10.8421, 12.9266, 16.4719, 23.6645, 39.5019, 73.1298, 142.317" \
+          );
+        }
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "9.42149, 10.6309, 12.6794, 16.3439, 23.3471, 37.1881, 64.8022", \
+            "10.775, 11.9749, 14.0278, 17.7041, 24.7205, 38.5684, 66.185", \
+            "13.4146, 14.6278, 16.6947, 20.3911, 27.4162, 41.2709, 68.8868", \
+            "17.2594, 18.5661, 20.7315, 24.5511, 31.6411, 45.4978, 73.118", \
+            "22.7744, 24.2159, 26.5186, 30.4093, 37.5771, 51.5441, 79.1633", \
+            "30.7246, 32.371, 34.9329, 39.0306, 46.2439, 60.178, 87.9042", \
+            "42.382, 44.304, 47.2736, 51.8156, 59.2987, 73.2617, 100.933" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "4.17074, 5.93574, 9.45803, 16.5865, 31.033, 60.1714, 118.772", \
+            "4.19123, 5.95726, 9.47354, 16.5897, 31.0282, 60.176, 118.763", \
+            "4.49696, 6.20142, 9.63665, 16.6731, 31.0642, 60.1817, 118.766", \
+            "5.18224, 6.87159, 10.2663, 17.1498, 31.3692, 60.3268, 118.777", \
+            "6.25836, 7.92909, 11.1692, 17.8636, 31.8847, 60.6453, 118.983", \
+            "7.85206, 9.56219, 12.73, 19.1043, 32.6692, 61.1296, 119.207", \
+            "10.2426, 12.0497, 15.2849, 21.4178, 34.3781, 62.1274, 119.726" \
+          );
+        }
+        output_current_rise () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0196539, 0.13151, 0.20941, 1.19789, 3.58396, 4.75419, 6.27162, 6.35531, 6.49631, 8.04457, 8.63975, 9.15189, 10.2888, 10.905, 11.0489, 11.7325, 12.3645, 13.0005, 13.6083, 15.5182, 16.3542, 17.4168, 18.9547, 21.447");
+            values ("0.00111839, 0.00648549, 0.00762604, 0.000573987, -0.00308897, -0.00884096, -0.011874, -0.0170611, -0.0175983, -0.00478147, 0.00648635, 0.0219684, 0.0742345, 0.0941581, 0.0976321, 0.108722, 0.111839, 0.108004, 0.0971527, 0.0399825, 0.0228145, 0.0108692, 0.00401998, 0.00111839");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.0381018, 0.1595, 3.48074, 6.27444, 6.40279, 7.43172, 8.17119, 8.83195, 9.57087, 10.7065, 11.7859, 12.9284, 14.6684, 16.3712, 20.4081, 39.7494, 81.1483, 145.165, 174.798, 210.507, 252.916, 315.239");
+            values ("0.00305778, 0.0118319, 0.00069243, -0.0477649, -0.05849, -0.0576695, -0.0432873, -0.00829121, 0.051899, 0.142394, 0.203712, 0.245576, 0.280227, 0.29588, 0.305778, 0.289295, 0.233291, 0.105911, 0.0606065, 0.0290146, 0.0117, 0.00305778");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("214.482, 217.552, 220, 221.713, 225.757, 228, 229.627, 230.368, 230.806, 231.647, 232.488, 235.013, 236.082, 237.256, 239.22, 246.688");
+            values ("0.000507169, 0.00255623, 0.00657589, 0.0125215, 0.0367273, 0.0460292, 0.0500309, 0.0507169, 0.0505859, 0.0485694, 0.0434084, 0.017321, 0.00961908, 0.00484202, 0.00195239, 0.000507169");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("202.573, 214.216, 219.045, 222.713, 225.984, 233.128, 236.16, 240, 247.067, 270.413, 303.031, 368.283, 400.475, 434.779, 477.177, 536.336");
+            values ("-0.00292008, -0.0022527, 0.011957, 0.041687, 0.0883758, 0.221003, 0.260516, 0.284182, 0.292008, 0.272842, 0.226879, 0.0980255, 0.0525722, 0.025919, 0.0104315, 0.00292008");
+          }
+        }
+        output_current_fall () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0201708, 0.149732, 0.48435, 1.6303, 4.14078, 4.9451, 6.26111, 6.38235, 8.03116, 8.67547, 9.35843, 10.361, 11.0053, 11.7321, 11.897, 12.5411, 13.023, 13.4349, 14.8372, 15.4536, 16.1652, 17.3865, 19.7462");
+            values ("-0.00129073, -0.00848307, -0.00790666, 0.000100, 0.0059988, 0.0115145, 0.0149646, 0.0215214, 0.00685542, -0.00998078, -0.0357755, -0.0846925, -0.107138, -0.122788, -0.125017, -0.129073, -0.124918, -0.112901, -0.0462706, -0.0265296, -0.0138957, -0.00515398, -0.00129073");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.0373902, 0.17981, 1.3504, 3.90628, 6.26802, 6.42325, 7.73487, 8.35137, 9.04035, 10.662, 11.6858, 12.3758, 13.5874, 15.5079, 19.0753, 22.276, 57.7295, 58.8836, 80.9092, 134.042, 159.662, 186.444, 221.321, 268.025");
+            values ("-0.00329395, -0.0144277, -0.0118178, 0.00405697, 0.052069, 0.0640063, 0.0547956, 0.035426, -0.01162, -0.152566, -0.217504, -0.248907, -0.285409, -0.313416, -0.32821, -0.329395, -0.303194, -0.301822, -0.262924, -0.108274, -0.0579328, -0.0289215, -0.0114772, -0.00329395");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("228.662, 231.221, 233.62, 235.39, 239.498, 240.147, 242.567, 244.173, 244.975, 245.672, 246.585, 247.491, 248.2, 249.006, 249.945, 251.661, 258.629");
+            values ("-0.000541714, -0.00320961, -0.00847778, -0.0152775, -0.0394895, -0.042572, -0.0513892, -0.0541714, -0.0529594, -0.0482111, -0.0362539, -0.0225798, -0.0141531, -0.00787644, -0.00387565, -0.00122369, -0.000541714");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("215.816, 229.253, 233.44, 237.296, 248, 249.321, 253.546, 256.86, 264.996, 288.803, 311.071, 316.084, 364.525, 386.438, 413.928, 451.034, 502.523");
+            values ("0.00317753, 0.00177377, -0.0181716, -0.0605744, -0.238137, -0.255239, -0.293166, -0.308003, -0.317753, -0.303311, -0.268531, -0.257029, -0.114853, -0.0680016, -0.0335871, -0.0125847, -0.00317753");
+          }
+        }
+      }
+    }
+  }
 }

@@ -237,4 +237,230 @@ library (asap7sc7p5t_SEQ_RVT_ff_0p77v_125c_mercs) {
       }
     }
   }
+  cell (ICGx2_ASAP7_75t_R) {
+    area : 0.27702;
+    clock_gating_integrated_cell : latch_posedge_precontrol;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    latch (IQ,IQN) {
+      enable : "!CLK";
+      data_in : "(ENA + SE)";
+    }
+    pin (CLK) {
+      clock_gate_clock_pin : true;
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 2.33195;
+      rise_capacitance : 2.32162;
+      fall_capacitance : 2.33195;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("1.66802, 1.75916, 1.84286, 1.91911, 1.99014, 2.06011, 2.13389");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("1.67344, 1.77907, 1.86455, 1.92956, 1.97874, 2.01795, 2.05201");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("1.88444, 2.19664, 2.61453, 2.8763, 2.92982, 2.84577, 2.76816");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("2.00526, 2.28235, 2.66996, 2.87883, 2.94951, 2.90628, 2.87182");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (ENA) {
+      clock_gate_enable_pin : true;
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.467801;
+      rise_capacitance : 0.467801;
+      fall_capacitance : 0.467187;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.324668, 0.337466, 0.354699, 0.37469, 0.394969, 0.4153, 0.437179");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.333009, 0.342602, 0.351526, 0.358922, 0.365093, 0.37053, 0.375132");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.394194, 0.443339, 0.521189, 0.606693, 0.60124, 0.581788, 0.558336");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.30227, 0.326173, 0.376107, 0.458454, 0.577332, 0.618174, 0.616994");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (SE) {
+      clock_gate_test_pin : true;
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.465684;
+      rise_capacitance : 0.464364;
+      fall_capacitance : 0.465684;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.358918, 0.36393, 0.371549, 0.381958, 0.394297, 0.407641, 0.421317");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.361934, 0.375101, 0.393669, 0.408853, 0.418745, 0.424871, 0.429374");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.387037, 0.421424, 0.481004, 0.559848, 0.568804, 0.5596, 0.547473");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.407242, 0.421382, 0.446641, 0.493124, 0.543438, 0.555575, 0.55162");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (GCLK) {
+      clock_gate_out_pin : true;
+      direction : output;
+      function : "(CLK * IQ)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 46.08;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "10.35, 11.8828, 14.5209, 19.2274, 28.1841, 45.8462, 81.0523", \
+            "11.5172, 13.0353, 15.6755, 20.3906, 29.362, 47.0351, 82.248", \
+            "13.589, 15.1267, 17.7799, 22.5091, 31.4946, 49.1744, 84.3963", \
+            "16.161, 17.7265, 20.4605, 25.3449, 34.4307, 52.1189, 87.3486", \
+            "19.6623, 21.3066, 24.0808, 28.9479, 38.0905, 56.0015, 91.245", \
+            "24.0429, 25.8717, 28.8393, 33.8278, 43.0367, 60.9539, 96.4558", \
+            "28.7923, 30.8882, 34.2754, 39.6998, 49.2016, 67.4682, 103.264" \
+          );
+        }
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "5.97707, 8.42948, 13.3165, 23.1721, 43.1788, 83.5738, 164.75", \
+            "6.01214, 8.47184, 13.3526, 23.2038, 43.1931, 83.5893, 164.754", \
+            "6.44767, 8.84937, 13.629, 23.3518, 43.254, 83.615, 164.746", \
+            "7.05175, 9.45468, 14.2917, 23.9221, 43.6745, 83.8431, 164.781", \
+            "8.26905, 10.546, 15.1022, 24.5842, 44.2324, 84.2487, 165.122", \
+            "10.354, 12.6358, 17.0124, 26.0842, 45.2789, 85.0491, 165.646", \
+            "13.6872, 16.1085, 20.4922, 29.2732, 47.9942, 87.1166, 167.338" \
+          );
+        }
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "10.2179, 11.5703, 13.8576, 17.9186, 25.6349, 40.8686, 71.2274", \
+            "11.418, 12.7594, 15.052, 19.1238, 26.8505, 42.0865, 72.4547", \
+            "13.7967, 15.1449, 17.4456, 21.5318, 29.2661, 44.5159, 74.8829", \
+            "17.1295, 18.5825, 21.014, 25.2457, 33.0428, 48.288, 78.6483", \
+            "21.9014, 23.4826, 26.0662, 30.4184, 38.3324, 53.7093, 84.0735", \
+            "28.8587, 30.6294, 33.4787, 38.1089, 46.2055, 61.6348, 92.1648", \
+            "38.8559, 40.8861, 44.1566, 49.348, 57.9925, 73.8554, 104.622" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "4.93031, 6.91145, 10.8656, 18.8739, 35.1063, 67.9433, 133.986", \
+            "4.9535, 6.9372, 10.8829, 18.8748, 35.1059, 67.9429, 133.986", \
+            "5.35066, 7.25224, 11.0896, 18.9768, 35.1429, 67.9539, 133.986", \
+            "6.23781, 8.13226, 11.9299, 19.6138, 35.5737, 68.1279, 134.003", \
+            "7.55012, 9.42391, 13.074, 20.5756, 36.2973, 68.5767, 134.259", \
+            "9.64863, 11.5258, 15.1191, 22.3506, 37.5812, 69.4895, 134.745", \
+            "13.0098, 14.9381, 18.5886, 25.7072, 40.5397, 71.8004, 136.378" \
+          );
+        }
+        output_current_rise () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0181443, 0.11372, 0.17686, 1.09142, 6.26285, 6.33994, 6.46285, 7.97689, 8.98565, 9.81755, 10.9002, 11.2995, 12.0411, 12.801, 13.0194, 13.7932, 14.4054, 16.5768, 17.6394, 18.8221, 20.6701, 23.9549");
+            values ("0.000951593, 0.00675919, 0.00809745, 0.00154826, -0.011219, -0.0161435, -0.0177574, -0.000851955, 0.0161132, 0.0358427, 0.0694085, 0.0789792, 0.090616, 0.095149, 0.0951593, 0.0904542, 0.0816131, 0.035838, 0.0201795, 0.0103454, 0.00385575, 0.000951593");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.0348518, 0.19241, 3.24503, 5.2637, 6.26831, 6.42238, 7.21765, 8.09779, 8.82206, 11.3941, 11.6797, 12.7581, 14.3332, 15.809, 17.8111, 22.3519, 34.1812, 84.2903, 160.949, 198.89, 239.046, 293.665, 366.992");
+            values ("0.00269379, 0.012829, 0.000744456, -0.0264089, -0.0421372, -0.0535421, -0.0518624, -0.035398, -0.0069417, 0.136258, 0.149291, 0.189338, 0.226906, 0.246996, 0.261117, 0.269379, 0.262704, 0.211289, 0.0966575, 0.053499, 0.0269141, 0.0101752, 0.00269379");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("206.839, 212.867, 217, 219.624, 221.483, 225.943, 228.078, 228.39, 230, 231.181, 232.38, 235.734, 237.237, 238.8, 241.547, 249.206");
+            values ("0.000429639, 0.00198393, 0.0049097, 0.00899978, 0.0144115, 0.0342421, 0.0406885, 0.041347, 0.0429639, 0.0414921, 0.0367171, 0.0146706, 0.00796381, 0.00416293, 0.00174321, 0.000429639");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("208.806, 215.259, 220.266, 224.845, 233.454, 236.731, 241.392, 248.983, 252.915, 271.042, 306.611, 385.796, 420.803, 462.186, 515.325, 591.772");
+            values ("0.00246401, 0.0156447, 0.0400761, 0.0795905, 0.185243, 0.214711, 0.236642, 0.246047, 0.246401, 0.238703, 0.205206, 0.0891672, 0.0514028, 0.0252524, 0.00979209, 0.00246401");
+          }
+        }
+        output_current_fall () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0188457, 0.109916, 0.256694, 1.71476, 5.71723, 6.26134, 6.3853, 7.77503, 8.57708, 9.94035, 11.5482, 12.3621, 12.6224, 13.3487, 13.7664, 14.3162, 16.0162, 16.6333, 17.5405, 18.8433, 21.8999");
+            values ("-0.00111482, -0.00740685, -0.00985197, -0.000301374, 0.0130523, 0.0140438, 0.0208136, 0.00712837, -0.00679634, -0.0403547, -0.088914, -0.104588, -0.107756, -0.111482, -0.108954, -0.0976607, -0.0394311, -0.0248598, -0.0124823, -0.00509255, -0.00111482");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.0339222, 0.09142, 0.35637, 3.61559, 6.29027, 6.44499, 7.48545, 8.402, 9.40213, 11.6991, 12.9519, 14.446, 15.5202, 17.7924, 22.0871, 23.07, 24.4346, 59.4354, 84.7392, 142.501, 170.661, 202.875, 243.903, 303.701");
+            values ("-0.00300373, -0.00865063, -0.0166975, 0.00287806, 0.0473909, 0.0569729, 0.0503714, 0.0292656, -0.0202703, -0.157006, -0.211502, -0.252512, -0.27075, -0.29079, -0.300152, -0.300373, -0.300232, -0.277955, -0.24181, -0.107447, -0.0603106, -0.0297065, -0.0117598, -0.00300373");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("219.51, 224.031, 227.76, 230.692, 232.829, 237.209, 239.353, 240.81, 240.862, 241.888, 242.761, 244.78, 245.869, 247.27, 249.07, 251.939, 257.276");
+            values ("-0.000463806, -0.00264437, -0.00674055, -0.0125513, -0.019674, -0.0383949, -0.0447165, -0.0463806, -0.046376, -0.0441677, -0.0384016, -0.0189057, -0.011177, -0.0055791, -0.00246598, -0.000981027, -0.000463806");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("222.353, 226.676, 229.934, 233.955, 246.087, 251.18, 256.293, 267.21, 270.592, 290.507, 312.26, 316.677, 373.987, 400.342, 433.628, 474.771, 537.332");
+            values ("-0.00280237, -0.0168443, -0.0367027, -0.0722054, -0.212236, -0.249244, -0.268041, -0.279771, -0.280237, -0.272167, -0.24525, -0.237415, -0.10539, -0.0611524, -0.0295566, -0.0116691, -0.00280237");
+          }
+        }
+      }
+    }
+  }
 }

@@ -237,4 +237,230 @@ library (asap7sc7p5t_SEQ_RVT_ss_0p63v_100c_mercs) {
       }
     }
   }
+  cell (ICGx2_ASAP7_75t_R) {
+    area : 0.27702;
+    clock_gating_integrated_cell : latch_posedge_precontrol;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    latch (IQ,IQN) {
+      enable : "!CLK";
+      data_in : "(ENA + SE)";
+    }
+    pin (CLK) {
+      clock_gate_clock_pin : true;
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 1.98129;
+      rise_capacitance : 1.97314;
+      fall_capacitance : 1.98129;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("1.334, 1.39565, 1.45305, 1.50307, 1.54478, 1.58147, 1.61635");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("1.32287, 1.39568, 1.45625, 1.50495, 1.54607, 1.58438, 1.62245");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("1.41437, 1.5569, 1.83088, 2.28613, 2.52806, 2.61068, 2.55696");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("1.4695, 1.60849, 1.86069, 2.26883, 2.49199, 2.60267, 2.56232");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (ENA) {
+      clock_gate_enable_pin : true;
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.393542;
+      rise_capacitance : 0.393226;
+      fall_capacitance : 0.393542;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.262172, 0.267825, 0.275124, 0.284187, 0.293294, 0.3013, 0.308995");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.267253, 0.273432, 0.2794, 0.284913, 0.290012, 0.295439, 0.30155");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.292696, 0.314297, 0.357316, 0.437062, 0.527487, 0.538099, 0.531379");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.245735, 0.25552, 0.277037, 0.321131, 0.401988, 0.501469, 0.533327");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (SE) {
+      clock_gate_test_pin : true;
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.390495;
+      rise_capacitance : 0.388676;
+      fall_capacitance : 0.390495;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.294951, 0.296966, 0.299613, 0.303474, 0.30817, 0.313268, 0.318684");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.289419, 0.293247, 0.299561, 0.309923, 0.325992, 0.338799, 0.346358");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.301068, 0.315462, 0.345311, 0.401797, 0.47453, 0.493179, 0.491679");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.317246, 0.340021, 0.355531, 0.380983, 0.424389, 0.469351, 0.478584");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (GCLK) {
+      clock_gate_out_pin : true;
+      direction : output;
+      function : "(CLK * IQ)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 46.08;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "18.9891, 22.1111, 27.5556, 37.5422, 56.9508, 95.4819, 172.402", \
+            "20.4099, 23.5261, 28.996, 38.9968, 58.4175, 96.9575, 173.877", \
+            "23.3932, 26.4972, 31.9723, 42.0028, 61.4551, 100.012, 176.941", \
+            "29.0473, 32.1572, 37.6676, 47.7289, 67.2199, 105.798, 182.759", \
+            "37.0872, 40.3365, 46.0545, 56.4107, 75.9367, 114.526, 191.504", \
+            "48.5202, 52.0089, 57.7572, 68.0486, 87.8469, 126.669, 203.623", \
+            "63.7947, 67.8866, 74.114, 84.5488, 104.222, 143.075, 220.398" \
+          );
+        }
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "11.2087, 16.2913, 26.5308, 47.2552, 89.1065, 173.41, 342.356", \
+            "11.2425, 16.3283, 26.5625, 47.2818, 89.1236, 173.422, 342.363", \
+            "11.3148, 16.4115, 26.6255, 47.3219, 89.1491, 173.438, 342.372", \
+            "11.8717, 16.8303, 26.8725, 47.4421, 89.1962, 173.439, 342.38", \
+            "13.3288, 18.2111, 28.0854, 48.3263, 89.7262, 173.63, 342.37", \
+            "15.9437, 20.3631, 29.6865, 49.5702, 90.6175, 174.303, 342.826", \
+            "20.5128, 24.7269, 33.1898, 51.835, 91.9736, 175.158, 343.446" \
+          );
+        }
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "19.7888, 22.4904, 27.0354, 35.0937, 50.4042, 80.6321, 141.036", \
+            "21.0853, 23.7793, 28.3468, 36.4077, 51.7229, 81.9399, 142.353", \
+            "23.9592, 26.6349, 31.2381, 39.3296, 54.6636, 84.902, 145.285", \
+            "29.9299, 32.6043, 37.1728, 45.3344, 60.6845, 90.9321, 151.36", \
+            "39.0904, 42.0388, 46.8269, 55.0579, 70.4018, 100.666, 161.116", \
+            "51.5173, 54.8136, 59.7979, 67.9671, 83.3318, 113.711, 174.138", \
+            "67.7851, 71.2049, 76.1035, 84.1584, 99.4664, 129.847, 190.448" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "9.29162, 13.0436, 20.3925, 35.0629, 64.9711, 125.561, 247.467", \
+            "9.2986, 13.0607, 20.411, 35.077, 64.9957, 125.575, 247.476", \
+            "9.33793, 13.1052, 20.4382, 35.1049, 64.9996, 125.586, 247.476", \
+            "9.70098, 13.3453, 20.5691, 35.1432, 64.9857, 125.59, 247.475", \
+            "11.7579, 15.1993, 21.9303, 35.9605, 65.3293, 125.55, 247.452", \
+            "14.8173, 17.8199, 23.8832, 37.2364, 66.0048, 125.911, 247.716", \
+            "18.2574, 20.5467, 25.7241, 38.1194, 66.3196, 126.189, 248.007" \
+          );
+        }
+        output_current_rise () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.00852926, 0.06229, 0.1361, 0.2134, 0.74065, 1.59426, 3.27851, 6.25, 6.31173, 6.38391, 6.45576, 7.32506, 8.38747, 10.5097, 11.8298, 12.5956, 13.4583, 16.0897, 17.2298, 18.6887, 19.5455, 20.9255, 22.4622, 24.0388, 28.4465, 30.3125, 32.7019, 36.1517, 40.5615");
+            values ("0.00040335, 0.00334516, 0.00589943, 0.00644455, 0.00361675, 0.00135729, -0.00023932, -0.00659028, -0.00983393, -0.0120674, -0.0123941, -0.00741529, -0.00462501, -0.00395027, -0.00265735, -0.000189567, 0.00471809, 0.0254081, 0.0320332, 0.0374887, 0.0392967, 0.040335, 0.0389152, 0.0345257, 0.0142189, 0.00817792, 0.00385762, 0.0013422, 0.00040335");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.0175905, 0.11418, 0.1827, 3.68078, 5.02666, 6.25, 6.38489, 6.57642, 9.32981, 11.387, 12.7472, 17.2445, 19.3836, 21.894, 24.1622, 29.1549, 38.4565, 149.355, 201.973, 364.626, 438.753, 517.68, 610.606, 745.092");
+            values ("0.00100202, 0.00763468, 0.00942616, 0.00485718, -0.00307987, -0.0130806, -0.0216851, -0.023368, -0.0212431, -0.0162149, -0.00607145, 0.0502336, 0.0696864, 0.0839892, 0.0914434, 0.0983886, 0.100202, 0.0861367, 0.0759193, 0.0316347, 0.0171973, 0.00848679, 0.00357505, 0.00100202");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("238.24, 242.86, 246.26, 249.502, 259.243, 259.863, 263.579, 265.56, 266.881, 268.833, 269.438, 274.265, 276.481, 279.092, 283.259, 292.171");
+            values ("0.000224575, 0.00114623, 0.00276612, 0.00562988, 0.0180347, 0.0187066, 0.0218111, 0.0224575, 0.022151, 0.0201909, 0.0191875, 0.00858016, 0.00503039, 0.0026299, 0.00104508, 0.000224575");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("211.438, 236.265, 245.04, 250.994, 255.906, 268.108, 273.066, 278.606, 289.908, 290.869, 304.327, 398.354, 448.89, 602.41, 671.224, 747.237, 845.922, 992.906");
+            values ("-0.000971821, -0.0012429, 0.00364969, 0.0134511, 0.0273243, 0.0739324, 0.0864408, 0.0935191, 0.0971689, 0.0971821, 0.0966221, 0.0848499, 0.0754658, 0.0333643, 0.0191461, 0.00975947, 0.00391017, 0.000971821");
+          }
+        }
+        output_current_fall () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0115977, 0.09985, 0.29954, 1.36882, 4.70796, 6.25812, 6.30685, 6.36775, 6.4314, 6.71036, 7.43377, 8.53796, 12.1353, 13.3215, 14.5924, 18.0588, 18.2825, 19.8311, 21.5524, 22.9272, 24.1064, 25.2117, 25.7161, 28.0926, 29.4024, 30.9048, 33.1948, 37.5384");
+            values ("-0.000457574, -0.00393945, -0.00727194, -0.00320964, 0.00353792, 0.00779817, 0.0108433, 0.0132526, 0.0138398, 0.0120621, 0.00860315, 0.00591471, 0.00340311, 0.000191077, -0.00646208, -0.0314334, -0.0327777, -0.0400635, -0.0445721, -0.0457574, -0.0445308, -0.040158, -0.0368712, -0.0175933, -0.00989836, -0.00496727, -0.00189037, -0.000457574");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.0191094, 0.10697, 0.27747, 4.18988, 6.25, 6.3938, 6.49909, 12.0366, 12.8187, 13.8645, 15.0672, 17.5943, 19.9404, 21.6235, 23.6646, 25.5933, 29.9687, 39.0776, 51.3729, 125.233, 172.839, 189.89, 284.653, 331.113, 381.971, 447.895, 544.363");
+            values ("-0.00121168, -0.00789173, -0.0112424, -0.00264761, 0.0120659, 0.0205622, 0.022425, 0.0158398, 0.0127454, 0.0054187, -0.00766113, -0.0424968, -0.0707294, -0.0857261, -0.0985777, -0.106514, -0.115376, -0.119654, -0.121168, -0.114131, -0.102114, -0.09523, -0.0424778, -0.0237454, -0.0119371, -0.00475114, -0.00121168");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("241.911, 246.641, 250.867, 254.93, 264.759, 270.537, 271.551, 272.249, 273.158, 275.912, 277.319, 279.009, 281.54, 287.514");
+            values ("-0.000284987, -0.00151594, -0.00380601, -0.00745982, -0.0193169, -0.0282141, -0.0284987, -0.0276006, -0.0249341, -0.011563, -0.00668718, -0.00346617, -0.00145687, -0.000284987");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("213.331, 238.215, 248, 255.192, 260.835, 266.204, 273.057, 277.104, 278.786, 284.784, 298.1, 371.692, 400.751, 439.318, 524.42, 571.798, 624.678, 693.289, 791.142");
+            values ("0.00120401, 0.00181784, -0.00313063, -0.0156215, -0.032195, -0.0547102, -0.0923681, -0.107997, -0.111911, -0.118528, -0.120401, -0.113611, -0.107526, -0.0938016, -0.0457813, -0.0255452, -0.0125371, -0.0048117, -0.00120401");
+          }
+        }
+      }
+    }
+  }
 }

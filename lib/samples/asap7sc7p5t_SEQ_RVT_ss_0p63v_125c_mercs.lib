@@ -237,4 +237,230 @@ library (asap7sc7p5t_SEQ_RVT_ss_0p63v_125c_mercs) {
       }
     }
   }
+  cell (ICGx2_ASAP7_75t_R) {
+    area : 0.27702;
+    clock_gating_integrated_cell : latch_posedge_precontrol;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    latch (IQ,IQN) {
+      enable : "!CLK";
+      data_in : "(ENA + SE)";
+    }
+    pin (CLK) {
+      clock_gate_clock_pin : true;
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 1.98905;
+      rise_capacitance : 1.98091;
+      fall_capacitance : 1.98905;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("1.33472, 1.39871, 1.45932, 1.51336, 1.55942, 1.60016, 1.63832");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("1.32901, 1.4054, 1.47039, 1.5238, 1.56936, 1.61166, 1.65398");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("1.43115, 1.57899, 1.85761, 2.30447, 2.54234, 2.61217, 2.55521");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("1.48281, 1.62525, 1.88201, 2.28595, 2.50033, 2.59423, 2.54992");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (ENA) {
+      clock_gate_enable_pin : true;
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.39513;
+      rise_capacitance : 0.394689;
+      fall_capacitance : 0.39513;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.262585, 0.26851, 0.276236, 0.28607, 0.296308, 0.305726, 0.314717");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.267998, 0.274537, 0.280945, 0.287003, 0.292684, 0.298654, 0.305243");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.296033, 0.31844, 0.362353, 0.441273, 0.529579, 0.537601, 0.529675");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.247056, 0.257208, 0.279378, 0.324663, 0.404769, 0.50284, 0.533609");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (SE) {
+      clock_gate_test_pin : true;
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.392658;
+      rise_capacitance : 0.390996;
+      fall_capacitance : 0.392658;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.295786, 0.297994, 0.300897, 0.305168, 0.310516, 0.316406, 0.322713");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.291516, 0.296129, 0.303927, 0.316879, 0.333521, 0.344168, 0.35074");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.304246, 0.319079, 0.349578, 0.406101, 0.478564, 0.495656, 0.493211");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.320111, 0.342708, 0.35758, 0.381964, 0.423766, 0.468933, 0.478147");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (GCLK) {
+      clock_gate_out_pin : true;
+      direction : output;
+      function : "(CLK * IQ)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 46.08;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "18.9987, 22.1749, 27.6976, 37.8291, 57.5119, 96.5751, 174.556", \
+            "20.3782, 23.5474, 29.0918, 39.2399, 58.933, 97.9994, 175.986", \
+            "23.2761, 26.4332, 31.9891, 42.1641, 61.8831, 100.971, 178.975", \
+            "28.7346, 31.8952, 37.48, 47.6794, 67.44, 106.56, 184.571", \
+            "36.343, 39.6691, 45.4618, 55.9549, 75.7447, 114.883, 192.91", \
+            "47.1443, 50.7057, 56.5574, 66.996, 87.0528, 126.42, 204.447", \
+            "61.5361, 65.7059, 72.0782, 82.7204, 102.714, 142.132, 220.534" \
+          );
+        }
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "11.5038, 16.6992, 27.1552, 48.3391, 91.1572, 177.388, 350.261", \
+            "11.5415, 16.7413, 27.1892, 48.3673, 91.1755, 177.398, 350.259", \
+            "11.6212, 16.82, 27.2527, 48.4124, 91.2012, 177.416, 350.281", \
+            "12.2589, 17.3113, 27.5415, 48.546, 91.254, 177.442, 350.287", \
+            "13.8059, 18.7507, 28.8322, 49.4871, 91.8232, 177.663, 350.294", \
+            "16.5264, 21.0678, 30.5647, 50.8456, 92.7752, 178.349, 350.759", \
+            "21.1822, 25.5988, 34.3243, 53.3791, 94.3752, 179.364, 351.445" \
+          );
+        }
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "19.8955, 22.6374, 27.2304, 35.3633, 50.819, 81.3222, 142.259", \
+            "21.1367, 23.8673, 28.4847, 36.6263, 52.0837, 82.5702, 143.516", \
+            "23.9155, 26.627, 31.2745, 39.4384, 54.919, 85.4242, 146.347", \
+            "29.6418, 32.3633, 36.9832, 45.2088, 60.6945, 91.2247, 152.177", \
+            "38.229, 41.2213, 46.0627, 54.3849, 69.8552, 100.392, 161.388", \
+            "49.7123, 53.0231, 58.0481, 66.3123, 81.8297, 112.488, 173.453", \
+            "64.6358, 68.0413, 72.995, 81.1594, 96.6155, 127.266, 188.423" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "9.51811, 13.3094, 20.7417, 35.6286, 65.996, 127.533, 251.341", \
+            "9.53107, 13.327, 20.7499, 35.6442, 65.9975, 127.573, 251.419", \
+            "9.5713, 13.3743, 20.7959, 35.678, 66.0186, 127.552, 251.345", \
+            "10.0218, 13.668, 20.9423, 35.7207, 66.0341, 127.533, 251.343", \
+            "12.158, 15.6064, 22.404, 36.6132, 66.3916, 127.532, 251.383", \
+            "15.1878, 18.2223, 24.3824, 37.909, 67.1223, 127.969, 251.628", \
+            "18.5003, 20.8975, 26.2067, 38.8345, 67.464, 128.239, 251.913" \
+          );
+        }
+        output_current_rise () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0120845, 0.07516, 0.12903, 0.21291, 0.72005, 1.57934, 3.33535, 6.25, 6.342, 6.40619, 7.51355, 8.26797, 11.0914, 12.3195, 13.3744, 16.2094, 16.584, 17.8425, 19.2725, 20.764, 22.3511, 23.9468, 24.0473, 28.3492, 30.3833, 32.8019, 36.0926, 41.1924");
+            values ("0.000395431, 0.00425777, 0.00596775, 0.00646565, 0.00377549, 0.00145418, -0.000427453, -0.0065475, -0.0111896, -0.0123485, -0.00678974, -0.00488106, -0.00291301, -0.000083, 0.00511289, 0.0258359, 0.0281075, 0.0340772, 0.0381139, 0.0395431, 0.0383258, 0.0341854, 0.0338193, 0.0148035, 0.00834049, 0.00401847, 0.00151928, 0.000395431");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.0167313, 0.13639, 0.20866, 3.87383, 5.32307, 6.25, 6.37003, 6.46529, 10.0256, 11.356, 12.7609, 16.882, 18.0597, 20.0961, 22.9202, 25.5565, 29.1849, 38.3729, 147.999, 201.822, 363.291, 434.025, 511.96, 613.206, 763.736");
+            values ("0.000990619, 0.00842114, 0.00968035, 0.00377957, -0.00549008, -0.0129046, -0.0204261, -0.0227788, -0.019844, -0.0152732, -0.00451985, 0.0456994, 0.0576134, 0.0731782, 0.086341, 0.0928799, 0.0970826, 0.0990619, 0.0852788, 0.0750225, 0.0325526, 0.0187473, 0.00963624, 0.00390523, 0.000990619");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("234.217, 240.186, 244.475, 248.078, 256.647, 260.486, 263.138, 264.996, 266.954, 267.704, 271.93, 273.986, 276.513, 279.651, 283.958, 290.998");
+            values ("0.000218647, 0.00124578, 0.00326254, 0.00658595, 0.0173547, 0.0208225, 0.0218647, 0.0213354, 0.0191457, 0.0178567, 0.00900557, 0.0056759, 0.00311498, 0.00154279, 0.000681799, 0.000218647");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("210.425, 230.615, 240.477, 247.254, 253.275, 265.003, 270.244, 275.826, 282.751, 293.283, 372.024, 391.224, 447.842, 596.205, 674.023, 757.441, 864.932, 1010.24");
+            values ("-0.000956527, -0.00121472, 0.00252965, 0.0112593, 0.0262101, 0.0687575, 0.0828078, 0.090858, 0.0947514, 0.0956527, 0.0875264, 0.0846089, 0.0743254, 0.0349779, 0.019186, 0.00941574, 0.00360377, 0.000956527");
+          }
+        }
+        output_current_fall () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0115645, 0.10314, 0.30943, 1.40468, 4.88377, 6.25, 6.36509, 6.45912, 7.01444, 8.29518, 12.0236, 13.2108, 14.5065, 18.2868, 19.7605, 21.5584, 23.0793, 23.3622, 24.5058, 25.6553, 28.3622, 29.6637, 31.2623, 33.6465, 38.02");
+            values ("-0.000449074, -0.00400513, -0.00730352, -0.00322138, 0.00411891, 0.00745154, 0.0125163, 0.0136745, 0.0103949, 0.00645062, 0.00296805, -0.000242026, -0.00652318, -0.0315382, -0.0385605, -0.0435132, -0.0449074, -0.0448712, -0.0429533, -0.0374869, -0.0167806, -0.0096201, -0.00474514, -0.00180671, -0.000449074");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.0189885, 0.11712, 0.18509, 1.3886, 4.29822, 6.25, 6.35704, 6.44803, 10.8202, 12.9104, 13.9002, 15.217, 19.2545, 20.5605, 22.183, 24.0829, 26.1798, 30.5115, 33.4014, 51.2706, 78.9035, 145.454, 187.459, 296.998, 342.391, 397.101, 463.97, 554.489");
+            values ("-0.00120167, -0.008363, -0.0104131, -0.00924581, -0.0017193, 0.011849, 0.0191502, 0.0218549, 0.0178854, 0.0113701, 0.00417458, -0.00986418, -0.0611144, -0.0742954, -0.0872498, -0.0982326, -0.106322, -0.114471, -0.116625, -0.120167, -0.118701, -0.109105, -0.095559, -0.0375145, -0.0213648, -0.0103618, -0.0041732, -0.00120167");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("237.731, 243.635, 248.511, 252.89, 260.734, 267.267, 268.1, 268.884, 269.987, 272.85, 274.282, 276.004, 278.701, 284.783");
+            values ("-0.000283479, -0.00175029, -0.00440273, -0.0084034, -0.0181477, -0.0280608, -0.0283479, -0.0276014, -0.0245671, -0.0112297, -0.00654148, -0.00341917, -0.00140222, -0.000283479");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("211.215, 232.855, 242.061, 249.131, 256.474, 261.942, 270.42, 272.881, 277.265, 281.672, 296.279, 367.236, 415.844, 432.156, 527.791, 571.684, 626.421, 697.026, 797.847");
+            values ("0.00119366, 0.00181258, -0.00126128, -0.0100647, -0.0281385, -0.0489712, -0.0930208, -0.102731, -0.112977, -0.117217, -0.119366, -0.112824, -0.101315, -0.0948815, -0.0432357, -0.0254792, -0.0124594, -0.00478424, -0.00119366");
+          }
+        }
+      }
+    }
+  }
 }

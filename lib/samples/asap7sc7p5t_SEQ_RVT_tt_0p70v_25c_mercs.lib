@@ -237,4 +237,230 @@ library (asap7sc7p5t_SEQ_RVT_tt_0p70v_25c_mercs) {
       }
     }
   }
+  cell (ICGx2_ASAP7_75t_R) {
+    area : 0.27702;
+    clock_gating_integrated_cell : latch_posedge_precontrol;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    latch (IQ,IQN) {
+      enable : "!CLK";
+      data_in : "(ENA + SE)";
+    }
+    pin (CLK) {
+      clock_gate_clock_pin : true;
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 2.10904;
+      rise_capacitance : 2.10164;
+      fall_capacitance : 2.10904;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("1.47676, 1.54093, 1.59604, 1.64158, 1.6815, 1.72157, 1.76441");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("1.46033, 1.53409, 1.58989, 1.63013, 1.66144, 1.68881, 1.71261");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("1.57068, 1.79321, 2.21516, 2.54455, 2.76047, 2.70941, 2.65734");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("1.66712, 1.86883, 2.22737, 2.58715, 2.77233, 2.75465, 2.7296");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (ENA) {
+      clock_gate_enable_pin : true;
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.421164;
+      rise_capacitance : 0.421164;
+      fall_capacitance : 0.420896;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.286739, 0.29397, 0.30317, 0.313087, 0.321987, 0.330383, 0.339577");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.294383, 0.300995, 0.306837, 0.311428, 0.315434, 0.319604, 0.323834");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.327477, 0.361913, 0.431218, 0.530546, 0.571339, 0.565112, 0.555544");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.265779, 0.281111, 0.314175, 0.381464, 0.48752, 0.562347, 0.567871");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (SE) {
+      clock_gate_test_pin : true;
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.41497;
+      rise_capacitance : 0.413857;
+      fall_capacitance : 0.41497;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.318906, 0.321271, 0.324741, 0.329315, 0.334511, 0.340365, 0.347178");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.313373, 0.317581, 0.323655, 0.333055, 0.347756, 0.358927, 0.365489");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.329252, 0.353015, 0.401225, 0.475068, 0.519388, 0.518809, 0.51414");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.352049, 0.369641, 0.391219, 0.433632, 0.48819, 0.511466, 0.509815");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (GCLK) {
+      clock_gate_out_pin : true;
+      direction : output;
+      function : "(CLK * IQ)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 46.08;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "13.0642, 15.0198, 18.4097, 24.5566, 36.4096, 59.8854, 106.739", \
+            "14.454, 16.4006, 19.7954, 25.9515, 37.8189, 61.3084, 108.167", \
+            "17.2695, 19.2057, 22.6099, 28.7878, 40.6785, 64.1875, 111.056", \
+            "21.5557, 23.5712, 27.1243, 33.3766, 45.2912, 68.8162, 115.702", \
+            "27.3851, 29.4558, 32.9772, 39.369, 51.536, 75.1155, 121.987", \
+            "35.183, 37.4771, 41.1138, 47.4464, 59.4796, 83.2346, 130.294", \
+            "44.6916, 47.454, 51.5521, 58.0706, 70.0427, 93.6521, 140.726" \
+          );
+        }
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "7.05583, 10.1762, 16.4148, 29.0243, 54.5046, 105.857, 208.86", \
+            "7.08373, 10.2066, 16.4382, 29.0482, 54.5171, 105.869, 208.872", \
+            "7.19337, 10.3002, 16.5095, 29.0869, 54.5379, 105.883, 208.901", \
+            "7.93756, 11.0022, 17.0649, 29.4769, 54.7364, 105.923, 208.87", \
+            "8.96813, 11.8302, 17.7674, 30.1528, 55.2788, 106.34, 209.083", \
+            "11.0456, 13.6667, 19.1182, 30.893, 55.8114, 106.737, 209.462", \
+            "14.3364, 17.0294, 22.0071, 32.8982, 56.8304, 107.235, 209.816" \
+          );
+        }
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "13.1272, 14.8655, 17.8135, 23.066, 33.0513, 52.758, 92.117", \
+            "14.5296, 16.2575, 19.2159, 24.4791, 34.4734, 54.1783, 93.5367", \
+            "17.5398, 19.2568, 22.2231, 27.5186, 37.5266, 57.2479, 96.6071", \
+            "22.852, 24.6731, 27.7112, 33.0332, 43.0378, 62.7817, 102.156", \
+            "30.4314, 32.4455, 35.6493, 41.023, 51.0921, 70.8077, 110.186", \
+            "41.1854, 43.4709, 46.7729, 52.0409, 62.0129, 81.8011, 121.24", \
+            "56.0343, 58.2173, 61.3272, 66.5086, 76.4501, 96.2189, 135.667" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "5.91416, 8.39842, 13.272, 23.0186, 42.8441, 82.9457, 163.593", \
+            "5.9264, 8.4145, 13.2932, 23.0309, 42.8468, 82.9252, 163.558", \
+            "5.99125, 8.47117, 13.325, 23.0463, 42.8521, 82.9196, 163.536", \
+            "6.85366, 9.1945, 13.8212, 23.3045, 42.9262, 82.8979, 163.573", \
+            "8.37504, 10.6097, 14.9084, 24.0458, 43.3178, 83.0442, 163.572", \
+            "10.7002, 12.5395, 16.2822, 24.8246, 43.6239, 83.2006, 163.755", \
+            "12.6418, 13.987, 17.1559, 25.0657, 43.5971, 83.2095, 163.841" \
+          );
+        }
+        output_current_rise () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0141435, 0.16553, 0.26818, 0.84527, 1.60125, 3.43019, 5.18001, 6.26034, 6.35337, 6.4453, 7.44706, 9.1227, 9.75591, 10.2785, 10.8173, 12.0834, 12.9528, 13.552, 14.5561, 15.5616, 16.4706, 17.4406, 17.641, 20.123, 21.2443, 22.5885, 24.443, 27.9952");
+            values ("0.000707902, 0.0063384, 0.00677225, 0.00258566, 0.000444021, -0.00107305, -0.00728456, -0.00914802, -0.0142434, -0.0147532, -0.00793629, -0.00621879, -0.00346375, 0.00173306, 0.0107623, 0.0393124, 0.054356, 0.0616058, 0.0688617, 0.0707902, 0.0682817, 0.0607367, 0.0585375, 0.0255363, 0.0149497, 0.00758988, 0.00306439, 0.000707902");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.0261441, 0.17285, 3.53993, 5.04124, 6.26632, 6.42687, 8.7882, 9.67888, 10.5788, 12.8883, 14.2423, 15.7158, 17.8842, 18.8472, 21.3253, 27.6267, 94.9405, 126, 237.662, 287.46, 353.685, 457.768");
+            values ("0.00182802, 0.0106401, 0.0041056, -0.0121196, -0.0281277, -0.0383814, -0.0344335, -0.0247833, -0.00124135, 0.0823216, 0.118703, 0.144945, 0.166338, 0.17173, 0.179297, 0.182802, 0.156107, 0.137936, 0.0491739, 0.0244926, 0.00907567, 0.00182802");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("226.792, 230.12, 232.429, 234.605, 240.317, 243.497, 245.78, 246.141, 246.622, 247.972, 248.94, 252.471, 254.034, 255.823, 258.911, 265.672");
+            values ("0.000350674, 0.00190623, 0.00445032, 0.0089601, 0.0255107, 0.0322955, 0.034953, 0.0350674, 0.0350294, 0.0332604, 0.0300314, 0.0116423, 0.00627096, 0.00311283, 0.00130606, 0.000350674");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("207.245, 225.863, 231.693, 236, 240, 244.595, 249.523, 253.199, 257.48, 265.572, 308.864, 356.875, 468.899, 516.909, 580.923, 690.907");
+            values ("-0.00177007, -0.00205609, 0.00641141, 0.0242899, 0.0530965, 0.0966228, 0.141327, 0.161865, 0.172953, 0.177007, 0.163035, 0.137315, 0.0491248, 0.0251043, 0.00962865, 0.00177007");
+          }
+        }
+        output_current_fall () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0136189, 0.09394, 0.17523, 0.40352, 1.57704, 3.5368, 6.26492, 6.35446, 6.41916, 7.32637, 9.68507, 10.3894, 11.3277, 12.8436, 13.8279, 14.8887, 16.0096, 16.244, 16.5215, 17.2622, 17.9295, 19.6512, 20.4844, 21.4284, 22.9809, 26.0505");
+            values ("-0.000806194, -0.0055173, -0.00793655, -0.007808, -0.00113841, 0.00189419, 0.0117488, 0.0167534, 0.0177954, 0.0106319, 0.00558853, -0.00125166, -0.0170134, -0.0498629, -0.06543, -0.075749, -0.080498, -0.0806194, -0.0803199, -0.075918, -0.0655822, -0.0281462, -0.0159519, -0.00828014, -0.00318891, -0.000806194");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.0269582, 0.15759, 0.75568, 4.19908, 6.25, 6.37923, 6.58775, 9.1525, 10.0945, 10.769, 12.1547, 13.8421, 14.8915, 15.9589, 17.1249, 18.3993, 19.6806, 23.2165, 34.8178, 81.44, 113.219, 121.624, 190.533, 221.47, 256.727, 300.885, 363.652");
+            values ("-0.00207203, -0.0115652, -0.0125835, 0.000447011, 0.0274328, 0.0369166, 0.0397861, 0.0319782, 0.0216396, 0.00490474, -0.0470896, -0.107912, -0.136409, -0.157968, -0.17449, -0.186361, -0.193835, -0.202076, -0.207203, -0.194779, -0.172835, -0.16405, -0.0678334, -0.0379753, -0.0187872, -0.00759891, -0.00207203");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("237.715, 242.266, 245.949, 252.442, 254.552, 257.851, 258.227, 258.814, 259.448, 260.261, 261.085, 261.882, 262.84, 264.165, 265.904, 269.159");
+            values ("-0.000500653, -0.00372586, -0.00964074, -0.0252387, -0.0322361, -0.0493504, -0.0500653, -0.0487859, -0.0434602, -0.0327829, -0.0215246, -0.0134762, -0.00763259, -0.00380578, -0.00179385, -0.000500653");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("217.523, 233.996, 240.619, 245.913, 251.274, 254.386, 259.629, 261.678, 264.117, 265.308, 274.008, 294.766, 336.649, 364.173, 424.189, 454.615, 490.519, 536.355, 604.356");
+            values ("0.00206459, 0.00308055, -0.00247355, -0.019809, -0.0519288, -0.081992, -0.162136, -0.184168, -0.197935, -0.201374, -0.206459, -0.203238, -0.18611, -0.161401, -0.0763055, -0.0437927, -0.0215108, -0.00842457, -0.00206459");
+          }
+        }
+      }
+    }
+  }
 }

@@ -47,7 +47,7 @@ The model cards' "unrecognized parameter" warnings are expected and removed befo
 
 Each point's load current `i(vload)` comes from the same run as its delay. The load is an ideal capacitor in series with a 0 V source, so the current is exactly C dV/dt of the output, and current out of the cell is positive: `output_current_rise` holds mostly positive values and `output_current_fall` mostly negative ones, which is what OpenSTA's `ccs_ceff` integrates.
 
-For each edge the vector runs from the first to the last time `|i|` exceeds 1% of its peak, between the start of the measured input ramp and the next input event. The Miller lobe of opposite sign before the main pulse is therefore kept, and at the lightest load and fastest slew the fall vector holds four lobes. Of the samples in that window the vector keeps the fewest that hold linear interpolation within 1% of the peak current at every sample, always with the peak sample, by a shortest path over feasible segments. Among selections of that count it keeps the one whose net charge error is least, because the chord errors of a minimal selection mostly share one sign. Over the CI sample's 490 vectors (`bin/mercs chars/ci.tcl` at the commit of issue 6's landing) the written charge lies between -0.75% and +0.56% of C dV, with an rms of 0.21%, and every vector holds 15 to 23 points. Where even that selection misses C dV by more than 1%, the interpolation tolerance is halved and the points chosen again, at most three times, which keeps more points; the charge check stays at 1%. DFFASRHQNx1's RESETN preset at ff_0p77v_125c, 5 ps and 0.72 fF is such a case: its 24 fewest points carry 1.2% more than C dV, while all its samples carry 0.02% less, and the halved tolerance keeps 36 points within 0.28% (`tests/review.test`, review-17).
+For each edge the vector runs from the first to the last time `|i|` exceeds 1% of its peak, between the start of the measured input ramp and the next input event. The Miller lobe of opposite sign before the main pulse is therefore kept, and at the lightest load and fastest slew the fall vector holds four lobes. Of the samples in that window the vector keeps the fewest that hold linear interpolation within 1% of the peak current at every sample, always with the peak sample, by a shortest path over feasible segments. Among selections of that count it keeps the one whose net charge error is least, because the chord errors of a minimal selection mostly share one sign. Over the CI sample's 490 vectors (`bin/mercs chars/ci.tcl` at the commit of issue 6's landing) the written charge lies between -0.75% and +0.56% of C dV, with an rms of 0.21%, and every vector holds 15 to 23 points. Where even that selection misses C dV by more than 1%, the interpolation tolerance is halved and the points chosen again, at most three times, which keeps more points; the charge check stays at 1%. DFFASRHQNx1's RESETN preset at ff_0p77v_125c, 5 ps and 0.72 fF was such a case in the pair deck of commit 9a7888a: its 24 fewest points carried 1.2% more than C dV, while all its samples carried 0.02% less, and the halved tolerance kept 36 points within 0.28% (`tests/review.test` review-17 at that commit). Since the setting steps start at power-up, the same point's fewest points carry +0.58%, so review-17 and a second case, review-17b, are listed misses in `tests/misses`: no case in the tests now reaches the halving.
 
 `reference_time` is the input's threshold crossing. Every time of a vector is counted from the start of the input ramp, because OpenSTA keeps one reference time per input slew for all loads. Times are written in the library's time unit and currents in its `current_unit`.
 
@@ -93,15 +93,17 @@ Every side state is run at the four corners of the delay table: one deck at the 
 
 A failed or garbled side-state run leaves its arc out at that corner, with the run folder, and never gives a default state.
 
-The spread of each arc's states, and its groups, at every corner are in `reports/side_states.md` (`make lib` at the commit it names). At tt_0p70v_25c:
+The spread of each arc's states, and its groups, at every corner are in `reports/side_states.md` (`make lib` at the commit it names). At tt_0p70v_25c, from that run:
 
 | cell and arc | edge | states | groups at tt_0p70v_25c | spread |
 |---|---|---|---|---|
 | DFFASRHQNx1 RESETN to QN, preset | rise | CLK and D, SETN high: 4 | 2: CLK high, CLK low | 16.6 ps, 22.4% |
 | DFFASRHQNx1 SETN to QN, clear | fall | CLK, D and RESETN: 8 | 3: CLK high with RESETN high, CLK high with RESETN low, CLK low | 24.2 ps, 18.1% |
-| DFFASRHQNx1 SETN to QN, preset (released with RESETN low) | rise | CLK and D, RESETN low: 4 | 2: CLK high, CLK low | 16.5 ps, 16.4% |
+| DFFASRHQNx1 SETN to QN, preset (released with RESETN low) | rise | CLK and D, RESETN low: 4 | 2: CLK high, CLK low | 16.5 ps, 16.3% |
 | SDFHx1 CLK to QN | rise | D, SE and SI: 4 | 1 | 0.1 ps, 0.1% |
 | SDFHx1 CLK to QN | fall | D, SE and SI: 4 | 1 | 0.1 ps, 0.1% |
+| ICGx2 CLK to GCLK | rise | ENA or SE high: 3 | 1 | 0.0 ps, 0.0% |
+| ICGx2 CLK to GCLK | fall | ENA and SE: 4 | 1 | 1.5 ps, 2.7% |
 
 DFFASRHQNx1's CLK to QN has one state per edge (RESETN and SETN high). Its asynchronous arcs split by CLK at every corner, and SETN's clear also by RESETN at all but ff_0p77v_0c, where the two CLK-high groups join; at ff_0p77v_125c and ss_0p63v_125c it has four groups. SDFHx1's scan and data paths lie within 0.2 ps of each other at every corner, so its arc has no `when` groups.
 

@@ -1,6 +1,6 @@
 # Side states
 
-Written by `tclsh reports/side_states.tcl` from the results of one run of `make lib` at commit 9a7888a. For every arc whose edge moves the output in more than one state of the other inputs, each state's delay at the four corners of the delay table (slew 5 and 320 ps, load 0.72 and 46.08 fF, in that order, in ps), and the group it falls in: states within 5% or 2 ps of their group's slowest at all four corners share a group and a `when`, and each group is characterised in its slowest state. The spread is the largest difference between the slowest and the fastest state at any of the four corners, in ps and as a share of the slowest state's delay at that corner, each taken at the corner where it is largest.
+Written by `tclsh reports/side_states.tcl` from the results of one run of `make lib` at commit 689fdcc. For every arc whose edge moves the output in more than one state of the other inputs, each state's delay at the four corners of the delay table (slew 5 and 320 ps, load 0.72 and 46.08 fF, in that order, in ps), and the group it falls in: states within 5% or 2 ps of their group's slowest at all four corners share a group and a `when`, and each group is characterised in its slowest state. The spread is the largest difference between the slowest and the fastest state at any of the four corners, in ps and as a share of the slowest state's delay at that corner, each taken at the corner where it is largest.
 
 ## ff_0p77v_0c
 
@@ -8,9 +8,9 @@ DFFASRHQNx1_ASAP7_75t_R RESETN-QN-preset, rise: 4 states, 2 groups, spread up to
 
 | state | 5 ps, 0.72 fF | 5 ps, 46.08 fF | 320 ps, 0.72 fF | 320 ps, 46.08 fF | group |
 |---|---|---|---|---|---|
-| CLK0D0SETN1 | 35.7 | 161.1 | 80.6 | 205.9 | 2, slowest |
-| CLK0D1SETN1 | 35.6 | 161.0 | 80.6 | 205.9 | 2 |
-| CLK1D0SETN1 | 45.0 | 172.2 | 74.7 | 201.7 | 1 |
+| CLK0D0SETN1 | 35.7 | 161.1 | 80.6 | 206.0 | 2, slowest |
+| CLK0D1SETN1 | 35.7 | 161.1 | 80.6 | 206.0 | 2 |
+| CLK1D0SETN1 | 45.1 | 172.2 | 74.7 | 201.8 | 1 |
 | CLK1D1SETN1 | 45.1 | 172.2 | 74.7 | 201.8 | 1, slowest |
 
 DFFASRHQNx1_ASAP7_75t_R SETN-QN-clear, fall: 8 states, 2 groups, spread up to 17.0 ps and up to 16.8% of the slowest
@@ -24,7 +24,7 @@ DFFASRHQNx1_ASAP7_75t_R SETN-QN-clear, fall: 8 states, 2 groups, spread up to 17
 | CLK1D0RESETN0 | 24.5 | 137.3 | 69.3 | 185.3 | 1 |
 | CLK1D0RESETN1 | 25.9 | 142.7 | 72.3 | 191.8 | 1 |
 | CLK1D1RESETN0 | 24.5 | 137.3 | 69.3 | 185.3 | 1 |
-| CLK1D1RESETN1 | 26.0 | 142.7 | 72.3 | 191.8 | 1, slowest |
+| CLK1D1RESETN1 | 25.9 | 142.7 | 72.3 | 191.8 | 1, slowest |
 
 DFFASRHQNx1_ASAP7_75t_R SETN-QN-preset, rise: 4 states, 2 groups, spread up to 12.3 ps and up to 17.4% of the slowest
 
@@ -32,8 +32,25 @@ DFFASRHQNx1_ASAP7_75t_R SETN-QN-preset, rise: 4 states, 2 groups, spread up to 1
 |---|---|---|---|---|---|
 | CLK0D0RESETN0 | 25.7 | 151.2 | 48.9 | 176.8 | 2 |
 | CLK0D1RESETN0 | 26.1 | 151.5 | 49.5 | 177.4 | 2, slowest |
-| CLK1D0RESETN0 | 29.8 | 156.9 | 59.2 | 189.2 | 1, slowest |
-| CLK1D1RESETN0 | 29.8 | 156.9 | 59.2 | 189.2 | 1 |
+| CLK1D0RESETN0 | 29.8 | 156.9 | 59.2 | 189.2 | 1 |
+| CLK1D1RESETN0 | 29.8 | 156.9 | 59.2 | 189.2 | 1, slowest |
+
+ICGx2_ASAP7_75t_R CLK-GCLK, rise: 3 states, 1 group, spread up to 0.0 ps and up to 0.0% of the slowest
+
+| state | 5 ps, 0.72 fF | 5 ps, 46.08 fF | 320 ps, 0.72 fF | 320 ps, 46.08 fF | group |
+|---|---|---|---|---|---|
+| ENA0SE1 | 9.7 | 71.7 | 29.2 | 93.4 | 1 |
+| ENA1SE0 | 9.7 | 71.7 | 29.2 | 93.4 | 1 |
+| ENA1SE1 | 9.7 | 71.7 | 29.2 | 93.4 | 1, slowest |
+
+ICGx2_ASAP7_75t_R CLK-GCLK, fall: 4 states, 1 group, spread up to 1.7 ps and up to 2.8% of the slowest
+
+| state | 5 ps, 0.72 fF | 5 ps, 46.08 fF | 320 ps, 0.72 fF | 320 ps, 46.08 fF | group |
+|---|---|---|---|---|---|
+| ENA0SE0 | 9.5 | 65.0 | 43.6 | 99.3 | 1 |
+| ENA0SE1 | 9.4 | 64.8 | 42.4 | 100.9 | 1 |
+| ENA1SE0 | 9.4 | 64.8 | 42.4 | 100.9 | 1, slowest |
+| ENA1SE1 | 9.4 | 64.8 | 42.4 | 100.9 | 1 |
 
 SDFHx1_ASAP7_75t_R CLK-QN, rise: 4 states, 1 group, spread up to 0.1 ps and up to 0.2% of the slowest
 
@@ -55,12 +72,12 @@ SDFHx1_ASAP7_75t_R CLK-QN, fall: 4 states, 1 group, spread up to 0.0 ps and up t
 
 ## ff_0p77v_125c
 
-DFFASRHQNx1_ASAP7_75t_R RESETN-QN-preset, rise: 4 states, 2 groups, spread up to 17.8 ps and up to 21.6% of the slowest
+DFFASRHQNx1_ASAP7_75t_R RESETN-QN-preset, rise: 4 states, 2 groups, spread up to 17.9 ps and up to 21.6% of the slowest
 
 | state | 5 ps, 0.72 fF | 5 ps, 46.08 fF | 320 ps, 0.72 fF | 320 ps, 46.08 fF | group |
 |---|---|---|---|---|---|
-| CLK0D0SETN1 | 39.1 | 182.5 | 82.6 | 225.9 | 1, slowest |
-| CLK0D1SETN1 | 39.0 | 182.5 | 82.6 | 226.0 | 1 |
+| CLK0D0SETN1 | 39.1 | 182.5 | 82.6 | 226.0 | 1, slowest |
+| CLK0D1SETN1 | 39.1 | 182.5 | 82.6 | 226.0 | 1 |
 | CLK1D0SETN1 | 49.1 | 194.3 | 64.8 | 210.2 | 2 |
 | CLK1D1SETN1 | 49.1 | 194.3 | 64.8 | 210.2 | 2, slowest |
 
@@ -69,7 +86,7 @@ DFFASRHQNx1_ASAP7_75t_R SETN-QN-clear, fall: 8 states, 4 groups, spread up to 16
 | state | 5 ps, 0.72 fF | 5 ps, 46.08 fF | 320 ps, 0.72 fF | 320 ps, 46.08 fF | group |
 |---|---|---|---|---|---|
 | CLK0D0RESETN0 | 25.2 | 148.4 | 54.5 | 182.2 | 4, slowest |
-| CLK0D0RESETN1 | 26.1 | 150.7 | 57.3 | 183.1 | 3 |
+| CLK0D0RESETN1 | 26.1 | 150.8 | 57.3 | 183.1 | 3 |
 | CLK0D1RESETN0 | 25.4 | 148.5 | 55.1 | 182.8 | 3 |
 | CLK0D1RESETN1 | 26.3 | 150.9 | 57.9 | 183.6 | 3, slowest |
 | CLK1D0RESETN0 | 26.5 | 151.3 | 63.3 | 192.3 | 2, slowest |
@@ -83,8 +100,25 @@ DFFASRHQNx1_ASAP7_75t_R SETN-QN-preset, rise: 4 states, 2 groups, spread up to 1
 |---|---|---|---|---|---|
 | CLK0D0RESETN0 | 28.3 | 171.7 | 48.1 | 196.2 | 2 |
 | CLK0D1RESETN0 | 28.6 | 171.9 | 48.6 | 196.7 | 2, slowest |
-| CLK1D0RESETN0 | 32.0 | 177.2 | 59.2 | 208.4 | 1, slowest |
-| CLK1D1RESETN0 | 32.0 | 177.2 | 59.2 | 208.4 | 1 |
+| CLK1D0RESETN0 | 32.0 | 177.2 | 59.2 | 208.4 | 1 |
+| CLK1D1RESETN0 | 32.0 | 177.2 | 59.2 | 208.4 | 1, slowest |
+
+ICGx2_ASAP7_75t_R CLK-GCLK, rise: 3 states, 1 group, spread up to 0.0 ps and up to 0.0% of the slowest
+
+| state | 5 ps, 0.72 fF | 5 ps, 46.08 fF | 320 ps, 0.72 fF | 320 ps, 46.08 fF | group |
+|---|---|---|---|---|---|
+| ENA0SE1 | 10.3 | 81.1 | 28.8 | 103.3 | 1, slowest |
+| ENA1SE0 | 10.3 | 81.1 | 28.8 | 103.3 | 1 |
+| ENA1SE1 | 10.4 | 81.0 | 28.8 | 103.3 | 1 |
+
+ICGx2_ASAP7_75t_R CLK-GCLK, fall: 4 states, 1 group, spread up to 3.9 ps and up to 3.7% of the slowest
+
+| state | 5 ps, 0.72 fF | 5 ps, 46.08 fF | 320 ps, 0.72 fF | 320 ps, 46.08 fF | group |
+|---|---|---|---|---|---|
+| ENA0SE0 | 10.3 | 71.4 | 39.5 | 100.7 | 1 |
+| ENA0SE1 | 10.2 | 71.2 | 38.9 | 104.6 | 1 |
+| ENA1SE0 | 10.2 | 71.2 | 38.9 | 104.6 | 1 |
+| ENA1SE1 | 10.2 | 71.2 | 38.9 | 104.6 | 1, slowest |
 
 SDFHx1_ASAP7_75t_R CLK-QN, rise: 4 states, 1 group, spread up to 0.1 ps and up to 0.1% of the slowest
 
@@ -106,27 +140,27 @@ SDFHx1_ASAP7_75t_R CLK-QN, fall: 4 states, 1 group, spread up to 0.0 ps and up t
 
 ## ss_0p63v_100c
 
-DFFASRHQNx1_ASAP7_75t_R RESETN-QN-preset, rise: 4 states, 2 groups, spread up to 25.5 ps and up to 23.0% of the slowest
+DFFASRHQNx1_ASAP7_75t_R RESETN-QN-preset, rise: 4 states, 2 groups, spread up to 25.4 ps and up to 22.9% of the slowest
 
 | state | 5 ps, 0.72 fF | 5 ps, 46.08 fF | 320 ps, 0.72 fF | 320 ps, 46.08 fF | group |
 |---|---|---|---|---|---|
-| CLK0D0SETN1 | 75.8 | 386.5 | 137.3 | 447.9 | 2, slowest |
-| CLK0D1SETN1 | 75.7 | 386.4 | 137.4 | 448.0 | 2 |
-| CLK1D0SETN1 | 98.2 | 411.9 | 142.3 | 455.8 | 1 |
-| CLK1D1SETN1 | 98.3 | 411.9 | 142.5 | 455.9 | 1, slowest |
+| CLK0D0SETN1 | 75.9 | 386.6 | 137.5 | 448.1 | 2, slowest |
+| CLK0D1SETN1 | 75.8 | 386.6 | 137.5 | 448.1 | 2 |
+| CLK1D0SETN1 | 98.3 | 411.9 | 142.5 | 455.9 | 1 |
+| CLK1D1SETN1 | 98.3 | 411.9 | 142.6 | 455.9 | 1, slowest |
 
 DFFASRHQNx1_ASAP7_75t_R SETN-QN-clear, fall: 8 states, 3 groups, spread up to 35.9 ps and up to 20.3% of the slowest
 
 | state | 5 ps, 0.72 fF | 5 ps, 46.08 fF | 320 ps, 0.72 fF | 320 ps, 46.08 fF | group |
 |---|---|---|---|---|---|
 | CLK0D0RESETN0 | 50.0 | 295.3 | 101.1 | 350.8 | 3 |
-| CLK0D0RESETN1 | 51.8 | 300.5 | 104.7 | 356.0 | 3 |
+| CLK0D0RESETN1 | 51.8 | 300.5 | 104.7 | 356.1 | 3 |
 | CLK0D1RESETN0 | 50.5 | 295.8 | 102.4 | 352.0 | 3 |
-| CLK0D1RESETN1 | 52.5 | 301.0 | 106.1 | 357.2 | 3, slowest |
+| CLK0D1RESETN1 | 52.5 | 301.1 | 106.2 | 357.3 | 3, slowest |
 | CLK1D0RESETN0 | 56.2 | 305.1 | 120.6 | 373.3 | 2 |
-| CLK1D0RESETN1 | 60.3 | 318.2 | 126.8 | 386.7 | 1 |
+| CLK1D0RESETN1 | 60.2 | 318.2 | 126.8 | 386.7 | 1 |
 | CLK1D1RESETN0 | 56.2 | 305.1 | 120.6 | 373.3 | 2, slowest |
-| CLK1D1RESETN1 | 60.4 | 318.3 | 126.8 | 386.7 | 1, slowest |
+| CLK1D1RESETN1 | 60.3 | 318.2 | 126.8 | 386.7 | 1, slowest |
 
 DFFASRHQNx1_ASAP7_75t_R SETN-QN-preset, rise: 4 states, 2 groups, spread up to 21.8 ps and up to 16.0% of the slowest
 
@@ -134,8 +168,25 @@ DFFASRHQNx1_ASAP7_75t_R SETN-QN-preset, rise: 4 states, 2 groups, spread up to 2
 |---|---|---|---|---|---|
 | CLK0D0RESETN0 | 54.7 | 365.5 | 101.6 | 415.4 | 2 |
 | CLK0D1RESETN0 | 55.2 | 365.9 | 102.8 | 416.5 | 2, slowest |
-| CLK1D0RESETN0 | 64.4 | 378.0 | 121.0 | 437.2 | 1, slowest |
-| CLK1D1RESETN0 | 64.4 | 377.9 | 121.0 | 437.3 | 1 |
+| CLK1D0RESETN0 | 64.4 | 378.0 | 121.0 | 437.2 | 1 |
+| CLK1D1RESETN0 | 64.4 | 377.9 | 121.0 | 437.3 | 1, slowest |
+
+ICGx2_ASAP7_75t_R CLK-GCLK, rise: 3 states, 1 group, spread up to 0.0 ps and up to 0.0% of the slowest
+
+| state | 5 ps, 0.72 fF | 5 ps, 46.08 fF | 320 ps, 0.72 fF | 320 ps, 46.08 fF | group |
+|---|---|---|---|---|---|
+| ENA0SE1 | 18.9 | 172.3 | 63.8 | 220.4 | 1 |
+| ENA1SE0 | 18.9 | 172.3 | 63.8 | 220.4 | 1 |
+| ENA1SE1 | 18.9 | 172.4 | 63.8 | 220.4 | 1, slowest |
+
+ICGx2_ASAP7_75t_R CLK-GCLK, fall: 4 states, 1 group, spread up to 1.8 ps and up to 2.6% of the slowest
+
+| state | 5 ps, 0.72 fF | 5 ps, 46.08 fF | 320 ps, 0.72 fF | 320 ps, 46.08 fF | group |
+|---|---|---|---|---|---|
+| ENA0SE0 | 19.8 | 141.1 | 67.8 | 190.4 | 1, slowest |
+| ENA0SE1 | 19.5 | 140.6 | 66.0 | 191.9 | 1 |
+| ENA1SE0 | 19.5 | 140.6 | 66.0 | 191.9 | 1 |
+| ENA1SE1 | 19.5 | 140.6 | 66.0 | 191.9 | 1 |
 
 SDFHx1_ASAP7_75t_R CLK-QN, rise: 4 states, 1 group, spread up to 0.1 ps and up to 0.1% of the slowest
 
@@ -157,27 +208,27 @@ SDFHx1_ASAP7_75t_R CLK-QN, fall: 4 states, 1 group, spread up to 0.1 ps and up t
 
 ## ss_0p63v_125c
 
-DFFASRHQNx1_ASAP7_75t_R RESETN-QN-preset, rise: 4 states, 2 groups, spread up to 25.2 ps and up to 22.8% of the slowest
+DFFASRHQNx1_ASAP7_75t_R RESETN-QN-preset, rise: 4 states, 2 groups, spread up to 25.1 ps and up to 22.7% of the slowest
 
 | state | 5 ps, 0.72 fF | 5 ps, 46.08 fF | 320 ps, 0.72 fF | 320 ps, 46.08 fF | group |
 |---|---|---|---|---|---|
-| CLK0D0SETN1 | 76.0 | 391.3 | 134.5 | 449.7 | 2, slowest |
-| CLK0D1SETN1 | 75.9 | 391.3 | 134.6 | 449.8 | 2 |
-| CLK1D0SETN1 | 98.3 | 416.4 | 136.7 | 454.6 | 1 |
-| CLK1D1SETN1 | 98.3 | 416.4 | 136.9 | 454.6 | 1, slowest |
+| CLK0D0SETN1 | 76.1 | 391.4 | 134.6 | 449.8 | 2, slowest |
+| CLK0D1SETN1 | 76.0 | 391.3 | 134.7 | 449.8 | 2 |
+| CLK1D0SETN1 | 98.3 | 416.4 | 136.8 | 454.6 | 1 |
+| CLK1D1SETN1 | 98.4 | 416.4 | 136.9 | 454.6 | 1, slowest |
 
 DFFASRHQNx1_ASAP7_75t_R SETN-QN-clear, fall: 8 states, 4 groups, spread up to 36.3 ps and up to 21.2% of the slowest
 
 | state | 5 ps, 0.72 fF | 5 ps, 46.08 fF | 320 ps, 0.72 fF | 320 ps, 46.08 fF | group |
 |---|---|---|---|---|---|
 | CLK0D0RESETN0 | 50.4 | 298.2 | 96.6 | 349.0 | 4, slowest |
-| CLK0D0RESETN1 | 52.3 | 303.4 | 100.4 | 354.0 | 3 |
-| CLK0D1RESETN0 | 50.9 | 298.6 | 97.9 | 350.1 | 3 |
+| CLK0D0RESETN1 | 52.3 | 303.4 | 100.4 | 354.1 | 3 |
+| CLK0D1RESETN0 | 50.9 | 298.7 | 97.9 | 350.1 | 3 |
 | CLK0D1RESETN1 | 53.0 | 303.9 | 101.9 | 355.2 | 3, slowest |
-| CLK1D0RESETN0 | 56.2 | 307.7 | 116.2 | 371.8 | 2, slowest |
+| CLK1D0RESETN0 | 56.2 | 307.7 | 116.2 | 371.8 | 2 |
 | CLK1D0RESETN1 | 60.4 | 321.1 | 122.5 | 385.3 | 1 |
-| CLK1D1RESETN0 | 56.2 | 307.7 | 116.2 | 371.8 | 2 |
-| CLK1D1RESETN1 | 60.5 | 321.1 | 122.6 | 385.3 | 1, slowest |
+| CLK1D1RESETN0 | 56.2 | 307.7 | 116.2 | 371.8 | 2, slowest |
+| CLK1D1RESETN1 | 60.4 | 321.1 | 122.5 | 385.3 | 1, slowest |
 
 DFFASRHQNx1_ASAP7_75t_R SETN-QN-preset, rise: 4 states, 2 groups, spread up to 21.6 ps and up to 16.3% of the slowest
 
@@ -185,8 +236,25 @@ DFFASRHQNx1_ASAP7_75t_R SETN-QN-preset, rise: 4 states, 2 groups, spread up to 2
 |---|---|---|---|---|---|
 | CLK0D0RESETN0 | 54.8 | 370.2 | 98.8 | 417.3 | 2 |
 | CLK0D1RESETN0 | 55.2 | 370.4 | 99.9 | 418.4 | 2, slowest |
-| CLK1D0RESETN0 | 64.1 | 382.2 | 117.9 | 438.9 | 1 |
-| CLK1D1RESETN0 | 64.1 | 382.2 | 118.0 | 439.0 | 1, slowest |
+| CLK1D0RESETN0 | 64.1 | 382.2 | 117.9 | 438.9 | 1, slowest |
+| CLK1D1RESETN0 | 64.1 | 382.2 | 118.0 | 439.0 | 1 |
+
+ICGx2_ASAP7_75t_R CLK-GCLK, rise: 3 states, 1 group, spread up to 0.0 ps and up to 0.0% of the slowest
+
+| state | 5 ps, 0.72 fF | 5 ps, 46.08 fF | 320 ps, 0.72 fF | 320 ps, 46.08 fF | group |
+|---|---|---|---|---|---|
+| ENA0SE1 | 19.0 | 174.5 | 61.5 | 220.5 | 1 |
+| ENA1SE0 | 19.0 | 174.5 | 61.5 | 220.5 | 1 |
+| ENA1SE1 | 19.0 | 174.5 | 61.5 | 220.5 | 1, slowest |
+
+ICGx2_ASAP7_75t_R CLK-GCLK, fall: 4 states, 1 group, spread up to 1.9 ps and up to 2.5% of the slowest
+
+| state | 5 ps, 0.72 fF | 5 ps, 46.08 fF | 320 ps, 0.72 fF | 320 ps, 46.08 fF | group |
+|---|---|---|---|---|---|
+| ENA0SE0 | 19.9 | 142.3 | 64.6 | 188.4 | 1, slowest |
+| ENA0SE1 | 19.6 | 141.9 | 63.0 | 190.3 | 1 |
+| ENA1SE0 | 19.6 | 141.9 | 63.0 | 190.3 | 1 |
+| ENA1SE1 | 19.6 | 141.9 | 63.0 | 190.3 | 1 |
 
 SDFHx1_ASAP7_75t_R CLK-QN, rise: 4 states, 1 group, spread up to 0.1 ps and up to 0.1% of the slowest
 
@@ -212,10 +280,10 @@ DFFASRHQNx1_ASAP7_75t_R RESETN-QN-preset, rise: 4 states, 2 groups, spread up to
 
 | state | 5 ps, 0.72 fF | 5 ps, 46.08 fF | 320 ps, 0.72 fF | 320 ps, 46.08 fF | group |
 |---|---|---|---|---|---|
-| CLK0D0SETN1 | 49.8 | 239.2 | 104.7 | 294.0 | 2, slowest |
-| CLK0D1SETN1 | 49.7 | 239.1 | 104.7 | 294.0 | 2 |
-| CLK1D0SETN1 | 64.0 | 255.7 | 105.2 | 296.6 | 1 |
-| CLK1D1SETN1 | 64.1 | 255.7 | 105.3 | 296.7 | 1, slowest |
+| CLK0D0SETN1 | 49.8 | 239.2 | 104.8 | 294.0 | 2, slowest |
+| CLK0D1SETN1 | 49.7 | 239.2 | 104.8 | 294.1 | 2 |
+| CLK1D0SETN1 | 64.1 | 255.7 | 105.3 | 296.7 | 1 |
+| CLK1D1SETN1 | 64.1 | 255.7 | 105.3 | 296.8 | 1, slowest |
 
 DFFASRHQNx1_ASAP7_75t_R SETN-QN-clear, fall: 8 states, 3 groups, spread up to 24.2 ps and up to 18.1% of the slowest
 
@@ -223,21 +291,38 @@ DFFASRHQNx1_ASAP7_75t_R SETN-QN-clear, fall: 8 states, 3 groups, spread up to 24
 |---|---|---|---|---|---|
 | CLK0D0RESETN0 | 32.2 | 191.4 | 80.0 | 242.9 | 3 |
 | CLK0D0RESETN1 | 33.1 | 194.5 | 82.5 | 246.3 | 3 |
-| CLK0D1RESETN0 | 32.4 | 191.6 | 80.9 | 243.7 | 3 |
-| CLK0D1RESETN1 | 33.4 | 194.7 | 83.6 | 247.2 | 3, slowest |
+| CLK0D1RESETN0 | 32.4 | 191.6 | 80.9 | 243.8 | 3 |
+| CLK0D1RESETN1 | 33.4 | 194.8 | 83.6 | 247.2 | 3, slowest |
 | CLK1D0RESETN0 | 35.6 | 196.8 | 93.4 | 258.3 | 2 |
 | CLK1D0RESETN1 | 37.9 | 204.7 | 97.6 | 267.1 | 1 |
 | CLK1D1RESETN0 | 35.6 | 196.8 | 93.4 | 258.3 | 2, slowest |
-| CLK1D1RESETN1 | 38.0 | 204.7 | 97.7 | 267.1 | 1, slowest |
+| CLK1D1RESETN1 | 37.9 | 204.7 | 97.6 | 267.1 | 1, slowest |
 
-DFFASRHQNx1_ASAP7_75t_R SETN-QN-preset, rise: 4 states, 2 groups, spread up to 16.5 ps and up to 16.4% of the slowest
+DFFASRHQNx1_ASAP7_75t_R SETN-QN-preset, rise: 4 states, 2 groups, spread up to 16.5 ps and up to 16.3% of the slowest
 
 | state | 5 ps, 0.72 fF | 5 ps, 46.08 fF | 320 ps, 0.72 fF | 320 ps, 46.08 fF | group |
 |---|---|---|---|---|---|
-| CLK0D0RESETN0 | 36.0 | 225.4 | 72.1 | 264.3 | 2 |
+| CLK0D0RESETN0 | 36.0 | 225.5 | 72.1 | 264.3 | 2 |
 | CLK0D1RESETN0 | 36.4 | 225.8 | 73.0 | 265.1 | 2, slowest |
-| CLK1D0RESETN0 | 42.5 | 234.0 | 86.2 | 280.8 | 1, slowest |
-| CLK1D1RESETN0 | 42.5 | 234.0 | 86.2 | 280.8 | 1 |
+| CLK1D0RESETN0 | 42.5 | 234.0 | 86.2 | 280.8 | 1 |
+| CLK1D1RESETN0 | 42.5 | 234.0 | 86.2 | 280.8 | 1, slowest |
+
+ICGx2_ASAP7_75t_R CLK-GCLK, rise: 3 states, 1 group, spread up to 0.0 ps and up to 0.0% of the slowest
+
+| state | 5 ps, 0.72 fF | 5 ps, 46.08 fF | 320 ps, 0.72 fF | 320 ps, 46.08 fF | group |
+|---|---|---|---|---|---|
+| ENA0SE1 | 13.0 | 106.7 | 44.7 | 140.7 | 1, slowest |
+| ENA1SE0 | 13.0 | 106.7 | 44.7 | 140.7 | 1 |
+| ENA1SE1 | 13.0 | 106.7 | 44.7 | 140.7 | 1 |
+
+ICGx2_ASAP7_75t_R CLK-GCLK, fall: 4 states, 1 group, spread up to 1.5 ps and up to 2.7% of the slowest
+
+| state | 5 ps, 0.72 fF | 5 ps, 46.08 fF | 320 ps, 0.72 fF | 320 ps, 46.08 fF | group |
+|---|---|---|---|---|---|
+| ENA0SE0 | 13.1 | 92.1 | 56.0 | 135.7 | 1, slowest |
+| ENA0SE1 | 13.0 | 91.9 | 54.5 | 137.1 | 1 |
+| ENA1SE0 | 13.0 | 91.9 | 54.5 | 137.1 | 1 |
+| ENA1SE1 | 13.0 | 91.9 | 54.5 | 137.1 | 1 |
 
 SDFHx1_ASAP7_75t_R CLK-QN, rise: 4 states, 1 group, spread up to 0.1 ps and up to 0.1% of the slowest
 
