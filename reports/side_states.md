@@ -1,6 +1,6 @@
 # Side states
 
-Written by `tclsh reports/side_states.tcl` from the results of one run of `make lib` at commit 689fdcc. For every arc whose edge moves the output in more than one state of the other inputs, each state's delay at the four corners of the delay table (slew 5 and 320 ps, load 0.72 and 46.08 fF, in that order, in ps), and the group it falls in: states within 5% or 2 ps of their group's slowest at all four corners share a group and a `when`, and each group is characterised in its slowest state. The spread is the largest difference between the slowest and the fastest state at any of the four corners, in ps and as a share of the slowest state's delay at that corner, each taken at the corner where it is largest.
+Written by `tclsh reports/side_states.tcl` from the results of one run of `make lib` at commit fe0b96f. For every arc whose edge moves the output in more than one state of the other inputs, each state's delay at the four corners of the delay table (slew 5 and 320 ps, load 0.72 and 46.08 fF, in that order, in ps), and the group it falls in: states within 5% or 2 ps of their group's slowest at all four corners share a group and a `when`, and each group is characterised in its slowest state. The spread is the largest difference between the slowest and the fastest state at any of the four corners, in ps and as a share of the slowest state's delay at that corner, each taken at the corner where it is largest.
 
 ## ff_0p77v_0c
 
