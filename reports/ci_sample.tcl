@@ -40,7 +40,7 @@ set lines [list \
     "| cores on the machine | [exec nproc --all] |" \
     "| cores used | [dict get $summary cores] |" \
     "| .ci/run wall time | $ci_seconds s |" \
-    "| tests | $passed passed, $failed failed |" \
+    "| tests | $passed passed, $failed failed, [llength [regexp -all -inline -line {^listed miss: } $log]] of them listed misses |" \
     "| characterisation decks | [dict get $summary decks] |" \
     "| table points | [dict get $summary table_points] |" \
     "| characterisation wall time | [dict get $summary wall_seconds] s |" \
