@@ -115,7 +115,7 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
    * - 21
      - The receiver deck held its maximum step to a twentieth of the ramp over the whole run, 0.31 ps over 4.5 ns at 5 ps: SDFHx1's deck at tt_0p70v_25c and 5 ps spent 127 CPU seconds in its first run, and DFFASRHQNx1's 23.6 s.
      - medium
-     - An idle source's corners bound the step to a twentieth of the ramp over each measured edge only, with the clocked decks' 20 ps maximum elsewhere.
+     - An idle source's corners bound the step to a twentieth of the ramp over each measured edge only, with the clocked decks' 20 ps maximum elsewhere and their ``abstol``; without it SDFHx1's 160 and 320 ps receiver decks at ff_0p77v_0c stopped with "timestep too small" in the release run.
      - ``tests/receiver.test`` receiver-deck-1 (the grid's spacing over every measured ramp); the second method in ``chars/ccs_checks.tcl``
    * - 22
      - ``signoff`` does not simulate DFFASRHQNx1's SETN arcs with RESETN held low (its note: no allowed input sequence shows them), so the clear in that state and SETN's release would stand on no check.
