@@ -13,11 +13,4 @@ foreach corner {tt_0p70v_25c ss_0p63v_125c} {
         lappend failures "bounds at $corner: $message"
     }
 }
-foreach failure $failures {
-    puts "bounds: $failure"
-}
-if {[llength $failures]} {
-    set mercs::exit_code 1
-} else {
-    puts "bounds: passed"
-}
+mercs::finish_checks bounds $failures

@@ -45,11 +45,4 @@ foreach corner {ss_0p63v_125c ff_0p77v_125c} {
     }
 }
 
-foreach failure $failures {
-    puts "ccs_checks: $failure"
-}
-if {[llength $failures]} {
-    set mercs::exit_code 1
-} else {
-    puts "ccs_checks: [join $checks ", "] passed"
-}
+mercs::finish_checks ccs_checks $failures [join $checks ", "]

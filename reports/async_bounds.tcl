@@ -3,14 +3,9 @@
 # Usage: tclsh reports/async_bounds.tcl COMMAND
 
 lassign $argv command
+source [file join [file dirname [info script]] run_file.tcl]
 proc read_text {filename} {
-    if {![file readable $filename]} {
-        error "bounds report: $filename is missing; run bin/mercs chars/bounds.tcl first"
-    }
-    set channel [open $filename r]
-    set text [read $channel]
-    close $channel
-    return [string trimright $text]
+    return [run_file bounds $filename {bin/mercs chars/bounds.tcl}]
 }
 
 set commit [exec git rev-parse --short HEAD]

@@ -3,14 +3,9 @@
 # Usage: tclsh reports/ccs_checks.tcl COMMAND
 
 lassign $argv command
+source [file join [file dirname [info script]] run_file.tcl]
 proc read_text {filename} {
-    if {![file readable $filename]} {
-        error "ccs_checks report: $filename is missing; run bin/mercs chars/ccs_checks.tcl first"
-    }
-    set channel [open $filename r]
-    set text [read $channel]
-    close $channel
-    return [string trimright $text]
+    return [run_file ccs_checks $filename {bin/mercs chars/ccs_checks.tcl}]
 }
 
 set commit [exec git rev-parse --short HEAD]

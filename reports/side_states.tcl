@@ -3,13 +3,9 @@
 # Usage: tclsh reports/side_states.tcl COMMAND
 
 lassign $argv command
+source [file join [file dirname [info script]] run_file.tcl]
 set filename build/char/release/results.tcl
-if {![file readable $filename]} {
-    error "side states report: $filename is missing; run make lib first"
-}
-set channel [open $filename r]
-set saved [read $channel]
-close $channel
+set saved [run_file "side states" $filename "make lib"]
 if {[catch {dict get $saved results} results]} {
     error "side states report: $filename holds no results"
 }

@@ -15,11 +15,4 @@ foreach corner {tt_0p70v_25c ss_0p63v_100c ff_0p77v_0c ss_0p63v_125c ff_0p77v_12
     }
     puts "yosys map at $corner: [join [lmap {type count} $counts {format "%s %d" $type $count}] ", "]"
 }
-foreach failure $failures {
-    puts "yosys map: $failure"
-}
-if {[llength $failures]} {
-    set mercs::exit_code 1
-} else {
-    puts "yosys map: passed"
-}
+mercs::finish_checks {yosys map} $failures

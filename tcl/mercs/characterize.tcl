@@ -304,6 +304,29 @@ proc mercs::char::grid {corner_name} {
         [lmap load $loads {expr {$load * [dict get $header load_scale]}}]]
 }
 
+# The decks of paired items at the slews of `indices`, in folders under
+# `folder`; items that cannot pair leave their arcs out. An arc named true in
+# `single` has one state per edge, and its deck keeps the arc's name.
+proc mercs::char::pair_runs {corner_name cell items folder slews indices loads single} {
+    set runs [dict create]
+    set paired [pair_items $cell $items]
+    foreach {item reason} [dict get $paired failures] {
+        leave_out $corner_name [arc_named $cell [dict get $item arc]] "" $reason
+    }
+    foreach deck [dict get $paired decks] {
+        set arc [dict get $deck fall arc]
+        if {$arc eq [dict get $deck rise arc] && [dict exists $single $arc] && [dict get $single $arc]} {
+            dict set deck single 1
+        }
+        foreach index $indices {
+            set dir [file join $folder [deck_name $deck] slew_$index]
+            dict set runs $dir [dict merge [write_pair $dir $corner_name $cell $deck [lindex $slews $index] $loads] \
+                [dict create kind pair corner $corner_name cell $cell deck $deck slew_index $index]]
+        }
+    }
+    return $runs
+}
+
 # SIDE-STATE RUNS
 # Every state of an edge that has more than one is run at the four grid
 # corners: two decks, the first and last slew, each at the first and last
@@ -333,17 +356,8 @@ proc mercs::char::plan_side_runs {corner_names cell_names base} {
             if {![llength $items]} {
                 continue
             }
-            set paired [pair_items $cell $items]
-            foreach {item reason} [dict get $paired failures] {
-                leave_out $corner_name [arc_named $cell [dict get $item arc]] "" $reason
-            }
-            foreach deck [dict get $paired decks] {
-                foreach index [list 0 [expr {[llength $slews] - 1}]] {
-                    set dir [file join $base $corner_name $cell sides [deck_name $deck] slew_$index]
-                    dict set runs $dir [dict merge [write_pair $dir $corner_name $cell $deck [lindex $slews $index] $corner_loads] \
-                        [dict create kind pair corner $corner_name cell $cell deck $deck slew_index $index]]
-                }
-            }
+            set runs [dict merge $runs [pair_runs $corner_name $cell $items \
+                [file join $base $corner_name $cell sides] $slews [list 0 [expr {[llength $slews] - 1}]] $corner_loads {}]]
         }
     }
     return $runs
@@ -487,22 +501,12 @@ proc mercs::char::plan_runs {corner_names cell_names base picks} {
                 dict set single [dict get $arc name] $single_arc
             }
             if {[dict size $items]} {
-                set paired [pair_items $cell [dict values $items]]
-                foreach {item reason} [dict get $paired failures] {
-                    leave_out $corner_name [arc_named $cell [dict get $item arc]] "" $reason
+                set indices [list]
+                for {set index 0} {$index < [llength $slews]} {incr index} {
+                    lappend indices $index
                 }
-                foreach deck [dict get $paired decks] {
-                    if {[dict get $deck fall arc] eq [dict get $deck rise arc] && [dict get $single [dict get $deck fall arc]]} {
-                        dict set deck single 1
-                    }
-                    set index 0
-                    foreach slew $slews {
-                        set dir [file join $base $corner_name $cell [deck_name $deck] slew_$index]
-                        dict set runs $dir [dict merge [write_pair $dir $corner_name $cell $deck $slew $loads] \
-                            [dict create kind pair corner $corner_name cell $cell deck $deck slew_index $index]]
-                        incr index
-                    }
-                }
+                set runs [dict merge $runs [pair_runs $corner_name $cell [dict values $items] \
+                    [file join $base $corner_name $cell] $slews $indices $loads $single]]
             }
             set index 0
             foreach slew $slews {

@@ -71,6 +71,15 @@ proc mercs::deck::pwl {start_level edges} {
     return "pwl([join $points " "])"
 }
 
+# The measured ramp, the set-up edges' ramp and the settling time before
+# each measured edge: 300 ps or ten set-up slews.
+proc mercs::deck::edge_times {corner_header slew fast_slew} {
+    variable settle_min
+    variable settle_slews
+    return [list [ramp_time $slew $corner_header] [ramp_time $fast_slew $corner_header] \
+        [expr {max($settle_slews * $fast_slew, $settle_min)}]]
+}
+
 # CLOCKED ARC
 # The state is set by one active edge, the data inputs change while the clock
 # is idle, and two measured edges follow: the first makes the output fall and
@@ -79,12 +88,8 @@ proc mercs::deck::pwl {start_level edges} {
 
 proc mercs::deck::clocked_timeline {corner_header slew fast_slew} {
     variable vdd_ramp
-    variable settle_min
-    variable settle_slews
     variable window_lead
-    set ramp [ramp_time $slew $corner_header]
-    set fast [ramp_time $fast_slew $corner_header]
-    set settle [expr {max($settle_slews * $fast_slew, $settle_min)}]
+    lassign [edge_times $corner_header $slew $fast_slew] ramp fast settle
     set set_edge [expr {$vdd_ramp + $settle}]
     set first [expr {$set_edge + 3 * $fast + $settle}]
     set second [expr {$first + $ramp + 2 * $fast + $settle}]
@@ -114,12 +119,8 @@ proc mercs::deck::clocked_timeline {corner_header slew fast_slew} {
 
 proc mercs::deck::async_timeline {corner_header slew fast_slew {first_steps 1} {second_steps 1}} {
     variable vdd_ramp
-    variable settle_min
-    variable settle_slews
     variable window_lead
-    set ramp [ramp_time $slew $corner_header]
-    set fast [ramp_time $fast_slew $corner_header]
-    set settle [expr {max($settle_slews * $fast_slew, $settle_min)}]
+    lassign [edge_times $corner_header $slew $fast_slew] ramp fast settle
     set start [expr {$vdd_ramp + $settle}]
     set timeline [dict create ramp $ramp fast $fast settle $settle]
     for {set k 1} {$k < $first_steps} {incr k} {

@@ -211,34 +211,49 @@ proc mercs::measure::pin_charge {times currents from to} {
 
 # SIDE STATES
 # candidates: a list of state and delays (the same points for every state).
-# Returns the state with the largest mean delay; the first one wins a tie.
-proc mercs::measure::slowest_state {candidates} {
+
+# Each state with its mean delay and its delays, in the order given. The
+# error numbers, by fault: no candidates, an odd list, a state without
+# delays, another count of delays, and a delay that is not a finite time of
+# 0 or more.
+proc mercs::measure::state_means {candidates purpose numbers} {
+    lassign $numbers empty odd none count_error value_error
     if {![llength $candidates]} {
-        mercs::mercs_error 530 "no side state to pick from"
+        mercs::mercs_error $empty "no side state to $purpose"
     }
     if {[llength $candidates] % 2} {
-        mercs::mercs_error 534 "side states must come as state and delays pairs"
+        mercs::mercs_error $odd "side states to $purpose must come as state and delays pairs"
     }
-    set best ""
-    set best_mean ""
     set count ""
+    set rows [list]
     foreach {state delays} $candidates {
         if {![llength $delays]} {
-            mercs::mercs_error 531 "side state $state has no delays"
+            mercs::mercs_error $none "side state $state has no delays"
         }
         if {$count eq ""} {
             set count [llength $delays]
         } elseif {[llength $delays] != $count} {
-            mercs::mercs_error 532 "side state $state has [llength $delays] delays, not $count"
+            mercs::mercs_error $count_error "side state $state has [llength $delays] delays, not $count"
         }
         set sum 0.0
         foreach delay $delays {
-            if {![string is double -strict $delay]} {
-                mercs::mercs_error 533 "side state $state has delay '$delay'"
+            # string is double takes nan and inf, so the range check must reject them too
+            if {![string is double -strict $delay] || !($delay >= 0 && $delay < Inf)} {
+                mercs::mercs_error $value_error "side state $state has delay '$delay', not a finite time of 0 or more"
             }
             set sum [expr {$sum + $delay}]
         }
-        set mean [expr {$sum / $count}]
+        lappend rows [list $state [expr {$sum / $count}] $delays]
+    }
+    return $rows
+}
+
+# The state with the largest mean delay; the first one wins a tie.
+proc mercs::measure::slowest_state {candidates} {
+    set best ""
+    set best_mean ""
+    foreach row [state_means $candidates "pick from" {530 534 531 532 533}] {
+        lassign $row state mean
         if {$best_mean eq "" || $mean > $best_mean} {
             set best $state
             set best_mean $mean
@@ -253,35 +268,8 @@ proc mercs::measure::slowest_state {candidates} {
 proc mercs::measure::group_states {candidates} {
     set fraction 0.05
     set floor 2e-12
+    set rows [state_means $candidates group {535 536 537 538 539}]
 
-    # check and order by mean
-    if {![llength $candidates]} {
-        mercs::mercs_error 535 "no side state to group"
-    }
-    if {[llength $candidates] % 2} {
-        mercs::mercs_error 536 "side states to group must come as state and delays pairs"
-    }
-    set count ""
-    set rows [list]
-    foreach {state delays} $candidates {
-        if {![llength $delays]} {
-            mercs::mercs_error 537 "side state $state has no delays to group by"
-        }
-        if {$count eq ""} {
-            set count [llength $delays]
-        } elseif {[llength $delays] != $count} {
-            mercs::mercs_error 538 "side state $state has [llength $delays] delays, not $count"
-        }
-        set sum 0.0
-        foreach delay $delays {
-            # string is double takes nan and inf, so the range check must reject them too
-            if {![string is double -strict $delay] || !($delay >= 0 && $delay < Inf)} {
-                mercs::mercs_error 539 "side state $state has delay '$delay', not a finite time of 0 or more"
-            }
-            set sum [expr {$sum + $delay}]
-        }
-        lappend rows [list $state [expr {$sum / $count}] $delays]
-    }
     # lsort is stable, so an exact tie keeps the input order
     set rows [lsort -real -decreasing -index 1 $rows]
 

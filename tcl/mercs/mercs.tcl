@@ -33,6 +33,20 @@ proc mercs::mercs_error {id message} {
     return -code error -errorcode [list MERCS $id] [format "MERCS-%04d %s" $id $message]
 }
 
+# Prints each failure of a script's checks under its label and makes
+# bin/mercs exit with status 1 if there is one; else says what passed.
+proc mercs::finish_checks {label failures {passed ""}} {
+    variable exit_code
+    foreach failure $failures {
+        puts "$label: $failure"
+    }
+    if {[llength $failures]} {
+        set exit_code 1
+    } else {
+        puts "$label: [string trim "$passed passed"]"
+    }
+}
+
 proc mercs::mercs_warn {id message} {
     puts stderr [format "Warning: MERCS-%04d %s" $id $message]
 }

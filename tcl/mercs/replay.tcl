@@ -635,10 +635,42 @@ proc mercs::replay::sta_point {library {corner_name ss_0p63v_125c} {slew 250e-12
     return $report
 }
 
+# Runs sta/NAME.tcl with its netlist sta/NAME.v and the values set before
+# it, in a fresh folder, and returns what sta printed. A failing sta is the
+# caller's error number.
+proc mercs::replay::run_sta_script {name dir error_number values} {
+    variable sta_command
+    file delete -force $dir
+    file mkdir $dir
+    set sta_dir [file join $mercs::root sta]
+    set script [file join $dir run.tcl]
+    set channel [open $script w]
+    foreach {key value} [concat $values [list netlist [file join $sta_dir $name.v]]] {
+        puts $channel [list set $key $value]
+    }
+    puts $channel [list source [file join $sta_dir $name.tcl]]
+    close $channel
+    set log [file join $dir sta.log]
+    if {[catch {exec $sta_command -no_init -no_splash -exit $script >& $log} message options]} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {
+                mercs::mercs_error $error_number "sta exited with status [lindex $code 2]; see [mercs::pool::relative $log]"
+            }
+            CHILDKILLED {
+                mercs::mercs_error $error_number "sta was killed by [lindex $code 2]; see [mercs::pool::relative $log]"
+            }
+            default {
+                mercs::mercs_error $error_number "sta could not run: $message"
+            }
+        }
+    }
+    return [mercs::kit::read_file $log]
+}
+
 # Runs sta/ccs_point.tcl on the library and returns the arrivals at QN
 # under each calculator and edge, in seconds.
 proc mercs::replay::run_sta {library slew load dir} {
-    variable sta_command
     variable sta_cell
     variable sta_rpi
     variable sta_c1
@@ -650,37 +682,11 @@ proc mercs::replay::run_sta {library slew load dir} {
         mercs::mercs_error 888 "sta_point: load $load F leaves no room for the pi model's far capacitance"
     }
 
-    file delete -force $dir
-    file mkdir $dir
-    set sta_dir [file join $mercs::root sta]
-    set script [file join $dir run.tcl]
-    set channel [open $script w]
-    foreach {name value} [list \
-            library [file normalize $library] \
-            netlist [file join $sta_dir ccs_point.v] \
-            slew [number [expr {$slew / $time_scale}]] \
-            c2 [number $c2] rpi [number $sta_rpi] c1 [number $sta_c1]] {
-        puts $channel [list set $name $value]
-    }
-    puts $channel [list source [file join $sta_dir ccs_point.tcl]]
-    close $channel
-
-    set log [file join $dir sta.log]
-    if {[catch {exec $sta_command -no_init -no_splash -exit $script >& $log} message options]} {
-        set code [dict get $options -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDSTATUS {
-                mercs::mercs_error 881 "sta exited with status [lindex $code 2]; see [mercs::pool::relative $log]"
-            }
-            CHILDKILLED {
-                mercs::mercs_error 881 "sta was killed by [lindex $code 2]; see [mercs::pool::relative $log]"
-            }
-            default {
-                mercs::mercs_error 881 "sta could not run: $message"
-            }
-        }
-    }
-    set arrivals [parse_sta [mercs::kit::read_file $log] $sta_cell]
+    set text [run_sta_script ccs_point $dir 881 [list \
+        library [file normalize $library] \
+        slew [number [expr {$slew / $time_scale}]] \
+        c2 [number $c2] rpi [number $sta_rpi] c1 [number $sta_c1]]]
+    set arrivals [parse_sta $text $sta_cell]
     dict for {calculator edges} $arrivals {
         dict for {edge arrival} $edges {
             dict set arrivals $calculator $edge [expr {$arrival * $time_scale}]
@@ -851,39 +857,13 @@ proc mercs::replay::async_bounds {library corner_name slew load dir} {
 # Runs sta/async_bounds.tcl and returns the RESETN to QN delay of the early
 # and the late path, in seconds.
 proc mercs::replay::run_bounds_sta {library slew load dir} {
-    variable sta_command
     set header [mercs::kit::parse_header $library]
     set time_scale [dict get $header time_scale]
-    file delete -force $dir
-    file mkdir $dir
-    set sta_dir [file join $mercs::root sta]
-    set script [file join $dir run.tcl]
-    set channel [open $script w]
-    foreach {name value} [list \
-            library [file normalize $library] \
-            netlist [file join $sta_dir async_bounds.v] \
-            slew [number [expr {$slew / $time_scale}]] \
-            load [number [expr {$load / [dict get $header load_scale]}]]] {
-        puts $channel [list set $name $value]
-    }
-    puts $channel [list source [file join $sta_dir async_bounds.tcl]]
-    close $channel
-    set log [file join $dir sta.log]
-    if {[catch {exec $sta_command -no_init -no_splash -exit $script >& $log} message options]} {
-        set code [dict get $options -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDSTATUS {
-                mercs::mercs_error 892 "sta exited with status [lindex $code 2]; see [mercs::pool::relative $log]"
-            }
-            CHILDKILLED {
-                mercs::mercs_error 892 "sta was killed by [lindex $code 2]; see [mercs::pool::relative $log]"
-            }
-            default {
-                mercs::mercs_error 892 "sta could not run: $message"
-            }
-        }
-    }
-    set delays [parse_bounds [mercs::kit::read_file $log]]
+    set text [run_sta_script async_bounds $dir 892 [list \
+        library [file normalize $library] \
+        slew [number [expr {$slew / $time_scale}]] \
+        load [number [expr {$load / [dict get $header load_scale]}]]]]
+    set delays [parse_bounds $text]
     dict for {path delay} $delays {
         dict set delays $path [expr {$delay * $time_scale}]
     }

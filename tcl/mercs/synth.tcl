@@ -1,7 +1,6 @@
 namespace eval mercs::synth {
     variable yosys_command yosys
-    variable flow_home [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
-    variable inverters [file join $flow_home platforms asap7 lib NLDM asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz]
+    variable inverters [file join $mercs::flow_home platforms asap7 lib NLDM asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz]
 }
 
 # MAPPING
