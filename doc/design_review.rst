@@ -137,3 +137,33 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - high
      - Setting steps: a pulse where one does it, else a clock edge or an open latch storing the value, then the data and last the clock to the state's levels, each step with its own hold.
      - ``tests/define.test`` icg-1, icg-2, setting-1; ``tests/deck.test`` async-deck-1 to async-deck-3; ``tests/review.test`` review-16 and review-19
+   * - 26
+     - Leakage from the supply current of a transient: DFFHQNx1 at tt_0p70v_25c with CLK low, D high and QN low draws 236% more than its operating point 2 ns after its last step, 61% more at 8 ns and 20% more at 20 ns, because the stack nodes between off devices settle over tens of nanoseconds; the rule of 1% over 100 ps already holds near 7 ns. A hold of 100 ns per state made some held states of DFFHQNx1 take ten minutes at a step of tens of femtoseconds.
+     - high
+     - Each state is entered in a run of its own, and its leakage is the operating point next to the entered state's node voltages; a 300 ps run from that point shows the state settled.
+     - ``reports/leakage_tail.md`` (``bench/leakage_tail.tcl``); ``tests/leakage.test`` leakage-9
+   * - 27
+     - With node sets alone, ngspice's gmin stepping drops them: DFFHQNx1's state with CLK high, D low and QN high came out of the operating point with QN at 0.1 uV, the other stored value, at tt_0p70v_25c.
+     - high
+     - The settled run takes no gmin steps, and an output off its state's rail by more than 10% of VDD at either end of the run is an error (MERCS-0549).
+     - ``tests/leakage.test`` leakage-6; the output check in every leakage run
+   * - 28
+     - At ff_0p77v_0c the operating point of DFFHQNx1's state with CLK and D low and QN high was singular at nodes that only capacitors reach (``xdut.n_4_25``, ``xdut.n_8_12``), and source stepping failed, so the cell's leakage was left out there.
+     - medium
+     - A shunt of 1e15 ohm on every node (``rshunt``); it moves that state's current by some 0.1 pA, and 1e14 ohm by 1.2 pA more.
+     - the leakage runs of the CI sample at ff_0p77v_0c
+   * - 29
+     - The run from the operating point leaves it at once: in the state of finding 26 its last 100 ps draw 0.2438 nA against 0.2773 nA at the operating point (12% less), while the long transient crosses the operating point's value near 60 ns and is 5% below it at 100 ns. In the CI sample at tt_0p70v_25c DFFHQNx1's state with CLK high, D low and QN high draws 67% more after 300 ps, ICGx2's worst state 29% more; at the hot corners every state agrees within 1.1%.
+     - medium
+     - The written leakage is the operating point's, the DC quantity that Liberty names and that ``signoff`` simulates; the run shows only that the state holds. The difference stays open.
+     - ``reports/leakage_tail.md``; ``plan:leakage-op``
+   * - 30
+     - DHLx1's held states with CLK low carry charge noise of 1 to 4% between windows of 100 ps at reltol 1e-3, past the settling rule. At reltol 1e-4 the noise falls to 0.2% in the state measured at tt_0p70v_25c, but the operating points of 9 of the 26 states of DFFHQNx1, ICGx2 and DHLx1 at tt_0p70v_25c, and 14 of 26 at ff_0p77v_0c, then fail to converge.
+     - medium
+     - No tolerance is eased: DHLx1's leakage is left out at the corners where a state misses, and each stands on ``signoff/pending`` with its first failure.
+     - ``signoff/pending`` rows ``leakage:DHLx1_ASAP7_75t_R/...``
+   * - 31
+     - mercsnum registered its commands under a relative namespace, so that loaded from inside ``mercs::device`` they landed in ``mercs::device::mercsnum``.
+     - low
+     - The commands are registered under ``::mercsnum``.
+     - ``tests/mercsnum.test``; ``tests/device.test``

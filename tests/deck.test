@@ -158,7 +158,7 @@ test async-deck-1 {a clear with RESETN high then a preset with CLK high: RESETN 
         [lmap name {step1_1 first change step2_1 second stop} {
             format %.2f [expr {[mercs::deck::at [dict get $timeline $name] 100e-12] * 1e12}]
         }] [regexp -line {^\s*meas tran rise_delay trig v\(resetn\) val=0.35 fall=1 td=\$&second } $text] \
-        [regexp -line {^\s*wrdata point_\$&point v\(setn\) v\(resetn\) v\(qn\) i\(vload\)$} $text]
+        [regexp -line {^\s*wrdata point_\$&point v\(setn\) v\(resetn\) v\(xdut\.n_m15_g\) v\(xdut\.n_m32_g\) v\(qn\) i\(vload\)$} $text]
 } -result {{clk {0 1} d 0 resetn {0 1 0} setn {0 1 0 1}} {{input SETN input_edge fall} {input RESETN input_edge fall}} {500.00 906.25 1031.25 1137.50 1543.75 1668.75} 1 1}
 
 test async-deck-2 {SETN's fall and release with RESETN held low need no setting pulse} -setup {

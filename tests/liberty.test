@@ -210,4 +210,12 @@ test liberty-13 {a clock gate writes its kind, its latch and each pin's role} -s
         [regexp {enable : "!CLK";\s+data_in : "\(ENA \+ SE\)";} $text] [regexp {function : "\(CLK \* IQ\)";} $text]
 } -result {1 1 1 1 1 1 1}
 
+test liberty-14 {each state is written in the header's unit with its when, and the cell's leakage is their mean} -setup liberty_setup -body {
+    dict set mercs::results ss_0p63v_125c DFFHQNx1_ASAP7_75t_R leakage [list \
+        {when {(!CLK * !D * !QN)} power 1.5e-10} {when {(CLK * D * QN)} power 2.5e-10}]
+    set text [written]
+    list [regexp -inline {cell_leakage_power : [0-9.]+;} $text] \
+        [regsub -all {\s+} [lindex [regexp -inline {leakage_power \(\) \{[^\}]*\}} $text] 0] " "]
+} -result {{{cell_leakage_power : 200;}} {leakage_power () { when : "(!CLK * !D * !QN)"; value : 150; }}}
+
 cleanupTests

@@ -173,7 +173,7 @@ test points-5 {an output edge outside its step grid is an error, inside it is me
 
 # CHARACTERIZE
 
-test characterize-1 {an arc whose runs fail is left out, listed with its run folder, and fails the script} -setup {
+test characterize-1 {an arc whose runs fail is left out, listed with its run folder, and fails the script; a cell's leakage whose runs fail is left out and listed} -setup {
     mercs::reset_all
     read_kit_header -name kit_tt [file join $fixtures asap7sc7p5t_SEQ_RVT_TT_header.lib]
     define_corner tt_0p70v_25c -process tt -voltage 0.70 -temperature 25 -header kit_tt
@@ -190,12 +190,16 @@ test characterize-1 {an arc whose runs fail is left out, listed with its run fol
         characterize -dir [file join $scratch characterize] -jobs 2 -pending $pending
     }
     set rows [split [string trim [mercs::kit::read_file $pending]] \n]
-    list $mercs::exit_code [llength $rows] [lindex $rows 0 0] [lindex $rows 1 0] \
-        [string match "*left out, 7 runs failed, first in *tt_0p70v_25c/DFFHQNx1_ASAP7_75t_R/CLK-QN/slew_0: log has no end marker" [lindex $rows 1]] \
-        [dict exists $mercs::results tt_0p70v_25c DFFHQNx1_ASAP7_75t_R arcs CLK-QN]
+    set arc [lsearch -inline $rows arc:*]
+    set leakage [lsearch -inline $rows leakage:*]
+    list $mercs::exit_code [llength $rows] [lindex $rows 0 0] [lindex $arc 0] \
+        [string match "*left out, 7 runs failed, first in *tt_0p70v_25c/DFFHQNx1_ASAP7_75t_R/CLK-QN/slew_0: log has no end marker" $arc] \
+        [dict exists $mercs::results tt_0p70v_25c DFFHQNx1_ASAP7_75t_R arcs CLK-QN] [lindex $leakage 0] \
+        [string match "*left out, 8 states failed, first in *leakage/state_*/entry: log has no end marker" $leakage] \
+        [dict exists $mercs::results tt_0p70v_25c DFFHQNx1_ASAP7_75t_R leakage]
 } -cleanup {
     set mercs::exit_code 0
-} -result {1 3 plan:ccs arc:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/CLK-QN 1 0}
+} -result {1 4 plan:ccs arc:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/CLK-QN 1 0 leakage:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c 1 0}
 
 test sides-1 {a failed or garbled side-state run leaves its arcs out with the reason, never a default; a missing outcome is an error} -setup {
     mercs::reset_all

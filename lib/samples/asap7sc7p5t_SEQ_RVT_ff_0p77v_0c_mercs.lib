@@ -237,6 +237,317 @@ library (asap7sc7p5t_SEQ_RVT_ff_0p77v_0c_mercs) {
       }
     }
   }
+  cell (DHLx1_ASAP7_75t_R) {
+    area : 0.2187;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    latch (IQ,IQN) {
+      enable : "CLK";
+      data_in : "D";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.509383;
+      rise_capacitance : 0.509383;
+      fall_capacitance : 0.509121;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.359174, 0.367198, 0.376098, 0.385262, 0.394967, 0.406137, 0.419664");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.366389, 0.373005, 0.379554, 0.385505, 0.391153, 0.396994, 0.402914");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.400781, 0.451441, 0.543051, 0.63414, 0.68496, 0.676505, 0.662968");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.38589, 0.422456, 0.491946, 0.593819, 0.679925, 0.686059, 0.679353");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.552526;
+      rise_capacitance : 0.552526;
+      fall_capacitance : 0.487885;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.467774, 0.478797, 0.492081, 0.514521, 0.555347, 0.627164, 0.661441");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.463606, 0.470641, 0.476739, 0.484116, 0.490324, 0.49415, 0.497243");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.600448, 0.649932, 0.641797, 0.623907, 0.5894, 0.523539, 0.494185");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.493481, 0.497025, 0.496019, 0.493423, 0.492054, 0.492255, 0.493009");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 46.08;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "26.2357, 28.7853, 33.2666, 41.3634, 56.8971, 87.7219, 149.256", \
+            "27.5666, 30.1182, 34.5856, 42.7031, 58.232, 89.0503, 150.586", \
+            "30.1832, 32.7351, 37.2056, 45.3248, 60.8547, 91.6645, 153.201", \
+            "34.2493, 36.8012, 41.2661, 49.4096, 64.9222, 95.7329, 157.25", \
+            "39.767, 42.3243, 46.8099, 54.9519, 70.4738, 101.284, 162.779", \
+            "47.0584, 49.6174, 54.1113, 62.2129, 77.736, 108.556, 170.079", \
+            "55.8833, 58.4355, 62.9437, 71.0381, 86.5744, 117.372, 178.898" \
+          );
+        }
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "8.78223, 13.0712, 21.3853, 38.1181, 72.0374, 140.627, 278.579", \
+            "8.78161, 13.071, 21.3843, 38.1188, 72.0334, 140.627, 278.58", \
+            "8.78224, 13.0703, 21.3821, 38.1182, 72.0378, 140.64, 278.579", \
+            "8.77685, 13.066, 21.3775, 38.1184, 72.0391, 140.626, 278.577", \
+            "8.77256, 13.0615, 21.3744, 38.1115, 72.0369, 140.628, 278.58", \
+            "8.759, 13.0515, 21.3742, 38.1176, 72.031, 140.61, 278.527", \
+            "8.72447, 13.0234, 21.354, 38.1082, 72.0407, 140.629, 278.52" \
+          );
+        }
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "24.4977, 27.0792, 31.3542, 38.8467, 52.8176, 80.3452, 135.267", \
+            "25.8221, 28.4001, 32.6684, 40.1733, 54.1433, 81.6677, 136.587", \
+            "28.3958, 30.9772, 35.2436, 42.7642, 56.7302, 84.229, 139.169", \
+            "32.6152, 35.1867, 39.4626, 46.9853, 60.9781, 88.4807, 143.414", \
+            "38.5371, 41.1252, 45.4138, 52.9543, 66.982, 94.4979, 149.381", \
+            "46.7683, 49.3865, 53.7112, 61.2568, 75.2687, 102.805, 157.735", \
+            "57.2854, 59.9817, 64.3883, 72.0008, 86.0653, 113.61, 168.555" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "8.41596, 11.9921, 18.8943, 32.5602, 60.4187, 116.978, 231.146", \
+            "8.41666, 11.9928, 18.8943, 32.5655, 60.4087, 116.972, 231.146", \
+            "8.41949, 11.9943, 18.8962, 32.5626, 60.4132, 116.988, 231.143", \
+            "8.46042, 12.0326, 18.9199, 32.5738, 60.4264, 116.98, 231.155", \
+            "8.5908, 12.1504, 19.0125, 32.6469, 60.4797, 117.011, 231.168", \
+            "8.88994, 12.4087, 19.2154, 32.7786, 60.5351, 117.021, 231.177", \
+            "9.57807, 13.0183, 19.6968, 33.1183, 60.7478, 117.119, 231.183" \
+          );
+        }
+        output_current_rise () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0843465, 6.51838, 7.09952, 10.7221, 13.7957, 16.7943, 20.1515, 21.588, 22.5172, 23.3899, 25.3203, 26.2869, 27.4104, 28.6368, 28.7846, 29.5538, 30.3661, 31.2171, 34.2743, 35.6659, 37.3111, 39.6035, 43.3722");
+            values ("0.000625119, -0.00175935, -0.000649742, 0.000749465, 0.00114634, -0.00362573, -0.0030886, -0.000164209, 0.00526114, 0.0142725, 0.0421096, 0.052166, 0.0594413, 0.0624734, 0.0625119, 0.0615231, 0.0582399, 0.0523841, 0.0221671, 0.012736, 0.0063971, 0.00249035, 0.000625119");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("4.28629, 6.44454, 14.4415, 18.0075, 20.5846, 21.6926, 22.7765, 26.2102, 27.1692, 29.0903, 31.7336, 37.8326, 44.9723, 46.5093, 78.4838, 161.261, 316.077, 372.185, 436.293, 515.771, 623.189");
+            values ("-0.00154182, -0.00513468, 0.00250052, -0.0107757, -0.0128612, -0.00746684, 0.00622198, 0.0785846, 0.0938929, 0.11513, 0.132481, 0.148826, 0.154129, 0.154182, 0.147152, 0.11954, 0.0428899, 0.0243783, 0.0122648, 0.00511125, 0.00154182");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("239.785, 243.05, 246.684, 248.069, 249.106, 249.972, 251.787, 252.821, 253.881, 254.026, 255.259, 255.444, 256.645, 257.814, 260.407, 261.855, 263.553, 266.019, 269.871");
+            values ("-0.000629369, -0.00241712, -0.00288241, -0.000897409, 0.00482691, 0.014176, 0.0419265, 0.0530233, 0.0598856, 0.0605136, 0.0629369, 0.0628541, 0.0596304, 0.0517733, 0.0255337, 0.0145384, 0.0071618, 0.00258625, 0.000629369");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("240.414, 245.603, 247.611, 248.751, 249.851, 252.217, 253.525, 255.308, 258.371, 264.602, 272.425, 273.036, 318.659, 398.168, 520.061, 576.945, 641.189, 725.621, 849.895");
+            values ("-0.00154173, -0.0124447, -0.0120929, -0.00365719, 0.0146888, 0.0696409, 0.0925641, 0.113218, 0.133305, 0.14917, 0.15417, 0.154173, 0.143339, 0.115135, 0.0528165, 0.0305129, 0.015497, 0.00614446, 0.00154173");
+          }
+        }
+        output_current_fall () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.106412, 6.54051, 11.4035, 13.4526, 17.833, 19.1632, 20.5195, 21.7454, 24.0199, 25.684, 27.1835, 28.0049, 28.998, 29.1053, 29.8969, 32.0357, 33.1454, 34.4385, 36.239, 39.7272");
+            values ("0.000635221, -0.00209671, 0.00437954, 0.00297956, 0.00161003, -0.00191045, -0.00959333, -0.0198722, -0.0433654, -0.055631, -0.0621128, -0.0635221, -0.0618254, -0.0612527, -0.0546308, -0.0258465, -0.0148517, -0.00723874, -0.00268967, -0.000635221");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("4.25271, 6.25, 7.92697, 12.3003, 17.6765, 19.1005, 20.6908, 24.8561, 27.1859, 30.8762, 33.8178, 34.5669, 40.6616, 51.1991, 110.934, 157.358, 173.217, 262.424, 305.382, 358.864, 425.527, 521.913");
+            values ("-0.00164934, -0.00410253, -0.00359236, 0.0105696, 0.0107336, 0.00434454, -0.0127548, -0.0776044, -0.10504, -0.13281, -0.14569, -0.147857, -0.160576, -0.164934, -0.155377, -0.138047, -0.128835, -0.0596181, -0.0346561, -0.0166705, -0.00651356, -0.00164934");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("232.106, 244.178, 246.677, 249.056, 250.819, 254.685, 256.596, 258.025, 258.186, 258.718, 259.556, 260.151, 262.009, 263.038, 264.043, 265.39, 267.174, 270.166");
+            values ("0.000578734, 0.000670687, -0.00161563, -0.00841678, -0.0172989, -0.0445078, -0.054145, -0.0577904, -0.0578734, -0.0574744, -0.053415, -0.0478149, -0.0248511, -0.0150273, -0.00872802, -0.00414778, -0.00171164, -0.000578734");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("229.632, 245.151, 248, 250.846, 256.382, 260.386, 261.811, 267.434, 273.121, 282.758, 345.715, 390.468, 400, 503.218, 546.491, 596.695, 658.891, 752.413");
+            values ("0.00164478, 0.00421409, -0.00539791, -0.0275657, -0.090831, -0.124186, -0.13308, -0.152462, -0.161385, -0.164478, -0.154128, -0.136502, -0.130946, -0.052485, -0.0299129, -0.0149772, -0.006224, -0.00164478");
+          }
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "15.9665, 18.5412, 23.0497, 31.1423, 46.6763, 77.4895, 139.033", \
+            "16.8694, 19.4406, 23.9559, 32.0511, 47.5861, 78.4035, 139.952", \
+            "18.5677, 21.1373, 25.6534, 33.7586, 49.2995, 80.1288, 141.674", \
+            "21.5247, 24.1477, 28.7145, 36.8612, 52.4198, 83.2523, 144.798", \
+            "25.9366, 28.6458, 33.3011, 41.5338, 57.1759, 88.0254, 149.587", \
+            "31.9369, 34.8625, 39.6894, 48.0125, 63.6787, 94.6088, 156.188", \
+            "39.3646, 42.7499, 48.02, 56.6113, 72.3696, 103.303, 164.941" \
+          );
+        }
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "8.80444, 13.0699, 21.3737, 38.1098, 72.0234, 140.622, 278.551", \
+            "8.80592, 13.0735, 21.3776, 38.1105, 72.0236, 140.619, 278.581", \
+            "8.83962, 13.1003, 21.393, 38.1174, 72.0262, 140.635, 278.575", \
+            "9.21971, 13.442, 21.6528, 38.285, 72.1072, 140.654, 278.587", \
+            "9.92224, 14.0831, 22.1904, 38.6994, 72.3781, 140.811, 278.65", \
+            "11.3643, 15.4323, 23.2834, 39.405, 72.8128, 141.025, 278.731", \
+            "13.9099, 18.0336, 25.5723, 41.0818, 73.7868, 141.542, 279" \
+          );
+        }
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "18.1045, 20.6709, 24.9708, 32.4316, 46.3972, 73.925, 128.845", \
+            "19.1055, 21.6704, 25.9669, 33.4302, 47.3983, 74.9257, 129.852", \
+            "21.0477, 23.6063, 27.8978, 35.3803, 49.364, 76.9016, 131.827", \
+            "24.6678, 27.2766, 31.5996, 39.1053, 53.0953, 80.6338, 135.58", \
+            "30.3032, 33.0464, 37.5493, 45.1935, 59.2732, 86.8407, 141.77", \
+            "38.9175, 41.9059, 46.6653, 54.4813, 68.639, 96.2933, 151.281", \
+            "51.6894, 55.097, 60.3436, 68.524, 82.8565, 110.508, 165.544" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "8.36954, 11.981, 18.8729, 32.5473, 60.4014, 116.969, 231.135", \
+            "8.37154, 11.9853, 18.8803, 32.549, 60.4057, 116.964, 231.132", \
+            "8.38426, 11.9962, 18.8879, 32.5487, 60.4116, 116.972, 231.139", \
+            "8.73404, 12.3007, 19.1078, 32.6808, 60.4637, 116.984, 231.124", \
+            "9.52498, 13.1017, 19.8402, 33.278, 60.8569, 117.179, 231.216", \
+            "10.9211, 14.5073, 21.0944, 34.2468, 61.4737, 117.536, 231.42", \
+            "13.1836, 16.8763, 23.3246, 36.0153, 62.6122, 118.155, 231.686" \
+          );
+        }
+        output_current_rise () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.053148, 1.1002, 4.55227, 6.52192, 11.0189, 12.0682, 12.985, 15.0975, 16.1172, 17.199, 17.3233, 18.5361, 19.6216, 20.6578, 20.8208, 23.9345, 25.294, 26.9581, 29.4161, 33.1045");
+            values ("0.000624461, 0.00057667, -0.00105472, -0.00556091, -0.000385926, 0.00475525, 0.013278, 0.0427139, 0.0529127, 0.0596071, 0.0601234, 0.0624461, 0.0603982, 0.0546499, 0.0533923, 0.0228356, 0.0133691, 0.0066831, 0.00242839, 0.000624461");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.123015, 4.6553, 6.88601, 10.2601, 11.6825, 12.811, 15.9468, 16.9105, 18.8314, 21.39, 26.4252, 33.0615, 35.382, 71.602, 153.436, 300.792, 357.224, 421.336, 503.369, 613.351");
+            values ("0.00154234, -0.00125299, -0.01397, -0.0134461, -0.00478667, 0.0118971, 0.0778945, 0.0933295, 0.114765, 0.131288, 0.146883, 0.153814, 0.154234, 0.146215, 0.118546, 0.0450148, 0.0256111, 0.0129122, 0.00523592, 0.00154234");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("221.754, 225.312, 227.819, 229.984, 235.541, 238.412, 240.395, 240.571, 241.54, 242.752, 244.219, 246.332, 247.813, 249.502, 251.276, 253.791, 258.03");
+            values ("0.000403994, 0.00232017, 0.0054488, 0.0106634, 0.0302875, 0.0378036, 0.040355, 0.0403994, 0.0398095, 0.0365088, 0.0289317, 0.0163144, 0.00975317, 0.00520652, 0.00271126, 0.00118186, 0.000403994");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("207.617, 219.742, 224.807, 229.221, 233.091, 242.712, 248.17, 252.748, 261.047, 268.209, 304.702, 382.926, 506.528, 570.787, 634.911, 717.358, 837.946");
+            values ("-0.00151106, -0.00190274, 0.0028001, 0.0158578, 0.0361897, 0.102266, 0.129925, 0.143006, 0.150616, 0.151106, 0.142898, 0.115535, 0.0526511, 0.0282024, 0.014279, 0.0057761, 0.00151106");
+          }
+        }
+        output_current_fall () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0449416, 0.056546, 4.73824, 5.29128, 6.7404, 7.51759, 12.1593, 13.4967, 14.7593, 17.9476, 19.4298, 20.6093, 21.8762, 22.6113, 23.5005, 25.8093, 26.8545, 28.1656, 30.0977, 33.4072");
+            values ("-0.000639113, -0.000793629, 0.000721866, 0.00396348, 0.00542901, 0.00376417, 0.00025309, -0.00509395, -0.0139596, -0.0461489, -0.056744, -0.0620103, -0.0639113, -0.062048, -0.0547423, -0.0236181, -0.0136873, -0.00667094, -0.00243767, -0.000639113");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.148498, 4.34721, 6.75189, 11.2643, 12.1959, 13.165, 14.1669, 18.994, 20.6284, 24.1215, 28.2609, 33.753, 43.605, 104.777, 149.806, 165.366, 257.345, 305.218, 353.619, 419.33, 515.481");
+            values ("-0.00164992, -0.000398551, 0.0123099, 0.00980685, 0.00726407, 0.000878238, -0.0100791, -0.0847816, -0.103834, -0.130581, -0.148226, -0.160404, -0.164992, -0.155317, -0.138625, -0.129738, -0.0586833, -0.0318872, -0.0164083, -0.0064948, -0.00164992");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("234.502, 237.48, 240.2, 242.397, 248.735, 249.005, 252.063, 253.897, 254.871, 255.736, 257.065, 258.296, 259.514, 261.01, 263.103, 267.576");
+            values ("-0.000429827, -0.00239297, -0.00611908, -0.0111878, -0.0327257, -0.0335138, -0.0409207, -0.0429827, -0.0416455, -0.0376383, -0.0271301, -0.0168854, -0.00958072, -0.00455008, -0.00167007, -0.000429827");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("220.744, 232.303, 236.726, 240.712, 244.911, 256.758, 259.067, 264.055, 269.207, 278.806, 289.683, 295.274, 356.772, 400.108, 493.329, 534.713, 584.429, 650.923, 750.147");
+            values ("0.00162829, 0.00197814, -0.00173478, -0.0129583, -0.0335096, -0.107205, -0.119478, -0.14149, -0.153918, -0.161911, -0.162829, -0.162446, -0.149619, -0.128838, -0.0570713, -0.0336974, -0.0170633, -0.00668461, -0.00162829");
+          }
+        }
+      }
+    }
+  }
   cell (ICGx2_ASAP7_75t_R) {
     area : 0.27702;
     clock_gating_integrated_cell : latch_posedge_precontrol;

@@ -53,6 +53,39 @@ library (asap7sc7p5t_SEQ_RVT_ff_0p77v_125c_mercs) {
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
+    cell_leakage_power : 15273.9;
+    leakage_power () {
+      when : "(!CLK * !D * !QN)";
+      value : 17978.7;
+    }
+    leakage_power () {
+      when : "(!CLK * !D * QN)";
+      value : 12568.8;
+    }
+    leakage_power () {
+      when : "(!CLK * D * !QN)";
+      value : 17879;
+    }
+    leakage_power () {
+      when : "(!CLK * D * QN)";
+      value : 17054.1;
+    }
+    leakage_power () {
+      when : "(CLK * !D * !QN)";
+      value : 18699;
+    }
+    leakage_power () {
+      when : "(CLK * !D * QN)";
+      value : 10737.2;
+    }
+    leakage_power () {
+      when : "(CLK * D * !QN)";
+      value : 15349.7;
+    }
+    leakage_power () {
+      when : "(CLK * D * QN)";
+      value : 11924.3;
+    }
     ff (IQN,IQNN) {
       clocked_on : "CLK";
       next_state : "!D";
@@ -237,6 +270,317 @@ library (asap7sc7p5t_SEQ_RVT_ff_0p77v_125c_mercs) {
       }
     }
   }
+  cell (DHLx1_ASAP7_75t_R) {
+    area : 0.2187;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    latch (IQ,IQN) {
+      enable : "CLK";
+      data_in : "D";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.513932;
+      rise_capacitance : 0.513821;
+      fall_capacitance : 0.513932;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.361651, 0.371507, 0.383545, 0.397049, 0.411556, 0.427187, 0.443982");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.37159, 0.380208, 0.389705, 0.399411, 0.409006, 0.41865, 0.428289");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.408921, 0.456815, 0.538516, 0.62746, 0.679443, 0.670092, 0.653618");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.389912, 0.426147, 0.493031, 0.584881, 0.671173, 0.678615, 0.667941");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.575278;
+      rise_capacitance : 0.575278;
+      fall_capacitance : 0.508443;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.474993, 0.493426, 0.518359, 0.562051, 0.638869, 0.678137, 0.67333");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.476453, 0.493788, 0.509608, 0.518835, 0.523801, 0.526053, 0.526648");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.619532, 0.677115, 0.661178, 0.624237, 0.552959, 0.515458, 0.516538");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.521017, 0.517369, 0.507449, 0.503044, 0.502799, 0.503598, 0.504754");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 46.08;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "28.3021, 31.2371, 36.3856, 45.6514, 63.389, 98.5149, 168.644", \
+            "29.5465, 32.4798, 37.6351, 46.908, 64.6282, 99.7688, 169.89", \
+            "32.0326, 34.9666, 40.1077, 49.4005, 67.1187, 102.252, 172.385", \
+            "35.8636, 38.7987, 43.9418, 53.2519, 70.9648, 106.086, 176.228", \
+            "41.0695, 43.9934, 49.1563, 58.4917, 76.1907, 111.304, 181.409", \
+            "48.0809, 51.0138, 56.1688, 65.4412, 83.1432, 118.284, 188.402", \
+            "56.765, 59.6839, 64.8551, 74.1205, 91.8138, 126.936, 197.048" \
+          );
+        }
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "10.6337, 15.6116, 25.2426, 44.6874, 84.1935, 164.178, 324.957", \
+            "10.6327, 15.6125, 25.2427, 44.6852, 84.1901, 164.176, 324.958", \
+            "10.6318, 15.6113, 25.2435, 44.6828, 84.1905, 164.177, 324.958", \
+            "10.6249, 15.6029, 25.2375, 44.6813, 84.1899, 164.176, 324.957", \
+            "10.6103, 15.5887, 25.215, 44.6666, 84.1823, 164.17, 324.959", \
+            "10.5744, 15.5585, 25.2118, 44.667, 84.1784, 164.152, 324.991", \
+            "10.5146, 15.503, 25.1665, 44.6321, 84.1681, 164.13, 324.967" \
+          );
+        }
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "26.3851, 29.3213, 34.1616, 42.5474, 57.9968, 88.3056, 148.72", \
+            "27.6145, 30.5498, 35.3848, 43.7906, 59.2363, 89.5505, 149.943", \
+            "30.001, 32.933, 37.7734, 46.195, 61.6344, 91.9331, 152.339", \
+            "33.8766, 36.8073, 41.653, 50.1015, 65.5585, 95.835, 156.237", \
+            "39.2794, 42.2187, 47.0993, 55.5867, 71.0831, 101.374, 161.759", \
+            "46.7925, 49.788, 54.7172, 63.1849, 78.6964, 109.013, 169.441", \
+            "56.2335, 59.347, 64.4133, 73.0029, 88.589, 118.94, 179.373" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "10.2027, 14.2412, 22.0098, 37.3507, 68.6929, 132.384, 261.235", \
+            "10.2005, 14.2403, 22.0109, 37.3495, 68.6777, 132.371, 261.173", \
+            "10.2038, 14.2476, 22.0104, 37.3518, 68.6797, 132.358, 261.234", \
+            "10.2742, 14.3083, 22.0516, 37.3754, 68.6886, 132.389, 261.237", \
+            "10.5066, 14.5225, 22.2288, 37.5001, 68.7615, 132.402, 261.223", \
+            "11.036, 15.0074, 22.6158, 37.7739, 68.9251, 132.494, 261.268", \
+            "12.1528, 16.0614, 23.5117, 38.465, 69.3643, 132.718, 261.32" \
+          );
+        }
+        output_current_rise () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0842077, 6.30714, 7.09054, 13.5485, 15.9341, 18.3323, 20.7633, 22.406, 23.6273, 24.9564, 27.241, 28.5489, 29.8963, 30.8096, 31.9331, 33.3129, 34.9853, 37.1271, 38.9145, 40.9517, 43.8448, 48.4299");
+            values ("0.000524844, -0.00165901, -0.00083737, 0.00146465, -0.000726692, -0.00324839, -0.00203798, 0.00191599, 0.00751928, 0.0170136, 0.0387891, 0.0471614, 0.0516696, 0.0524844, 0.0509832, 0.0454359, 0.0343639, 0.0194652, 0.0109763, 0.00550135, 0.00208419, 0.000524844");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.13603, 6.56774, 14.9634, 19.0271, 20.7512, 22.3324, 23.9922, 28.3247, 29.7863, 32.436, 35.4788, 42.0038, 50.809, 72.149, 171.887, 332.694, 402.298, 481.567, 581.305, 728.179");
+            values ("0.0013574, -0.00468361, 0.00180239, -0.0087296, -0.00941441, -0.00356495, 0.0120853, 0.0727041, 0.087866, 0.106733, 0.119046, 0.131612, 0.13574, 0.132603, 0.106817, 0.0458604, 0.0261988, 0.0130866, 0.00528184, 0.0013574");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("238.539, 243.691, 246.179, 247.753, 249.039, 250.191, 252.682, 253.441, 254.652, 255.952, 257.099, 257.504, 258.838, 262.379, 264.177, 266.147, 269.061, 273.684");
+            values ("-0.000531376, -0.00221241, -0.00150402, 0.00164196, 0.0072335, 0.015384, 0.040023, 0.0454656, 0.0510164, 0.0531376, 0.0518526, 0.0507117, 0.0445277, 0.0198551, 0.0111467, 0.00570568, 0.00214032, 0.000531376");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("239.254, 244.518, 246.641, 248.031, 249.349, 251.434, 253.825, 256.01, 259.21, 265.178, 272.774, 276.011, 297.47, 397.179, 559.723, 632.724, 710.305, 810.014, 953.489");
+            values ("-0.0013579, -0.00895258, -0.00835928, -0.00199274, 0.0107449, 0.0413904, 0.0757341, 0.0964913, 0.11472, 0.128694, 0.135334, 0.13579, 0.132627, 0.106812, 0.0452586, 0.0250739, 0.0126845, 0.00511675, 0.0013579");
+          }
+        }
+        output_current_fall () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0575698, 0.236037, 6.25, 6.34626, 9.94281, 12.6433, 18.0977, 20.0173, 22.5815, 26.5491, 28.3881, 29.9735, 30.3223, 31.3052, 32.2628, 34.7212, 36.0941, 37.5715, 39.5914, 44.1646");
+            values ("0.000537135, 0.00106095, -0.00151229, -0.00231895, 0.00241597, 0.00385222, 0.0004336, -0.00531955, -0.0173359, -0.0425938, -0.0505456, -0.0537135, -0.0537121, -0.0513906, -0.0452307, -0.0218919, -0.0123896, -0.00628777, -0.00253063, -0.000537135");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.179206, 6.81015, 12.7285, 17.0298, 18.5384, 20.2511, 28.106, 32.2738, 36.0106, 43.1781, 45.3128, 57.8486, 63.9399, 132.066, 180.588, 288.834, 340.934, 401.937, 482.082, 593.996");
+            values ("0.00150043, -0.00469605, 0.00920878, 0.0097353, 0.00634422, -0.00455091, -0.0822033, -0.111154, -0.12734, -0.143366, -0.145877, -0.150043, -0.149855, -0.137995, -0.119394, -0.0535292, -0.0305292, -0.0150492, -0.00578395, -0.00150043");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("229.968, 239.026, 243.029, 246.189, 248.695, 254.224, 256.273, 257.402, 257.851, 258.902, 259.848, 261.951, 263.102, 264.58, 266.117, 268.427, 272.282");
+            values ("0.000472592, 0.000142049, -0.00245091, -0.00790784, -0.0152581, -0.0396058, -0.0457815, -0.0472592, -0.0471132, -0.0441156, -0.0381544, -0.0207551, -0.0131749, -0.00689727, -0.00350066, -0.00140426, -0.000472592");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("226.19, 236.199, 241.012, 244.514, 248.163, 259.264, 261.396, 268.743, 276.041, 291.144, 353.638, 402.032, 404.097, 528.316, 580.263, 640.54, 717.265, 821.837");
+            values ("0.00149418, 0.00398299, 0.00182401, -0.0066022, -0.0253519, -0.102322, -0.113528, -0.136501, -0.146345, -0.149418, -0.139521, -0.122324, -0.121344, -0.0473312, -0.0266827, -0.0131987, -0.00527513, -0.00149418");
+          }
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "17.4897, 20.4571, 25.6364, 34.9018, 52.6235, 87.7698, 157.907", \
+            "18.2555, 21.2218, 26.4062, 35.6858, 53.4074, 88.5541, 158.699", \
+            "19.666, 22.6211, 27.8116, 37.0896, 54.8203, 89.9682, 160.114", \
+            "22.1734, 25.1899, 30.4167, 39.7259, 57.4685, 92.6149, 162.751", \
+            "25.945, 29.0756, 34.4379, 43.8601, 61.696, 96.8173, 166.983", \
+            "31.2573, 34.6538, 40.2988, 49.9611, 67.9254, 103.205, 173.368", \
+            "38.0343, 41.9124, 48.1708, 58.4084, 76.9169, 112.618, 183.014" \
+          );
+        }
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "10.6538, 15.6074, 25.2331, 44.6756, 84.1871, 164.175, 324.958", \
+            "10.656, 15.6119, 25.2352, 44.6763, 84.186, 164.176, 324.958", \
+            "10.6994, 15.6456, 25.2591, 44.6877, 84.1899, 164.176, 324.957", \
+            "11.2101, 16.0972, 25.5985, 44.8967, 84.2666, 164.174, 325.002", \
+            "12.2275, 17.0818, 26.4599, 45.5458, 84.6847, 164.377, 325.009", \
+            "14.2555, 19.1323, 28.3529, 47.0204, 85.7125, 164.937, 325.285", \
+            "17.7447, 22.8324, 32.0181, 50.4064, 88.484, 166.891, 326.544" \
+          );
+        }
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "20.0467, 22.9705, 27.8506, 36.1946, 51.6362, 81.9394, 142.348", \
+            "20.7909, 23.7074, 28.5948, 36.941, 52.3867, 82.6857, 143.098", \
+            "22.2565, 25.1712, 30.0505, 38.4121, 53.8717, 84.1955, 144.607", \
+            "25.1383, 28.0969, 33.0229, 41.4017, 56.8649, 87.1747, 147.599", \
+            "29.6841, 32.797, 37.9741, 46.5383, 62.1007, 92.4272, 152.814", \
+            "36.9257, 40.3077, 45.7627, 54.6051, 70.3555, 100.848, 161.325", \
+            "47.5524, 51.375, 57.4562, 66.9306, 83.1935, 113.974, 174.65" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "10.1732, 14.2505, 21.9964, 37.3326, 68.6529, 132.351, 261.229", \
+            "10.1746, 14.2548, 21.9943, 37.333, 68.652, 132.349, 261.23", \
+            "10.1911, 14.276, 22.0147, 37.3374, 68.6452, 132.324, 261.228", \
+            "10.7164, 14.727, 22.3327, 37.5302, 68.7451, 132.384, 261.228", \
+            "11.8208, 15.861, 23.3855, 38.4149, 69.3098, 132.664, 261.294", \
+            "13.7055, 17.7679, 25.1953, 39.893, 70.3598, 133.304, 261.619", \
+            "16.9459, 21.1505, 28.5691, 42.9516, 72.7964, 135.003, 262.586" \
+          );
+        }
+        output_current_rise () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0537953, 0.20335, 5.0787, 5.76997, 6.66429, 10.7915, 12.4468, 13.6978, 16.5772, 17.7886, 19.0999, 19.9526, 21.1058, 22.4326, 26.4901, 28.3256, 30.6205, 33.2909, 37.6242");
+            values ("0.000523954, 0.00116965, -0.00161516, -0.00367455, -0.00527939, 0.000534628, 0.00655369, 0.0141771, 0.0400721, 0.0473702, 0.0516123, 0.0523954, 0.0509659, 0.0457841, 0.0185262, 0.0102603, 0.00470449, 0.00192998, 0.000523954");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.0872092, 4.98572, 6.71236, 9.05438, 11.1366, 12.8345, 17.6806, 19.175, 21.9588, 25.6086, 31.8603, 40.2328, 61.4432, 161.182, 321.99, 391.594, 470.867, 570.606, 717.412");
+            values ("0.00135782, -0.00151579, -0.0115608, -0.0126128, -0.00657185, 0.00806647, 0.0739434, 0.0889564, 0.108013, 0.121272, 0.132436, 0.135782, 0.132594, 0.106806, 0.0458487, 0.026191, 0.0130822, 0.00527998, 0.00135782");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("211.633, 217.459, 222.022, 225.512, 228.028, 234.547, 237.23, 239.32, 239.388, 241.005, 242.509, 246.995, 249.135, 251.586, 255.088, 261.323");
+            values ("0.000329142, 0.00131117, 0.00323982, 0.00633054, 0.0104715, 0.0268804, 0.0314565, 0.0329116, 0.0329142, 0.0316134, 0.0281576, 0.0120666, 0.00671232, 0.00328834, 0.00125165, 0.000329142");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("213.733, 220.138, 225.586, 230.903, 244.159, 246.39, 251.824, 259.52, 275.129, 309.32, 388.342, 547.422, 618.205, 695.426, 795.027, 944.722");
+            values ("0.00129169, 0.00704111, 0.0178956, 0.0352253, 0.0920828, 0.10004, 0.114888, 0.125025, 0.129169, 0.125431, 0.104947, 0.0446652, 0.0251886, 0.0127881, 0.00516471, 0.00129169");
+          }
+        }
+        output_current_fall () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0340073, 0.059173, 4.55594, 5.2164, 6.69617, 7.17902, 12.2574, 14.1079, 16.489, 20.2594, 20.5702, 22.3977, 23.6309, 24.7375, 25.7114, 28.7214, 30.0066, 31.4037, 33.7825, 37.9116");
+            values ("-0.000539857, -0.00086604, 0.000554077, 0.00315617, 0.00529837, 0.00464171, -0.00104683, -0.00673069, -0.0181964, -0.0429397, -0.044589, -0.0518765, -0.0539857, -0.0524744, -0.0469744, -0.0188461, -0.0108565, -0.00582682, -0.00211874, -0.000539857");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.115964, 4.08574, 7.02052, 11.7681, 13.2088, 15.9592, 21.3902, 24.6662, 28.1164, 33.6535, 39.4809, 51.2032, 57.0002, 125.691, 174.227, 282.327, 334.558, 394.842, 473.721, 587.527");
+            values ("-0.00150095, -0.00052251, 0.0111138, 0.00644088, 0.000074, -0.0232298, -0.0789941, -0.103732, -0.120789, -0.138376, -0.146788, -0.150095, -0.149933, -0.137996, -0.119388, -0.0536026, -0.0305299, -0.0151814, -0.00592354, -0.00150095");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("223.045, 228, 232.245, 236, 238.848, 245.823, 248.814, 249.856, 250.18, 251.382, 252.634, 255.346, 256.824, 258.572, 260.632, 263.274, 267.522");
+            values ("-0.000355809, -0.00172363, -0.00436449, -0.00847046, -0.0135305, -0.0300884, -0.0349444, -0.0355809, -0.0355454, -0.033892, -0.0292361, -0.0147938, -0.00888418, -0.00464075, -0.00216107, -0.000909155, -0.000355809");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("225.922, 232.667, 240, 260.276, 265.017, 272.527, 275.759, 295.714, 300.503, 355.579, 402.474, 516.802, 566.504, 631.478, 709.143, 819.033");
+            values ("-0.00146179, -0.0113898, -0.0341882, -0.115872, -0.128356, -0.139236, -0.141744, -0.146179, -0.146064, -0.137262, -0.119678, -0.0508053, -0.0296076, -0.0139059, -0.00549826, -0.00146179");
+          }
+        }
+      }
+    }
+  }
   cell (ICGx2_ASAP7_75t_R) {
     area : 0.27702;
     clock_gating_integrated_cell : latch_posedge_precontrol;
@@ -247,6 +591,55 @@ library (asap7sc7p5t_SEQ_RVT_ff_0p77v_125c_mercs) {
     pg_pin (VSS) {
       pg_type : primary_ground;
       voltage_name : "VSS";
+    }
+    cell_leakage_power : 25872.5;
+    leakage_power () {
+      when : "(!CLK * !ENA * !SE * !GCLK)";
+      value : 21911.5;
+    }
+    leakage_power () {
+      when : "(!CLK * !ENA * SE * !GCLK)";
+      value : 22721.5;
+    }
+    leakage_power () {
+      when : "(!CLK * ENA * !SE * !GCLK)";
+      value : 22852;
+    }
+    leakage_power () {
+      when : "(!CLK * ENA * SE * !GCLK)";
+      value : 20617.5;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * !SE * !GCLK)";
+      value : 25131.9;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * !SE * GCLK)";
+      value : 28901.6;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * SE * !GCLK)";
+      value : 29100.7;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * SE * GCLK)";
+      value : 28326.9;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * !SE * !GCLK)";
+      value : 29229.1;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * !SE * GCLK)";
+      value : 28455.8;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * SE * !GCLK)";
+      value : 26997.9;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * SE * GCLK)";
+      value : 26223.2;
     }
     latch (IQ,IQN) {
       enable : "!CLK";

@@ -53,6 +53,39 @@ library (asap7sc7p5t_SEQ_RVT_ss_0p63v_100c_mercs) {
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
+    cell_leakage_power : 2405.68;
+    leakage_power () {
+      when : "(!CLK * !D * !QN)";
+      value : 2825.32;
+    }
+    leakage_power () {
+      when : "(!CLK * !D * QN)";
+      value : 1920.66;
+    }
+    leakage_power () {
+      when : "(!CLK * D * !QN)";
+      value : 2879.6;
+    }
+    leakage_power () {
+      when : "(!CLK * D * QN)";
+      value : 2688.66;
+    }
+    leakage_power () {
+      when : "(CLK * !D * !QN)";
+      value : 2987.97;
+    }
+    leakage_power () {
+      when : "(CLK * !D * QN)";
+      value : 1647.15;
+    }
+    leakage_power () {
+      when : "(CLK * D * !QN)";
+      value : 2492.27;
+    }
+    leakage_power () {
+      when : "(CLK * D * QN)";
+      value : 1803.8;
+    }
     ff (IQN,IQNN) {
       clocked_on : "CLK";
       next_state : "!D";
@@ -237,6 +270,342 @@ library (asap7sc7p5t_SEQ_RVT_ss_0p63v_100c_mercs) {
       }
     }
   }
+  cell (DHLx1_ASAP7_75t_R) {
+    area : 0.2187;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    cell_leakage_power : 2006.06;
+    leakage_power () {
+      when : "(!CLK * !D * !Q)";
+      value : 2003.16;
+    }
+    leakage_power () {
+      when : "(!CLK * !D * Q)";
+      value : 2154.29;
+    }
+    leakage_power () {
+      when : "(!CLK * D * !Q)";
+      value : 2160.34;
+    }
+    leakage_power () {
+      when : "(!CLK * D * Q)";
+      value : 1658.16;
+    }
+    leakage_power () {
+      when : "(CLK * !D * !Q)";
+      value : 2095.5;
+    }
+    leakage_power () {
+      when : "(CLK * D * Q)";
+      value : 1964.87;
+    }
+    latch (IQ,IQN) {
+      enable : "CLK";
+      data_in : "D";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.439863;
+      rise_capacitance : 0.439863;
+      fall_capacitance : 0.439714;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.296188, 0.300599, 0.306066, 0.312422, 0.318957, 0.32539, 0.332246");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.299757, 0.304491, 0.309904, 0.315686, 0.321713, 0.328459, 0.336559");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.311865, 0.332296, 0.371337, 0.445624, 0.551717, 0.606184, 0.609222");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.305037, 0.321491, 0.352367, 0.410985, 0.509795, 0.582557, 0.604089");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.461909;
+      rise_capacitance : 0.461909;
+      fall_capacitance : 0.4003;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.36858, 0.379082, 0.386497, 0.395019, 0.408825, 0.433855, 0.48021");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.366013, 0.375494, 0.383871, 0.39414, 0.405265, 0.411599, 0.414877");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.420542, 0.483773, 0.550905, 0.552842, 0.547544, 0.530007, 0.489706");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.393789, 0.406612, 0.407069, 0.402969, 0.39847, 0.39746, 0.39819");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 46.08;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "55.7586, 61.7982, 72.548, 92.385, 131.081, 207.955, 361.359", \
+            "57.2573, 63.2975, 74.0872, 93.8979, 132.618, 209.509, 362.888", \
+            "60.4239, 66.4624, 77.2833, 97.0908, 135.787, 212.673, 366.096", \
+            "66.9001, 72.9221, 83.6808, 103.576, 142.224, 219.128, 372.598", \
+            "78.2464, 84.2935, 95.0128, 114.953, 153.604, 230.408, 383.925", \
+            "95.1754, 101.231, 112.001, 131.826, 170.472, 247.395, 400.94", \
+            "119.093, 125.161, 136.087, 155.896, 194.519, 271.447, 425.025" \
+          );
+        }
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "20.284, 30.5702, 50.8085, 91.8058, 174.892, 342.554, 678.898", \
+            "20.2842, 30.5706, 50.816, 91.8039, 174.891, 342.56, 678.897", \
+            "20.2836, 30.5697, 50.8114, 91.8037, 174.891, 342.558, 678.898", \
+            "20.282, 30.5709, 50.8125, 91.8058, 174.893, 342.555, 678.897", \
+            "20.2782, 30.5665, 50.8036, 91.805, 174.894, 342.554, 678.899", \
+            "20.2815, 30.5584, 50.8, 91.8147, 174.886, 342.553, 678.896", \
+            "20.2804, 30.5723, 50.8159, 91.7998, 174.883, 342.548, 678.89" \
+          );
+        }
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "52.3563, 58.2304, 67.7859, 84.2999, 115.027, 175.616, 296.439", \
+            "53.883, 59.7573, 69.313, 85.8401, 116.578, 177.133, 297.978", \
+            "57.0231, 62.8957, 72.4477, 89.0117, 119.709, 180.268, 301.138", \
+            "63.2922, 69.1635, 78.7259, 95.3362, 126.042, 186.57, 307.417", \
+            "74.3801, 80.247, 89.7708, 106.421, 137.209, 197.765, 318.568", \
+            "91.8693, 97.7709, 107.358, 123.924, 154.708, 215.31, 336.167", \
+            "117.445, 123.45, 133.127, 149.741, 180.569, 241.222, 362.063" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "19.0007, 26.7142, 41.2693, 70.0289, 128.692, 248.216, 489.486", \
+            "18.9993, 26.7142, 41.2692, 70.0269, 128.691, 248.22, 489.482", \
+            "19.0018, 26.7179, 41.2675, 70.0273, 128.693, 248.214, 489.482", \
+            "19.0166, 26.7254, 41.2743, 70.0383, 128.682, 248.216, 489.478", \
+            "19.0695, 26.7755, 41.3039, 70.0427, 128.671, 248.226, 489.487", \
+            "19.4242, 27.0854, 41.5468, 70.231, 128.784, 248.25, 489.496", \
+            "20.294, 27.824, 42.0854, 70.581, 128.975, 248.402, 489.543" \
+          );
+        }
+        output_current_rise () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0511603, 0.30074, 6.25, 6.39437, 8.36732, 21.7719, 23.8905, 32.2601, 38.9721, 41.6694, 43.3004, 44.9646, 49.5733, 51.8777, 54.4126, 54.6818, 57.4145, 59.9476, 60.5509, 63.4424, 69.9603, 73.1971, 76.9358, 82.5062, 90.0363");
+            values ("0.000220499, 0.000693517, -0.000882405, -0.00147489, -0.000368308, 0.000605206, 0.000468426, -0.00126061, -0.00113477, -0.000011, 0.00175509, 0.00471919, 0.0149381, 0.0186337, 0.0210915, 0.0212608, 0.0220499, 0.0213506, 0.0209817, 0.0181505, 0.0083834, 0.00485814, 0.00245323, 0.000861982, 0.000220499");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.0719763, 4.95428, 6.61651, 20.1271, 26.7633, 35.4343, 39.2072, 41.9587, 44.6803, 51.0436, 53.9606, 58.5926, 65.277, 78.996, 93.1516, 238.391, 418.968, 743.834, 886.267, 1042.7, 1229.13, 1491.78");
+            values ("0.000503078, -0.000732998, -0.00244925, 0.000288654, 0.000710147, -0.00394229, -0.00382989, -0.00116505, 0.00507649, 0.0258795, 0.0329216, 0.0398866, 0.0451276, 0.0493545, 0.0503078, 0.0461856, 0.0381212, 0.0157019, 0.00867379, 0.00426907, 0.00177395, 0.000503078");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("286.208, 292.134, 298.593, 301.541, 303.272, 305.017, 309.822, 311.715, 314.242, 314.431, 317.283, 318.129, 320.883, 323.654, 330.42, 333.722, 337.777, 342.711, 350.252");
+            values ("-0.000220477, -0.000943979, -0.0011091, -0.000232534, 0.00141019, 0.00437729, 0.0150656, 0.0181836, 0.0208455, 0.0209803, 0.0220477, 0.0220024, 0.0208964, 0.0181341, 0.00806702, 0.00459951, 0.00218108, 0.00086466, 0.000220477");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("286.81, 297.259, 299.388, 302.051, 304.729, 311.143, 314.185, 318.684, 325.526, 338.536, 352.099, 551.014, 679.448, 1004.31, 1146.75, 1303.18, 1489.61, 1752.35");
+            values ("-0.000502998, -0.0040927, -0.00382127, -0.00154692, 0.00420193, 0.0252804, 0.0327439, 0.0395896, 0.045072, 0.0491854, 0.0502998, 0.0442421, 0.0381247, 0.0157057, 0.00867608, 0.00427025, 0.00177445, 0.000502998");
+          }
+        }
+        output_current_fall () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0587971, 0.38594, 6.25, 6.38494, 9.45073, 19.6152, 34.1824, 37.1405, 40.0987, 47.3285, 50.2866, 54.0612, 56.9146, 58.6157, 60.6343, 61.3848, 65.8939, 68.0557, 70.6382, 74.2063, 80.6466");
+            values ("0.000225769, 0.000730775, -0.00108123, -0.00170619, -0.000258299, 0.00166264, 0.000189079, -0.00133087, -0.00442833, -0.0156596, -0.0191129, -0.0218358, -0.0225769, -0.0221673, -0.0201539, -0.0189114, -0.00893194, -0.00530669, -0.00263191, -0.000982188, -0.000225769");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.0617704, 3.72183, 6.65846, 11.2989, 21.9728, 33.4945, 37.5464, 40.8934, 50.0546, 54.9402, 64.3953, 76.7838, 90.8284, 109.842, 276.437, 367.401, 404.883, 576.292, 667.255, 763.701, 892.146, 1082.3");
+            values ("0.000609314, 0.000120376, -0.00251884, -0.00120816, 0.00406644, 0.00253935, -0.00100822, -0.00729191, -0.0299095, -0.0385375, -0.0499178, -0.0571238, -0.0602983, -0.0609314, -0.0565521, -0.0504778, -0.0464588, -0.0217989, -0.0121589, -0.00620598, -0.00245498, -0.000609314");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("266.091, 288.419, 294.074, 298.254, 301.838, 310.758, 314.54, 315.868, 319.266, 321.254, 321.775, 323.656, 328.769, 331.305, 334.188, 337.747, 343.304");
+            values ("0.000215943, 0.00034988, -0.000171102, -0.00184037, -0.00483435, -0.0162224, -0.019617, -0.0204582, -0.0215943, -0.0211123, -0.0207418, -0.0183499, -0.00770091, -0.00407725, -0.00184776, -0.000715813, -0.000215943");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("265.105, 278.202, 292.222, 297.745, 301.043, 314.87, 325.298, 327.828, 339.798, 355.073, 374.244, 539.047, 630.009, 667.49, 838.896, 929.859, 1026.3, 1154.75, 1344.97");
+            values ("0.000608578, 0.00188634, 0.0014798, -0.00148313, -0.00560847, -0.0333571, -0.0475379, -0.0500414, -0.0569843, -0.0602964, -0.0608578, -0.056545, -0.0504667, -0.0464453, -0.0217853, -0.0121505, -0.00620156, -0.00245322, -0.000608578");
+          }
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "32.8725, 38.9709, 49.7862, 69.6111, 108.264, 185.22, 338.876", \
+            "34.3236, 40.4211, 51.2387, 71.0694, 109.732, 186.691, 340.347", \
+            "36.8131, 42.903, 53.7514, 73.5828, 112.244, 189.228, 342.914", \
+            "41.4373, 47.5211, 58.3929, 78.2428, 116.928, 193.902, 347.599", \
+            "50.0182, 56.1875, 67.0818, 86.9743, 125.677, 202.671, 356.373", \
+            "63.6116, 70.0883, 81.2372, 101.319, 140.135, 217.159, 370.887", \
+            "83.529, 90.6446, 102.325, 122.641, 161.609, 238.735, 392.445" \
+          );
+        }
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "20.2517, 30.5073, 50.7498, 91.8004, 174.84, 342.547, 678.895", \
+            "20.2518, 30.5055, 50.7442, 91.799, 174.854, 342.547, 678.889", \
+            "20.2543, 30.51, 50.757, 91.8012, 174.855, 342.547, 678.895", \
+            "20.2942, 30.5436, 50.7713, 91.8065, 174.851, 342.547, 678.896", \
+            "21.0206, 31.1132, 51.1305, 91.9378, 174.91, 342.561, 678.9", \
+            "23.0378, 32.9088, 52.545, 92.8883, 175.418, 342.781, 678.948", \
+            "27.1365, 36.6564, 55.5323, 94.8887, 176.529, 343.298, 679.256" \
+          );
+        }
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "40.0194, 45.8674, 55.5214, 71.9334, 102.655, 163.227, 284.095", \
+            "41.2625, 47.0986, 56.7822, 73.1852, 103.902, 164.476, 285.344", \
+            "43.4164, 49.2662, 58.9314, 75.3387, 106.064, 166.647, 287.502", \
+            "47.5055, 53.3456, 62.9806, 79.4432, 110.198, 170.803, 291.692", \
+            "55.3855, 61.2654, 70.9429, 87.412, 118.207, 178.858, 299.73", \
+            "67.4062, 73.7316, 83.8978, 100.69, 131.606, 192.308, 313.157", \
+            "83.8207, 90.8424, 101.799, 119.173, 150.399, 211.312, 332.172" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "18.8887, 26.7121, 41.2433, 70.0183, 128.64, 248.268, 489.479", \
+            "18.8936, 26.7129, 41.2435, 70.0202, 128.64, 248.17, 489.472", \
+            "18.8953, 26.7178, 41.2412, 70.0215, 128.64, 248.168, 489.473", \
+            "18.9138, 26.7465, 41.2572, 70.0198, 128.635, 248.194, 489.476", \
+            "19.4975, 27.1911, 41.5485, 70.183, 128.724, 248.251, 489.497", \
+            "21.849, 29.5396, 43.6379, 71.7435, 129.625, 248.653, 489.634", \
+            "25.7402, 33.4761, 47.2395, 74.643, 131.616, 249.842, 490.222" \
+          );
+        }
+        output_current_rise () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0186622, 0.17014, 6.25, 6.31939, 7.80833, 17.7199, 19.6884, 21.0878, 26.8548, 28.6147, 31.1512, 33.0246, 34.6012, 37.1564, 39.9573, 47.3314, 50.8177, 54.1931, 58.9391, 67.1253");
+            values ("0.00022096, 0.000734444, -0.000799097, -0.00146494, -0.0020618, -0.000510283, 0.000972618, 0.00298579, 0.0154093, 0.0182512, 0.0209133, 0.0218783, 0.022096, 0.0213256, 0.0188865, 0.00807074, 0.00446031, 0.0023986, 0.000981867, 0.00022096");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.0478157, 0.26089, 4.20095, 5.6997, 8.64105, 15.1272, 18.2038, 20.7496, 22.6276, 28.0435, 31.0909, 35.5658, 40.8471, 53.9426, 57.7875, 73.3364, 292.1, 396.402, 721.305, 863.757, 1020.21, 1206.66, 1469.26");
+            values ("0.000503182, 0.00111051, 0.000499157, -0.000678884, -0.0041872, -0.0046896, -0.00272531, 0.00189333, 0.00726177, 0.0252042, 0.0327122, 0.0395999, 0.0440716, 0.0489789, 0.049655, 0.0503182, 0.0432558, 0.038126, 0.0157048, 0.00867485, 0.00426924, 0.00177386, 0.000503182");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("252.737, 257.434, 261.161, 264.646, 277.372, 281.505, 284.876, 287.71, 290.427, 297.601, 301.297, 305.093, 311.051, 319.848");
+            values ("0.000168521, 0.000867354, 0.00211035, 0.00408765, 0.0140216, 0.0162044, 0.0168521, 0.016242, 0.0143522, 0.00656067, 0.00366839, 0.0019168, 0.000682797, 0.000168521");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("217.707, 245.973, 255.426, 262.226, 269.106, 284.072, 291.596, 301.987, 310.579, 331.366, 518.857, 647.049, 971.432, 1113.62, 1269.82, 1456.01, 1721.61");
+            values ("-0.000498355, -0.000982524, 0.000184238, 0.00371192, 0.0109772, 0.0322491, 0.0396904, 0.0460397, 0.0486278, 0.0498355, 0.0442184, 0.0381129, 0.0157245, 0.00869715, 0.00428604, 0.00178325, 0.000498355");
+          }
+        }
+        output_current_fall () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0439371, 0.32378, 4.99137, 6.25, 6.34646, 6.99046, 7.64548, 10.4326, 21.9791, 24.9217, 27.8643, 35.0561, 36.2213, 39.6375, 43.2248, 44.5281, 46.2786, 47.9056, 48.9733, 53.524, 55.9065, 58.5211, 62.4371, 68.5139");
+            values ("-0.000227053, -0.000846852, 0.000100, 0.000547161, 0.00132533, 0.00257472, 0.00267357, 0.00135999, 0.000277874, -0.00118865, -0.00430724, -0.0158397, -0.0173715, -0.0207417, -0.0225491, -0.0227053, -0.0222422, -0.0207109, -0.0190183, -0.00887269, -0.00496944, -0.00249693, -0.00088981, -0.000227053");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.0501079, 3.63625, 6.11751, 7.19257, 18.6874, 22.2429, 25.3199, 27.3448, 38.4913, 43.1103, 51.4513, 62.0078, 73.7773, 90.9939, 255.993, 317.495, 392.499, 564.008, 655.011, 751.517, 880.022, 1069.96");
+            values ("-0.000609182, -0.00100767, -0.000199011, 0.003593, 0.00315835, 0.00213238, -0.000738943, -0.00416674, -0.0316302, -0.0394577, -0.0486775, -0.0563619, -0.0598251, -0.0609182, -0.0568922, -0.0535445, -0.0464637, -0.021791, -0.0121506, -0.00619888, -0.00245102, -0.000609182");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("251.625, 256.66, 261.385, 265.539, 277.505, 278.407, 283.711, 287.499, 289.723, 291.929, 297.654, 299.847, 302.681, 306.99, 314.068");
+            values ("-0.000175608, -0.000924447, -0.00244927, -0.00470639, -0.0136109, -0.0141689, -0.0167595, -0.0175608, -0.0170279, -0.0150842, -0.00622382, -0.00380954, -0.0019243, -0.000682055, -0.000175608");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("219.761, 251.693, 260.443, 264.849, 287.706, 302.883, 308.693, 322.784, 346.1, 488.322, 584.543, 637.95, 808.986, 899.801, 996.022, 1131.65, 1316.51");
+            values ("0.000602768, 0.000325202, -0.00301391, -0.00666462, -0.0356219, -0.0503035, -0.054121, -0.0586556, -0.0602768, -0.0573905, -0.0518681, -0.0464001, -0.0217912, -0.0121668, -0.00622031, -0.00233489, -0.000602768");
+          }
+        }
+      }
+    }
+  }
   cell (ICGx2_ASAP7_75t_R) {
     area : 0.27702;
     clock_gating_integrated_cell : latch_posedge_precontrol;
@@ -247,6 +616,55 @@ library (asap7sc7p5t_SEQ_RVT_ss_0p63v_100c_mercs) {
     pg_pin (VSS) {
       pg_type : primary_ground;
       voltage_name : "VSS";
+    }
+    cell_leakage_power : 4074.97;
+    leakage_power () {
+      when : "(!CLK * !ENA * !SE * !GCLK)";
+      value : 3453.86;
+    }
+    leakage_power () {
+      when : "(!CLK * !ENA * SE * !GCLK)";
+      value : 3517.94;
+    }
+    leakage_power () {
+      when : "(!CLK * ENA * !SE * !GCLK)";
+      value : 3531.98;
+    }
+    leakage_power () {
+      when : "(!CLK * ENA * SE * !GCLK)";
+      value : 3201.93;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * !SE * !GCLK)";
+      value : 3968.88;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * !SE * GCLK)";
+      value : 4485.53;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * SE * !GCLK)";
+      value : 4625.77;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * SE * GCLK)";
+      value : 4488.54;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * !SE * !GCLK)";
+      value : 4640.39;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * !SE * GCLK)";
+      value : 4503.06;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * SE * !GCLK)";
+      value : 4309.57;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * SE * GCLK)";
+      value : 4172.15;
     }
     latch (IQ,IQN) {
       enable : "!CLK";

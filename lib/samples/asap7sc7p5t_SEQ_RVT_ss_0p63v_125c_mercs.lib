@@ -53,6 +53,39 @@ library (asap7sc7p5t_SEQ_RVT_ss_0p63v_125c_mercs) {
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
+    cell_leakage_power : 5822.5;
+    leakage_power () {
+      when : "(!CLK * !D * !QN)";
+      value : 6835.84;
+    }
+    leakage_power () {
+      when : "(!CLK * !D * QN)";
+      value : 4547.76;
+    }
+    leakage_power () {
+      when : "(!CLK * D * !QN)";
+      value : 7044.02;
+    }
+    leakage_power () {
+      when : "(!CLK * D * QN)";
+      value : 6489.64;
+    }
+    leakage_power () {
+      when : "(CLK * !D * !QN)";
+      value : 7349;
+    }
+    leakage_power () {
+      when : "(CLK * !D * QN)";
+      value : 3914.32;
+    }
+    leakage_power () {
+      when : "(CLK * D * !QN)";
+      value : 6131.69;
+    }
+    leakage_power () {
+      when : "(CLK * D * QN)";
+      value : 4267.75;
+    }
     ff (IQN,IQNN) {
       clocked_on : "CLK";
       next_state : "!D";
@@ -237,6 +270,342 @@ library (asap7sc7p5t_SEQ_RVT_ss_0p63v_125c_mercs) {
       }
     }
   }
+  cell (DHLx1_ASAP7_75t_R) {
+    area : 0.2187;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    cell_leakage_power : 4853.85;
+    leakage_power () {
+      when : "(!CLK * !D * !Q)";
+      value : 4867.69;
+    }
+    leakage_power () {
+      when : "(!CLK * !D * Q)";
+      value : 5205.88;
+    }
+    leakage_power () {
+      when : "(!CLK * D * !Q)";
+      value : 5221.6;
+    }
+    leakage_power () {
+      when : "(!CLK * D * Q)";
+      value : 3987.47;
+    }
+    leakage_power () {
+      when : "(CLK * !D * !Q)";
+      value : 5085.66;
+    }
+    leakage_power () {
+      when : "(CLK * D * Q)";
+      value : 4754.81;
+    }
+    latch (IQ,IQN) {
+      enable : "CLK";
+      data_in : "D";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.441313;
+      rise_capacitance : 0.441313;
+      fall_capacitance : 0.441138;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.29702, 0.301645, 0.307472, 0.314381, 0.321729, 0.329126, 0.336791");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.301461, 0.306516, 0.312436, 0.318895, 0.325794, 0.33356, 0.342817");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.315205, 0.336212, 0.376096, 0.450739, 0.554112, 0.607182, 0.608446");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.306988, 0.323996, 0.355811, 0.415932, 0.512937, 0.584993, 0.60186");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.46739;
+      rise_capacitance : 0.46739;
+      fall_capacitance : 0.405291;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.370145, 0.381437, 0.389954, 0.400345, 0.417774, 0.449602, 0.507578");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.36911, 0.379961, 0.390375, 0.402697, 0.413405, 0.417998, 0.419743");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.426916, 0.492313, 0.558779, 0.558814, 0.549601, 0.525174, 0.470711");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.399766, 0.412651, 0.411335, 0.405174, 0.400626, 0.400265, 0.401233");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 46.08;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "55.7745, 61.9098, 72.846, 92.9679, 132.173, 210.11, 365.579", \
+            "57.2485, 63.3836, 74.3432, 94.4312, 133.65, 211.581, 367.06", \
+            "60.3396, 66.4828, 77.4626, 97.5507, 136.807, 214.72, 370.193", \
+            "66.6656, 72.8125, 83.7221, 103.894, 143.097, 221.046, 376.565", \
+            "77.6191, 83.7639, 94.6689, 114.883, 154.095, 231.966, 387.56", \
+            "93.8208, 99.9655, 110.908, 131.016, 170.238, 248.189, 403.804", \
+            "116.587, 122.769, 133.815, 153.907, 193.102, 271.054, 426.728" \
+          );
+        }
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "20.8844, 31.3789, 52.0474, 93.9676, 178.984, 350.513, 694.616", \
+            "20.8846, 31.3787, 52.0482, 93.9655, 178.977, 350.513, 694.616", \
+            "20.8834, 31.3787, 52.0559, 93.9654, 178.978, 350.508, 694.616", \
+            "20.8822, 31.3764, 52.0484, 93.9657, 178.97, 350.512, 694.616", \
+            "20.8837, 31.3715, 52.0449, 93.9596, 178.968, 350.515, 694.615", \
+            "20.877, 31.3598, 52.0285, 93.9287, 178.969, 350.514, 694.615", \
+            "20.8748, 31.3693, 52.0397, 93.9867, 178.968, 350.495, 694.607" \
+          );
+        }
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "52.4694, 58.4433, 68.1479, 84.8726, 115.92, 177.051, 298.946", \
+            "53.9485, 59.9263, 69.642, 86.3934, 117.449, 178.536, 300.428", \
+            "57.0057, 62.9778, 72.6848, 89.4926, 120.517, 181.587, 303.551", \
+            "63.1184, 69.0947, 78.8292, 95.6355, 126.645, 187.721, 309.626", \
+            "73.8577, 79.8168, 89.506, 106.371, 137.451, 198.553, 320.389", \
+            "90.5171, 96.524, 106.287, 123.082, 154.188, 215.34, 337.267", \
+            "114.802, 120.916, 130.777, 147.623, 178.771, 239.978, 361.89" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "19.5795, 27.4076, 42.1822, 71.3541, 130.871, 252.252, 497.194", \
+            "19.576, 27.4096, 42.1809, 71.3536, 130.872, 252.253, 497.195", \
+            "19.5791, 27.408, 42.1817, 71.3469, 130.873, 252.322, 497.195", \
+            "19.5899, 27.4201, 42.187, 71.3553, 130.897, 252.213, 497.197", \
+            "19.6555, 27.48, 42.2228, 71.3787, 130.885, 252.223, 497.196", \
+            "20.0647, 27.8408, 42.5037, 71.59, 130.981, 252.25, 497.209", \
+            "21.066, 28.6983, 43.1404, 72.0034, 131.196, 252.339, 497.254" \
+          );
+        }
+        output_current_rise () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0548711, 0.34703, 6.28217, 6.4409, 8.00613, 13.2299, 23.3048, 33.2835, 38.1513, 41.2502, 42.8642, 44.4782, 49.7234, 50.9342, 53.1574, 55.7762, 57.3902, 60.0023, 60.9604, 63.601, 70.3022, 73.894, 77.8446, 81.6002, 91.1039");
+            values ("0.000215465, 0.000679775, -0.00107073, -0.00152713, -0.000496346, 0.000031, 0.000528004, -0.00129741, -0.00106209, 0.000164864, 0.00172321, 0.00422083, 0.0149966, 0.0169604, 0.019623, 0.0212691, 0.0215465, 0.0208483, 0.020252, 0.017626, 0.00808387, 0.00450128, 0.00224323, 0.00113713, 0.000215465");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.076735, 2.91214, 6.72848, 24.9614, 29.0103, 35.3693, 38.9747, 41.8239, 44.673, 51.5603, 52.8524, 57.2362, 63.8245, 78.3404, 92.3282, 292.398, 419.102, 742.565, 879.268, 1039.32, 1236.73, 1529.41");
+            values ("0.00049698, 0.000204729, -0.00235774, 0.000882971, -0.000425137, -0.00377433, -0.00349075, -0.000616755, 0.00576587, 0.026803, 0.0299221, 0.0375221, 0.0436383, 0.0485548, 0.049698, 0.0436126, 0.0376435, 0.016086, 0.00936281, 0.00468368, 0.00191903, 0.00049698");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("283.082, 289.806, 295.488, 298.523, 300.305, 301.914, 307.502, 310.041, 312.287, 314.873, 315.161, 317.958, 318.234, 321.187, 327.644, 331.242, 335.206, 340.687, 348.798");
+            values ("-0.000215519, -0.000930579, -0.000972833, -0.000075, 0.00141399, 0.00373031, 0.0152154, 0.0188542, 0.020745, 0.0215448, 0.0215519, 0.0206821, 0.0205191, 0.0177318, 0.0085243, 0.00477285, 0.00238118, 0.000886403, 0.000215519");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("283.949, 291.984, 296.569, 299.376, 302.183, 309.331, 313.155, 318.429, 322.119, 336.858, 350.957, 550.258, 676.958, 1000.41, 1137.11, 1297.16, 1494.56, 1787.39");
+            values ("-0.000497105, -0.00344885, -0.00347116, -0.000939778, 0.00500761, 0.0269246, 0.0348752, 0.0411542, 0.0439528, 0.0486719, 0.0497105, 0.043619, 0.0376528, 0.0160968, 0.00937006, 0.00468765, 0.00192077, 0.000497105");
+          }
+        }
+        output_current_fall () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0400879, 0.20724, 6.25, 6.34965, 9.00587, 19.1669, 33.1751, 36.7101, 39.7575, 48.412, 51.9502, 55.6648, 57.1885, 59.5076, 60.8722, 61.5995, 66.3306, 68.8025, 71.478, 75.5571, 81.5657");
+            values ("0.000220715, 0.000759528, -0.00107838, -0.0016385, -0.000384451, 0.00159493, 0.000207986, -0.00144919, -0.00435961, -0.0165419, -0.0199452, -0.0218675, -0.0220715, -0.0211766, -0.0196348, -0.0184741, -0.00856556, -0.00477581, -0.00235665, -0.00080348, -0.000220715");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.0664623, 2.38578, 6.78555, 13.5729, 21.0634, 32.8081, 37.3306, 38.9759, 50.6307, 57.0968, 66.2991, 77.7967, 88.8837, 107.111, 270.359, 304.437, 392.593, 598.983, 689.217, 789.373, 917.685, 1102.55");
+            values ("0.000604087, 0.000448405, -0.00238798, -0.000486626, 0.0037748, 0.00253643, -0.00140315, -0.00405561, -0.0302146, -0.0404257, -0.0504197, -0.0566186, -0.059392, -0.0604087, -0.056324, -0.0546575, -0.0475413, -0.0194333, -0.0109472, -0.00553536, -0.00224801, -0.000604087");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("263.199, 286.24, 291.986, 296.124, 299.616, 308.46, 312.664, 316.236, 316.606, 318.642, 319.253, 321.185, 325.678, 328.139, 330.903, 334.535, 341.592");
+            values ("0.000210006, 0.000238199, -0.000666696, -0.00266438, -0.00563354, -0.016094, -0.0195065, -0.0209651, -0.0210006, -0.0205789, -0.0201684, -0.0178281, -0.00883244, -0.00501887, -0.00244818, -0.000947192, -0.000210006");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("261.91, 285.281, 292.855, 298.2, 307.648, 315.606, 325.253, 338.005, 350.488, 368.649, 530.343, 564.391, 652.487, 858.726, 948.87, 1048.97, 1177.16, 1362.54");
+            values ("0.000603395, 0.00180722, -0.00047916, -0.00622053, -0.0241413, -0.0374464, -0.0489016, -0.0563692, -0.059429, -0.0603395, -0.0563145, -0.0546482, -0.0475327, -0.0194425, -0.0109595, -0.00554422, -0.00225361, -0.000603395");
+          }
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "33.0306, 39.2275, 50.2074, 70.3313, 109.534, 187.554, 343.309", \
+            "34.4322, 40.6328, 51.6193, 71.7398, 110.936, 188.979, 344.739", \
+            "36.8275, 43.0201, 54.0386, 74.1583, 113.38, 191.418, 347.195", \
+            "41.2323, 47.4211, 58.4615, 78.5986, 117.815, 195.872, 351.661", \
+            "49.3788, 55.6504, 66.721, 86.9097, 126.156, 204.206, 359.993", \
+            "62.1427, 68.7406, 80.0733, 100.465, 139.812, 217.889, 373.709", \
+            "80.8105, 88.0846, 100.011, 120.675, 160.211, 238.388, 394.189" \
+          );
+        }
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "20.8458, 31.3062, 51.9783, 93.9343, 178.952, 350.51, 694.615", \
+            "20.8443, 31.3069, 51.9849, 93.9357, 178.955, 350.51, 694.615", \
+            "20.848, 31.3119, 51.9876, 93.9446, 178.935, 350.51, 694.615", \
+            "20.8967, 31.3486, 52.0019, 93.9577, 178.932, 350.511, 694.614", \
+            "21.7284, 31.993, 52.4183, 94.1301, 179.002, 350.53, 694.62", \
+            "23.9024, 33.965, 53.979, 95.1765, 179.549, 350.745, 694.67", \
+            "28.274, 38.0518, 57.292, 97.4755, 180.885, 351.369, 695.021" \
+          );
+        }
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "40.3325, 46.2854, 56.1038, 72.7257, 103.758, 164.869, 286.789", \
+            "41.4906, 47.4403, 57.2764, 73.8944, 104.924, 166.023, 287.946", \
+            "43.4823, 49.4277, 59.2652, 75.8865, 106.913, 168.03, 289.949", \
+            "47.2412, 53.185, 62.9912, 79.6647, 110.73, 171.864, 293.814", \
+            "54.4975, 60.4949, 70.3552, 87.0407, 118.155, 179.338, 301.265", \
+            "65.4081, 71.863, 82.235, 99.2724, 130.528, 191.762, 313.669", \
+            "80.2167, 87.3657, 98.5472, 116.207, 147.821, 209.301, 331.248" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "19.4708, 27.4142, 42.1565, 71.3455, 130.832, 252.191, 497.181", \
+            "19.4785, 27.4145, 42.1566, 71.3586, 130.828, 252.191, 497.181", \
+            "19.4872, 27.4215, 42.1665, 71.3439, 130.832, 252.19, 497.181", \
+            "19.5116, 27.4519, 42.1746, 71.3431, 130.828, 252.188, 497.184", \
+            "20.2142, 28.0051, 42.5358, 71.5678, 130.927, 252.165, 497.198", \
+            "22.7144, 30.5177, 44.8081, 73.2605, 131.936, 252.695, 497.368", \
+            "26.7043, 34.5758, 48.5829, 76.3513, 134.107, 254.012, 498.021" \
+          );
+        }
+        output_current_rise () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0431559, 0.31734, 6.25, 6.33298, 8.11164, 16.042, 18.5504, 20.2731, 22.0417, 26.7637, 28.988, 31.5759, 34.1683, 34.7127, 35.0802, 37.9451, 40.4394, 47.6425, 50.875, 54.4751, 59.8347, 68.323");
+            values ("0.000215976, 0.000801397, -0.000796421, -0.00142768, -0.00202191, -0.000745476, 0.000348809, 0.00208528, 0.005004, 0.0147905, 0.0181871, 0.0206364, 0.0215782, 0.0215976, 0.0215827, 0.0204628, 0.0181258, 0.00800057, 0.00473414, 0.0025176, 0.000955976, 0.000215976");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.0576066, 0.07146, 1.7753, 5.50803, 9.06121, 14.8335, 18.038, 20.7368, 29.0904, 32.9575, 38.298, 43.2014, 55.4554, 69.1466, 270.001, 396.712, 720.202, 856.913, 1016.98, 1214.4, 1507.08");
+            values ("0.000497121, 0.000616671, 0.00118137, -0.000535755, -0.00432207, -0.00456304, -0.00244187, 0.00234785, 0.0272427, 0.0351591, 0.0414089, 0.044552, 0.0485783, 0.0497121, 0.0436177, 0.0376502, 0.0160915, 0.00936615, 0.00468521, 0.00191954, 0.000497121");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("247.737, 253.962, 258.83, 263.245, 274.112, 278.514, 281.948, 282.916, 285.646, 287.319, 296.124, 299.558, 303.96, 309.754, 318.679");
+            values ("0.000162715, 0.000957671, 0.00255334, 0.00518285, 0.0132724, 0.015551, 0.0162715, 0.0162422, 0.0154347, 0.0143384, 0.00568617, 0.00336068, 0.00163328, 0.00062756, 0.000162715");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("216.361, 240.279, 250.052, 257.846, 264.837, 283.253, 289.122, 300.128, 309.081, 328.461, 464.974, 644.743, 967.539, 1127.31, 1287.08, 1476.85, 1757.39");
+            values ("-0.000491492, -0.000825798, 0.000080, 0.00330645, 0.00956956, 0.0334976, 0.0388199, 0.0453652, 0.0479441, 0.0491492, 0.0455532, 0.0376331, 0.0161168, 0.0085129, 0.00424068, 0.00179483, 0.000491492");
+          }
+        }
+        output_current_fall () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.042563, 0.31889, 4.99542, 6.25, 6.35575, 7.02469, 7.36047, 10.6166, 19.2521, 22.9639, 25.9963, 28.4465, 35.9307, 38.9631, 42.1458, 45.028, 46.4701, 48.0605, 49.6717, 54.488, 56.3184, 58.9727, 62.748, 69.6412");
+            values ("-0.000221809, -0.000843832, 0.000083, 0.000588998, 0.00139107, 0.00257607, 0.00270777, 0.00133888, 0.000554382, -0.000328522, -0.00240159, -0.00514536, -0.0162279, -0.0194331, -0.0215239, -0.0221809, -0.0218182, -0.0205117, -0.0180622, -0.00791778, -0.00513369, -0.00262517, -0.0010029, -0.000221809");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.0521058, 0.07907, 6.05515, 7.02159, 8.07986, 20.7235, 24.7676, 28.935, 38.4429, 41.5173, 48.6334, 60.256, 71.6202, 88.1222, 99.5949, 266.145, 292.215, 380.355, 596.774, 672.914, 777.054, 913.333, 1090.37");
+            values ("-0.000604212, -0.000857149, -0.000171959, 0.00329685, 0.00399625, 0.00251909, -0.000512416, -0.00782357, -0.0302384, -0.0357596, -0.0447159, -0.0542881, -0.0586644, -0.0603176, -0.0604212, -0.0559857, -0.0546613, -0.0475502, -0.0182987, -0.0112509, -0.00554157, -0.00212723, -0.000604212");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("246.015, 252.846, 258.677, 263.249, 274.086, 279.874, 280.377, 283.978, 286.29, 288.58, 294.531, 296.809, 299.751, 304.227, 311.571");
+            values ("-0.000170994, -0.00113767, -0.0031059, -0.00567762, -0.0133616, -0.0162215, -0.016399, -0.0170994, -0.0165257, -0.0145533, -0.00594168, -0.0036364, -0.00184049, -0.000655448, -0.000170994");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("216.877, 244, 248.933, 257.637, 266.357, 284.124, 300.483, 311.651, 319.446, 345.948, 486.288, 584.247, 622.234, 828.165, 918.124, 1026.08, 1154.04, 1333.47");
+            values ("0.000596801, 0.000553113, -0.000225694, -0.00426203, -0.0129033, -0.0346549, -0.0499311, -0.0557812, -0.0578229, -0.0596801, -0.0568523, -0.051153, -0.0474853, -0.0194365, -0.0109696, -0.00525329, -0.0021374, -0.000596801");
+          }
+        }
+      }
+    }
+  }
   cell (ICGx2_ASAP7_75t_R) {
     area : 0.27702;
     clock_gating_integrated_cell : latch_posedge_precontrol;
@@ -247,6 +616,55 @@ library (asap7sc7p5t_SEQ_RVT_ss_0p63v_125c_mercs) {
     pg_pin (VSS) {
       pg_type : primary_ground;
       voltage_name : "VSS";
+    }
+    cell_leakage_power : 9912.18;
+    leakage_power () {
+      when : "(!CLK * !ENA * !SE * !GCLK)";
+      value : 8337.15;
+    }
+    leakage_power () {
+      when : "(!CLK * !ENA * SE * !GCLK)";
+      value : 8467.16;
+    }
+    leakage_power () {
+      when : "(!CLK * ENA * !SE * !GCLK)";
+      value : 8501.4;
+    }
+    leakage_power () {
+      when : "(!CLK * ENA * SE * !GCLK)";
+      value : 7688.71;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * !SE * !GCLK)";
+      value : 9637.06;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * !SE * GCLK)";
+      value : 10830.9;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * SE * !GCLK)";
+      value : 11351.2;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * SE * GCLK)";
+      value : 10972.3;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * !SE * !GCLK)";
+      value : 11385.7;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * !SE * GCLK)";
+      value : 11006.4;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * SE * !GCLK)";
+      value : 10574.1;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * SE * GCLK)";
+      value : 10194;
     }
     latch (IQ,IQN) {
       enable : "!CLK";

@@ -53,6 +53,39 @@ library (asap7sc7p5t_SEQ_RVT_tt_0p70v_25c_mercs) {
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
+    cell_leakage_power : 178.181;
+    leakage_power () {
+      when : "(!CLK * !D * !QN)";
+      value : 208.9;
+    }
+    leakage_power () {
+      when : "(!CLK * !D * QN)";
+      value : 184.808;
+    }
+    leakage_power () {
+      when : "(!CLK * D * !QN)";
+      value : 195.634;
+    }
+    leakage_power () {
+      when : "(!CLK * D * QN)";
+      value : 207.835;
+    }
+    leakage_power () {
+      when : "(CLK * !D * !QN)";
+      value : 172.083;
+    }
+    leakage_power () {
+      when : "(CLK * !D * QN)";
+      value : 147.681;
+    }
+    leakage_power () {
+      when : "(CLK * D * !QN)";
+      value : 146.521;
+    }
+    leakage_power () {
+      when : "(CLK * D * QN)";
+      value : 161.984;
+    }
     ff (IQN,IQNN) {
       clocked_on : "CLK";
       next_state : "!D";
@@ -237,6 +270,317 @@ library (asap7sc7p5t_SEQ_RVT_tt_0p70v_25c_mercs) {
       }
     }
   }
+  cell (DHLx1_ASAP7_75t_R) {
+    area : 0.2187;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    latch (IQ,IQN) {
+      enable : "CLK";
+      data_in : "D";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.46771;
+      rise_capacitance : 0.46771;
+      fall_capacitance : 0.467371;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.320732, 0.326355, 0.332888, 0.339742, 0.346435, 0.353659, 0.362179");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.325914, 0.331242, 0.336725, 0.341904, 0.346777, 0.352062, 0.358062");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.344941, 0.377699, 0.441493, 0.548311, 0.619093, 0.643018, 0.634351");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.336014, 0.360295, 0.406694, 0.493303, 0.580542, 0.642899, 0.63754");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.492739;
+      rise_capacitance : 0.492739;
+      fall_capacitance : 0.430433;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.407582, 0.416567, 0.42421, 0.435038, 0.453822, 0.488252, 0.550719");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.404438, 0.41135, 0.416601, 0.423374, 0.431165, 0.436485, 0.440154");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.491, 0.571431, 0.585593, 0.579336, 0.567627, 0.539983, 0.48356");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("0.429325, 0.436315, 0.437092, 0.435325, 0.433028, 0.432557, 0.433198");
+        }
+      }
+      max_transition : 320;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 46.08;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "36.9231, 40.6759, 47.3265, 59.4783, 82.9987, 129.802, 223.279", \
+            "38.3766, 42.1271, 48.7824, 60.9411, 84.4457, 131.255, 224.728", \
+            "41.3939, 45.1497, 51.7878, 63.9599, 87.4794, 134.273, 227.735", \
+            "47.0158, 50.7696, 57.4077, 69.6068, 93.1082, 139.881, 233.359", \
+            "55.3686, 59.1354, 65.7824, 77.9976, 101.502, 148.304, 241.71", \
+            "67.2417, 71.0066, 77.7002, 89.8329, 113.353, 160.146, 253.625", \
+            "83.1034, 86.8702, 93.566, 105.717, 129.238, 176.011, 269.484" \
+          );
+        }
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "12.5836, 18.9087, 31.2437, 56.1234, 106.582, 208.485, 413.108", \
+            "12.5835, 18.9086, 31.2434, 56.1265, 106.576, 208.485, 413.109", \
+            "12.5828, 18.9079, 31.2401, 56.1215, 106.576, 208.473, 413.107", \
+            "12.5822, 18.9059, 31.2384, 56.1242, 106.576, 208.463, 413.105", \
+            "12.5695, 18.8927, 31.2315, 56.123, 106.576, 208.485, 413.108", \
+            "12.5795, 18.9044, 31.2368, 56.1381, 106.576, 208.485, 413.097", \
+            "12.5685, 18.8951, 31.2299, 56.1305, 106.582, 208.456, 413.084" \
+          );
+        }
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "34.4832, 38.1844, 44.2828, 54.9447, 74.8738, 114.251, 192.826", \
+            "35.9431, 39.6455, 45.7435, 56.4011, 76.3452, 115.7, 194.288", \
+            "38.9136, 42.6044, 48.6994, 59.3849, 79.3164, 118.67, 197.27", \
+            "44.4236, 48.1221, 54.2098, 64.921, 84.8556, 124.225, 202.802", \
+            "53.0886, 56.7926, 62.8868, 73.6133, 93.6032, 132.966, 211.493", \
+            "65.8195, 69.5539, 75.6823, 86.3859, 106.37, 145.772, 224.381", \
+            "83.5825, 87.4017, 93.6235, 104.379, 124.404, 163.796, 242.412" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "11.8572, 16.8692, 26.4459, 45.4159, 84.1031, 162.784, 321.54", \
+            "11.8578, 16.8693, 26.4458, 45.419, 84.0848, 162.789, 321.54", \
+            "11.8609, 16.8732, 26.4461, 45.4054, 84.0713, 162.797, 321.541", \
+            "11.8761, 16.8812, 26.453, 45.417, 84.0746, 162.721, 321.415", \
+            "12.0051, 17.0002, 26.5366, 45.4596, 84.1067, 162.757, 321.411", \
+            "12.2886, 17.2381, 26.7203, 45.59, 84.1676, 162.766, 321.473", \
+            "13.0039, 17.8588, 27.1957, 45.9278, 84.3409, 162.835, 321.462" \
+          );
+        }
+        output_current_rise () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0631571, 0.1731, 6.29461, 6.3541, 7.72749, 9.34605, 17.3176, 22.993, 27.142, 28.494, 29.6253, 30.7771, 34.0348, 34.2749, 35.6864, 37.3622, 39.1422, 40.1157, 41.3626, 43.2111, 47.0433, 48.8769, 51.2572, 54.8091, 59.5693");
+            values ("0.000392448, 0.000788853, -0.00138204, -0.00173403, -0.000378977, 0.000083, 0.000773322, -0.00237436, -0.00220273, -0.0014591, 0.000632368, 0.00519678, 0.026043, 0.0273396, 0.0335036, 0.0378028, 0.0392448, 0.038775, 0.0368646, 0.0313309, 0.0145585, 0.00875651, 0.00431973, 0.00148806, 0.000392448");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.218666, 5.39903, 6.48341, 18.3531, 25.3631, 27.2214, 28.9462, 30.4341, 35.3259, 36.4491, 39.1585, 43.5187, 52.935, 61.6565, 145.384, 258.243, 478.531, 575.39, 704.248, 912.245");
+            values ("0.000919792, -0.00183847, -0.00364027, 0.00177477, -0.00774309, -0.00801366, -0.00505783, 0.00283649, 0.0483029, 0.056216, 0.0693949, 0.0807565, 0.0899431, 0.0919792, 0.0847117, 0.0696353, 0.0250309, 0.0125759, 0.00470777, 0.000919792");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("260.996, 265.027, 270.379, 272.202, 273.27, 274.231, 276.91, 278.058, 279.593, 280.174, 281.937, 283.329, 285.077, 286, 290.349, 292.532, 294.971, 297.885, 302.632");
+            values ("-0.000392987, -0.00155094, -0.00205898, -0.000631685, 0.00233778, 0.00721874, 0.0251967, 0.0310304, 0.0362263, 0.037494, 0.0392987, 0.0386183, 0.0352232, 0.0322693, 0.0136406, 0.00735649, 0.00354365, 0.00148303, 0.000392987");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("261.664, 267.77, 271.085, 272.534, 274.066, 275.777, 278.335, 280.354, 283.367, 287.607, 296.911, 306.097, 437.092, 499.557, 725.221, 824.345, 951.177, 1155.31");
+            values ("-0.000919995, -0.00715037, -0.0074155, -0.00346899, 0.00667384, 0.0236321, 0.0479423, 0.0611679, 0.0730814, 0.0821375, 0.0903299, 0.0919995, 0.0790357, 0.0699274, 0.0244354, 0.012041, 0.00456964, 0.000919995");
+          }
+        }
+        output_current_fall () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.059978, 0.23617, 6.25, 6.37248, 7.23555, 14.1324, 20.6536, 24.3382, 26.1805, 28.0229, 32.2896, 34.3679, 36.6736, 38.5608, 39.7583, 40.9189, 42.4424, 44.0878, 45.5552, 47.2009, 49.6659, 53.9044");
+            values ("0.000403137, 0.000901128, -0.00133505, -0.00209746, -0.000984392, 0.0027891, 0.00111638, 0.000755084, -0.00196449, -0.00765657, -0.0273001, -0.03433, -0.0390583, -0.0403137, -0.0390414, -0.0350696, -0.0261799, -0.0158171, -0.0091446, -0.00460052, -0.00163831, -0.000403137");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.114257, 3.58247, 6.30139, 11.5497, 15.7, 23.2931, 25.4026, 27.7857, 33.2663, 35.9938, 37.0372, 43.1652, 46.5563, 55.4657, 69.4407, 173.503, 229.529, 259.383, 370.516, 430.596, 501.23, 590.156, 715.627");
+            values ("0.00104445, -0.000045, -0.00327856, -0.000171473, 0.00689581, 0.00593816, 0.00258988, -0.00811623, -0.0474432, -0.062726, -0.0672856, -0.0868501, -0.0928396, -0.101723, -0.104445, -0.097258, -0.0880489, -0.0800742, -0.0390864, -0.0220961, -0.0106133, -0.00408198, -0.00104445");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("248.254, 266.061, 269.493, 272.053, 274.213, 279.291, 281.742, 283.914, 284.811, 285.732, 286.179, 287.441, 290.488, 292.047, 293.7, 296.011, 300.554");
+            values ("0.000377778, 0.000534476, -0.000933568, -0.00458821, -0.0102022, -0.0279785, -0.0341527, -0.0373344, -0.0377778, -0.0373005, -0.0365675, -0.0322696, -0.014778, -0.00823988, -0.00414283, -0.00161108, -0.000377778");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("246.757, 266.385, 270.267, 273.2, 282.313, 288.648, 289.341, 294.97, 303.45, 318.241, 421.674, 478.217, 505.198, 623.846, 684.648, 750.678, 836.21, 962.103");
+            values ("0.00104286, 0.00300546, -0.00103617, -0.010364, -0.0595589, -0.0823332, -0.0843099, -0.0941487, -0.101883, -0.104286, -0.0970555, -0.0875589, -0.0802707, -0.0367873, -0.0204705, -0.010284, -0.00409933, -0.00104286");
+          }
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "21.987, 25.775, 32.4587, 44.5902, 68.1247, 114.934, 208.412", \
+            "23.1727, 26.9625, 33.6559, 45.7909, 69.3204, 116.137, 209.626", \
+            "25.3051, 29.0887, 35.7941, 47.9347, 71.4827, 118.3, 211.795", \
+            "29.3662, 33.1533, 39.8705, 52.037, 75.5818, 122.407, 215.915", \
+            "36.0339, 39.9515, 46.7829, 59.0548, 82.6497, 129.472, 222.999", \
+            "45.8771, 50.0261, 57.0443, 69.4144, 93.1383, 140.047, 233.56", \
+            "59.2459, 63.9323, 71.3894, 83.9816, 107.706, 154.666, 248.251" \
+          );
+        }
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "12.5876, 18.8851, 31.2052, 56.1048, 106.558, 208.477, 413.106", \
+            "12.589, 18.8862, 31.206, 56.106, 106.558, 208.477, 413.107", \
+            "12.5972, 18.8964, 31.2113, 56.1103, 106.564, 208.477, 413.106", \
+            "12.8029, 19.0468, 31.2999, 56.148, 106.576, 208.5, 413.108", \
+            "13.6044, 19.7867, 31.8967, 56.5608, 106.785, 208.559, 413.124", \
+            "15.2088, 21.2146, 33.0399, 57.3593, 107.25, 208.827, 413.263", \
+            "18.4105, 24.2268, 35.4469, 58.9244, 108.145, 209.219, 413.477" \
+          );
+        }
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "25.7538, 29.4341, 35.5759, 46.177, 66.1094, 105.492, 184.091", \
+            "26.9325, 30.6088, 36.759, 47.3631, 67.2892, 106.672, 185.275", \
+            "29.1367, 32.8124, 38.9444, 49.5659, 69.5189, 108.882, 187.5", \
+            "33.4617, 37.1377, 43.2607, 53.9093, 73.8681, 113.26, 191.884", \
+            "40.8702, 44.7036, 50.9993, 61.7265, 81.7288, 121.133, 199.772", \
+            "51.8744, 56.0179, 62.6555, 73.6371, 93.7883, 133.299, 211.915", \
+            "67.5525, 72.2468, 79.4847, 90.8785, 111.198, 150.744, 229.446" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "11.7768, 16.8532, 26.4146, 45.4033, 84.0576, 162.714, 321.539", \
+            "11.7806, 16.8558, 26.4236, 45.4047, 84.056, 162.714, 321.4", \
+            "11.7894, 16.8656, 26.4278, 45.4172, 84.0562, 162.715, 321.398", \
+            "11.8628, 16.928, 26.4655, 45.4217, 84.0626, 162.716, 321.401", \
+            "12.7877, 17.7887, 27.1658, 45.92, 84.3367, 162.812, 321.427", \
+            "14.5148, 19.5171, 28.7247, 47.1507, 85.1375, 163.308, 321.779", \
+            "17.4918, 22.5277, 31.4686, 49.2483, 86.4864, 164.002, 322.033" \
+          );
+        }
+        output_current_rise () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0394888, 0.14414, 5.72498, 6.27289, 6.45717, 11.06, 13.5114, 14.8794, 15.8792, 19.1411, 20.4104, 21.9138, 22.7406, 24.2163, 24.3247, 26.0957, 27.6996, 32.355, 34.2032, 36.4818, 39.124, 44.6251");
+            values ("0.000392858, 0.000906743, -0.001312, -0.00271276, -0.00362286, -0.00178488, -0.00116184, 0.00152729, 0.00575087, 0.0264361, 0.0323463, 0.0368782, 0.0383448, 0.0392858, 0.039277, 0.0375427, 0.0333664, 0.0137031, 0.00817303, 0.00414456, 0.0018682, 0.000392858");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.0659998, 0.63248, 5.54036, 7.18484, 12.2222, 14.2561, 15.8223, 19.9318, 21.1117, 23.3178, 26.5564, 32.4822, 39.3004, 48.9691, 181.957, 241.674, 467.408, 566.559, 693.426, 897.303");
+            values ("0.000920283, 0.00161703, -0.00126501, -0.00777573, -0.00854296, -0.00433722, 0.0051633, 0.0441712, 0.0532252, 0.0655414, 0.0761685, 0.0854704, 0.0906598, 0.0920283, 0.0786766, 0.0699168, 0.0244133, 0.0120266, 0.00456267, 0.000920283");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("237.736, 240.678, 242.961, 245.372, 255.518, 258.441, 260.738, 262.146, 264.047, 266.448, 269.21, 271.39, 273.919, 277.809, 283.443");
+            values ("0.000275863, 0.00123385, 0.00273906, 0.00548554, 0.0230771, 0.0265656, 0.0275863, 0.0269695, 0.0239465, 0.0173227, 0.00960421, 0.00547774, 0.0027492, 0.000978486, 0.000275863");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("214.232, 237.354, 243.243, 248.332, 262.461, 269.63, 272.104, 277.648, 290.366, 400.683, 480.229, 700.092, 796.667, 925.242, 1135.67");
+            values ("-0.000909497, -0.000886889, 0.00437607, 0.0155707, 0.0630986, 0.0789415, 0.0827193, 0.0879703, 0.0909497, 0.0807388, 0.0696032, 0.025081, 0.0126306, 0.00473967, 0.000909497");
+          }
+        }
+        output_current_fall () {
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("0.72");
+            index_3 ("0.0277296, 0.13442, 5.46062, 6.6472, 8.83367, 15.7074, 17.5377, 19.368, 23.4898, 25.6726, 27.9195, 29.4165, 30.7525, 31.8846, 32.7564, 35.5746, 37.0754, 38.5299, 40.8192, 45.2917");
+            values ("-0.000405577, -0.000947364, 0.000832954, 0.00433869, 0.00208891, 0.000772121, -0.00183173, -0.00754165, -0.0270798, -0.0346956, -0.0393407, -0.0405577, -0.0397304, -0.036461, -0.0321399, -0.014466, -0.00805526, -0.00445172, -0.00177686, -0.000405577");
+          }
+          vector (ccs_template) {
+            reference_time : 3.125;
+            index_1 ("5");
+            index_2 ("46.08");
+            index_3 ("0.0774831, 5.51592, 6.81722, 15.6631, 18.071, 19.8947, 24.2575, 27.0961, 28.1919, 33.4339, 40.7452, 48.7567, 58.8218, 164.366, 225.83, 247.682, 384.322, 443.116, 507.409, 601.712, 706.873");
+            values ("-0.00104474, 0.000503345, 0.00717054, 0.00480092, -0.00203923, -0.0126397, -0.0454078, -0.0621455, -0.0670855, -0.0837989, -0.0969844, -0.102898, -0.104474, -0.0973038, -0.0868327, -0.0810398, -0.031835, -0.0177977, -0.00905338, -0.00327599, -0.00104474");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("0.72");
+            index_3 ("245.66, 248.646, 251.378, 253.973, 263.664, 267.759, 270.341, 271.766, 273.046, 273.36, 276.312, 277.928, 279.885, 282.482, 288.179");
+            values ("-0.000289441, -0.00134214, -0.00322813, -0.00612724, -0.0225896, -0.0275229, -0.0289441, -0.0280461, -0.0251947, -0.0241728, -0.0121074, -0.00702144, -0.00342519, -0.00132342, -0.000289441");
+          }
+          vector (ccs_template) {
+            reference_time : 200;
+            index_1 ("320");
+            index_2 ("46.08");
+            index_3 ("223.715, 240.309, 248.396, 253.933, 258.992, 270.666, 280.227, 286.307, 295.894, 311.687, 409.918, 435.753, 491.127, 612.392, 675.245, 737.256, 824.49, 950.125");
+            values ("0.00103329, 0.00151186, -0.00116197, -0.00967425, -0.0236099, -0.06086, -0.0847625, -0.0944665, -0.101235, -0.103329, -0.0967817, -0.0932654, -0.0805928, -0.0363026, -0.0197373, -0.0103396, -0.00404762, -0.00103329");
+          }
+        }
+      }
+    }
+  }
   cell (ICGx2_ASAP7_75t_R) {
     area : 0.27702;
     clock_gating_integrated_cell : latch_posedge_precontrol;
@@ -247,6 +591,55 @@ library (asap7sc7p5t_SEQ_RVT_tt_0p70v_25c_mercs) {
     pg_pin (VSS) {
       pg_type : primary_ground;
       voltage_name : "VSS";
+    }
+    cell_leakage_power : 276.568;
+    leakage_power () {
+      when : "(!CLK * !ENA * !SE * !GCLK)";
+      value : 273.132;
+    }
+    leakage_power () {
+      when : "(!CLK * !ENA * SE * !GCLK)";
+      value : 273.281;
+    }
+    leakage_power () {
+      when : "(!CLK * ENA * !SE * !GCLK)";
+      value : 274.993;
+    }
+    leakage_power () {
+      when : "(!CLK * ENA * SE * !GCLK)";
+      value : 256.967;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * !SE * !GCLK)";
+      value : 274.763;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * !SE * GCLK)";
+      value : 329.8;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * SE * !GCLK)";
+      value : 269.14;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * SE * GCLK)";
+      value : 285.176;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * !SE * !GCLK)";
+      value : 271.707;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * !SE * GCLK)";
+      value : 286.887;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * SE * !GCLK)";
+      value : 254.108;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * SE * GCLK)";
+      value : 268.861;
     }
     latch (IQ,IQN) {
       enable : "!CLK";

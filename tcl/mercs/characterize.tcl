@@ -48,18 +48,21 @@ proc mercs::characterize {args} {
     set started [clock milliseconds]
 
     # SIDE STATES
+    # The leakage states are entered in the same round.
     set side_runs [char::plan_side_runs $corner_names $cell_names $base]
-    set outcomes [pool::run [dict keys $side_runs] $jobs "side states "]
+    set entry_runs [char::plan_leakage_entries $corner_names $cell_names $base]
+    set outcomes [pool::run [concat [dict keys $side_runs] [dict keys $entry_runs]] $jobs "side states "]
     set picks [char::pick_states $corner_names $cell_names $side_runs $outcomes]
 
     # TABLES
     set runs [char::plan_runs $corner_names $cell_names $base $picks]
+    set runs [dict merge $runs [char::plan_leakage_settles $entry_runs $outcomes]]
     set outcomes [dict merge $outcomes [pool::run [dict keys $runs] $jobs]]
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
     set measured [char::measure_runs $runs $outcomes]
     char::assemble $corner_names $cell_names $measured $slew_index $picks
     char::save_results $base
-    set runs [dict merge $side_runs $runs]
+    set runs [dict merge $side_runs $entry_runs $runs]
 
     # SUMMARY
     set cpu 0.0
@@ -532,6 +535,19 @@ proc mercs::char::measure_runs {runs outcomes} {
         set corner_name [dict get $run corner]
         set cell [dict get $run cell]
         set header [dict get $::mercs::headers [dict get $::mercs::corners $corner_name header]]
+        if {[dict get $run kind] eq "leakage"} {
+            if {[dict get $outcome status] ne "ok"} {
+                leave_out_leakage $corner_name $cell $dir [dict get $outcome reason]
+            } elseif {[catch {
+                mercs::leakage::measure [mercs::measure::read_data [file join $dir leakage]] \
+                    [dict get $run end] [dict get $run vdd] [dict get $run state]
+            } state]} {
+                leave_out_leakage $corner_name $cell $dir $state
+            } else {
+                dict set measured rows $corner_name $cell leakage [dict get $run index] $state
+            }
+            continue
+        }
         if {[dict get $run kind] eq "receiver"} {
             if {[dict get $outcome status] ne "ok"} {
                 leave_out $corner_name "" $dir [dict get $outcome reason]
@@ -556,7 +572,7 @@ proc mercs::char::measure_runs {runs outcomes} {
         }
         foreach edge {fall rise} {
             set key [dict get $run deck $edge key]
-            foreach group [list cell_$edge ${edge}_transition output_current_$edge] {
+            foreach group [list cell_$edge ${edge}_transition output_current_$edge recorded_$edge] {
                 dict set measured rows $corner_name $cell items $key [dict get $run slew_index] $group \
                     [dict get $tables $group]
             }
@@ -608,6 +624,12 @@ proc mercs::char::assemble {corner_names cell_names measured slew_index picks} {
                     }
                     dict set results $corner_name $cell arcs [dict get $timing name] $tables
                 }
+            }
+            if {[dict exists $rows $corner_name $cell leakage] && ![is_left_out_leakage $corner_name $cell]} {
+                set by_index [dict get $rows $corner_name $cell leakage]
+                dict set results $corner_name $cell leakage [lmap index [lsort -integer [dict keys $by_index]] {
+                    dict get $by_index $index
+                }]
             }
             if {[is_left_out $corner_name "" $cell]} {
                 continue
@@ -698,6 +720,78 @@ proc mercs::char::leave_out {corner_name arc dir reason} {
         $required $count $first_where $first_reason]
 }
 
+# LEAKAGE
+# One entry run per state in the side-state round, and one settled run per
+# entered state in the table round.
+proc mercs::char::plan_leakage_entries {corner_names cell_names base} {
+    set runs [dict create]
+    foreach corner_name $corner_names {
+        foreach cell $cell_names {
+            if {[dict get $::mercs::cells $cell ff] eq ""} {
+                continue
+            }
+            if {[catch {mercs::leakage::plan $cell} plan]} {
+                leave_out_leakage $corner_name $cell "" $plan
+                continue
+            }
+            set index 0
+            foreach state [dict get $plan states] steps [dict get $plan steps] {
+                set dir [file join $base $corner_name $cell leakage state_$index entry]
+                dict set runs $dir [dict merge [mercs::leakage::write_entry $dir $corner_name $cell $steps] \
+                    [dict create kind leakage_entry corner $corner_name cell $cell index $index state $state]]
+                incr index
+            }
+        }
+    }
+    return $runs
+}
+
+proc mercs::char::plan_leakage_settles {entries outcomes} {
+    set runs [dict create]
+    dict for {dir entry} $entries {
+        set corner_name [dict get $entry corner]
+        set cell [dict get $entry cell]
+        set outcome [dict get $outcomes $dir]
+        if {[dict get $outcome status] ne "ok"} {
+            leave_out_leakage $corner_name $cell $dir [dict get $outcome reason]
+            continue
+        }
+        if {[catch {mercs::leakage::entry_nodes [file join $dir entry] $cell [dict get $entry stop]} nodes]} {
+            leave_out_leakage $corner_name $cell $dir $nodes
+            continue
+        }
+        set settle [file join [file dirname $dir] settle]
+        dict set runs $settle [dict merge \
+            [mercs::leakage::write_settle $settle $corner_name $cell [dict get $entry state] $nodes] \
+            [dict create kind leakage corner $corner_name cell $cell index [dict get $entry index] \
+                state [dict get $entry state]]]
+    }
+    return $runs
+}
+
+# A cell's leakage that could not be measured in every state at a corner:
+# the library is written without it, and the item goes on the pending list
+# with its first failure.
+proc mercs::char::leave_out_leakage {corner_name cell dir reason} {
+    variable ::mercs::left_out
+    set key "leakage:$cell/$corner_name"
+    set where [expr {$dir eq "" ? "" : " in [mercs::pool::relative $dir]"}]
+    set reason [lindex [split $reason \n] 0]
+    set index [lsearch -index 0 -exact $left_out $key]
+    if {$index < 0} {
+        lappend left_out [list $key "left out$where: $reason" 0 1 $where $reason]
+        return
+    }
+    lassign [lindex $left_out $index] - - - count first_where first_reason
+    incr count
+    lset left_out $index [list $key "left out, $count states failed, first$first_where: $first_reason" \
+        0 $count $first_where $first_reason]
+}
+
+proc mercs::char::is_left_out_leakage {corner_name cell} {
+    return [expr {[lsearch -index 0 -exact $::mercs::left_out "leakage:$cell/$corner_name"] >= 0}]
+}
+
 proc mercs::char::arc_key {corner_name arc} {
     return "arc:[dict get $arc cell]/$corner_name/[dict get $arc name]"
 }
@@ -748,6 +842,11 @@ proc mercs::char::measure_clocked {run header} {
             # CCS
             dict lappend tables output_current_$name [mercs::ccs::vector $data $pin $output \
                 [dict get $input input_edge] $name [apply $at $start] [apply $at $end] $vdd $header $load]
+
+            # PLAYBACK SOURCE
+            dict lappend tables recorded_$name [dict create file [file join $dir point_$index] \
+                from [apply $at $start] to [apply $at $end] load $load input [dict get $input input] \
+                input_edge [dict get $input input_edge]]
         }
         incr index
     }

@@ -296,6 +296,16 @@ proc mercs::deck::setup_slew {header} {
     return [expr {[lindex [mercs::delay_template $header] 0 0] * [dict get $header time_scale]}]
 }
 
+# The gate nets of the output's stage, which the table decks record for the
+# device model's playback; none where no stage is found, which the playback
+# then reports.
+proc mercs::deck::stage_gates {cell output} {
+    if {[catch {mercs::stage::find [dict get $mercs::netlists $cell text] $cell $output} stage]} {
+        return {}
+    }
+    return [lsort -unique [concat [dict get $stage nmos gates] [dict get $stage pmos gates]]]
+}
+
 # Writes a deck of two measured edges, the first making the output fall and
 # the second making it rise; edges gives each one's related pin and edge.
 proc mercs::deck::write_deck {dir corner_name cell title timeline sources edges output slew loads} {
@@ -328,6 +338,9 @@ proc mercs::deck::write_deck {dir corner_name cell title timeline sources edges 
         if {$vector ni $vectors} {
             lappend vectors $vector
         }
+    }
+    foreach net [stage_gates $cell $output] {
+        lappend vectors v(xdut.[string tolower $net])
     }
     lassign $edges edge1 edge2
 

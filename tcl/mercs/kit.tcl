@@ -1,6 +1,7 @@
 namespace eval mercs::kit {
     variable netlist_cache [dict create]
     variable current_units {a 1 ma 1e-3 ua 1e-6 na 1e-9}
+    variable power_units {w 1 mw 1e-3 uw 1e-6 nw 1e-9 pw 1e-12 fw 1e-15}
 }
 
 # LIBERTY HEADER

@@ -79,6 +79,14 @@ proc mercs::liberty::current_scale {header} {
     return $scale
 }
 
+proc mercs::liberty::power_scale {header} {
+    set text [dict get $header leakage_power_unit]
+    if {[catch {mercs::kit::unit_scale [dict get $header file] leakage_power_unit $text $mercs::kit::power_units} scale]} {
+        mercs::mercs_error 606 "write_liberty: leakage needs a leakage_power_unit mercs knows, not '$text'"
+    }
+    return $scale
+}
+
 proc mercs::liberty::library_header {library corner_name corner header ccs} {
     variable ccs_template
     variable receiver_template
@@ -240,6 +248,22 @@ proc mercs::liberty::cell_group {cell corner_name header ccs sample} {
         "      pg_type : primary_ground;" \
         "      voltage_name : \"VSS\";" \
         "    \}"]
+    if {[dict exists $result leakage]} {
+        set states [dict get $result leakage]
+        set scale [power_scale $header]
+        set total 0.0
+        foreach state $states {
+            set total [expr {$total + [dict get $state power]}]
+        }
+        lappend lines "    cell_leakage_power : [number [expr {$total / [llength $states] / $scale}]];"
+        foreach state $states {
+            lappend lines \
+                "    leakage_power () \{" \
+                "      when : \"[dict get $state when]\";" \
+                "      value : [number [expr {[dict get $state power] / $scale}]];" \
+                "    \}"
+        }
+    }
     if {$clock_gate ne ""} {
         set lines [linsert $lines 2 "    clock_gating_integrated_cell : [dict get $clock_gate type];"]
     }

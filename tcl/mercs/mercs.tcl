@@ -116,7 +116,7 @@ proc mercs::reset_all {} {
 }
 mercs::reset_all
 
-foreach part {kit define deck pool measure ccs receiver liberty replay characterize synth} {
+foreach part {kit define deck pool measure ccs receiver liberty replay leakage characterize synth stage device playback} {
     source [file join $mercs::home $part.tcl]
 }
 unset part

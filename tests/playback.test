@@ -1,0 +1,499 @@
+source [file join [file dirname [info script]] setup.tcl]
+if {![llength [info commands mercs::playback::peak]]} {
+    source [file join $project tcl mercs playback.tcl]
+}
+
+set playback_dir [file join $scratch playback]
+set cell DFFHQNx1_ASAP7_75t_R
+
+# two decks at a time at most
+set mercs::device::jobs 2
+
+proc setup_corner {} {
+    mercs::reset_all
+    read_kit_header -name kit_tt [file join $::fixtures asap7sc7p5t_SEQ_RVT_TT_header.lib]
+    define_corner tt_0p70v_25c -process tt -voltage 0.70 -temperature 25 -header kit_tt
+}
+setup_corner
+
+proc ps {value} {
+    return [format %.6f [expr {$value * 1e12}]]
+}
+
+# Samples in ps, returned in s.
+proc in_seconds {times} {
+    return [lmap time $times {expr {$time * 1e-12}}]
+}
+
+proc peak_ps {times currents} {
+    lassign [mercs::playback::peak [in_seconds $times] $currents] peak time start end
+    return [list $peak [ps $time] [ps $start] [ps $end]]
+}
+
+# PEAK
+
+test peak-1 {a flat top: the middle of the 99% interval, both ends off the samples} -body {
+    # 99% is 0.99: from 1 + 0.39/0.4 = 1.975 to 5 + 0.009/0.019 = 5.473684,
+    # the middle 3.724342
+    peak_ps {0 1 2 3 4 5 6 7 8} {0 0.6 1.0 1.0 1.0 0.999 0.98 0.3 0}
+} -result {1.0 3.724342 1.975000 5.473684}
+
+test peak-2 {the interval ends in the record's last interval} -body {
+    # from 1 + 0.49/0.5 = 1.98 to 3 + 0.005/0.495 = 3.010101
+    peak_ps {0 1 2 3 4} {0 0.5 1.0 0.995 0.5}
+} -result {1.0 2.495051 1.980000 3.010101}
+
+test peak-3 {unequal peaks in both orders: the larger wins, with its own interval} -body {
+    list [peak_ps {0 1 2 3 4 5 6 7 8} {0 0.5 1.0 0.5 0.2 0.5 0.995 0.5 0}] \
+        [peak_ps {0 1 2 3 4 5 6 7 8} {0 0.5 0.995 0.5 0.2 0.5 1.0 0.5 0}]
+} -result {{1.0 2.000000 1.980000 2.020000} {1.0 6.000000 5.980000 6.020000}}
+
+test peak-4 {equal peaks apart: the first stands} -body {
+    peak_ps {0 1 2 3 4 5 6} {0 0.5 1.0 0.5 0.5 1.0 0}
+} -result {1.0 2.000000 1.980000 2.020000}
+
+test peak-5 {a falling edge: negative currents give a negative peak at the same time} -body {
+    peak_ps {0 1 2 3 4 5 6 7 8} {0 -0.6 -1.0 -1.0 -1.0 -0.999 -0.98 -0.3 0}
+} -result {-1.0 3.724342 1.975000 5.473684}
+
+test peak-6 {a sample at exactly 99% lies inside, one just below it outside} -body {
+    list [peak_ps {0 1 2 3 4} {0 0.5 1.0 0.99 0.5}] [peak_ps {0 1 2 3 4} {0 0.5 1.0 0.98999 0.5}]
+} -result {{1.0 2.490000 1.980000 3.000000} {1.0 2.489500 1.980000 2.999001}}
+
+test peak-7 {a Miller lobe of the other sign smaller than the main pulse does not win} -body {
+    peak_ps {0 1 2 3 4 5 6 7} {0 -0.3 -0.4 0 0.6 1.0 0.5 0}
+} -result {1.0 4.997500 4.975000 5.020000}
+
+test peak-8 {no samples, unequal counts and garbled values are errors} -body {
+    list [error_of {mercs::playback::peak {} {}}] \
+        [error_of {mercs::playback::peak {0 1 2} {0 1}}] \
+        [error_of {mercs::playback::peak {0 1 2} {0 x 0}}] \
+        [error_of {mercs::playback::peak {0 1 2} {0 nan 0}}] \
+        [error_of {mercs::playback::peak {0 {} 2} {0 1 0}}]
+} -match glob -result {{MERCS-1070 *} {MERCS-1071 *} {MERCS-1072 *} {MERCS-1072 *} {MERCS-1072 *}}
+
+test peak-9 {time going back, a flat zero current and a peak at the record's end are errors} -body {
+    list [error_of {mercs::playback::peak {0 2 1 3} {0 1 0.5 0}}] \
+        [error_of {mercs::playback::peak {0 1 2} {0 0 0}}] \
+        [error_of {mercs::playback::peak {0 1 2} {0 0.5 1}}] \
+        [error_of {mercs::playback::peak {0 1 2} {1 0.995 0}}]
+} -match glob -result {{MERCS-1073 *} {MERCS-1074 *} {MERCS-1075 * end, *} {MERCS-1075 * start, *}}
+
+# GATE WAVEFORMS
+
+# A stage as stage::find gives it, with a gate net shared by both sides.
+set shared_stage [dict create \
+    nmos [dict create devices {N1 N2} nfin 6 model nmos_rvt gates {N_a N_b} gate_node 10 drains {d1 d2} rail VSS] \
+    pmos [dict create devices {N3} nfin 3 model pmos_rvt gates {N_a} gate_node 10 drains {d3} rail VDD] \
+    wiring_cap 1e-16 coupling [dict create 10 8e-17 9 2e-18] parasitic PM_X%QN]
+
+test gate-1 {the window's ends are interpolated, off the samples and in the last interval} -body {
+    set data [dict create time {0 1e-12 2e-12 3e-12} v(xdut.n_a) {0 0.2 0.6 0.7} V(XDUT.N_B) {0.7 0.5 0.1 0}]
+    set waveforms [mercs::playback::gate_waveforms $data $shared_stage xdut 0.5e-12 2.75e-12]
+    dict map {net waveform} $waveforms {
+        lassign $waveform times volts
+        list [lmap time $times {ps $time}] [lmap volt $volts {format %.4f $volt}]
+    }
+} -result {N_a {{0.500000 1.000000 2.000000 2.750000} {0.1000 0.2000 0.6000 0.6750}} N_b {{0.500000 1.000000 2.000000 2.750000} {0.6000 0.5000 0.1000 0.0250}}}
+
+test gate-2 {a gate net missing from the record or a window outside it is an error} -body {
+    set data [dict create time {0 1e-12 2e-12} v(xdut.n_a) {0 0.2 0.6}]
+    set full [dict merge $data [dict create v(xdut.n_b) {0 0 0}]]
+    list [error_of {mercs::playback::gate_waveforms $data $shared_stage xdut 0 2e-12}] \
+        [error_of {mercs::playback::gate_waveforms $full $shared_stage xdut 0 2.1e-12}] \
+        [error_of {mercs::playback::gate_waveforms $full $shared_stage xdut 1e-12 1e-12}] \
+        [error_of {mercs::playback::gate_waveforms $full $shared_stage xdut 0 2e-12x}]
+} -match glob -result {{MERCS-1086 *v(xdut.N_b)} {MERCS-1087 *} {MERCS-1087 *} {MERCS-1087 *}}
+
+test gate-3 {a time written twice gives one sample} -body {
+    set data [dict create time {0 1e-12 1e-12 2e-12 3e-12} v(xdut.n_a) {0 0.2 0.2 0.6 0.7} v(xdut.n_b) {0 0 0 0 0}]
+    lindex [dict get [mercs::playback::gate_waveforms $data $shared_stage xdut 0 3e-12] N_a] 0
+} -result {0 1e-12 2e-12 3e-12}
+
+# DECK
+
+set nmos_fit [dict create cgd 1.128e-17 cdb -4e-25 params \
+    {0.3510317 -1.15e-07 0.406299 1.08627 8.88464e-05 0.539259 0.587701}]
+set pmos_fit [dict create cgd 1.2e-17 cdb 2e-19 params \
+    {0.3037942 -6.73e-08 0.811832 1.42292 7.70452e-05 0.646565 0.659443}]
+set fits [dict create nmos $nmos_fit pmos $pmos_fit]
+
+proc gate_levels {level_a level_b} {
+    return [dict create N_a [list {1e-10 2e-10 3e-10} [list $level_a $level_a 0.7]] \
+                N_b [list {1e-10 2e-10 3e-10} [list $level_b $level_b 0.7]]]
+}
+
+proc deck_text {dir} {
+    return [mercs::kit::read_file [file join $dir deck.sp]]
+}
+
+proc deck_lines {text pattern} {
+    return [lsearch -all -inline -regexp [split $text \n] $pattern]
+}
+
+test deck-1 {one source per gate net, summed fins per side at the mean of its gates} -body {
+    set dir [file join $::playback_dir deck]
+    mercs::playback::write_deck $dir tt_0p70v_25c X $shared_stage [gate_levels 0 0] 5.76e-15 $fits
+    set text [deck_text $dir]
+    list [llength [deck_lines $text {^vgate}]] [deck_lines $text {^nstage}] [deck_lines $text {^bgate}]
+} -result {2 {{nstage_nmos outa gate_nmos vss vss nmos_rvt L=2e-08 nfin=6} {nstage_pmos outa g_n_a vdd vdd pmos_rvt L=2e-08 nfin=3}} {{bgate_nmos gate_nmos 0 v=(v(g_n_a)+v(g_n_b))/2}}}
+
+test deck-2 {C_M per side, Cdb below zero as none, the networks and loads of both copies, the gate node's coupling split over its nets} -body {
+    set dir [file join $::playback_dir deck]
+    mercs::playback::write_deck $dir tt_0p70v_25c X $shared_stage [gate_levels 0 0] 5.76e-15 $fits
+    set text [deck_text $dir]
+    # C_M: 6 x 11.28 aF and 3 x 12 aF; Cdb: 3 x 0.2 aF from the pmos alone
+    list [deck_lines $text {^c(miller|drain)}] [deck_lines $text {^(c(wire|couple|load)|vload)a}] \
+        [llength [deck_lines $text {^(c(wire|couple|load)|vload)b}]]
+} -result {{{cmiller_nmos gate_nmos outb 6.768e-17} {cmiller_pmos g_n_a outb 3.6e-17} {cdrain outb 0 6e-19}} {{cwirea outa 0 1e-16} {ccouplea1 outa g_n_a 4e-17} {ccouplea2 outa g_n_b 4e-17} {ccouplea3 outa 0 2e-18} {cloada outa loada 5.76e-15} {vloada loada 0 0}} 6}
+
+test deck-3 {the law's numbers: Vt0 with the narrow-width term of the summed fins, and source and drain exchanged past the rail} -body {
+    set dir [file join $::playback_dir deck]
+    mercs::playback::write_deck $dir tt_0p70v_25c X $shared_stage [gate_levels 0 0] 5.76e-15 $fits
+    set text [deck_text $dir]
+    set nmos [lindex [deck_lines $text {^bstage_nmos}] 0]
+    set pmos [lindex [deck_lines $text {^bstage_pmos}] 0]
+    # 0.3510317 - 1.15e-7 / 6 and 0.3037942 - 6.73e-8 / 3
+    list [regexp {^bstage_nmos outb vss i=\(v\(outb\)>=v\(vss\)\) \? \(\(\(v\(gate_nmos\)-v\(vss\)\)>0\.351031681\) \? \(6\*8\.88464e-05\*} $nmos] \
+        [regexp {^bstage_pmos vdd outb i=\(v\(outb\)<=v\(vdd\)\) \? \(\(\(v\(vdd\)-v\(g_n_a\)\)>0\.303794178\) \? \(3\*7\.70452e-05\*} $pmos] \
+        [regexp {: -\(\(\(v\(gate_nmos\)-v\(outb\)\)>0\.351031681\) \? \(6\*8\.88464e-05\*} $nmos] \
+        [regexp {: -\(\(\(v\(outb\)-v\(g_n_a\)\)>0\.303794178\) \? \(3\*7\.70452e-05\*} $pmos]
+} -result {1 1 1 1}
+
+test deck-4 {outputs start at the rail the gates' first level selects, none when held; a mean gate node takes no initial condition} -body {
+    set dir [file join $::playback_dir deck]
+    set lines [list]
+    foreach levels {{0.34 0.34} {0.34 0.3599} {0.34 0.3601}} {
+        mercs::playback::write_deck $dir tt_0p70v_25c X $shared_stage [gate_levels {*}$levels] 5.76e-15 $fits
+        set initial [lindex [deck_lines [deck_text $dir] {^\.ic}] 0]
+        lappend lines [regexp -all -inline {v\((?:outa|outb|gate_nmos)\)=\S+} $initial]
+    }
+    mercs::playback::write_deck $dir tt_0p70v_25c X $shared_stage [gate_levels 0 0] 5.76e-15 $fits 0.3
+    set text [deck_text $dir]
+    lappend lines [regexp -all -inline {v\((?:outa|outb|gate_nmos)\)=\S+} [lindex [deck_lines $text {^\.ic}] 0]] \
+        [deck_lines $text {^vhold}]
+} -result {{v(outa)=0.7 v(outb)=0.7} {v(outa)=0.7 v(outb)=0.7} {v(outa)=0 v(outb)=0} {} {{vholda outa 0 0.3} {vholdb outb 0 0.3}}}
+
+test deck-9 {the run starts 50 ps before the waveforms and moves its time axis back} -body {
+    set dir [file join $::playback_dir deck]
+    mercs::playback::write_deck $dir tt_0p70v_25c X $shared_stage [gate_levels 0 0] 5.76e-15 $fits
+    set text [deck_text $dir]
+    # waveforms from 100 to 300 ps: the deck runs to 250 ps and stores from
+    # 50 ps, at most 0.2 ps a step
+    list [lindex [deck_lines $text {^vgate1}] 0] [lindex [split $text \n] [expr {[lsearch [split $text \n] vgate1*] + 1}]] \
+        [deck_lines $text {^(tran|let time)}]
+} -result {{vgate1 g_n_a 0 pwl(} {+ 5e-11 0 1.5e-10 0 2.5e-10 0.7} {{tran 1e-13 2.5e-10 5e-11 2e-13 uic} {let time = time + 5e-11}}}
+
+test deck-5 {a missing, extra or doubled gate waveform is an error} -body {
+    set dir [file join $::playback_dir deck]
+    set levels [gate_levels 0 0]
+    set missing [dict remove $levels N_b]
+    set extra [dict merge $levels [dict create N_c [dict get $levels N_a]]]
+    set doubled [dict merge $levels [dict create n_b [dict get $levels N_a]]]
+    lmap waveforms [list $missing $extra $doubled] {
+        error_of {mercs::playback::write_deck $dir tt_0p70v_25c X $shared_stage $waveforms 1e-15 $fits}
+    }
+} -match glob -result {{MERCS-1077 0 waveforms for gate net N_b*} {MERCS-1077 waveform for 'N_c'*} {MERCS-1077 2 waveforms for gate net N_b*}}
+
+test deck-6 {garbled waveforms and spans that differ are errors} -body {
+    set dir [file join $::playback_dir deck]
+    set a [list {1e-10 2e-10} {0 0.7}]
+    lmap b [list {1e-10 2e-10 3e-10} [list {1e-10 2e-10} {0}] [list {1e-10 2e-10} {0 x}] \
+                [list {2e-10 1e-10} {0 0.7}] [list {1e-10 1e-10} {0 0.7}] [list {1e-10} {0}] \
+                [list {1e-10 2.01e-10} {0 0.7}]] {
+        error_of {mercs::playback::write_deck $dir tt_0p70v_25c X $shared_stage \
+                      [dict create N_a $a N_b $b] 1e-15 $fits}
+    }
+} -match glob -result {{MERCS-1078 *not a pair*} {MERCS-1078 *1 volts} {MERCS-1078 *holds*x*} {MERCS-1078 *does not move forward*} {MERCS-1078 *does not move forward*} {MERCS-1078 *1 times and 1 volts} {MERCS-1079 *}}
+
+test deck-7 {load and hold just past their limits} -body {
+    set dir [file join $::playback_dir deck]
+    set levels [gate_levels 0 0]
+    list [error_of {mercs::playback::write_deck $dir tt_0p70v_25c X $shared_stage $levels 0 $fits}] \
+        [error_of {mercs::playback::write_deck $dir tt_0p70v_25c X $shared_stage $levels -1e-15 $fits}] \
+        [error_of {mercs::playback::write_deck $dir tt_0p70v_25c X $shared_stage $levels 1fF $fits}] \
+        [dict get [mercs::playback::write_deck $dir tt_0p70v_25c X $shared_stage $levels 1e-18 $fits] load] \
+        [dict get [mercs::playback::write_deck $dir tt_0p70v_25c X $shared_stage $levels 1e-15 $fits 0.7] load] \
+        [error_of {mercs::playback::write_deck $dir tt_0p70v_25c X $shared_stage $levels 1e-15 $fits 0.701}] \
+        [error_of {mercs::playback::write_deck $dir tt_0p70v_25c X $shared_stage $levels 1e-15 $fits -0.001}]
+} -match glob -result {{MERCS-1080 *} {MERCS-1080 *} {MERCS-1080 *} 1e-18 1e-15 {MERCS-1080 *} {MERCS-1080 *}}
+
+test deck-8 {missing or garbled device parameters, a garbled stage and an unknown corner are errors} -body {
+    set dir [file join $::playback_dir deck]
+    set levels [gate_levels 0 0]
+    set no_pmos [dict remove $fits pmos]
+    set six [dict replace $fits nmos [dict replace $nmos_fit params [lrange [dict get $nmos_fit params] 0 5]]]
+    set no_cgd [dict replace $fits pmos [dict remove $pmos_fit cgd]]
+    set zero_cgd [dict replace $fits pmos [dict replace $pmos_fit cgd 0]]
+    set bad_cdb [dict replace $fits pmos [dict replace $pmos_fit cdb nan]]
+    set no_wiring [dict remove $shared_stage wiring_cap]
+    set no_fins [dict replace $shared_stage nmos [dict replace [dict get $shared_stage nmos] nfin 0]]
+    set negative [dict replace $shared_stage coupling [dict create 10 -1e-17]]
+    set result [lmap params [list $no_pmos $six $no_cgd $zero_cgd $bad_cdb] {
+        error_of {mercs::playback::write_deck $dir tt_0p70v_25c X $shared_stage $levels 1e-15 $params}
+    }]
+    lappend result \
+        [error_of {mercs::playback::write_deck $dir tt_0p70v_25c X $no_wiring $levels 1e-15 $fits}] \
+        [error_of {mercs::playback::write_deck $dir tt_0p70v_25c X $no_fins $levels 1e-15 $fits}] \
+        [error_of {mercs::playback::write_deck $dir tt_0p70v_25c X $negative $levels 1e-15 $fits}] \
+        [error_of {mercs::playback::write_deck $dir nokit_0p70v_25c X $shared_stage $levels 1e-15 $fits}]
+} -match glob -result {{MERCS-1081 *no pmos params} {MERCS-1061 *} {MERCS-1081 *no pmos cgd} {MERCS-1081 *} {MERCS-1081 *} {MERCS-1076 *wiring_cap} {MERCS-1076 *nfin '0'*} {MERCS-1076 *} {MERCS-1041 *}}
+
+# COMPARISON
+
+# Triangular load-current pulses of 200 ps half-width on a 1 ps grid from 0
+# to 420 ps, so that the 99% interval of each is centred on its apex; the
+# outputs ramp at 1 mV/ps, copy B's offset by a voltage.
+proc pulses {peak_a time_a peak_b time_b {offset 0}} {
+    set times [list]
+    set columns [dict create i(vloada) {} i(vloadb) {} v(outa) {} v(outb) {}]
+    for {set t 0} {$t <= 420} {incr t} {
+        lappend times [expr {$t * 1e-12}]
+        dict lappend columns i(vloada) [expr {$peak_a * max(0.0, 1 - abs($t - $time_a) / 200.0)}]
+        dict lappend columns i(vloadb) [expr {$peak_b * max(0.0, 1 - abs($t - $time_b) / 200.0)}]
+        dict lappend columns v(outa) [expr {0.35 + 0.001 * ($t - 200)}]
+        dict lappend columns v(outb) [expr {0.35 + 0.001 * ($t - 200) + $offset}]
+    }
+    return [dict merge [dict create time $times] $columns]
+}
+
+proc summary {result} {
+    return [list [format %.3f [dict get $result current_error]] [format %.3f [dict get $result time_error]] \
+        [format %.3f [dict get $result voltage_error]] [dict get $result current_pass] \
+        [dict get $result time_pass] [dict get $result voltage_pass] [dict get $result pass]]
+}
+
+test compare-1 {errors of B against A by hand, and the values of each copy} -body {
+    # B 3% low in current, 2 ps late and 10 mV high: voltage error
+    # (10 + 2) mV of 0.7 V
+    set result [mercs::playback::compare [pulses 1e-4 200 0.97e-4 202 0.010] 0.7 rise 100e-12]
+    list [summary $result] [ps [dict get $result a time]] [format %.4f [dict get $result a voltage]] \
+        [ps [dict get $result b time]] [format %.4f [dict get $result b voltage]] \
+        [format %.3f [dict get $result waveform_error]]
+} -result {{-3.000 2.000 1.714 1 1 1 1} 200.000000 0.3500 202.000000 0.3620 1.429}
+
+test compare-2 {current errors just inside and just past 5%, B high and B low} -body {
+    lmap peak_b {1.0499e-4 1.0501e-4 0.9501e-4 0.9499e-4} {
+        lrange [summary [mercs::playback::compare [pulses 1e-4 200 $peak_b 200] 0.7 rise 100e-12]] 0 3
+    }
+} -result {{4.990 0.000 0.000 1} {5.010 0.000 0.000 0} {-4.990 0.000 0.000 1} {-5.010 0.000 0.000 0}}
+
+test compare-3 {time errors: 5% of 100 ps from the reference, or 2 ps where that is less} -body {
+    set result [list]
+    foreach {time_b reference} {204.99 100e-12 205.01 100e-12 195.01 100e-12 194.99 100e-12
+                                201.99 180e-12 202.01 180e-12} {
+        set compared [mercs::playback::compare [pulses 1e-4 200 1e-4 $time_b] 0.7 rise $reference]
+        lappend result [list [format %.2f [dict get $compared time_error]] [dict get $compared time_pass]]
+    }
+    set result
+} -result {{4.99 1} {5.01 0} {-4.99 1} {-5.01 0} {1.99 1} {2.01 0}}
+
+test compare-4 {voltage errors just inside and just past 5% of VDD, both signs} -body {
+    lmap offset {0.03499 0.03501 -0.03499 -0.03501} {
+        lindex [summary [mercs::playback::compare [pulses 1e-4 200 1e-4 200 $offset] 0.7 rise 100e-12]] 5
+    }
+} -result {1 0 1 0}
+
+test compare-5 {a falling edge takes negative peaks; a swapped edge is an error} -body {
+    set falling [pulses -1e-4 200 -0.97e-4 202]
+    list [lrange [summary [mercs::playback::compare $falling 0.7 fall 100e-12]] 0 1] \
+        [error_of {mercs::playback::compare $falling 0.7 rise 100e-12}] \
+        [error_of {mercs::playback::compare [pulses 1e-4 200 -1e-4 200] 0.7 rise 100e-12}]
+} -match glob -result {{-3.000 2.000} {MERCS-1083 *copy A*rise} {MERCS-1083 *copy B*rise}}
+
+test compare-6 {a missing vector, a garbled VDD, edge or reference is an error} -body {
+    set data [pulses 1e-4 200 1e-4 200]
+    list [error_of {mercs::playback::compare [dict remove $data i(vloadb)] 0.7 rise 100e-12}] \
+        [error_of {mercs::playback::compare [dict remove $data v(outa)] 0.7 rise 100e-12}] \
+        [error_of {mercs::playback::compare $data 0 rise 100e-12}] \
+        [error_of {mercs::playback::compare $data 0.7V rise 100e-12}] \
+        [error_of {mercs::playback::compare $data 0.7 up 100e-12}] \
+        [error_of {mercs::playback::compare $data 0.7 rise {}}]
+} -match glob -result {{MERCS-1084 *i(vloadb)} {MERCS-1084 *v(outa)} {MERCS-1082 *} {MERCS-1082 *} {MERCS-1082 *} {MERCS-1082 *}}
+
+test compare-7 {the voltage at a peak time off the samples is interpolated} -body {
+    # B 3.5 ps late on a 1 mV/ps ramp: 3.5 mV of 0.7 V
+    set result [mercs::playback::compare [pulses 1e-4 200 1e-4 203.5] 0.7 rise 100e-12]
+    list [format %.4f [dict get $result voltage_error]] [format %.5f [dict get $result b voltage]]
+} -result {0.5000 0.35350}
+
+test compare-8 {a vector shorter than the time axis is an error} -body {
+    set data [pulses 1e-4 200 1e-4 200]
+    dict set data v(outb) [lrange [dict get $data v(outb)] 0 end-1]
+    error_of {mercs::playback::compare $data 0.7 rise 100e-12}
+} -match glob -result {MERCS-1084 *420 samples of v(outb) for 421 times}
+
+# DEVICE FITS AT TT
+# From VGS1 0.45 V (nmos) and 0.40 V (pmos), run once for the tests below.
+
+proc tt_fits {} {
+    global playback_dir
+    if {![info exists ::tt_fits]} {
+        set ::tt_fits [dict create \
+            nmos [mercs::device::fit tt_0p70v_25c nmos 0.45 [file join $playback_dir fit_nmos]] \
+            pmos [mercs::device::fit tt_0p70v_25c pmos 0.40 [file join $playback_dir fit_pmos]]]
+    }
+    return $::tt_fits
+}
+
+# The law written out, for the hand check.
+proc law {params nfin vgs vds} {
+    lassign $params vt0w f lambda n b m k
+    set vt0 [expr {$vt0w + double($f) / $nfin}]
+    if {$vgs <= $vt0} {
+        return 0.0
+    }
+    set idsat [expr {$nfin * $b * pow($vgs - $vt0, $n) * (1 + $lambda * $vds)}]
+    set vdsat [expr {$k * pow($vgs - $vt0, $m)}]
+    if {$vds >= $vdsat} {
+        return $idsat
+    }
+    return [expr {$idsat * (2 - $vds / $vdsat) * $vds / $vdsat}]
+}
+
+test bias-1 {copy B's current at one bias per side against the fitted law, within 0.1%} -body {
+    set fits [tt_fits]
+    mercs::device::require_mercsnum
+    set stage [mercs::stage::find [dict get [mercs::kit::cell_netlist $mercs::kit_netlist $cell] text] $cell QN]
+    set result [list]
+
+    # nmos on in its linear region with the pmos cut off, then the pmos
+    # on in saturation with the nmos cut off; the held output's source
+    # takes the nmos current out of the node and the pmos current in
+    foreach {side gate hold sign} {nmos 0.6 0.1 -1 pmos 0.1 0.1 1} {
+        set dir [file join $playback_dir bias_$side]
+        set levels [dict create]
+        foreach net [mercs::playback::gate_nets $stage] {
+            dict set levels $net [list {0 100e-12} [list $gate $gate]]
+        }
+        mercs::playback::write_deck $dir tt_0p70v_25c $cell $stage $levels 1e-15 $fits $hold
+        set outcome [dict get [mercs::pool::run [list $dir] 1 "playback bias "] $dir]
+        if {[dict get $outcome status] ne "ok"} {
+            error "bias run $side: [dict get $outcome reason]"
+        }
+        set data [mercs::measure::read_data [file join $dir playback]]
+        set held [lindex [dict get $data i(vholdb)] end]
+
+        set params [dict get $fits $side params]
+        set nfin [dict get $stage $side nfin]
+        if {$side eq "nmos"} {
+            lassign [list $gate $hold] vgs vds
+        } else {
+            lassign [list [expr {0.7 - $gate}] [expr {0.7 - $hold}]] vgs vds
+        }
+        set expected [expr {$sign * [mercsnum::nthpower $params $nfin $vgs $vds]}]
+        set by_hand [expr {$sign * [law $params $nfin $vgs $vds]}]
+        set vdsat [expr {[lindex $params 6] * pow($vgs - [lindex $params 0] - [lindex $params 1] / $nfin, [lindex $params 5])}]
+        puts [format "bias %s: VGS %.3f V, VDS %.3f V (VDsat %.3f V): copy B %.6g A, law %.6g A, by hand %.6g A, copy A %.6g A" \
+            $side $vgs $vds $vdsat $held $expected $by_hand [lindex [dict get $data i(vholda)] end]]
+        lappend result [expr {$vds < $vdsat ? "linear" : "saturation"}] \
+            [expr {abs($held - $expected) <= 1e-3 * abs($expected)}] \
+            [expr {abs($by_hand - $expected) <= 1e-9 * abs($expected)}]
+    }
+    set result
+} -result {linear 1 1 saturation 1 1}
+
+# ONE REAL POINT
+# DFFHQNx1's whole cell at 5.76 fF records the gates of its output stage;
+# each edge is then played back and copy A is held to the cell's own peak
+# load current within 10%.
+
+proc record_cell {dir load} {
+    global cell
+    set corner [dict get $mercs::corners tt_0p70v_25c]
+    set netlist [mercs::kit::cell_netlist $mercs::kit_netlist $cell]
+    set stage [mercs::stage::find [dict get $netlist text] $cell QN]
+    file mkdir $dir
+    mercs::deck::write_spiceinit $dir
+    set channel [open [file join $dir cell.sp] w]
+    puts $channel [dict get $netlist text]
+    close $channel
+    set gates [lmap net [mercs::playback::gate_nets $stage] {format "v(xdut.%s)" [string tolower $net]}]
+    set text [string map [list @MODELS@ [dict get $corner models] @TEMP@ [dict get $corner temperature] \
+        @VDD@ [dict get $corner voltage] @LOAD@ $load @GATES@ [join $gates]] \
+        [mercs::kit::read_file [file join $::cases playback_cell.sp]]]
+    set channel [open [file join $dir deck.sp] w]
+    puts -nonewline $channel $text
+    close $channel
+    set outcome [dict get [mercs::pool::run [list $dir] 1 "playback cell "] $dir]
+    if {[dict get $outcome status] ne "ok"} {
+        error "cell run: [dict get $outcome reason]"
+    }
+    return [list $stage [mercs::measure::read_data [file join $dir cell]] [dict get $outcome cpu]]
+}
+
+proc window {times values from to} {
+    set kept_times [list]
+    set kept_values [list]
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to} {
+            lappend kept_times $time
+            lappend kept_values $value
+        }
+    }
+    return [list $kept_times $kept_values]
+}
+
+test real-1 {DFFHQNx1 at tt_0p70v_25c, 5.76 fF: both edges played back} -body {
+    set fits [tt_fits]
+    set load 5.76e-15
+    lassign [record_cell [file join $playback_dir cell] $load] stage data cell_cpu
+    set times [dict get $data time]
+    set result [list]
+    foreach {edge from to} {fall 1180e-12 1650e-12 rise 2180e-12 2650e-12} {
+        set reference [mercs::measure::crossing $times [dict get $data v(clk)] 0.35 rise $from $to]
+        set waveforms [mercs::playback::gate_waveforms $data $stage xdut $from $to]
+        set compared [mercs::playback::run_point [file join $playback_dir point_$edge] tt_0p70v_25c $cell \
+            $stage $waveforms $load $fits $edge $reference]
+        set cell_peak [mercs::playback::peak {*}[window $times [dict get $data i(vload)] $from $to]]
+        set a_peak [dict get $compared a peak]
+        puts [format "real %s: cell %.4g uA at %.2f ps; A %.4g uA at %.2f ps, %.4f V; B %.4g uA at %.2f ps, %.4f V" \
+            $edge [expr {[lindex $cell_peak 0] * 1e6}] [expr {([lindex $cell_peak 1] - $reference) * 1e12}] \
+            [expr {$a_peak * 1e6}] [expr {([dict get $compared a time] - $reference) * 1e12}] [dict get $compared a voltage] \
+            [expr {[dict get $compared b peak] * 1e6}] [expr {([dict get $compared b time] - $reference) * 1e12}] \
+            [dict get $compared b voltage]]
+        puts [format "real %s: B against A: current %+.2f%%, time %+.2f ps (bound %.2f ps), voltage %+.2f%% of VDD, largest output gap %.2f%% of VDD, pass %s; CPU %.2f s (cell run %.2f s)" \
+            $edge [dict get $compared current_error] [dict get $compared time_error] \
+            [expr {[dict get $compared time_bound] * 1e12}] [dict get $compared voltage_error] \
+            [dict get $compared waveform_error] [dict get $compared pass] [dict get $compared cpu] $cell_cpu]
+        lappend result [expr {[dict exists $compared pass] && [dict exists $compared b peak]}] \
+            [expr {abs($a_peak - [lindex $cell_peak 0]) <= 0.1 * abs([lindex $cell_peak 0])}]
+    }
+    set result
+} -result {1 1 1 1}
+
+# TABLE SUMMARY
+
+proc compared {slew load current time voltage pass} {
+    return [dict create slew $slew load $load current_error $current time_error $time \
+        voltage_error $voltage pass $pass]
+}
+
+test summary-1 {a class's worst errors by magnitude with their points, either order, and its pass count} -body {
+    set first [compared 0 1 -4.0 1.5 2.0 1]
+    set second [compared 3 6 2.0 -3.0 -6.0 0]
+    set results {}
+    foreach points [list [list $first $second] [list $second $first]] {
+        set summary [mercs::playback::summary $points]
+        lappend results [list [dict get $summary current] [dict get $summary time] [dict get $summary voltage] \
+            [dict get $summary passed] [dict get $summary pass]]
+    }
+    set results
+} -result {{{error -4.0 point {0 1}} {error -3.0 point {3 6}} {error -6.0 point {3 6}} 1 0} {{error -4.0 point {0 1}} {error -3.0 point {3 6}} {error -6.0 point {3 6}} 1 0}}
+
+test summary-2 {a point whose run failed fails its class; every point passing passes it} -body {
+    set good [compared 0 0 1.0 0.5 1.0 1]
+    list [dict get [mercs::playback::summary [list $good $good]] pass] \
+        [dict get [mercs::playback::summary [list $good {slew 1 load 1 error {run failed: exit status 1}}]] pass] \
+        [dict get [mercs::playback::summary [list $good {slew 1 load 1 error {run failed: exit status 1}}]] failed_runs]
+} -result {1 0 1}
+
+test table-1 {a table playback without the corner's device fits or results is an error} -body {
+    set saved $mercs::devices
+    set mercs::devices [dict create]
+    set message [error_of {mercs::playback::table nokit_corner [file join $::scratch table] 1}]
+    set mercs::devices $saved
+    lindex $message 0
+} -result MERCS-1088
+
+cleanupTests

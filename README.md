@@ -21,9 +21,9 @@ Where an edge moves the output in several states of the other inputs (side state
 ## Set-up
 
     make lib     # the release characterisation, into build/lib/release/
-    make test    # the tests, closing with "N passed, N failed"
+    make test    # builds mercsnum, then the tests, closing with "N passed, N failed"
 
-mercs needs tclsh 8.6 with tcllib, ngspice with OSDI, OpenSTA (`sta`), Yosys, GNU time, the ASAP7 kit in `$PDK_ROOT` and the ASAP7 platform of OpenROAD-flow-scripts in `$FLOW_HOME`. `.ci/run` installs what it uses and runs everything that CI runs.
+mercs needs tclsh 8.6 with tcllib and its development files, g++ and Eigen 3.4 (for `mercsnum`, built by `make num` without `-march=native`), gnuplot, ngspice with OSDI, OpenSTA (`sta`), Yosys, GNU time, the ASAP7 kit in `$PDK_ROOT` and the ASAP7 platform of OpenROAD-flow-scripts in `$FLOW_HOME`. `.ci/run` installs what it uses and runs everything that CI runs.
 
 After `make lib`, `bin/mercs synth/map.tcl` maps `designs/gated.v` (a plain flop, a latch and four flops with a shared enable) onto each release library with Yosys, and fails unless the enabled flops are clocked through ICGx2, the latch is DHLx1 and the plain flop takes the clock itself; `bin/mercs chars/bounds.tcl` times a path through DFFASRHQNx1's RESETN to QN into a DFFHQNx1 with OpenSTA and holds its early and late arrivals to ngspice runs of the fastest and slowest states (`reports/async_bounds.md`). The CCS vectors and the receiver capacitance are checked by simulation in `bin/mercs chars/ccs_checks.tcl`, which CI runs on the sample: each vector of a fixed point list drives its load alone in ngspice and must reproduce the NLDM delay and transition within 5% or 2 ps, one path off the grid is timed by OpenSTA with `ccs_ceff` against ngspice, and receiver capacitance is measured again by a second method. `bench/convergence.tcl` is the step study behind the deck's settings and `bench/cost.tcl` times a deck against `signoff`'s own.
 
@@ -33,7 +33,7 @@ The project needs the `signoff` command. `signoff run signoff/mercs.toml` judges
 
 ## Cells
 
-The first release covers DFFHQNx1, DFFHQNx3, DHLx1, SDFHx1, DFFASRHQNx1 and ICGx2 (all `_ASAP7_75t_R`). The kit on this machine holds no netlist of ASYNC_DFFHx1, so DFFASRHQNx1, the asynchronous set and reset flop it does hold, stands in for it. Built so far, each with NLDM, CCS and receiver capacitance at the five corners: DFFHQNx1 and DFFHQNx3 (CLK to QN), SDFHx1 (CLK to QN over D with SE low and SI with SE high), DFFASRHQNx1 (CLK to QN, RESETN to QN as a preset, SETN to QN as a clear, and SETN's release while RESETN is held low, which `clear_preset_var1 : L` makes a preset), DHLx1 (CLK to Q and D to Q with CLK high) and ICGx2 (CLK to GCLK, as `latch_posedge_precontrol`). Leakage is not written yet. `signoff/pending` lists what is not built.
+The first release covers DFFHQNx1, DFFHQNx3, DHLx1, SDFHx1, DFFASRHQNx1 and ICGx2 (all `_ASAP7_75t_R`). The kit on this machine holds no netlist of ASYNC_DFFHx1, so DFFASRHQNx1, the asynchronous set and reset flop it does hold, stands in for it. Built so far, each with NLDM, CCS and receiver capacitance at the five corners: DFFHQNx1 and DFFHQNx3 (CLK to QN), SDFHx1 (CLK to QN over D with SE low and SI with SE high), DFFASRHQNx1 (CLK to QN, RESETN to QN as a preset, SETN to QN as a clear, and SETN's release while RESETN is held low, which `clear_preset_var1 : L` makes a preset), DHLx1 (CLK to Q and D to Q with CLK high) and ICGx2 (CLK to GCLK, as `latch_posedge_precontrol`). Leakage is written per state with its `when` and as `cell_leakage_power`, from the operating point of each state entered by the cell's own inputs; a cell whose states do not all settle at a corner is written there without it and listed (`doc/method.md`). `signoff/pending` lists what is not built or not met.
 
 ## Layout
 
@@ -41,11 +41,12 @@ The first release covers DFFHQNx1, DFFHQNx3, DHLx1, SDFHx1, DFFASRHQNx1 and ICGx
 |---|---|
 | `bin/mercs` | entry point |
 | `tcl/mercs/` | the Tcl package |
+| `src/` | `mercsnum`, the C++ extension (Tcl 8.6 and Eigen 3.4) with the device model and its Gauss-Newton fit |
 | `decks/` | ngspice deck templates |
 | `chars/` | characterisation scripts: `release.tcl` and `ci.tcl` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `sta/` | the OpenSTA scripts and netlists of the `ccs_ceff` point and of the RESETN bounds |
-| `bench/` | the step study and the cost of a table point |
+| `bench/` | the step study, the cost of a table point and the leakage tail |
 | `designs/`, `synth/` | the design Yosys maps onto each library, and the mapping script |
 | `tests/` | tcltest files, with `cases/`, `fixtures/` and `faults/` |
 | `lib/samples/` | the committed Liberty samples, rebuilt in CI |

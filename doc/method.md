@@ -119,13 +119,52 @@ DHLx1 is a latch: `-latch {IQ IQN} -enable CLK -data_in D`, written as Liberty's
 
 ICGx2 is written as `clock_gating_integrated_cell : latch_posedge_precontrol`, with the clock, enable, test and out pin roles, a latch open while CLK is low holding ENA or SE (`enable : "!CLK"`, `data_in : "(ENA + SE)"`), and GCLK's function `(CLK * IQ)`. Its CLK to GCLK arc is combinational and positive unate: GCLK rises with CLK in the three states with ENA or SE high, and falls with CLK in all four, among them the one with both low, where the latch still holds the 1 it took before the enable dropped. That state's setting steps open the latch on SE, close it with CLK's rise and then drop SE. With ENA and SE low while the latch holds 0, GCLK stays low when CLK rises, and a deck that tries is an error (`tests/review.test` review-19). At every corner its states lie within 5% or 2 ps of each other, so the arc has no `when` groups (`reports/side_states.md`).
 
+## Leakage
+
+Every cell with a stored state gets a `leakage_power` group for each reachable combination of input levels and stored value, with a `when` that names every input and output, and `cell_leakage_power` as their mean. Where preset, clear or an open latch force the stored value, the inputs give one state, elsewhere two. DFFHQNx1 has 8 states, DHLx1 6, ICGx2 12, DFFASRHQNx1 20 and SDFHx1 32.
+
+Each state is entered by the cell's own inputs, in a run of its own from power-up with every input low: a forced state at once, the others through the clock as the table decks set a stored value (`mercs::capture_steps`), each step 300 ps after the one before and the last held for 1 ns, at the clocked decks' tolerances. That run writes every node at its end. A second run holds the inputs at the state's levels and starts from the operating point next to those node voltages (`.nodeset` on every node of the cell but the model's internal ones, with gmin stepping off, because gmin stepping loses the node sets and lands on the other stored value). The state's leakage is that operating point's power: the current drawn from VDD times VDD, plus the power of every input source held high (D's source alone draws up to 0.4 nA in some DFFHQNx1 states, more than VDD's). It is written in the header's `leakage_power_unit`.
+
+The second run goes on for 300 ps from the operating point and shows the state settled: the supply current, taken as the charge drawn over 100 ps divided by 100 ps, may change by no more than 1% from the 100 ps before to the last 100 ps, and each output must sit within 10% of VDD of the state's rail at both ends. The step-to-step current is not compared, because it carries the integration's charge noise of some 3% at these tolerances. A state that fails leaves out the cell's leakage at that corner, and the item stands on `signoff/pending` with its first failure.
+
+A transient alone does not reach the leakage: after a clock edge the stack nodes between off devices take tens of nanoseconds to settle, and the rule of 1% over 100 ps holds long before. `bench/leakage_tail.tcl` (`reports/leakage_tail.md`) holds DFFHQNx1 at tt_0p70v_25c with CLK low, D high and QN low for 100 ns after its last step: the supply current is 236% above the operating point's at 2 ns, 61% at 8 ns, 20% at 20 ns and 0.4% at 60 ns, and 5% below it at 100 ns. The run from the operating point moves too: its last 100 ps lie 12% below the operating point in that state. In the CI sample's run (`reports/ci_sample.md`) the two agree within 1.1% in every state at ss_0p63v_100c, ss_0p63v_125c and ff_0p77v_125c, but at tt_0p70v_25c the last 100 ps draw up to 67% more than the operating point (DFFHQNx1 with CLK high, D low and QN high) and 29% more in ICGx2. The written value is the operating point's, the leakage as Liberty defines it and as `signoff` simulates it; the difference is an open item (`plan:leakage-op` on `signoff/pending`).
+
 ## Mapping with Yosys
 
 `designs/gated.v` holds a plain flop, a latch and four flops with a shared enable. `synth/map.ys` reads it with one written library and the kit's inverter library, runs `synth`, `clockgate -liberty` (which turns the enabled flops into plain flops behind the library's clock gate), `dfflibmap -liberty` and a techmap of the inverters that the flops' QN outputs leave. The check (`mercs::synth::check`) fails unless nothing is left unmapped, one clock gate takes clk and en and clocks exactly the four enabled flops, the latch is DHLx1 on g, d[0] and q_lat, and the plain flop on clk takes d[1]. A library without a latch makes Yosys itself fail, which is an error too.
 
+## Device model
+
+The modified n-th power law of "Current, Delay, and Power Analysis of Submicron CMOS Circuits" (Section 2.3, equations (2.21) to (2.27)) is fitted at each corner to `nmos_rvt` and `pmos_rvt` at the kit's L, with fins in place of width and no body term:
+
+| quantity | form |
+|---|---|
+| threshold | Vt0 = Vt0w + f / nfin |
+| saturation current | IDsat = nfin B (VGS - Vt0)^n |
+| saturation voltage | VDsat = K (VGS - Vt0)^m |
+| saturation, VDS >= VDsat | ID = IDsat (1 + lambda0 VDS) |
+| linear, VDS < VDsat | ID = IDsat (1 + lambda0 VDS)(2 - VDS/VDsat)(VDS/VDsat) |
+| cut-off, VGS <= Vt0 | ID = 0 |
+
+PMOS takes the magnitudes. One DC sweep deck per corner and type holds nfin 1, 2, 3, 4, 6 and 9, VGS from near 0.2 V to VDD in 50 mV steps and VDS from 0 to VDD in 25 mV steps (both counted down from VDD, so that VDD lies on the grid), and a second sweep at the bias midpoints, offset by 25 mV and 12.5 mV. The start point is the extraction of Section 2.5.1 on the 4-fin device: Vt0w is the effective threshold Vte and f is 0, lambda0 comes from two saturation points at VDD, n and B from a third at VDD - 0.15 V, and m and K from two linear points at 50 mV. Vte is the VGS intercept of the tangent at the steepest point of ID against VGS at |VDS| = 1% of VDD for 4 fins (Section 2.4). The fit of Section 2.5.2 (equations (2.38) to (2.40)) runs over every grid point with VGS at or above VGS1, each error divided by the largest current of its curve, by Gauss-Newton with Levenberg damping in `mercsnum`: each step solves the damped system by Eigen's column-pivoting QR, and a fit that has not converged within 200 steps is an error, never its last iterate.
+
+VGS1 follows the procedure of Section 2.5.2, which scores candidates by how well the circuit model then works. The candidates of a corner and type are the lowest grid value whose worst bias-midpoint error lies within 5% (0.45 and 0.40 V at tt_0p70v_25c, 0.38 and 0.33 V at both SS corners, 0.47 and 0.42 V at ff_0p77v_0c and 0.42 and 0.37 V at ff_0p77v_125c, nmos and pmos, the values of the plan's study where it covered the corner) and the two 50 mV above it. Each is scored by the worst peak-current error of the playback of DFFHQNx2's output stage, a cell in no other study, at 40 ps and 0.72, 5.76 and 46.08 fF, both edges, with the other type at its lowest value (`chars/device.tcl`), and the best is kept; the report gives every candidate's score. A higher VGS1 always scores better on the midpoints above it, so the midpoint error alone cannot rank candidates.
+
+The bias midpoints are the points the fit never saw: a corner and type whose worst midpoint error above VGS1 exceeds 5% of its curve's largest current fails `fit_device`. Below VGS1 the law carries no current near threshold, and the midpoints there miss by up to 100%; `report_device` prints them.
+
+The constant capacitances of Section 3.6 come from ngspice: the drain of a 4-fin device ramps from 0 to VDD and back with gate, source and bulk at the source rail, and the gate's and the bulk's charge over VDD give Cgd and Cdb per fin (half the difference of the two ramps, which cancels leakage). The kit's cards give Cgd of 11.28 aF per fin at tt_0p70v_25c and no junction capacitance, so Cdb is nil.
+
+### Output stage
+
+The stage of an output is every device whose drain (or source, where the extraction swapped them) lands on a net that the output's `PM_` subcircuit joins to the port through its resistors, with the other terminal on its rail (`mercs::stage::find`). DFFHQNx1 has M11 and M23 with 3 fins each, DFFHQNx3 9 fins a side, ICGx2 6, DHLx1 3. The wiring capacitance is the sum of the capacitors of the `PM_` subcircuit; the cell's coupling capacitors from the output's nets go to the stage's gate node.
+
+### Playback
+
+The table decks record the stage's gate nets (`v(xdut.N_M11_g)` and so on). For each table point and edge, a deck holds two copies of the stage driven by those recorded waveforms over the edge's window: the kit's devices (one per side with the summed fins), and the law as a B source per side with C_M = Cgd times the fins from the side's gate to the output and Cdb to ground. Past its rail a side conducts with source and drain exchanged, as the symmetric device does. Both copies drive the same wiring capacitance, coupling and load. The peak load current, its time (the middle of the interval where |i| is at least 99% of the peak) and the output voltage at that time are compared: 5% of the transistors' value for currents, 5% of the time from the input's 50% crossing or 2 ps for times, 5% of VDD for voltages. A class (cell, timing and edge at a corner) in which any point misses is left out of the report and stands on `signoff/pending` with its worst errors. CI fits and plays back at tt_0p70v_25c; the release at every corner (`bin/mercs chars/device.tcl`).
+
 ## Prediction bounds
 
-The peak-current predictions (not built yet) are held to the specification's bounds over points the fit never saw: 5% of the ngspice value for currents, 5% or 2 ps for times and 5% of VDD for voltages. No class gets a wider figure. A class that misses is left out of the written report and stands on `signoff/pending` by name with its measured error.
+The peak-current predictions (not built yet) are held to the same bounds over points the fit never saw. No class gets a wider figure.
 
 ## Corners
 
