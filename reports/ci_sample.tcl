@@ -33,7 +33,7 @@ set commit [exec git rev-parse --short HEAD]
 set lines [list \
     "# CI sample" \
     "" \
-    "Written by \`tclsh reports/ci_sample.tcl\` from one run of \`$command\` on a clean clone of commit $commit. The sample is DFFHQNx1_ASAP7_75t_R (CLK to QN) and ICGx2_ASAP7_75t_R (CLK to GCLK) at the five corners, with NLDM, CCS and receiver capacitance." \
+    "Written by \`tclsh reports/ci_sample.tcl\` from one run of \`$command\` on a clean clone of commit $commit. The sample is DFFHQNx1_ASAP7_75t_R (CLK to QN), DHLx1_ASAP7_75t_R (CLK to Q and D to Q) and ICGx2_ASAP7_75t_R (CLK to GCLK) at the five corners, with NLDM, CCS, receiver capacitance and leakage per state, and the device model fitted and played back at tt_0p70v_25c." \
     "" \
     "| figure | value |" \
     "|---|---|" \
@@ -48,6 +48,10 @@ set lines [list \
     "| CPU seconds per table point | [dict get $summary cpu_seconds_per_point] |" \
     "| ngspice timepoints per table point | [dict get $summary timepoints_per_point] |" \
     "| CCS and receiver checks | [expr {[regexp -line {^ccs_checks: replay, receiver, sta passed$} $log] ? "passed" : "not passed"}] |" \
+    "| Yosys mapping of the sample's libraries | [expr {[regexp -line {^yosys map: passed$} $log] ? "passed" : "not passed"}] |" \
+    "| cells and corners whose leakage is left out | [llength [regexp -all -inline -line {^left out: leakage:\S+} $log]] of 15 |" \
+    "| device fit at tt_0p70v_25c | [expr {[regexp -line {^device model at tt_0p70v_25c: } $log] ? "within the midpoint bound" : "not passed"}] |" \
+    "| playback classes left out of the device report | [llength [regexp -all -inline -line {^left out of the report: playback:\S+} $log]] |" \
     "| signoff verdict | $verdict |"]
 foreach {name value} [dict get $report figures] {
     if {[regexp {^kit_median_error_(.*)_plain_pct$} $name -> corner]} {
@@ -57,6 +61,15 @@ foreach {name value} [dict get $report figures] {
 lappend lines "" \
     "The kit ships no tables at ss_0p63v_125c and ff_0p77v_125c, so they have no kit median." \
     "The plan budgets about 1.4 CPU seconds a table point. The CPU time includes the receiver decks, and ngspice's timepoints count every run of a deck, its coarse run included."
+lappend lines "" "Leakage left out, with the first failure of each:" ""
+foreach {line} [regexp -all -inline -line {^left out: leakage:.*$} $log] {
+    lappend lines "- [string range $line [string length "left out: "] end]"
+}
+lappend lines "" "Playback classes left out of the device report, with their worst errors:" ""
+foreach {line} [regexp -all -inline -line {^left out of the report: playback:.*$} $log] {
+    lappend lines "- [string range $line [string length "left out of the report: "] end]"
+}
+lappend lines "" "With DFFASRHQNx1_ASAP7_75t_R added to the sample of commit 9a7888a, one run of the same command on the same machine and cores took 1938 s and failed (the report of commit 491997a), so that cell stays out of the CI sample."
 if {$trial_log ne ""} {
     set trial [read_text $trial_log]
     if {![regexp -line {^rc (\d+) wall (\d+)$} $trial -> trial_status trial_seconds]} {

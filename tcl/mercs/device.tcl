@@ -1225,7 +1225,20 @@ proc mercs::device::plot {corner_name fits filename} {
     require_mercsnum
     set script [plot_script $corner_name $fits $filename]
     file delete $filename
-    if {[catch {exec {*}$gnuplot << $script} message]} {
+
+    # gnuplot stops on a segmentation fault at start-up when HOME is empty,
+    # as it is in CI, so it runs with a home of its own under build/.
+    set home [file normalize [file join $mercs::root build gnuplot]]
+    file mkdir $home
+    set saved [expr {[info exists ::env(HOME)] ? [list $::env(HOME)] : {}}]
+    set ::env(HOME) $home
+    set failed [catch {exec {*}$gnuplot << $script} message]
+    if {[llength $saved]} {
+        set ::env(HOME) [lindex $saved 0]
+    } else {
+        unset ::env(HOME)
+    }
+    if {$failed} {
         mercs::mercs_error 1072 "report_device: gnuplot failed on $filename: $message"
     }
     if {![file exists $filename] || [file size $filename] == 0} {

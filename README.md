@@ -27,9 +27,11 @@ mercs needs tclsh 8.6 with tcllib and its development files, g++ and Eigen 3.4 (
 
 After `make lib`, `bin/mercs synth/map.tcl` maps `designs/gated.v` (a plain flop, a latch and four flops with a shared enable) onto each release library with Yosys, and fails unless the enabled flops are clocked through ICGx2, the latch is DHLx1 and the plain flop takes the clock itself; `bin/mercs chars/bounds.tcl` times a path through DFFASRHQNx1's RESETN to QN into a DFFHQNx1 with OpenSTA and holds its early and late arrivals to ngspice runs of the fastest and slowest states (`reports/async_bounds.md`). The CCS vectors and the receiver capacitance are checked by simulation in `bin/mercs chars/ccs_checks.tcl`, which CI runs on the sample: each vector of a fixed point list drives its load alone in ngspice and must reproduce the NLDM delay and transition within 5% or 2 ps, one path off the grid is timed by OpenSTA with `ccs_ceff` against ngspice, and receiver capacitance is measured again by a second method. `bench/convergence.tcl` is the step study behind the deck's settings and `bench/cost.tcl` times a deck against `signoff`'s own.
 
+The device model of the thesis "Current, Delay, and Power Analysis of Submicron CMOS Circuits" comes from `bin/mercs chars/device.tcl CHAR_DIR REPORT_DIR CORNER...`: `fit_device` fits the modified n-th power law to both device types at each corner and fails where a bias midpoint misses by more than 5%, the output stage of every characterised arc is played back at every table point against its transistors, and `report_device` writes the figures with a gnuplot plot of the I-V curves. CI runs it at tt_0p70v_25c on the sample; `reports/device_*.txt` hold the release's.
+
 ## Sign-off
 
-The project needs the `signoff` command. `signoff run signoff/mercs.toml` judges the release libraries and `signoff run signoff/ci.toml` the CI sample (DFFHQNx1 and ICGx2 at the five corners). Only a last line of SIGNOFF PASS is signed off. What is not built or not met yet stands in `signoff/pending`, which CI prints.
+The project needs the `signoff` command. `signoff run signoff/mercs.toml` judges the release libraries and `signoff run signoff/ci.toml` the CI sample (DFFHQNx1, DHLx1 and ICGx2 at the five corners). Only a last line of SIGNOFF PASS is signed off. What is not built or not met yet stands in `signoff/pending`, which CI prints.
 
 ## Cells
 
