@@ -116,7 +116,11 @@ foreach corner $corner_names {
     }
     set files [report_device -corner $corner -out [file join build reports device_$corner.txt]]
     file mkdir $report_dir
-    file copy -force [lindex $files 0] [file join $report_dir device_$corner.txt]
+    set text [mercs::kit::read_file [lindex $files 0]]
+    set commit [expr {[catch {exec git rev-parse --short HEAD} hash] ? "unknown" : $hash}]
+    set channel [open [file join $report_dir device_$corner.txt] w]
+    puts -nonewline $channel "Written by `bin/mercs chars/device.tcl $argv` at commit $commit, from the tables in $char_dir.\n\n$text"
+    close $channel
     puts "device model at $corner: [file join $report_dir device_$corner.txt], [lindex $files 1]"
 }
 mercs::char::add_pending signoff/pending $rows
