@@ -167,3 +167,23 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - low
      - The commands are registered under ``::mercsnum``.
      - ``tests/mercsnum.test``; ``tests/device.test``
+   * - 32
+     - The playback's law carried no current past its rail: DFFHQNx1's fall at tt_0p70v_25c, 40 ps and 0.72 fF overshot to 0.757 V against the transistors' 0.718 V, and the outputs lay 8.7% of VDD apart.
+     - medium
+     - Past its rail a side of the law conducts with source and drain exchanged, as the symmetric device does.
+     - ``tests/playback.test`` deck-3
+   * - 33
+     - DFFHQNx2's stage has two gate nets a side. An initial condition on the behavioural node at their mean, or on a gate net that only its source reaches, made ngspice's KLU stop the run "out of memory"; a coupling capacitor to that mean node stopped it with "timestep too small".
+     - medium
+     - Only the outputs take initial conditions, and the coupling to the gate node is split evenly over its gate nets.
+     - ``tests/playback.test`` deck-2 and deck-4; the VGS1 score runs of ``chars/device.tcl``
+   * - 34
+     - gnuplot stops on a segmentation fault at start-up when HOME is empty, as it is in CI, so ``report_device`` failed there.
+     - low
+     - gnuplot runs with a home of its own under ``build/``.
+     - ``tests/device.test`` report-1 in CI
+   * - 35
+     - The playback misses the specification's bounds in every class at every corner of the release (121 classes). At tt_0p70v_25c DFFHQNx1's CLK to QN keeps 21 of 49 points within them on each edge: where the current's top is broad, as in the rise at 320 ps and 2.88 fF, the peak's time moves by 5 ps and the voltage at the peak by 12% of VDD; ICGx2's fall at 320 ps and 0.72 fF is 13% high in current.
+     - high
+     - The bounds stay. Each class stands on ``signoff/pending`` with its worst errors and is left out of the device reports.
+     - ``reports/device_*.txt``; the ``playback:`` rows of ``signoff/pending``

@@ -28,6 +28,11 @@ if {![regexp -line {^(\d+) passed, (\d+) failed$} $log -> passed failed]} {
     error "$ci_log has no test summary"
 }
 regexp -line {^SIGNOFF \S+.*$} $log verdict
+
+# The tests print left-out items of their own cases, so the sample's are
+# read after the tests' summary line.
+regexp -indices -line {^\d+ passed, \d+ failed$} $log summary_range
+set sample_log [string range $log [lindex $summary_range 1] end]
 set commit [exec git rev-parse --short HEAD]
 
 set lines [list \
@@ -49,9 +54,9 @@ set lines [list \
     "| ngspice timepoints per table point | [dict get $summary timepoints_per_point] |" \
     "| CCS and receiver checks | [expr {[regexp -line {^ccs_checks: replay, receiver, sta passed$} $log] ? "passed" : "not passed"}] |" \
     "| Yosys mapping of the sample's libraries | [expr {[regexp -line {^yosys map: passed$} $log] ? "passed" : "not passed"}] |" \
-    "| cells and corners whose leakage is left out | [llength [regexp -all -inline -line {^left out: leakage:\S+} $log]] of 15 |" \
+    "| cells and corners whose leakage is left out | [llength [regexp -all -inline -line {^left out: leakage:\S+} $sample_log]] of 15 |" \
     "| device fit at tt_0p70v_25c | [expr {[regexp -line {^device model at tt_0p70v_25c: } $log] ? "within the midpoint bound" : "not passed"}] |" \
-    "| playback classes left out of the device report | [llength [regexp -all -inline -line {^left out of the report: playback:\S+} $log]] |" \
+    "| playback classes left out of the device report | [llength [regexp -all -inline -line {^left out of the report: playback:\S+} $sample_log]] |" \
     "| signoff verdict | $verdict |"]
 foreach {name value} [dict get $report figures] {
     if {[regexp {^kit_median_error_(.*)_plain_pct$} $name -> corner]} {
@@ -62,11 +67,11 @@ lappend lines "" \
     "The kit ships no tables at ss_0p63v_125c and ff_0p77v_125c, so they have no kit median." \
     "The plan budgets about 1.4 CPU seconds a table point. The CPU time includes the receiver decks, and ngspice's timepoints count every run of a deck, its coarse run included."
 lappend lines "" "Leakage left out, with the first failure of each:" ""
-foreach {line} [regexp -all -inline -line {^left out: leakage:.*$} $log] {
+foreach {line} [regexp -all -inline -line {^left out: leakage:.*$} $sample_log] {
     lappend lines "- [string range $line [string length "left out: "] end]"
 }
 lappend lines "" "Playback classes left out of the device report, with their worst errors:" ""
-foreach {line} [regexp -all -inline -line {^left out of the report: playback:.*$} $log] {
+foreach {line} [regexp -all -inline -line {^left out of the report: playback:.*$} $sample_log] {
     lappend lines "- [string range $line [string length "left out of the report: "] end]"
 }
 lappend lines "" "With DFFASRHQNx1_ASAP7_75t_R added to the sample of commit 9a7888a, one run of the same command on the same machine and cores took 1938 s and failed (the report of commit 491997a), so that cell stays out of the CI sample."

@@ -123,11 +123,11 @@ ICGx2 is written as `clock_gating_integrated_cell : latch_posedge_precontrol`, w
 
 Every cell with a stored state gets a `leakage_power` group for each reachable combination of input levels and stored value, with a `when` that names every input and output, and `cell_leakage_power` as their mean. Where preset, clear or an open latch force the stored value, the inputs give one state, elsewhere two. DFFHQNx1 has 8 states, DHLx1 6, ICGx2 12, DFFASRHQNx1 20 and SDFHx1 32.
 
-Each state is entered by the cell's own inputs, in a run of its own from power-up with every input low: a forced state at once, the others through the clock as the table decks set a stored value (`mercs::capture_steps`), each step 300 ps after the one before and the last held for 1 ns, at the clocked decks' tolerances. That run writes every node at its end. A second run holds the inputs at the state's levels and starts from the operating point next to those node voltages (`.nodeset` on every node of the cell but the model's internal ones, with gmin stepping off, because gmin stepping loses the node sets and lands on the other stored value). The state's leakage is that operating point's power: the current drawn from VDD times VDD, plus the power of every input source held high (D's source alone draws up to 0.4 nA in some DFFHQNx1 states, more than VDD's). It is written in the header's `leakage_power_unit`.
+Each state is entered by the cell's own inputs, in a run of its own from power-up with every input low: a forced state at once, the others through the clock as the table decks set a stored value (`mercs::capture_steps`), each step 300 ps after the one before and the last held for 1 ns, at the clocked decks' tolerances. That run writes every node at its end. A second run holds the inputs at the state's levels and starts from the operating point next to those node voltages (`.nodeset` on every node of the cell but the model's internal ones, with gmin stepping off, because gmin stepping loses the node sets and lands on the other stored value). The state's leakage is that operating point's power: the current drawn from VDD times VDD, plus the power of every input source held high. It is written in the header's `leakage_power_unit`.
 
 The second run goes on for 300 ps from the operating point and shows the state settled: the supply current, taken as the charge drawn over 100 ps divided by 100 ps, may change by no more than 1% from the 100 ps before to the last 100 ps, and each output must sit within 10% of VDD of the state's rail at both ends. The step-to-step current is not compared, because it carries the integration's charge noise of some 3% at these tolerances. A state that fails leaves out the cell's leakage at that corner, and the item stands on `signoff/pending` with its first failure.
 
-A transient alone does not reach the leakage: after a clock edge the stack nodes between off devices take tens of nanoseconds to settle, and the rule of 1% over 100 ps holds long before. `bench/leakage_tail.tcl` (`reports/leakage_tail.md`) holds DFFHQNx1 at tt_0p70v_25c with CLK low, D high and QN low for 100 ns after its last step: the supply current is 236% above the operating point's at 2 ns, 61% at 8 ns, 20% at 20 ns and 0.4% at 60 ns, and 5% below it at 100 ns. The run from the operating point moves too: its last 100 ps lie 12% below the operating point in that state. In the CI sample's run (`reports/ci_sample.md`) the two agree within 1.1% in every state at ss_0p63v_100c, ss_0p63v_125c and ff_0p77v_125c, but at tt_0p70v_25c the last 100 ps draw up to 67% more than the operating point (DFFHQNx1 with CLK high, D low and QN high) and 29% more in ICGx2. The written value is the operating point's, the leakage as Liberty defines it and as `signoff` simulates it; the difference is an open item (`plan:leakage-op` on `signoff/pending`).
+A transient alone does not reach the leakage: after a clock edge the stack nodes between off devices take tens of nanoseconds to settle, and the rule of 1% over 100 ps holds long before. `bench/leakage_tail.tcl` (`reports/leakage_tail.md`) holds DFFHQNx1 at tt_0p70v_25c with CLK low, D high and QN low for 100 ns after its last step: the supply current is 236% above the operating point's at 2 ns, 61% at 8 ns, 20% at 20 ns and 0.4% at 60 ns, and 5% below it at 100 ns. The run from the operating point moves too: its last 100 ps lie 12% below the operating point in that state. In a run of `bin/mercs chars/ci.tcl` with the code of commit 8596cc8 the two agree within 1.1% in every state at ss_0p63v_100c, ss_0p63v_125c and ff_0p77v_125c, but at tt_0p70v_25c the last 100 ps draw up to 67% more than the operating point (DFFHQNx1 with CLK high, D low and QN high) and 29% more in ICGx2. The written value is the operating point's, the leakage as Liberty defines it and as `signoff` simulates it; the difference is an open item (`plan:leakage-op` on `signoff/pending`).
 
 ## Mapping with Yosys
 
