@@ -61,15 +61,9 @@ proc score_vgs1 {corner type vgs1 fit} {
     set runs [dict create]
     set index 0
     foreach point $score_points {
-        set data [mercs::measure::read_data [dict get $point file]]
-        set from [dict get $point from]
-        set to [dict get $point to]
-        set input v([string tolower [dict get $point input]])
-        set reference [mercs::measure::crossing [mercs::measure::column $data time] \
-            [mercs::measure::column $data $input] [expr {$vdd / 2.0}] [dict get $point input_edge] $from $to]
         set dir [file join build device_score $corner $type [format %.2f $vgs1] point_[incr index]]
-        mercs::playback::write_deck $dir $corner $scorer $stage \
-            [mercs::playback::gate_waveforms $data $stage xdut $from $to] [dict get $point load] $params
+        set reference [mercs::playback::write_point $dir $corner $scorer $stage \
+            [mercs::measure::read_data [dict get $point file]] $point $params]
         dict set runs $dir [list [dict get $point edge] $reference]
     }
     set outcomes [mercs::pool::run [dict keys $runs] $jobs "score "]

@@ -462,6 +462,20 @@ test real-1 {DFFHQNx1 at tt_0p70v_25c, 5.76 fF: both edges played back} -body {
     set result
 } -result {1 1 1 1}
 
+# TABLE POINT
+
+test point-1 {a recorded point's reference is its input's 50% crossing in the window, by hand; an input that does not cross is an error} -body {
+    # IN rises linearly from 0 at 1 ps to 0.7 V at 3 ps: 0.35 V at 2 ps.
+    set data [dict create time {0 1e-12 3e-12 4e-12} v(in) {0 0 0.7 0.7} \
+        v(xdut.n_a) {0.7 0.7 0.1 0} v(xdut.n_b) {0.7 0.7 0.1 0}]
+    set point [dict create file recorded from 0 to 4e-12 load 5.76e-15 input IN input_edge rise]
+    set dir [file join $::playback_dir point]
+    set reference [mercs::playback::write_point $dir tt_0p70v_25c X $shared_stage $data $point $fits]
+    dict set data v(in) {0 0 0.3 0.3}
+    list [format %.4g $reference] [file exists [file join $dir deck.sp]] \
+        [lindex [error_of {mercs::playback::write_point $dir tt_0p70v_25c X $shared_stage $data $point $fits}] 0]
+} -result {2e-12 1 MERCS-1089}
+
 # TABLE SUMMARY
 
 proc compared {slew load current time voltage pass} {

@@ -699,7 +699,6 @@ proc mercs::char::arc_states {cell arc} {
 # One item per left-out arc or pin set: its key, the first failure with its
 # run folder, and whether the script requires it.
 proc mercs::char::leave_out {corner_name arc dir reason} {
-    variable ::mercs::left_out
     if {$arc eq ""} {
         set key [pins_key $corner_name [file tail [file dirname [file dirname $dir]]]]
         set required 1
@@ -707,6 +706,13 @@ proc mercs::char::leave_out {corner_name arc dir reason} {
         set key [arc_key $corner_name $arc]
         set required [dict get $arc required]
     }
+    record_left_out $key $required runs $dir $reason
+}
+
+# Adds a failure to the left-out item `key`, counting the failed `what`
+# (runs, states) and keeping the first failure with its run folder.
+proc mercs::char::record_left_out {key required what dir reason} {
+    variable ::mercs::left_out
     set where [expr {$dir eq "" ? "" : " in [mercs::pool::relative $dir]"}]
     set reason [lindex [split $reason \n] 0]
     set index [lsearch -index 0 -exact $left_out $key]
@@ -716,7 +722,7 @@ proc mercs::char::leave_out {corner_name arc dir reason} {
     }
     lassign [lindex $left_out $index] - - - count first_where first_reason
     incr count
-    lset left_out $index [list $key "left out, $count runs failed, first$first_where: $first_reason" \
+    lset left_out $index [list $key "left out, $count $what failed, first$first_where: $first_reason" \
         $required $count $first_where $first_reason]
 }
 
@@ -773,19 +779,7 @@ proc mercs::char::plan_leakage_settles {entries outcomes} {
 # the library is written without it, and the item goes on the pending list
 # with its first failure.
 proc mercs::char::leave_out_leakage {corner_name cell dir reason} {
-    variable ::mercs::left_out
-    set key "leakage:$cell/$corner_name"
-    set where [expr {$dir eq "" ? "" : " in [mercs::pool::relative $dir]"}]
-    set reason [lindex [split $reason \n] 0]
-    set index [lsearch -index 0 -exact $left_out $key]
-    if {$index < 0} {
-        lappend left_out [list $key "left out$where: $reason" 0 1 $where $reason]
-        return
-    }
-    lassign [lindex $left_out $index] - - - count first_where first_reason
-    incr count
-    lset left_out $index [list $key "left out, $count states failed, first$first_where: $first_reason" \
-        0 $count $first_where $first_reason]
+    record_left_out "leakage:$cell/$corner_name" 0 states $dir $reason
 }
 
 proc mercs::char::is_left_out_leakage {corner_name cell} {

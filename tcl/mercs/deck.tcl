@@ -344,12 +344,7 @@ proc mercs::deck::write_deck {dir corner_name cell title timeline sources edges 
     }
     lassign $edges edge1 edge2
 
-    file mkdir $dir
-    set netlist [file join $dir cell.sp]
-    set channel [open $netlist w]
-    puts $channel [dict get $mercs::netlists $cell text]
-    close $channel
-    write_spiceinit $dir
+    write_cell $dir $cell
 
     set load_words [lmap load $loads {number $load}]
     lassign [dict get $timeline first_mid] first_mid_constant first_mid_holds
@@ -462,6 +457,15 @@ proc mercs::deck::output_grid {timeline} {
     return [join $corners " "]
 }
 
+# A run folder with the cell's netlist and its own .spiceinit.
+proc mercs::deck::write_cell {dir cell} {
+    file mkdir $dir
+    set channel [open [file join $dir cell.sp] w]
+    puts $channel [dict get $mercs::netlists $cell text]
+    close $channel
+    write_spiceinit $dir
+}
+
 proc mercs::deck::write_spiceinit {dir} {
     set channel [open [file join $dir .spiceinit] w]
     puts $channel "set num_threads=1"
@@ -537,11 +541,7 @@ proc mercs::deck::write_receiver {dir corner_name cell slew} {
     }
 
     # FILES
-    file mkdir $dir
-    set channel [open [file join $dir cell.sp] w]
-    puts $channel [dict get $mercs::netlists $cell text]
-    close $channel
-    write_spiceinit $dir
+    write_cell $dir $cell
     set text [fill receiver.sp [list \
         @TITLE@ "$cell receiver capacitance, slew [number $slew] s at $corner_name" \
         @MODELS@ [dict get $corner models] \

@@ -136,6 +136,15 @@ proc mercs::device::write_file {filename text} {
     close $channel
 }
 
+# A run folder with its .spiceinit and a deck from a template, at the
+# corner's models and temperature.
+proc mercs::device::write_deck {dir template title corner fields} {
+    file mkdir $dir
+    mercs::deck::write_spiceinit $dir
+    write_file [file join $dir deck.sp] [mercs::deck::fill $template [concat [list \
+        @TITLE@ $title @MODELS@ [dict get $corner models] @TEMP@ [dict get $corner temperature]] $fields]]
+}
+
 proc mercs::device::write_sweep {dir corner_name type {fins ""}} {
     variable sweep_fins
     variable length
@@ -161,12 +170,7 @@ proc mercs::device::write_sweep {dir corner_name type {fins ""}} {
         lappend vectors id$nfin
     }
 
-    file mkdir $dir
-    mercs::deck::write_spiceinit $dir
-    write_file [file join $dir deck.sp] [mercs::deck::fill dcsweep.sp [list \
-        @TITLE@ "[model $type] DC sweep, nfin $fins, at $corner_name" \
-        @MODELS@ [dict get $corner models] \
-        @TEMP@ [dict get $corner temperature] \
+    write_deck $dir dcsweep.sp "[model $type] DC sweep, nfin $fins, at $corner_name" $corner [list \
         @GATE_NODES@ [dict get $polarity gate_nodes] \
         @DRAIN_NODES@ [dict get $polarity drain_nodes] \
         @DEVICES@ [join $devices \n] \
@@ -181,7 +185,7 @@ proc mercs::device::write_sweep {dir corner_name type {fins ""}} {
         @MID_VDS_STOP@ [dict get $grid mid_vds_stop] \
         @SIGN@ $sign \
         @CURRENTS@ [join $currents \n] \
-        @VECTORS@ [join $vectors " "]]]
+        @VECTORS@ [join $vectors " "]]
     return [dict create dir $dir fins $fins vdd $vdd grid $grid]
 }
 
@@ -193,12 +197,7 @@ proc mercs::device::write_vte {dir corner_name type} {
     set corner [corner $corner_name]
     set polarity [polarity $type]
     set vdd [dict get $corner voltage]
-    file mkdir $dir
-    mercs::deck::write_spiceinit $dir
-    write_file [file join $dir deck.sp] [mercs::deck::fill vte.sp [list \
-        @TITLE@ "[model $type] effective threshold, nfin $medium_fins, at $corner_name" \
-        @MODELS@ [dict get $corner models] \
-        @TEMP@ [dict get $corner temperature] \
+    write_deck $dir vte.sp "[model $type] effective threshold, nfin $medium_fins, at $corner_name" $corner [list \
         @GATE_NODES@ [dict get $polarity gate_nodes] \
         @DRAIN_NODES@ [dict get $polarity drain_nodes] \
         @VDS@ [mercs::deck::number [expr {$vte_drain_fraction * $vdd}]] \
@@ -207,7 +206,7 @@ proc mercs::device::write_vte {dir corner_name type} {
         @NFIN@ $medium_fins \
         @VDD@ [mercs::deck::number $vdd] \
         @VGS_STEP@ [mercs::deck::number $vte_step] \
-        @SIGN@ [dict get $polarity sign]]]
+        @SIGN@ [dict get $polarity sign]]
     return [dict create dir $dir vdd $vdd]
 }
 
@@ -238,12 +237,8 @@ proc mercs::device::write_capacitance {dir corner_name type} {
         lappend vectors i(vg$nfin) i(vb$nfin)
     }
 
-    file mkdir $dir
-    mercs::deck::write_spiceinit $dir
-    write_file [file join $dir deck.sp] [mercs::deck::fill devcap.sp [list \
-        @TITLE@ "[model $type] gate-drain and drain-bulk charge, nfin $capacitance_fins, at $corner_name" \
-        @MODELS@ [dict get $corner models] \
-        @TEMP@ [dict get $corner temperature] \
+    write_deck $dir devcap.sp "[model $type] gate-drain and drain-bulk charge, nfin $capacitance_fins, at $corner_name" \
+        $corner [list \
         @RAIL@ [$number $rail] \
         @VDD@ [$number $vdd] \
         @UP@ [$number $up] \
@@ -254,7 +249,7 @@ proc mercs::device::write_capacitance {dir corner_name type} {
         @TSTEP@ [$number [expr {$capacitance_ramp / $capacitance_divisor / 10}]] \
         @TSTOP@ [$number $stop] \
         @TMAX@ [$number [expr {$capacitance_ramp / $capacitance_divisor}]] \
-        @VECTORS@ [join $vectors " "]]]
+        @VECTORS@ [join $vectors " "]]
     set margin [expr {$capacitance_hold / 2}]
     return [dict create dir $dir vdd $vdd fins $capacitance_fins \
         up [list [expr {$up - $margin}] [expr {$up + $capacitance_ramp + $margin}]] \

@@ -96,8 +96,7 @@ proc mercs::leakage::write_entry {dir corner_name cell steps} {
     set corner [dict get $::mercs::corners $corner_name]
     set header [dict get $::mercs::headers [dict get $corner header]]
     set inputs [dict get $::mercs::cells $cell inputs]
-    set fast [mercs::deck::ramp_time [expr {[lindex [mercs::delay_template $header] 0 0]
-        * [dict get $header time_scale]}] $header]
+    set fast [mercs::deck::ramp_time [mercs::deck::setup_slew $header] $header]
 
     # STIMULUS
     set levels [dict create]
@@ -214,11 +213,7 @@ proc mercs::leakage::write_settle {dir corner_name cell state nodes} {
 }
 
 proc mercs::leakage::write_files {dir cell template fields} {
-    file mkdir $dir
-    set channel [open [file join $dir cell.sp] w]
-    puts $channel [dict get $::mercs::netlists $cell text]
-    close $channel
-    mercs::deck::write_spiceinit $dir
+    mercs::deck::write_cell $dir $cell
     set channel [open [file join $dir deck.sp] w]
     puts -nonewline $channel [mercs::deck::fill $template $fields]
     close $channel

@@ -573,18 +573,8 @@ proc mercs::playback::table {corner_name base jobs} {
                             set data [mercs::measure::read_data $file]
                             set cached $file
                         }
-                        set from [dict get $point from]
-                        set to [dict get $point to]
-                        set input v([string tolower [dict get $point input]])
-                        set reference [mercs::measure::crossing [mercs::measure::column $data time] \
-                            [mercs::measure::column $data $input] [expr {$vdd / 2.0}] \
-                            [dict get $point input_edge] $from $to]
-                        if {$reference eq ""} {
-                            mercs::mercs_error 1089 "playback: $input does not cross VDD/2 in [file tail $file] between $from and $to s"
-                        }
-                        set waveforms [gate_waveforms $data $stage xdut $from $to]
                         set dir [file join $base $corner_name $cell $timing $edge s${slew_index}_l$load_index]
-                        write_deck $dir $corner_name $cell $stage $waveforms [dict get $point load] $params
+                        set reference [write_point $dir $corner_name $cell $stage $data $point $params]
                         dict set runs $dir [dict create class [list $cell $timing $edge] slew $slew_index \
                             load $load_index edge $edge reference $reference]
                         incr load_index
@@ -609,6 +599,22 @@ proc mercs::playback::table {corner_name base jobs} {
     }
     dict set results $corner_name $classes
     return $classes
+}
+
+# The playback deck of one recorded table point, from its data; returns the
+# reference of its edge, the input's 50% crossing in the point's window.
+proc mercs::playback::write_point {dir corner_name cell stage data point params} {
+    set vdd [dict get $mercs::corners $corner_name voltage]
+    set from [dict get $point from]
+    set to [dict get $point to]
+    set input v([string tolower [dict get $point input]])
+    set reference [mercs::measure::crossing [mercs::measure::column $data time] \
+        [mercs::measure::column $data $input] [expr {$vdd / 2.0}] [dict get $point input_edge] $from $to]
+    if {$reference eq ""} {
+        mercs::mercs_error 1089 "playback: $input does not cross VDD/2 in [file tail [dict get $point file]] between $from and $to s"
+    }
+    write_deck $dir $corner_name $cell $stage [gate_waveforms $data $stage xdut $from $to] [dict get $point load] $params
+    return $reference
 }
 
 # The worst of each figure over a class's points, as absolute errors with

@@ -23,7 +23,7 @@ Where an edge moves the output in several states of the other inputs (side state
     make lib     # the release characterisation, into build/lib/release/
     make test    # builds mercsnum, then the tests, closing with "N passed, N failed"
 
-mercs needs tclsh 8.6 with tcllib and its development files, g++ and Eigen 3.4 (for `mercsnum`, built by `make num` without `-march=native`), gnuplot, ngspice with OSDI, OpenSTA (`sta`), Yosys, GNU time, the ASAP7 kit in `$PDK_ROOT` and the ASAP7 platform of OpenROAD-flow-scripts in `$FLOW_HOME`. `.ci/run` installs what it uses and runs everything that CI runs.
+mercs needs tclsh 8.6 with tcllib, the Tcl development files (tcl-dev), g++ and Eigen 3.4 (for `mercsnum`, built by `make num` without `-march=native`), gnuplot, ngspice with OSDI, OpenSTA (`sta`), Yosys, GNU time, the ASAP7 kit in `$PDK_ROOT` and the ASAP7 platform of OpenROAD-flow-scripts in `$FLOW_HOME`. `.ci/run` installs what it uses and runs everything that CI runs.
 
 After `make lib`, `bin/mercs synth/map.tcl` maps `designs/gated.v` (a plain flop, a latch and four flops with a shared enable) onto each release library with Yosys, and fails unless the enabled flops are clocked through ICGx2, the latch is DHLx1 and the plain flop takes the clock itself; `bin/mercs chars/bounds.tcl` times a path through DFFASRHQNx1's RESETN to QN into a DFFHQNx1 with OpenSTA and holds its early and late arrivals to ngspice runs of the fastest and slowest states (`reports/async_bounds.md`). The CCS vectors and the receiver capacitance are checked by simulation in `bin/mercs chars/ccs_checks.tcl`, which CI runs on the sample: each vector of a fixed point list drives its load alone in ngspice and must reproduce the NLDM delay and transition within 5% or 2 ps, one path off the grid is timed by OpenSTA with `ccs_ceff` against ngspice, and receiver capacitance is measured again by a second method. `bench/convergence.tcl` is the step study behind the deck's settings and `bench/cost.tcl` times a deck against `signoff`'s own.
 
