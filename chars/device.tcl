@@ -17,9 +17,10 @@ set jobs [mercs::pool::core_count]
 
 # VGS1 SCORE
 # Section 2.5.2 scores each candidate VGS1 by how well the circuit model
-# then works: here the worst peak-current error of the playback of
-# DFFHQNx2's output stage, a cell in no other study, at 40 ps and three
-# loads, both edges, the other device type at its first VGS1.
+# then works: here the playback of DFFHQNx2's output stage, a cell in no
+# other study, at 40 ps and three loads, both edges, the other device type
+# at its first VGS1, by the worst of the current, time and voltage errors
+# each over its bound (mercs::playback::score).
 set scorer DFFHQNx2_ASAP7_75t_R
 define_cell $scorer -pins {CLK D QN} -clock CLK \
     -ff {IQN IQNN} -clocked_on CLK -next_state !D -function {QN IQN}
@@ -38,47 +39,33 @@ proc record_scorer {corner} {
         $slews 3 [list [lindex $loads 0] [lindex $loads 3] [lindex $loads end]] {CLK-QN 1}]
     set outcomes [mercs::pool::run [dict keys $runs] $jobs "score run "]
     set header [dict get $mercs::headers [dict get $mercs::corners $corner header]]
-    set points [list]
+    set stage [mercs::stage::find [dict get $mercs::netlists $scorer text] $scorer QN]
+    set recorded [list]
     dict for {dir run} $runs {
         if {[dict get $outcomes $dir status] ne "ok"} {
             error "VGS1 score run $dir failed: [dict get $outcomes $dir reason]"
         }
         set tables [mercs::char::measure_clocked $run $header]
         foreach edge {fall rise} {
+            set index 0
             foreach point [dict get $tables recorded_$edge] {
-                lappend points [dict merge $point [dict create edge $edge]]
+                lappend recorded [dict create point $point cell $scorer output QN stage $stage edge $edge \
+                    folder ${edge}_[incr index] label [dict create edge $edge load $index]]
             }
         }
     }
-    return $points
+    return $recorded
 }
 
 proc score_vgs1 {corner type vgs1 fit} {
-    global scorer baseline score_points jobs
-    set params [dict replace $baseline $type $fit]
-    set stage [mercs::stage::find [dict get $mercs::netlists $scorer text] $scorer QN]
-    set vdd [dict get $mercs::corners $corner voltage]
-    set runs [dict create]
-    set index 0
-    foreach point $score_points {
-        set dir [file join build device_score $corner $type [format %.2f $vgs1] point_[incr index]]
-        set reference [mercs::playback::write_point $dir $corner $scorer $stage \
-            [mercs::measure::read_data [dict get $point file]] $point $params]
-        dict set runs $dir [list [dict get $point edge] $reference]
-    }
-    set outcomes [mercs::pool::run [dict keys $runs] $jobs "score "]
-    set worst 0.0
-    dict for {dir run} $runs {
-        if {[dict get $outcomes $dir status] ne "ok"} {
-            error "VGS1 score playback $dir failed: [dict get $outcomes $dir reason]"
-        }
-        set result [mercs::playback::compare [mercs::measure::read_data [file join $dir playback]] $vdd {*}$run]
-        set worst [expr {max($worst, abs([dict get $result current_error]))}]
-    }
-    return $worst
+    global baseline score_points jobs
+    set base [file join build device_score $corner $type [format %.2f $vgs1]]
+    set points [mercs::playback::run_recorded $base $corner $score_points [dict replace $baseline $type $fit] $jobs]
+    return [mercs::playback::score [dict values $points]]
 }
 
 set rows [list]
+set passed [list]
 foreach corner $corner_names {
     set baseline [fit_device -corner $corner -jobs $jobs]
     set score_points [record_scorer $corner]
@@ -91,21 +78,12 @@ foreach corner $corner_names {
     set classes [mercs::playback::table $corner build/playback $jobs]
     dict for {class points} $classes {
         set summary [mercs::playback::summary $points]
-        dict set mercs::playback::results $corner $class $points
+        set key "playback:[join $class /]/$corner"
         if {[dict get $summary pass]} {
+            lappend passed $key
             continue
         }
-        lassign $class cell timing edge
-        set text "[dict get $summary passed] of [dict get $summary count] points within the bounds"
-        if {[dict get $summary failed_runs]} {
-            append text ", [dict get $summary failed_runs] runs failed, first: [dict get $summary first_failure]"
-        }
-        foreach key {current time voltage} unit {% " ps" "% of VDD"} {
-            lassign [dict get $summary $key point] slew load
-            append text [format "; %s %+.2f%s (slew %s, load %s)" $key [dict get $summary $key error] $unit $slew $load]
-        }
-        lappend rows [list "playback:$cell/$timing/$edge/$corner" $text]
-        dict unset mercs::playback::results $corner $class
+        lappend rows [list $key [mercs::playback::miss_text $summary]]
         dict lappend mercs::playback::missed $corner $class
     }
     set files [report_device -corner $corner -out [file join build reports device_$corner.txt]]
@@ -117,6 +95,7 @@ foreach corner $corner_names {
     close $channel
     puts "device model at $corner: [file join $report_dir device_$corner.txt], [lindex $files 1]"
 }
+mercs::char::drop_pending signoff/pending $passed
 mercs::char::add_pending signoff/pending $rows
 foreach row $rows {
     puts "left out of the report: [lindex $row 0]  [lindex $row 1]"

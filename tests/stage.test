@@ -79,6 +79,28 @@ test kit-4 {DHLx1 Q is driven by M7 and M15} -body {
     list [side $stage nmos devices nfin] [side $stage pmos devices nfin]
 } -result {{N7 3} {N15 3}}
 
+test kit-5 {DFFHQNx3 QN has one group of three fins a gate net, per side} -body {
+    # M11, M12 and M13 (nmos, nfin=3) have gates N_M11_g, N_M12_g and N_M13_g,
+    # and M25, M26 and M27 (pmos, nfin=3) have N_M25_g, N_M26_g and N_M27_g.
+    set stage [mercs::stage::find [kit_text DFFHQNx3_ASAP7_75t_R] DFFHQNx3_ASAP7_75t_R QN]
+    list [dict get $stage nmos groups] [dict get $stage pmos groups]
+} -result {{{N_M11_g 3} {N_M12_g 3} {N_M13_g 3}} {{N_M25_g 3} {N_M26_g 3} {N_M27_g 3}}}
+
+test kit-6 {DFFHQNx1 QN has one group per side} -body {
+    set stage [mercs::stage::find $dffhqnx1 DFFHQNx1_ASAP7_75t_R QN]
+    list [dict get $stage nmos groups] [dict get $stage pmos groups]
+} -result {{{N_M11_g 3}} {{N_M23_g 3}}}
+
+test kit-7 {every kit cell's output stage, with its gate node and groups} -body {
+    # Each gate net of these stages lies on the one parasitic instance of
+    # its node (PM_CELL%10, %8, %13 or %11) and every device has 3 fins.
+    lmap {cell port} {DFFHQNx1 QN DFFHQNx2 QN DFFHQNx3 QN DHLx1 Q SDFHx1 QN DFFASRHQNx1 QN ICGx2 GCLK} {
+        set name ${cell}_ASAP7_75t_R
+        set stage [mercs::stage::find [kit_text $name] $name $port]
+        list $cell [side $stage nmos gate_node groups] [side $stage pmos gate_node groups]
+    }
+} -result {{DFFHQNx1 {10 {{N_M11_g 3}}} {10 {{N_M23_g 3}}}} {DFFHQNx2 {10 {{N_M11_g 3} {N_M12_g 3}}} {10 {{N_M24_g 3} {N_M25_g 3}}}} {DFFHQNx3 {10 {{N_M11_g 3} {N_M12_g 3} {N_M13_g 3}}} {10 {{N_M25_g 3} {N_M26_g 3} {N_M27_g 3}}}} {DHLx1 {8 {{N_M7_g 3}}} {8 {{N_M15_g 3}}}} {SDFHx1 {13 {{N_M15_g 3}}} {13 {{N_M31_g 3}}}} {DFFASRHQNx1 {11 {{N_M15_g 3}}} {11 {{N_M32_g 3}}}} {ICGx2 {10 {{N_M12_g 3} {N_M13_g 3}}} {10 {{N_M26_g 3} {N_M27_g 3}}}}}
+
 test wiring-1 {DFFHQNx1 QN wiring capacitance against a sum over its subcircuit text} -body {
     set text [subcircuit_text $dffhqnx1 PM_DFFHQNx1_ASAP7_75t_R%QN]
     set total 0.0
@@ -114,6 +136,36 @@ test small-2 {an nmos whose output side is named its source} -body {
     set stage [mercs::stage::find [case_text SWAPPED] SWAPPED Y]
     list [side $stage nmos devices nfin drains rail] [side $stage pmos devices nfin drains rail]
 } -result {{N0 2 N_M0_s VSS} {N1 3 N_M1_d VDD}}
+
+# GATE GROUPS
+
+test groups-1 {two nmos on one gate net and one on another, with unequal fins} -body {
+    # N0 (2 fins) and N2 (2 fins, gate spelled n_m0_g) give 4 on N_M0_g, N1 gives 3
+    set stage [mercs::stage::find [case_text GROUPS] GROUPS Y]
+    list [side $stage nmos groups nfin gates] [side $stage pmos groups nfin]
+} -result {{{{N_M0_g 4} {N_M1_g 3}} 7 {N_M0_g N_M1_g n_m0_g}} {{{N_M3_g 3}} 3}}
+
+test groups-2 {the same devices in the other order, so the other spelling comes first} -body {
+    set text [case_text GROUPS]
+    set first "N0 N_M0_d N_M0_g VSS VSS nmos_rvt L=2e-08 nfin=2"
+    set last "N2 N_M2_d n_m0_g VSS VSS nmos_rvt L=2e-08 nfin=2"
+    set stage [mercs::stage::find [string map [list $first $last $last $first] $text] GROUPS Y]
+    list [side $stage nmos devices groups nfin]
+} -result {{{N2 N1 N0} {{n_m0_g 4} {N_M1_g 3}} 7}}
+
+# NODES OF SHARED NETS
+
+test nodes-1 {gate nets on two instances of the same node} -body {
+    # cc_1 joins N_M0_d to the pmos gate net N_M1_g with 0.0042 fF
+    set stage [mercs::stage::find [case_text SAMETWO] SAMETWO Y]
+    list [side $stage nmos gate_node groups] [side $stage pmos gate_node groups] \
+        [dict keys [dict get $stage coupling]] [femto [dict get $stage coupling A]]
+} -result {{A {{N_M0_g 2}}} {A {{N_M1_g 3}}} A 0.004200}
+
+test nodes-2 {a net on two nodes that the stage never asks about} -body {
+    set stage [mercs::stage::find [case_text UNASKED] UNASKED Y]
+    list [side $stage nmos gate_node] [side $stage pmos gate_node] [dict get $stage coupling]
+} -result {A A {}}
 
 # ERRORS
 
@@ -178,5 +230,13 @@ test error-12 {a device with both sides on the output, and a model of neither ki
     list [error_of {mercs::stage::find [string map {"N1 N_M1_d N_M1_g VDD" "N1 N_M1_d N_M1_g N_M0_s"} $text] SWAPPED Y}] \
         [error_of {mercs::stage::find [string map {pmos_rvt pfet} $text] SWAPPED Y}]
 } -result {{MERCS-1029 SWAPPED N1 has both drain and source on Y} {MERCS-1027 SWAPPED N1 on Y has model pfet, neither nmos nor pmos}}
+
+test error-13 {a gate net on the subcircuits of two nodes} -body {
+    error_of {mercs::stage::find [case_text GATETWO] GATETWO Y}
+} -result {MERCS-1033 GATETWO net N_M0_g lies on nodes A, B, not one}
+
+test error-14 {the far net of a coupling capacitor on the subcircuits of two nodes} -body {
+    error_of {mercs::stage::find [case_text COUPLETWO] COUPLETWO Y}
+} -result {MERCS-1033 COUPLETWO net N_X_5 lies on nodes A, B, not one}
 
 cleanupTests

@@ -917,3 +917,16 @@ proc mercs::char::add_pending {filename items} {
     puts $channel [join $lines \n]
     close $channel
 }
+
+# Removes the rows of the given keys from a pending file.
+proc mercs::char::drop_pending {filename keys} {
+    if {![file exists $filename]} {
+        return
+    }
+    set lines [lmap line [split [string trimright [mercs::kit::read_file $filename] \n] \n] {
+        expr {[lindex [regexp -inline {^\S+} $line] 0] in $keys ? [continue] : $line}
+    }]
+    set channel [open $filename w]
+    puts $channel [join $lines \n]
+    close $channel
+}

@@ -1,6 +1,12 @@
 namespace eval mercs::measure {
     # output within this share of VDD of its rail counts as settled
     variable settled_fraction 0.01
+
+    # PEAK OF A CURRENT
+    variable peak_fit_fraction 0.9      ;# the vertex fit takes the span at or above this share of |peak|
+    variable peak_width_fraction 0.99   ;# the reported width, a measure of how flat the top is
+    variable peak_step 0.25e-12         ;# s, the largest spacing of the resampled grid
+    variable peak_interval_limit 100000 ;# resampled intervals at most, 25 ns of span at the step
 }
 
 # WAVEFORM DATA
@@ -298,4 +304,173 @@ proc mercs::measure::group_states {candidates} {
         set rows $rest
     }
     return $groups
+}
+
+# PEAK OF A CURRENT
+# The time of a peak is the vertex of the least-squares parabola through |i|
+# over the span around the largest sample where |i| stays at or above 90% of
+# it. The current is first resampled onto a uniform grid by linear
+# interpolation, so a dense simulated record and a CCS vector with a few
+# points on a broad top give nearly the same vertex. A vertex on the raw
+# samples would instead lean toward wherever the samples crowd.
+
+proc mercs::measure::peak {times currents} {
+    variable peak_fit_fraction
+    variable peak_width_fraction
+    variable peak_step
+    variable peak_interval_limit
+
+    # RECORD
+    set count [llength $times]
+    if {!$count && ![llength $currents]} {
+        mercs::mercs_error 512 "peak: no samples"
+    }
+    if {$count != [llength $currents]} {
+        mercs::mercs_error 513 "peak: $count times and [llength $currents] currents"
+    }
+    foreach time $times current $currents {
+        if {![mercs::device::finite $time] || ![mercs::device::finite $current]} {
+            mercs::mercs_error 514 "peak: sample '$time' s, '$current' A is not a pair of finite numbers"
+        }
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $times $i] < [lindex $times $i-1]} {
+            mercs::mercs_error 515 "peak: time goes back from [lindex $times $i-1] s to [lindex $times $i] s"
+        }
+    }
+
+    # LARGEST SAMPLE
+    set magnitudes [lmap current $currents {expr {abs(double($current))}}]
+    set best 0
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $magnitudes $i] > [lindex $magnitudes $best]} {
+            set best $i
+        }
+    }
+    set peak [expr {double([lindex $currents $best])}]
+    set top [lindex $magnitudes $best]
+    if {$top == 0} {
+        mercs::mercs_error 516 "peak: the current is zero at every sample"
+    }
+
+    # SPANS
+    lassign [peak_span $times $magnitudes $best $peak_fit_fraction $peak] start end first last level
+    lassign [peak_span $times $magnitudes $best $peak_width_fraction $peak] top_start top_end
+
+    # RESAMPLED GRID
+    # The polyline runs from the span's start at the level, through the
+    # samples inside, to its end at the level, so no sample outside the span
+    # enters the fit.
+    set line_times [list $start {*}[lrange $times $first $last] $end]
+    set line_values [list $level {*}[lrange $magnitudes $first $last] $level]
+    set intervals [expr {max(8, int(ceil(($end - $start) / $peak_step)))}]
+    if {$intervals > $peak_interval_limit} {
+        mercs::mercs_error 526 [format "peak: the 90%% span of %.4g s would take %d intervals of %g s, more than %d; are the times in seconds?" \
+            [expr {$end - $start}] $intervals $peak_step $peak_interval_limit]
+    }
+    set xs [list]
+    set ys [list]
+    set m 1
+    for {set j 0} {$j <= $intervals} {incr j} {
+        set time [expr {$j == $intervals ? $end : $start + ($end - $start) * $j / $intervals}]
+        while {$m < [llength $line_times] - 1 && [lindex $line_times $m] < $time} {
+            incr m
+        }
+        set t0 [lindex $line_times $m-1]
+        set t1 [lindex $line_times $m]
+        set a0 [lindex $line_values $m-1]
+        set a1 [lindex $line_values $m]
+
+        # the start shares its time with the first sample inside when a time
+        # is written twice across the level
+        if {$t1 == $t0} {
+            set magnitude $a1
+        } else {
+            set magnitude [expr {$a0 + ($a1 - $a0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+        lappend xs [expr {-1.0 + 2.0 * $j / $intervals}]
+        lappend ys [expr {$magnitude / $top}]
+    }
+
+    # VERTEX
+    set span "the [format %g [expr {100 * $peak_fit_fraction}]]% span\
+        [format %.6g $start] s to [format %.6g $end] s"
+    lassign [parabola $xs $ys] constant slope curvature
+    if {!($curvature < 0)} {
+        mercs::mercs_error 518 "peak: the least-squares parabola over $span does not open downward"
+    }
+    set vertex [expr {-$slope / (2.0 * $curvature)}]
+    set time [expr {0.5 * ($start + $end) + 0.5 * ($end - $start) * $vertex}]
+    if {$vertex < -1 || $vertex > 1} {
+        mercs::mercs_error 519 "peak: the vertex of the least-squares parabola at [format %.6g $time] s\
+            lies outside $span"
+    }
+    return [dict create peak $peak time $time start $start end $end \
+        width [expr {$top_end - $top_start}] samples [llength $xs]]
+}
+
+# The interval around sample best where magnitudes stay at or above fraction
+# of its own, as {start end first last level}: both ends interpolated
+# linearly, the first and last samples inside and the level. A sample exactly
+# at the level lies inside.
+proc mercs::measure::peak_span {times magnitudes best fraction peak} {
+    set count [llength $times]
+    set level [expr {$fraction * [lindex $magnitudes $best]}]
+    set first $best
+    while {$first > 0 && [lindex $magnitudes $first-1] >= $level} {
+        incr first -1
+    }
+    set last $best
+    while {$last < $count - 1 && [lindex $magnitudes $last+1] >= $level} {
+        incr last
+    }
+    if {$first == 0 || $last == $count - 1} {
+        set side [expr {$first == 0 ? "first" : "last"}]
+        mercs::mercs_error 517 "peak: |i| is still at [format %g [expr {100 * $fraction}]]% of the peak\
+            [format %.4g $peak] A at the record's $side sample, so the record does not hold the whole peak"
+    }
+    return [list [level_time $times $magnitudes [expr {$first - 1}] $first $level] \
+        [level_time $times $magnitudes $last [expr {$last + 1}] $level] $first $last $level]
+}
+
+# Where the magnitude passes level between samples i and j. The magnitudes
+# differ across the level, so only a time written twice needs a guard.
+proc mercs::measure::level_time {times magnitudes i j level} {
+    set t0 [lindex $times $i]
+    set t1 [lindex $times $j]
+    if {$t1 == $t0} {
+        return [expr {double($t0)}]
+    }
+    set a0 [lindex $magnitudes $i]
+    set a1 [lindex $magnitudes $j]
+    return [expr {$t0 + ($level - $a0) * ($t1 - $t0) / ($a1 - $a0)}]
+}
+
+# Least-squares y = constant + slope x + curvature x^2, from the normal
+# equations by Cramer's rule. Returns {constant slope curvature}. The xs must
+# hold three distinct values at least, and should be centred and scaled to
+# about [-1, 1] to keep the system well conditioned.
+proc mercs::measure::parabola {xs ys} {
+    lassign {0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0} s0 s1 s2 s3 s4 r0 r1 r2
+    foreach x $xs y $ys {
+        set x2 [expr {$x * $x}]
+        set s0 [expr {$s0 + 1}]
+        set s1 [expr {$s1 + $x}]
+        set s2 [expr {$s2 + $x2}]
+        set s3 [expr {$s3 + $x2 * $x}]
+        set s4 [expr {$s4 + $x2 * $x2}]
+        set r0 [expr {$r0 + $y}]
+        set r1 [expr {$r1 + $x * $y}]
+        set r2 [expr {$r2 + $x2 * $y}]
+    }
+    set determinant [determinant $s0 $s1 $s2 $s1 $s2 $s3 $s2 $s3 $s4]
+    return [list \
+        [expr {[determinant $r0 $s1 $s2 $r1 $s2 $s3 $r2 $s3 $s4] / $determinant}] \
+        [expr {[determinant $s0 $r0 $s2 $s1 $r1 $s3 $s2 $r2 $s4] / $determinant}] \
+        [expr {[determinant $s0 $s1 $r0 $s1 $s2 $r1 $s2 $s3 $r2] / $determinant}]]
+}
+
+# The determinant of a 3x3 matrix given row by row.
+proc mercs::measure::determinant {a b c d e f g h i} {
+    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
 }

@@ -113,10 +113,19 @@ proc mercs::reset_all {} {
     variable results [dict create]
     variable left_out [list]
     variable netlists [dict create]
+    variable devices [dict create]
+
+    # The first call comes before playback.tcl is sourced, so its namespace
+    # may not exist yet.
+    if {[namespace exists ::mercs::playback]} {
+        set ::mercs::playback::results [dict create]
+        set ::mercs::playback::missed [dict create]
+    }
 }
 mercs::reset_all
 
-foreach part {kit define deck pool measure ccs receiver liberty replay leakage characterize synth stage device playback} {
+foreach part {kit define deck pool measure ccs receiver liberty replay leakage characterize synth stage
+        device device_sweep device_extract device_capacitance device_fit device_report playback} {
     source [file join $mercs::home $part.tcl]
 }
 unset part

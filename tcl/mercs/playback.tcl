@@ -1,8 +1,8 @@
 namespace eval mercs::playback {
-    variable peak_fraction 0.99         ;# the peak's time is the middle of |i| at or above this share of it
     variable step_count 1000            ;# the maximum step is at most the span over this
     variable same_time 1e-15            ;# s, in matching the spans of the gate waveforms
     variable settle 50e-12              ;# the run starts this long before the waveforms
+    variable rail_share 0.1             ;# of VDD, the recorded output's distance from its first rail
 
     # SPECIFICATION BOUNDS
     variable current_share 0.05         ;# of copy A's peak
@@ -23,77 +23,6 @@ proc mercs::playback::finite {value} {
 # Nine digits keep the law in a deck within about 1e-8 of the fit's.
 proc mercs::playback::number {value} {
     return [format %.9g $value]
-}
-
-# PEAK
-# Returns {peak time start end}: the signed current of largest magnitude
-# (the first of equal samples) and the middle of the interval around it
-# where |i| stays at or above 99% of the peak, its ends interpolated
-# linearly. A record whose first or last sample is still in that interval
-# does not hold the whole peak.
-
-proc mercs::playback::peak {times currents} {
-    variable peak_fraction
-    set count [llength $times]
-    if {!$count && ![llength $currents]} {
-        mercs::mercs_error 1070 "peak: no samples"
-    }
-    if {$count != [llength $currents]} {
-        mercs::mercs_error 1071 "peak: $count times and [llength $currents] currents"
-    }
-    foreach time $times current $currents {
-        if {![finite $time] || ![finite $current]} {
-            mercs::mercs_error 1072 "peak: sample '$time' '$current' is not a pair of finite numbers"
-        }
-    }
-    for {set i 1} {$i < $count} {incr i} {
-        if {[lindex $times $i] < [lindex $times $i-1]} {
-            mercs::mercs_error 1073 "peak: time goes back at [lindex $times $i] s"
-        }
-    }
-
-    # LARGEST SAMPLE
-    set best 0
-    for {set i 1} {$i < $count} {incr i} {
-        if {abs([lindex $currents $i]) > abs([lindex $currents $best])} {
-            set best $i
-        }
-    }
-    set peak [expr {double([lindex $currents $best])}]
-    if {$peak == 0} {
-        mercs::mercs_error 1074 "peak: the current is zero at every sample"
-    }
-    set level [expr {$peak_fraction * abs($peak)}]
-
-    # INTERVAL AROUND IT
-    set first $best
-    while {$first > 0 && abs([lindex $currents $first-1]) >= $level} {
-        incr first -1
-    }
-    set last $best
-    while {$last < $count - 1 && abs([lindex $currents $last+1]) >= $level} {
-        incr last
-    }
-    if {$first == 0 || $last == $count - 1} {
-        set side [expr {$first == 0 ? "start" : "end"}]
-        mercs::mercs_error 1075 "peak: |i| is still at [format %g [expr {100 * $peak_fraction}]]% of its peak\
-            [format %.4g $peak] A at the record's $side, so the record does not hold the whole peak"
-    }
-    set start [level_time $times $currents [expr {$first - 1}] $first $level]
-    set end [level_time $times $currents $last [expr {$last + 1}] $level]
-    return [list $peak [expr {($start + $end) / 2.0}] $start $end]
-}
-
-# Where |i| passes level between samples i and j, linearly.
-proc mercs::playback::level_time {times currents i j level} {
-    set t0 [lindex $times $i]
-    set t1 [lindex $times $j]
-    set a0 [expr {abs([lindex $currents $i])}]
-    set a1 [expr {abs([lindex $currents $j])}]
-    if {$t1 == $t0} {
-        return [expr {double($t0)}]
-    }
-    return [expr {$t0 + ($level - $a0) * ($t1 - $t0) / ($a1 - $a0)}]
 }
 
 # RECORDED GATE WAVEFORMS
@@ -164,7 +93,7 @@ proc mercs::playback::gate_nets {stage} {
 
 proc mercs::playback::check_stage {stage} {
     foreach side {nmos pmos} {
-        foreach key {gates gate_node nfin model} {
+        foreach key {gates gate_node nfin model groups} {
             if {![dict exists $stage $side $key]} {
                 mercs::mercs_error 1076 "stage has no $side $key"
             }
@@ -172,6 +101,24 @@ proc mercs::playback::check_stage {stage} {
         set nfin [dict get $stage $side nfin]
         if {![string is integer -strict $nfin] || $nfin < 1} {
             mercs::mercs_error 1076 "stage $side nfin '$nfin' is not a whole number of fins"
+        }
+        set groups [dict get $stage $side groups]
+        if {![llength $groups]} {
+            mercs::mercs_error 1076 "stage has no $side gate net groups"
+        }
+        set total 0
+        foreach group $groups {
+            lassign $group net fins
+            if {[llength $group] != 2 || ![string is integer -strict $fins] || $fins < 1} {
+                mercs::mercs_error 1076 "stage $side group '$group' is not a gate net and a whole number of fins"
+            }
+            if {[string tolower $net] ni [lmap gate [dict get $stage $side gates] {string tolower $gate}]} {
+                mercs::mercs_error 1076 "stage $side group's net $net is none of its gates"
+            }
+            incr total $fins
+        }
+        if {$total != $nfin} {
+            mercs::mercs_error 1076 "stage $side groups hold $total fins, not the side's $nfin"
         }
     }
     foreach key {wiring_cap coupling} {
@@ -187,21 +134,27 @@ proc mercs::playback::check_stage {stage} {
     }
 }
 
-# Each side's fit: params, cgd and cdb per fin (a dict as device::fit
-# returns). Cdb below zero is rounding the fit accepts, so it counts as 0.
+# Each side's fit: params, its continuation below VGS1, and cgd and cdb per
+# fin (a dict as fit_device stores it). Cdb below zero is rounding the fit
+# accepts, so it counts as 0.
 proc mercs::playback::side_fit {params side} {
-    foreach key {params cgd cdb} {
+    foreach key {params continuation cgd cdb} {
         if {![dict exists $params $side $key]} {
             mercs::mercs_error 1081 "device parameters have no $side $key"
         }
     }
     mercs::device::check_params [dict get $params $side params]
+    set continuation [dict get $params $side continuation]
+    if {[llength $continuation] != 3 || ![finite [lindex $continuation 0]] || ![finite [lindex $continuation 1]]
+            || ![finite [lindex $continuation 2]]} {
+        mercs::mercs_error 1081 "$side continuation '$continuation' is not {vgs1 a b}"
+    }
     set cgd [dict get $params $side cgd]
     set cdb [dict get $params $side cdb]
     if {![finite $cgd] || $cgd <= 0 || ![finite $cdb]} {
         mercs::mercs_error 1081 "$side capacitances cgd '$cgd' and cdb '$cdb' F are not a positive and a finite number"
     }
-    return [list [dict get $params $side params] $cgd [expr {max($cdb, 0.0)}]]
+    return [list [dict get $params $side params] $continuation $cgd [expr {max($cdb, 0.0)}]]
 }
 
 # Returns {start stop}, the span all the waveforms share.
@@ -262,20 +215,6 @@ proc mercs::playback::gate_node {net} {
     return "g_[string tolower $net]"
 }
 
-# A node at the gate nets' mean: the one net's node, or a behavioural
-# source averaging several. Returns {node lines}.
-proc mercs::playback::mean_node {name nets} {
-    set nodes [lsort -unique [lmap net $nets {gate_node $net}]]
-    if {[llength $nodes] == 1} {
-        return [list [lindex $nodes 0] {}]
-    }
-    # A mean node takes no .ic: a source drives it, and where nothing else
-    # reaches the node ngspice's KLU cannot add the element, after which the
-    # run stops out of memory.
-    set sum [join [lmap node $nodes {format "v(%s)" $node}] +]
-    return [list $name [list "b$name $name 0 v=($sum)/[llength $nodes]"]]
-}
-
 proc mercs::playback::pwl {name node times volts} {
     set lines [list "$name $node 0 pwl("]
     set pairs [list]
@@ -295,31 +234,59 @@ proc mercs::playback::pwl {name node times volts} {
 
 # The drain current of the modified n-th power law as a B-source
 # expression of the control voltage and the drain voltage, both
-# magnitudes, with the fit's numbers written in. Past its rail the device
-# conducts with source and drain exchanged, as the symmetric device does.
-proc mercs::playback::law {params nfin control drain} {
+# magnitudes, with the fit's numbers written in. With a continuation
+# {vgs1 a b}, IDsat and VDsat below VGS1 are exponentials in VGS - VGS1
+# that meet the law there in value and slope, with curvatures a and b;
+# without one the law is cut off at Vt0 as the thesis has it.
+proc mercs::playback::law {params nfin control drain {continuation ""}} {
     lassign $params vt0w f lambda n b m k
     set number mercs::playback::number
-    set vt0 [$number [expr {$vt0w + double($f) / $nfin}]]
-    set overdrive "($control-$vt0)"
+    set threshold [expr {$vt0w + double($f) / $nfin}]
+    set vt0 [$number $threshold]
     set vds "max($drain,0)"
-    set vdsat "([$number $k]*pow($overdrive,[$number $m]))"
-    set saturation "$nfin*[$number $b]*pow($overdrive,[$number $n])*(1+[$number $lambda]*$vds)"
-    return "($control>$vt0) ? ($saturation*(($vds<$vdsat) ? ((2-$vds/$vdsat)*$vds/$vdsat) : 1)) : 0"
+    set modulation "(1+[$number $lambda]*$vds)"
+    if {$continuation eq ""} {
+        set overdrive "($control-$vt0)"
+        set vdsat "([$number $k]*pow($overdrive,[$number $m]))"
+        set saturation "$nfin*[$number $b]*pow($overdrive,[$number $n])*$modulation"
+        return "($control>$vt0) ? ($saturation*(($vds<$vdsat) ? ((2-$vds/$vdsat)*$vds/$vdsat) : 1)) : 0"
+    }
+
+    # CONTINUED BELOW VGS1
+    lassign $continuation vgs1 curve_id curve_vdsat
+    set overdrive [expr {$vgs1 - $threshold}]
+    if {!($overdrive > 0)} {
+        mercs::mercs_error 1081 "continuation from VGS1 $vgs1 V lies at or below Vt0 [format %.4g $threshold] V of nfin $nfin"
+    }
+    set id1 [$number [expr {$nfin * $b * pow($overdrive, $n)}]]
+    set vdsat1 [$number [expr {$k * pow($overdrive, $m)}]]
+    set slope_id [$number [expr {$n / $overdrive}]]
+    set slope_vdsat [$number [expr {$m / $overdrive}]]
+    set x "($control-[$number $vgs1])"
+    set above "($control>=[$number $vgs1])"
+    # The law's branch is never taken below VGS1; the floor keeps pow
+    # away from a negative base there all the same.
+    set law_overdrive "max($control-$vt0,1e-12)"
+    set idsat "($above ? ($nfin*[$number $b]*pow($law_overdrive,[$number $n])) : ($id1*exp($slope_id*$x+[$number $curve_id]*$x*$x)))"
+    set vdsat "($above ? ([$number $k]*pow($law_overdrive,[$number $m])) : ($vdsat1*exp($slope_vdsat*$x+[$number $curve_vdsat]*$x*$x)))"
+    return "$idsat*$modulation*(($vds<$vdsat) ? ((2-$vds/$vdsat)*$vds/$vdsat) : 1)"
 }
 
 # Two copies of CELL's output stage, driven by the same recorded gate
-# waveforms: copy A the kit's devices (one instance per side with the
-# side's summed fins, at the mean of the side's gate nets), copy B the fitted
-# law as a current source per side with C_M from the side's gate and Cdb
-# to ground. Both drive the output's wiring capacitance, its coupling (to
-# the gate node's mean, to ground for any other node) and the load in
-# series with vloada or vloadb. hold, when given, holds both outputs at
-# that voltage by vholda and vholdb, for a check of the currents at one
-# bias.
-proc mercs::playback::write_deck {dir corner_name cell stage waveforms load params {hold ""}} {
+# waveforms: copy A the kit's devices, one instance per gate net with the
+# fins of the devices on it, and copy B the fitted law continued below
+# VGS1 as a current source per gate net with C_M from that net to the
+# output and Cdb to ground. Both drive the output's wiring capacitance,
+# its coupling (to the gate node's nets, to ground for any other node)
+# and the load in series with vloada or vloadb. output_start is the
+# recorded output's level where the waveforms start, which must lie at
+# the rail the gates select. hold, when given, holds both outputs at that
+# voltage by vholda and vholdb, for a check of the currents at one bias,
+# and output_start is then not used.
+proc mercs::playback::write_deck {dir corner_name cell stage waveforms load params output_start {hold ""}} {
     variable step_count
     variable settle
+    variable rail_share
     set corner [mercs::device::corner $corner_name]
     set vdd [dict get $corner voltage]
     check_stage $stage
@@ -337,12 +304,12 @@ proc mercs::playback::write_deck {dir corner_name cell stage waveforms load para
     set number mercs::deck::number
 
     # START
-    # Copy B's law has no conductance below Vt0, so at a rail one side is
-    # open and ngspice may find no operating point. The run starts from uic
-    # instead, the gates at their first level and
-    # both outputs at the rail it selects, and holds the sources for a
-    # settling time. The deck's time axis starts that long before the
-    # waveforms and is moved back before the data is written.
+    # Copy B's law carries little current far below VGS1, so at a rail one
+    # side is nearly open and ngspice may find no operating point. The run
+    # starts from uic instead, the gates at their first level and both
+    # outputs at the rail it selects, and holds the sources for a settling
+    # time. The deck's time axis starts that long before the waveforms and
+    # is moved back before the data is written.
     set first [list]
     set initial [list]
     # The gate nets take no .ic either: where only their source reaches
@@ -352,6 +319,13 @@ proc mercs::playback::write_deck {dir corner_name cell stage waveforms load para
     }
     set level [expr {[tcl::mathop::+ {*}$first] / [llength $first] < $vdd / 2.0 ? $vdd : 0}]
     if {$hold eq ""} {
+        if {![finite $output_start]} {
+            mercs::mercs_error 1090 "playback: the recorded output's first level '$output_start' V is not a number"
+        }
+        if {abs($output_start - $level) > $rail_share * $vdd} {
+            mercs::mercs_error 1090 [format "playback: the recorded output starts at %.4g V, but the gates' first level selects the %s V rail" \
+                $output_start [$number $level]]
+        }
         lappend initial "v(outa)=[$number $level]" "v(outb)=[$number $level]"
     }
     set offset [expr {$start - $settle}]
@@ -364,41 +338,43 @@ proc mercs::playback::write_deck {dir corner_name cell stage waveforms load para
         lappend sources {*}[pwl vgate[incr index] [gate_node $net] [lmap time $times {
             expr {$time - $start + $settle}}] $volts]
     }
-    set drives [dict create]
-    foreach side {nmos pmos} {
-        lassign [mean_node gate_$side [dict get $stage $side gates]] node lines
-        dict set drives $side $node
-        lappend sources {*}$lines
-    }
 
     # COPY A
     set rails {nmos vss pmos vdd}
     set transistors [list]
     foreach side {nmos pmos} {
         set rail [dict get $rails $side]
-        lappend transistors [format "nstage_%s outa %s %s %s %s L=%s nfin=%d" $side \
-            [dict get $drives $side] $rail $rail [dict get $stage $side model] \
-            [$number $mercs::device::length] [dict get $stage $side nfin]]
+        set index 0
+        foreach group [dict get $stage $side groups] {
+            lassign $group net nfin
+            lappend transistors [format "nstage_%s_%d outa %s %s %s %s L=%s nfin=%d" $side [incr index] \
+                [gate_node $net] $rail $rail [dict get $stage $side model] \
+                [$number $mercs::device::length] $nfin]
+        }
     }
 
     # COPY B
     set behavioural [list]
     set drain_cap 0.0
     foreach side {nmos pmos} {
-        lassign [dict get $fits $side] side_params cgd cdb
-        set nfin [dict get $stage $side nfin]
-        set gate [dict get $drives $side]
-        if {$side eq "nmos"} {
-            set forward [law $side_params $nfin "(v($gate)-v(vss))" "(v(outb)-v(vss))"]
-            set reverse [law $side_params $nfin "(v($gate)-v(outb))" "(v(vss)-v(outb))"]
-            lappend behavioural "bstage_nmos outb vss i=(v(outb)>=v(vss)) ? ($forward) : -($reverse)"
-        } else {
-            set forward [law $side_params $nfin "(v(vdd)-v($gate))" "(v(vdd)-v(outb))"]
-            set reverse [law $side_params $nfin "(v(outb)-v($gate))" "(v(outb)-v(vdd))"]
-            lappend behavioural "bstage_pmos vdd outb i=(v(outb)<=v(vdd)) ? ($forward) : -($reverse)"
+        lassign [dict get $fits $side] side_params continuation cgd cdb
+        set index 0
+        foreach group [dict get $stage $side groups] {
+            lassign $group net nfin
+            set gate [gate_node $net]
+            set name ${side}_[incr index]
+            if {$side eq "nmos"} {
+                set forward [law $side_params $nfin "(v($gate)-v(vss))" "(v(outb)-v(vss))" $continuation]
+                set reverse [law $side_params $nfin "(v($gate)-v(outb))" "(v(vss)-v(outb))" $continuation]
+                lappend behavioural "bstage_$name outb vss i=(v(outb)>=v(vss)) ? ($forward) : -($reverse)"
+            } else {
+                set forward [law $side_params $nfin "(v(vdd)-v($gate))" "(v(vdd)-v(outb))" $continuation]
+                set reverse [law $side_params $nfin "(v(outb)-v($gate))" "(v(outb)-v(vdd))" $continuation]
+                lappend behavioural "bstage_$name vdd outb i=(v(outb)<=v(vdd)) ? ($forward) : -($reverse)"
+            }
+            lappend behavioural "cmiller_$name $gate outb [$number [expr {$cgd * $nfin}]]"
+            set drain_cap [expr {$drain_cap + $cdb * $nfin}]
         }
-        lappend behavioural "cmiller_$side $gate outb [$number [expr {$cgd * $nfin}]]"
-        set drain_cap [expr {$drain_cap + $cdb * $nfin}]
     }
     lappend behavioural "cdrain outb 0 [$number $drain_cap]"
 
@@ -458,10 +434,11 @@ proc mercs::playback::write_deck {dir corner_name cell stage waveforms load para
 }
 
 # COMPARISON
-# Copy B against copy A at the peak of the load current of one output
-# edge: the peak, its time and the output voltage at that time. A time
-# passes within 2 ps or within 5% of copy A's time from the reference (the
-# input's threshold crossing), whichever is looser.
+# Copy B against copy A on one output edge: the peak load current, its
+# time (the vertex of mercs::measure::peak), the output voltage at that
+# time, and the output's 50% crossing. A time passes within 2 ps or
+# within 5% of copy A's time from the reference (the input's threshold
+# crossing), whichever is looser.
 
 proc mercs::playback::compare {data vdd edge reference} {
     variable current_share
@@ -485,17 +462,24 @@ proc mercs::playback::compare {data vdd edge reference} {
     }
     set result [dict create edge $edge reference $reference]
     foreach copy {a b} {
-        lassign [peak $times [column $data i(vload$copy)]] current time start end
+        set peak [mercs::measure::peak $times [column $data i(vload$copy)]]
+        set current [dict get $peak peak]
         if {($edge eq "rise") != ($current > 0)} {
             mercs::mercs_error 1083 "compare: copy [string toupper $copy]'s peak load current [format %.4g $current] A has the wrong sign for a $edge"
         }
-        set voltage [mercs::measure::value_at $times [column $data v(out$copy)] $time]
-        dict set result $copy [dict create peak $current time $time start $start end $end voltage $voltage]
+        set time [dict get $peak time]
+        set output [column $data v(out$copy)]
+        set voltage [mercs::measure::value_at $times $output $time]
+        set crossing [mercs::measure::crossing $times $output [expr {$vdd / 2.0}] $edge [lindex $times 0] [lindex $times end]]
+        if {$crossing eq ""} {
+            mercs::mercs_error 1091 "compare: copy [string toupper $copy]'s output does not $edge through VDD/2"
+        }
+        dict set result $copy [dict create peak $current time $time start [dict get $peak start] \
+            end [dict get $peak end] width [dict get $peak width] voltage $voltage crossing $crossing]
     }
 
     # Largest gap between the output waveforms, a diagnostic beside the
-    # bounds: where the current's top is broad, the voltage at the peak
-    # moves far for a small change of the peak's time.
+    # bounds.
     set gap 0.0
     foreach voltage_a [column $data v(outa)] voltage_b [column $data v(outb)] {
         set gap [expr {max($gap, abs($voltage_b - $voltage_a))}]
@@ -506,28 +490,32 @@ proc mercs::playback::compare {data vdd edge reference} {
     # Both peaks have the edge's sign, so the current error is one of
     # magnitudes: negative where copy B is low.
     set peak [expr {abs([dict get $result b peak]) - abs([dict get $result a peak])}]
-    foreach key {time voltage} {
+    foreach key {time voltage crossing} {
         set $key [expr {[dict get $result b $key] - [dict get $result a $key]}]
     }
     set current_bound [expr {$current_share * abs([dict get $result a peak])}]
     set time_bound [expr {max($time_floor, $time_share * abs([dict get $result a time] - $reference))}]
+    set crossing_bound [expr {max($time_floor, $time_share * abs([dict get $result a crossing] - $reference))}]
     set voltage_bound [expr {$voltage_share * $vdd}]
     dict set result current_error [expr {100.0 * $peak / abs([dict get $result a peak])}]
     dict set result time_error [expr {$time * 1e12}]
     dict set result voltage_error [expr {100.0 * $voltage / $vdd}]
+    dict set result crossing_error [expr {$crossing * 1e12}]
     dict set result time_bound $time_bound
+    dict set result crossing_bound $crossing_bound
     dict set result current_pass [expr {abs($peak) <= $current_bound}]
     dict set result time_pass [expr {abs($time) <= $time_bound}]
     dict set result voltage_pass [expr {abs($voltage) <= $voltage_bound}]
+    dict set result crossing_pass [expr {abs($crossing) <= $crossing_bound}]
     dict set result pass [expr {[dict get $result current_pass] && [dict get $result time_pass]
-                                && [dict get $result voltage_pass]}]
+                                && [dict get $result voltage_pass] && [dict get $result crossing_pass]}]
     return $result
 }
 
 # ONE POINT
 # Writes, runs and compares one playback; adds the run's CPU seconds.
-proc mercs::playback::run_point {dir corner_name cell stage waveforms load params edge reference} {
-    set run [write_deck $dir $corner_name $cell $stage $waveforms $load $params]
+proc mercs::playback::run_point {dir corner_name cell stage waveforms load params output_start edge reference} {
+    set run [write_deck $dir $corner_name $cell $stage $waveforms $load $params $output_start]
     set outcome [dict get [mercs::pool::run [list $dir] 1 "playback "] $dir]
     if {[dict get $outcome status] ne "ok"} {
         mercs::mercs_error 1085 "playback of $cell at $corner_name failed in [mercs::pool::relative $dir]: [dict get $outcome reason]"
@@ -536,6 +524,73 @@ proc mercs::playback::run_point {dir corner_name cell stage waveforms load param
     set result [compare $data [dict get $run vdd] $edge $reference]
     dict set result cpu [dict get $outcome cpu]
     return $result
+}
+
+# The playback deck of one recorded table point, from its data; returns the
+# reference of its edge, the input's 50% crossing in the point's window.
+proc mercs::playback::write_point {dir corner_name cell stage output data point params} {
+    set vdd [dict get $mercs::corners $corner_name voltage]
+    set from [dict get $point from]
+    set to [dict get $point to]
+    set times [mercs::measure::column $data time]
+    set input v([string tolower [dict get $point input]])
+    set reference [mercs::measure::crossing $times [mercs::measure::column $data $input] [expr {$vdd / 2.0}] \
+        [dict get $point input_edge] $from $to]
+    if {$reference eq ""} {
+        mercs::mercs_error 1089 "playback: $input does not cross VDD/2 in [file tail [dict get $point file]] between $from and $to s"
+    }
+    set output_start [mercs::measure::value_at $times [vector $data v($output)] $from]
+    write_deck $dir $corner_name $cell $stage [gate_waveforms $data $stage xdut $from $to] [dict get $point load] \
+        $params $output_start
+    return $reference
+}
+
+# A vector of a record by its name in any case.
+proc mercs::playback::vector {data name} {
+    foreach key [dict keys $data] {
+        if {[string tolower $key] eq [string tolower $name]} {
+            return [dict get $data $key]
+        }
+    }
+    mercs::mercs_error 1084 "playback data has no vector $name"
+}
+
+# RECORDED POINTS
+# Plays back recorded points, each a dict of the recorded point with its
+# cell, output, stage and a label; returns a dict of the playback folder
+# to the label merged with its comparison, or with `error` where its run
+# or comparison failed.
+
+proc mercs::playback::run_recorded {base corner_name recorded params jobs} {
+    set vdd [dict get $mercs::corners $corner_name voltage]
+    set runs [dict create]
+    set cached ""
+    foreach item $recorded {
+        set point [dict get $item point]
+        set file [dict get $point file]
+        if {$file ne $cached} {
+            set data [mercs::measure::read_data $file]
+            set cached $file
+        }
+        set dir [file join $base [dict get $item folder]]
+        set reference [write_point $dir $corner_name [dict get $item cell] [dict get $item stage] \
+            [dict get $item output] $data $point $params]
+        dict set runs $dir [dict create label [dict get $item label] edge [dict get $item edge] reference $reference]
+    }
+    set outcomes [mercs::pool::run [dict keys $runs] $jobs "playback "]
+    set results [dict create]
+    dict for {dir run} $runs {
+        set outcome [dict get $outcomes $dir]
+        if {[dict get $outcome status] ne "ok"} {
+            set comparison [dict create error "run failed: [dict get $outcome reason]"]
+        } elseif {[catch {
+            compare [mercs::measure::read_data [file join $dir playback]] $vdd [dict get $run edge] [dict get $run reference]
+        } comparison]} {
+            set comparison [dict create error [lindex [split $comparison \n] 0]]
+        }
+        dict set results $dir [dict merge [dict get $run label] $comparison]
+    }
+    return $results
 }
 
 # TABLE POINTS
@@ -553,13 +608,12 @@ proc mercs::playback::table {corner_name base jobs} {
         mercs::mercs_error 1088 "playback: no characterised cell at $corner_name"
     }
     set params [dict get $mercs::devices $corner_name]
-    set vdd [dict get $mercs::corners $corner_name voltage]
-    set runs [dict create]
-    set cached ""
+    set recorded [list]
     dict for {cell result} [dict get $mercs::results $corner_name] {
         dict for {timing tables} [dict get $result arcs] {
             set arc [mercs::char::arc_named $cell [dict get $tables arc]]
-            set stage [mercs::stage::find [dict get $mercs::netlists $cell text] $cell [dict get $arc to]]
+            set output [dict get $arc to]
+            set stage [mercs::stage::find [dict get $mercs::netlists $cell text] $cell $output]
             foreach edge {fall rise} {
                 if {![dict exists $tables recorded_$edge]} {
                     continue
@@ -568,15 +622,9 @@ proc mercs::playback::table {corner_name base jobs} {
                 foreach row [dict get $tables recorded_$edge] {
                     set load_index 0
                     foreach point $row {
-                        set file [dict get $point file]
-                        if {$file ne $cached} {
-                            set data [mercs::measure::read_data $file]
-                            set cached $file
-                        }
-                        set dir [file join $base $corner_name $cell $timing $edge s${slew_index}_l$load_index]
-                        set reference [write_point $dir $corner_name $cell $stage $data $point $params]
-                        dict set runs $dir [dict create class [list $cell $timing $edge] slew $slew_index \
-                            load $load_index edge $edge reference $reference]
+                        lappend recorded [dict create point $point cell $cell output $output stage $stage edge $edge \
+                            folder [file join $corner_name $cell $timing $edge s${slew_index}_l$load_index] \
+                            label [dict create class [list $cell $timing $edge] slew $slew_index load $load_index]]
                         incr load_index
                     }
                     incr slew_index
@@ -584,46 +632,25 @@ proc mercs::playback::table {corner_name base jobs} {
             }
         }
     }
-    set outcomes [mercs::pool::run [dict keys $runs] $jobs "playback "]
     set classes [dict create]
-    dict for {dir run} $runs {
-        set outcome [dict get $outcomes $dir]
-        if {[dict get $outcome status] ne "ok"} {
-            set comparison [dict create error "run failed: [dict get $outcome reason]"]
-        } elseif {[catch {
-            compare [mercs::measure::read_data [file join $dir playback]] $vdd [dict get $run edge] [dict get $run reference]
-        } comparison]} {
-            set comparison [dict create error [lindex [split $comparison \n] 0]]
-        }
-        dict lappend classes [dict get $run class] [dict merge [dict remove $run class] $comparison]
+    foreach point [dict values [run_recorded $base $corner_name $recorded $params $jobs]] {
+        dict lappend classes [dict get $point class] [dict remove $point class]
     }
     dict set results $corner_name $classes
     return $classes
 }
 
-# The playback deck of one recorded table point, from its data; returns the
-# reference of its edge, the input's 50% crossing in the point's window.
-proc mercs::playback::write_point {dir corner_name cell stage data point params} {
-    set vdd [dict get $mercs::corners $corner_name voltage]
-    set from [dict get $point from]
-    set to [dict get $point to]
-    set input v([string tolower [dict get $point input]])
-    set reference [mercs::measure::crossing [mercs::measure::column $data time] \
-        [mercs::measure::column $data $input] [expr {$vdd / 2.0}] [dict get $point input_edge] $from $to]
-    if {$reference eq ""} {
-        mercs::mercs_error 1089 "playback: $input does not cross VDD/2 in [file tail [dict get $point file]] between $from and $to s"
-    }
-    write_deck $dir $corner_name $cell $stage [gate_waveforms $data $stage xdut $from $to] [dict get $point load] $params
-    return $reference
-}
+# CLASS SUMMARY
+# The worst of each figure over a class's points, as signed errors with
+# the point that gave each and the 99% widths of both copies there, and
+# the count that pass; a point whose run or comparison failed fails its
+# class.
 
-# The worst of each figure over a class's points, as absolute errors with
-# the point that gave each, and the count that pass; a point whose run or
-# comparison failed fails its class.
 proc mercs::playback::summary {points} {
     set summary [dict create count [llength $points] passed 0 failed_runs 0]
-    foreach key {current time voltage} {
-        dict set summary $key [dict create error 0.0 point ""]
+    set figures {current time voltage crossing}
+    foreach key $figures {
+        dict set summary $key [dict create error 0.0 point "" widths ""]
     }
     foreach point $points {
         if {[dict exists $point error]} {
@@ -634,13 +661,114 @@ proc mercs::playback::summary {points} {
         if {[dict get $point pass]} {
             dict incr summary passed
         }
-        foreach key {current time voltage} {
+        foreach key $figures {
             set error [dict get $point ${key}_error]
             if {abs($error) > abs([dict get $summary $key error]) || [dict get $summary $key point] eq ""} {
-                dict set summary $key [dict create error $error point [list [dict get $point slew] [dict get $point load]]]
+                dict set summary $key [dict create error $error point [list [dict get $point slew] [dict get $point load]] \
+                    widths [list [dict get $point a width] [dict get $point b width]]]
             }
         }
     }
     dict set summary pass [expr {[dict get $summary passed] == [dict get $summary count]}]
     return $summary
+}
+
+# VGS1 SCORE
+# Section 2.5.2 scores a candidate VGS1 by how well the circuit model then
+# works: here the worst, over the compared points, of the current, time
+# and voltage errors, each divided by its own bound, so that a score
+# above 1 means a point past a bound.
+
+proc mercs::playback::score {points} {
+    variable current_share
+    variable voltage_share
+    if {![llength $points]} {
+        mercs::mercs_error 1092 "score: no compared points"
+    }
+    set worst ""
+    foreach point $points {
+        if {[dict exists $point error]} {
+            mercs::mercs_error 1092 "score: a point failed: [dict get $point error]"
+        }
+        foreach key {current_error time_error voltage_error time_bound} {
+            if {![dict exists $point $key] || ![finite [dict get $point $key]]} {
+                mercs::mercs_error 1092 "score: a point has no number $key"
+            }
+        }
+        set time_bound [dict get $point time_bound]
+        if {$time_bound <= 0} {
+            mercs::mercs_error 1092 "score: a point's time bound '$time_bound' s is not positive"
+        }
+        foreach ratio [list \
+                [expr {abs([dict get $point current_error]) / (100.0 * $current_share)}] \
+                [expr {abs([dict get $point time_error]) / ($time_bound * 1e12)}] \
+                [expr {abs([dict get $point voltage_error]) / (100.0 * $voltage_share)}]] {
+            if {$worst eq "" || $ratio > $worst} {
+                set worst $ratio
+            }
+        }
+    }
+    return $worst
+}
+
+# REPORT
+# The pending row of a class that missed: its count within the bounds and
+# the worst of each figure with the point (slew and load index) that gave
+# it.
+proc mercs::playback::miss_text {summary} {
+    set text "[dict get $summary passed] of [dict get $summary count] points within the bounds"
+    if {[dict get $summary failed_runs]} {
+        append text ", [dict get $summary failed_runs] runs failed, first: [dict get $summary first_failure]"
+    }
+    foreach key {current time voltage crossing} label {current time voltage "50% crossing"} unit {% " ps" "% of VDD" " ps"} {
+        if {[dict get $summary $key point] eq ""} {
+            continue
+        }
+        lassign [dict get $summary $key point] slew load
+        append text [format "; %s %+.2f%s (slew %s, load %s)" $label [dict get $summary $key error] $unit $slew $load]
+    }
+    return $text
+}
+
+# The playback section of a corner's device report: the classes that met
+# the bounds at every point with their worst figures and the 99% widths of
+# both copies at each worst point, then the classes left out with their
+# counts.
+proc mercs::playback::report_lines {corner_name} {
+    variable results
+    variable missed
+    if {![dict exists $results $corner_name]} {
+        return {}
+    }
+    set left_out [expr {[dict exists $missed $corner_name] ? [dict get $missed $corner_name] : {}}]
+    set lines [list "" "Playback at every table point, the law's stage against the transistors' (worst errors with their slew and load index; in brackets the 99% widths of the current's top, transistors then law, in ps):" ""]
+    lappend lines [format "%-14s %-22s %-5s %6s %30s %30s %30s %30s" cell timing edge points current time voltage "50% crossing"]
+    set passed 0
+    dict for {class points} [dict get $results $corner_name] {
+        if {$class in $left_out} {
+            continue
+        }
+        incr passed
+        lassign $class cell timing edge
+        set summary [summary $points]
+        set figures [list]
+        foreach key {current time voltage crossing} unit {% ps %VDD ps} {
+            lassign [dict get $summary $key widths] width_a width_b
+            lappend figures [format "%+.2f %s (%s) \[%.1f %.1f\]" [dict get $summary $key error] $unit \
+                [join [dict get $summary $key point] ,] [expr {$width_a * 1e12}] [expr {$width_b * 1e12}]]
+        }
+        lappend lines [format "%-14s %-22s %-5s %6s %30s %30s %30s %30s" [string map {_ASAP7_75t_R ""} $cell] \
+            $timing $edge "[dict get $summary passed]/[dict get $summary count]" {*}$figures]
+    }
+    if {!$passed} {
+        lappend lines "(no class met the bounds at every point)"
+    }
+    if {[llength $left_out]} {
+        lappend lines "" "Left out, with their worst errors on signoff/pending:"
+        foreach class $left_out {
+            set summary [summary [dict get $results $corner_name $class]]
+            lappend lines "  [join $class " "]: [dict get $summary passed] of [dict get $summary count] points within the bounds"
+        }
+    }
+    return $lines
 }

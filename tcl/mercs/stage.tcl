@@ -144,27 +144,35 @@ proc mercs::stage::capacitance {name definition} {
     return $total
 }
 
-# The logical node of every net on a parasitic instance (the text after %),
-# leaving out each instance's ground pin.
+# The logical nodes of every net on a parasitic instance (the text after %),
+# leaving out each instance's ground pin, as a dict of net to node list.
 proc mercs::stage::node_map {instances} {
     set nodes [dict create]
     foreach instance $instances {
         lassign $instance - subcircuit nets
         set node [lindex [split $subcircuit %] end]
         foreach net [lrange $nets 1 end] {
-            if {![dict exists $nodes [net_key $net]]} {
-                dict set nodes [net_key $net] $node
+            set key [net_key $net]
+            if {![dict exists $nodes $key] || $node ni [dict get $nodes $key]} {
+                dict lappend nodes $key $node
             }
         }
     }
     return $nodes
 }
 
-proc mercs::stage::node_of {nodes net} {
-    if {[dict exists $nodes [net_key $net]]} {
-        return [dict get $nodes [net_key $net]]
+# A net on no parasitic instance is its own node. A net on two different
+# nodes fails here, when it is asked about, and not in node_map, because
+# unrelated nets of the cell must not stop the stage.
+proc mercs::stage::node_of {nodes net cell} {
+    if {![dict exists $nodes [net_key $net]]} {
+        return $net
     }
-    return $net
+    set found [dict get $nodes [net_key $net]]
+    if {[llength $found] != 1} {
+        mercs::mercs_error 1033 "$cell net $net lies on nodes [join $found {, }], not one"
+    }
+    return [lindex $found 0]
 }
 
 # DEVICES
@@ -199,7 +207,8 @@ proc mercs::stage::device {cell words} {
 # Returns, for the output stage driving PORT of CELL in the converted
 # netlist TEXT:
 #   nmos, pmos    devices, nfin (summed), model, gates (gate nets inside the
-#                 cell), gate_node, drains, rail
+#                 cell), gate_node, drains, rail, groups ({net nfin} for
+#                 each distinct gate net, fins summed, in device order)
 #   wiring_cap    the C elements of PM_CELL%PORT, in F
 #   coupling      cell-level C elements from the output's nets, in F by the
 #                 logical node at their other end
@@ -303,11 +312,21 @@ proc mercs::stage::find {text cell port} {
         set gates {}
         set drains {}
         set nfin 0
+        set by_gate {}
         foreach device $devices {
             lappend names [dict get $device name]
             lappend gates [dict get $device gate]
             lappend drains [dict get $device drain]
             incr nfin [dict get $device nfin]
+
+            # group by gate net, first spelling kept
+            set gate [dict get $device gate]
+            set index [lsearch -exact [lmap group $by_gate {net_key [lindex $group 0]}] [net_key $gate]]
+            if {$index < 0} {
+                lappend by_gate [list $gate [dict get $device nfin]]
+            } else {
+                lset by_gate $index 1 [expr {[lindex $by_gate $index 1] + [dict get $device nfin]}]
+            }
         }
         foreach key {model source} label {models rails} {
             set values [lsort -unique [lmap device $devices {dict get $device $key}]]
@@ -315,13 +334,13 @@ proc mercs::stage::find {text cell port} {
                 mercs::mercs_error 1028 "$side devices $names of $cell on $port have $label [join $values {, }]"
             }
         }
-        set gate_nodes [lsort -unique [lmap gate $gates {node_of $nodes $gate}]]
+        set gate_nodes [lsort -unique [lmap gate $gates {node_of $nodes $gate $cell}]]
         if {[llength $gate_nodes] != 1} {
             mercs::mercs_error 1025 "$side devices $names of $cell on $port have gates on nodes [join $gate_nodes {, }], not one stage"
         }
         dict set result $side [dict create devices $names nfin $nfin \
             model [dict get [lindex $devices 0] model] gates $gates gate_node [lindex $gate_nodes 0] \
-            drains $drains rail [dict get [lindex $devices 0] source]]
+            drains $drains rail [dict get [lindex $devices 0] source] groups $by_gate]
     }
     dict set result wiring_cap [capacitance $parasitic $definition]
 
@@ -346,7 +365,7 @@ proc mercs::stage::find {text cell port} {
         } else {
             continue
         }
-        set node [node_of $nodes $other]
+        set node [node_of $nodes $other $cell]
         set before [expr {[dict exists $coupling $node] ? [dict get $coupling $node] : 0.0}]
         dict set coupling $node [expr {$before + [value $text "$cell $name"]}]
     }

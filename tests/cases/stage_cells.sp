@@ -151,3 +151,128 @@ M2 N_M2_d N_M2_g VDD VDD pmos_lvt L=2e-08 nfin=2
 x_PM_MIXED%A vss A N_M0_g N_M1_g N_M2_g PM_MIXED%A
 x_PM_MIXED%Y vss Y N_M0_d N_M1_d N_M2_d PM_MIXED%Y
 .ends
+
+* GATETWO: the nmos gate net lies on the subcircuits of nodes A and B.
+.subckt PM_GATETWO%A vss 3 1 2
+r1 3 1 12.5
+r2 1 2 5.0
+.ends
+
+.subckt PM_GATETWO%B vss 3 1
+r1 3 1 12.5
+.ends
+
+.subckt PM_GATETWO%Y vss 4 1 2
+c1 1 vss 0.0300f
+r1 4 1 8.0
+r2 1 2 2.0
+.ends
+
+.subckt GATETWO VSS VDD A B Y
+M0 N_M0_d N_M0_g VSS VSS nmos_rvt L=2e-08 nfin=2
+M1 N_M1_d N_M1_g VDD VDD pmos_rvt L=2e-08 nfin=3
+x_PM_GATETWO%A vss A N_M0_g N_M1_g PM_GATETWO%A
+x_PM_GATETWO%B vss B N_M0_g PM_GATETWO%B
+x_PM_GATETWO%Y vss Y N_M0_d N_M1_d PM_GATETWO%Y
+.ends
+
+* COUPLETWO: the far net of a coupling capacitor from the output lies on
+* the subcircuits of nodes A and B.
+.subckt PM_COUPLETWO%A vss 3 1 2 5
+r1 3 1 12.5
+r2 1 2 5.0
+r3 2 5 5.0
+.ends
+
+.subckt PM_COUPLETWO%B vss 3 1
+r1 3 1 12.5
+.ends
+
+.subckt PM_COUPLETWO%Y vss 4 1 2
+c1 1 vss 0.0300f
+r1 4 1 8.0
+r2 1 2 2.0
+.ends
+
+.subckt COUPLETWO VSS VDD A B Y
+M0 N_M0_d N_M0_g VSS VSS nmos_rvt L=2e-08 nfin=2
+M1 N_M1_d N_M1_g VDD VDD pmos_rvt L=2e-08 nfin=3
+cc_1 N_M0_d N_X_5 0.0042f
+x_PM_COUPLETWO%A vss A N_M0_g N_M1_g N_X_5 PM_COUPLETWO%A
+x_PM_COUPLETWO%B vss B N_X_5 PM_COUPLETWO%B
+x_PM_COUPLETWO%Y vss Y N_M0_d N_M1_d PM_COUPLETWO%Y
+.ends
+
+* SAMETWO: both gate nets lie on two instances of the subcircuit of node
+* A, and the pmos gate net is also the far net of a coupling capacitor.
+.subckt PM_SAMETWO%A vss 3 1 2
+r1 3 1 12.5
+r2 1 2 5.0
+.ends
+
+.subckt PM_SAMETWO%Y vss 4 1 2
+c1 1 vss 0.0300f
+r1 4 1 8.0
+r2 1 2 2.0
+.ends
+
+.subckt SAMETWO VSS VDD A Y
+M0 N_M0_d N_M0_g VSS VSS nmos_rvt L=2e-08 nfin=2
+M1 N_M1_d N_M1_g VDD VDD pmos_rvt L=2e-08 nfin=3
+cc_1 N_M0_d N_M1_g 0.0042f
+x_PM_SAMETWO%A_1 vss A N_M0_g N_M1_g PM_SAMETWO%A
+x_PM_SAMETWO%A_2 vss N_A_5 N_M0_g N_M1_g PM_SAMETWO%A
+x_PM_SAMETWO%Y vss Y N_M0_d N_M1_d PM_SAMETWO%Y
+.ends
+
+* UNASKED: a net of another node lies on the subcircuits of nodes A and
+* B, but it is neither a gate of the stage nor coupled to the output.
+.subckt PM_UNASKED%A vss 3 1 2 5
+r1 3 1 12.5
+r2 1 2 5.0
+r3 2 5 5.0
+.ends
+
+.subckt PM_UNASKED%B vss 3 1
+r1 3 1 12.5
+.ends
+
+.subckt PM_UNASKED%Y vss 4 1 2
+c1 1 vss 0.0300f
+r1 4 1 8.0
+r2 1 2 2.0
+.ends
+
+.subckt UNASKED VSS VDD A B Y
+M0 N_M0_d N_M0_g VSS VSS nmos_rvt L=2e-08 nfin=2
+M1 N_M1_d N_M1_g VDD VDD pmos_rvt L=2e-08 nfin=3
+cc_1 N_M0_g N_X_5 0.0042f
+x_PM_UNASKED%A vss A N_M0_g N_M1_g N_X_5 PM_UNASKED%A
+x_PM_UNASKED%B vss B N_X_5 PM_UNASKED%B
+x_PM_UNASKED%Y vss Y N_M0_d N_M1_d PM_UNASKED%Y
+.ends
+
+* GROUPS: three nmos on the output with gates on node A, N0 and N2 on one
+* gate net (spelled differently) and N1 on another.
+.subckt PM_GROUPS%A vss 3 1 2 5
+r1 3 1 12.5
+r2 1 2 5.0
+r3 2 5 5.0
+.ends
+
+.subckt PM_GROUPS%Y vss 4 1 2 3 5
+c1 1 vss 0.0300f
+r1 4 1 8.0
+r2 1 2 2.0
+r3 2 3 2.0
+r4 3 5 2.0
+.ends
+
+.subckt GROUPS VSS VDD A Y
+M0 N_M0_d N_M0_g VSS VSS nmos_rvt L=2e-08 nfin=2
+M1 N_M1_d N_M1_g VSS VSS nmos_rvt L=2e-08 nfin=3
+M2 N_M2_d n_m0_g VSS VSS nmos_rvt L=2e-08 nfin=2
+M3 N_M3_d N_M3_g VDD VDD pmos_rvt L=2e-08 nfin=3
+x_PM_GROUPS%A vss A N_M0_g N_M1_g N_M3_g PM_GROUPS%A
+x_PM_GROUPS%Y vss Y N_M0_d N_M1_d N_M2_d N_M3_d PM_GROUPS%Y
+.ends
