@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers who had no part in the plan worked concrete cases through it with ngspice and OpenSTA. A second review read the plan against the specification, and its cases were then simulated here where a simulation could show them. Findings 16 to 19 are cases that building CCS and receiver capacitance ran into, and findings 20 to 25 cases that building the side states, preset, clear, the latch and the clock gate ran into, each shown by a simulation or an OpenSTA run. Each finding below keeps its failing case, its severity, the fix (or the reason for none) and what covers it now. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named.
+Before any design work, reviewers who had no part in the plan worked concrete cases through it with ngspice and OpenSTA. A second review read the plan against the specification, and its cases were then simulated here where a simulation could show them. Findings 16 to 19 are cases that building CCS and receiver capacitance ran into, and findings 20 to 25 cases that building the side states, preset, clear, the latch and the clock gate ran into, each shown by a simulation or an OpenSTA run. Findings 36 to 40 come from a study of the device model's playback of DFFHQNx1 and DFFHQNx3 CLK to QN at tt_0p70v_25c (both edges, 49 points each) after every class of the release had missed its bounds, and are findings 16 to 20 of the plan's third review. Each finding below keeps its failing case, its severity, the fix (or the reason for none) and what covers it now. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,28 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - high
      - The bounds stay. Each class stands on ``signoff/pending`` with its worst errors and is left out of the device reports.
      - ``reports/device_*.txt``; the ``playback:`` rows of ``signoff/pending``
+   * - 36
+     - The peak's time as the middle of the interval at 99% of the peak: the transistor copy's interval spans 5.05 to 7.10 ps and 17.8 to 21.6% of VDD at the worst points, the law copy's 0.79 to 3.73 ps. DFFHQNx1's two output waveforms, with the law continued below VGS1, never lie more than 0.63% (fall) and 1.40% (rise) of VDD apart and their 50% crossings within 0.3 ps, yet the figure reported -8.4% and +12.5% of VDD.
+     - high
+     - The time of a peak is the vertex of the least-squares parabola through the current resampled onto a uniform grid of at most 0.25 ps over the span at 90% of the peak or more, in the playback and in every later comparison with a simulated or CCS current; the 99% width is printed as the top's flatness, and the playback also compares the output's 50% crossing against the time bound.
+     - ``tests/peak.test`` peak-1 to peak-20; ``tests/playback.test`` compare-1 to compare-10; the playback of every table point of the release at the five corners (``reports/device_*.txt``)
+   * - 37
+     - DFFHQNx3's falling QN peaks with the stage's nmos gate at 0.40 to 0.43 V, under VGS1 = 0.45 V, where the law is cut off near Vt0: playback current +13.8%, output gap 14.2% of VDD, 50% crossing 4.0 ps late. A lower VGS1 (0.40 V) instead fails the bias-midpoint gate (5.46%).
+     - high
+     - IDsat and VDsat are continued below VGS1 as exponentials in VGS - VGS1 that meet the law there in value and slope, with one curvature each fitted to the sweeps below VGS1 by the same Gauss-Newton code and residual; the law above VGS1 and its midpoint gate are unchanged, and VGS1 is scored again with the continuation on the worst of the three figures over their bounds. The study measured +4.1% and 1.5 ps with it.
+     - ``tests/mercsnum.test`` continued-1 to continued-6 and below-1 to below-12; ``tests/device.test`` continuation-1 to continuation-5 and midpoint-4; ``tests/playback.test`` deck-3 and bias-1 (copy B below VGS1 against the continued law by hand); the release playback
+   * - 38
+     - An on-state Cgd (17.3 aF a fin for nmos and 17.9 for pmos, averaged over bias, against 11.28 off) or added drain capacitance in the law's copy moves the playback current by 1 to 3 points and widens the output gap (DFFHQNx1's fall from 15.7 to 25.3% of VDD).
+     - low
+     - None: the constant off-state Cgd of Section 3.6 stays.
+     - ``tests/device.test`` run-4 (Cgd against its integrated current and the model card); ``tests/playback.test`` deck-2 (C_M per gate net)
+   * - 39
+     - Whether the transistor copy of one device a side at the mean of the gate nets is a fair reference: against the full cell's own recorded load current it is within 0.62% in current, 0.92 ps and 0.85% of VDD at every point of the four studied classes.
+     - none
+     - None needed for those classes. Where a side's devices sit on gate nets of their own (DFFHQNx2, DFFHQNx3, ICGx2), each copy now holds one device per gate net driven by its own recorded net, so the mean is no longer taken.
+     - ``tests/stage.test`` kit-5, kit-6, groups-1 and groups-2; ``tests/playback.test`` deck-1 and real-1 (copy A against the cell's own peak)
+   * - 40
+     - The vertex on the raw samples: at DFFHQNx1's fall at 5 ps and 46.08 fF the span at 90% is 144 ps wide, the run holds 34 samples there and the CCS vector 5, and the two vertices lie 11.2 ps apart against a 6.7 ps bound, with 3.4% of VDD of voltage error from the sampling alone.
+     - high
+     - The current is resampled onto the uniform grid before the fit; resampled, no point of that column differs by more than 2.7 ps.
+     - ``tests/peak.test`` peak-4 (one waveform densely and at a CCS vector's few points, vertices within 1 ps)

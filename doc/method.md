@@ -148,19 +148,48 @@ The modified n-th power law of "Current, Delay, and Power Analysis of Submicron 
 
 PMOS takes the magnitudes. One DC sweep deck per corner and type holds nfin 1, 2, 3, 4, 6 and 9, VGS from near 0.2 V to VDD in 50 mV steps and VDS from 0 to VDD in 25 mV steps (both counted down from VDD, so that VDD lies on the grid), and a second sweep at the bias midpoints, offset by 25 mV and 12.5 mV. The start point is the extraction of Section 2.5.1 on the 4-fin device: Vt0w is the effective threshold Vte and f is 0, lambda0 comes from two saturation points at VDD, n and B from a third at VDD - 0.15 V, and m and K from two linear points at 50 mV. Vte is the VGS intercept of the tangent at the steepest point of ID against VGS at |VDS| = 1% of VDD for 4 fins (Section 2.4). The fit of Section 2.5.2 (equations (2.38) to (2.40)) runs over every grid point with VGS at or above VGS1, each error divided by the largest current of its curve, by Gauss-Newton with Levenberg damping in `mercsnum`: each step solves the damped system by Eigen's column-pivoting QR, and a fit that has not converged within 200 steps is an error, never its last iterate.
 
-VGS1 follows the procedure of Section 2.5.2, which scores candidates by how well the circuit model then works. The candidates of a corner and type are the lowest grid value whose worst bias-midpoint error lies within 5% (0.45 and 0.40 V at tt_0p70v_25c, 0.38 and 0.33 V at both SS corners, 0.47 and 0.42 V at ff_0p77v_0c and 0.42 and 0.37 V at ff_0p77v_125c, nmos and pmos, the values of the plan's study where it covered the corner) and the two 50 mV above it. Each is scored by the worst peak-current error of the playback of DFFHQNx2's output stage, a cell in no other study, at 40 ps and 0.72, 5.76 and 46.08 fF, both edges, with the other type at its lowest value (`chars/device.tcl`), and the best is kept; the report gives every candidate's score. A higher VGS1 always scores better on the midpoints above it, so the midpoint error alone cannot rank candidates.
+VGS1 follows the procedure of Section 2.5.2, which scores candidates by how well the circuit model then works. The candidates of a corner and type are the lowest grid value whose worst bias-midpoint error lies within 5% (0.45 and 0.40 V at tt_0p70v_25c, 0.38 and 0.33 V at both SS corners, 0.47 and 0.42 V at ff_0p77v_0c and 0.42 and 0.37 V at ff_0p77v_125c, nmos and pmos, the values of the plan's study where it covered the corner) and the two 50 mV above it. Each is fitted with its continuation and scored by the playback of DFFHQNx2's output stage, a cell in no other study, at 40 ps and 0.72, 5.76 and 46.08 fF, both edges, with the other type at its lowest value (`chars/device.tcl`). The score is the worst over those points of the current, peak time and voltage errors, each divided by its own bound (`mercs::playback::score`), so that a score above 1 names a point past a bound; the current alone would pass over the voltage at the peak, where most points miss. The best candidate is kept, and the report gives every candidate's score. A higher VGS1 always scores better on the midpoints above it, so the midpoint error alone cannot rank candidates.
 
-The bias midpoints are the points the fit never saw: a corner and type whose worst midpoint error above VGS1 exceeds 5% of its curve's largest current fails `fit_device`. Below VGS1 the law carries no current near threshold, and the midpoints there miss by up to 100%; `report_device` prints them.
+The bias midpoints are the points the fit never saw: a corner and type whose worst midpoint error above VGS1 exceeds 5% of its curve's largest current fails `fit_device`. A candidate whose fit does not converge is rejected with its reason, as one past the bound is, and `fit_device` fails only where no candidate of a type is left.
+
+### Below VGS1
+
+The law is fitted from VGS1 up and claimed there, as the thesis claims it (Section 2.4). Below VGS1 it carries no current under Vt0, yet a flop's output stage often switches there: DFFHQNx3's falling QN peaks with the stage's nmos gate at 0.40 to 0.43 V, under VGS1 = 0.45 V at tt_0p70v_25c. Below VGS1 we therefore continue IDsat and VDsat, with x = VGS - VGS1 and Vt0 = Vt0w + f / nfin:
+
+| quantity | below VGS1 |
+|---|---|
+| IDsat | IDsat(VGS1) exp(n x / (VGS1 - Vt0) + a x^2) |
+| VDsat | VDsat(VGS1) exp(m x / (VGS1 - Vt0) + b x^2) |
+
+Each meets the law at VGS1 in value and in slope, and the drain current is the law's expression of them. The curvatures a and b are fitted with the seven parameters held, by the same Gauss-Newton code and the same residual (the error over the largest current of its curve), to every grid point below VGS1 (`mercsnum::fit_below`). A fit that leaves IDsat falling with VGS anywhere between 0 V and VGS1 is an error, because an off device would then conduct more than a weakly-on one. Nothing below VGS1 is gated; `report_device` prints the midpoints below VGS1 both for the law cut off at Vt0 and for the continuation. At tt_0p70v_25c in the release run (`reports/device_tt_0p70v_25c.txt`, commit 9b96c23) the continuation takes the rms error of those midpoints from 65.8% to 8.6% (nmos, VGS1 0.45 V) and from 60.4% to 13.7% (pmos, VGS1 0.50 V), and the worst from 100% to 17.3% and 26.5%. The playback uses the continued law. The thesis' analytic model of Chapter 4 keeps the law cut off at Vt0, as the thesis has it.
 
 The constant capacitances of Section 3.6 come from ngspice: the drain of a 4-fin device ramps from 0 to VDD and back with gate, source and bulk at the source rail, and the gate's and the bulk's charge over VDD give Cgd and Cdb per fin (half the difference of the two ramps, which cancels leakage). The kit's cards give Cgd of 11.28 aF per fin at tt_0p70v_25c and no junction capacitance, so Cdb is nil.
 
 ### Output stage
 
-The stage of an output is every device whose drain (or source, where the extraction swapped them) lands on a net that the output's `PM_` subcircuit joins to the port through its resistors, with the other terminal on its rail (`mercs::stage::find`). DFFHQNx1 has M11 and M23 with 3 fins each, DFFHQNx3 9 fins a side, ICGx2 6, DHLx1 3. The wiring capacitance is the sum of the capacitors of the `PM_` subcircuit; the cell's coupling capacitors from the output's nets go to the stage's gate node.
+The stage of an output is every device whose drain (or source, where the extraction swapped them) lands on a net that the output's `PM_` subcircuit joins to the port through its resistors, with the other terminal on its rail (`mercs::stage::find`). DFFHQNx1 has M11 and M23 with 3 fins each, DFFHQNx3 9 fins a side, ICGx2 6, DHLx1 3. The devices of a side are grouped by gate net, with their fins added: DFFHQNx3's three devices a side each sit on a gate net of their own with its own RC, so they are three groups of 3 fins. The wiring capacitance is the sum of the capacitors of the `PM_` subcircuit; the cell's coupling capacitors from the output's nets go to the stage's gate node. A gate or coupling net that lies on the parasitic subcircuits of two logical nodes is an error (MERCS-1033), never the first node found.
 
 ### Playback
 
-The table decks record the stage's gate nets (`v(xdut.N_M11_g)` and so on). For each table point and edge, a deck holds two copies of the stage driven by those recorded waveforms over the edge's window: the kit's devices (one per side with the summed fins), and the law as a B source per side with C_M = Cgd times the fins from the side's gate to the output and Cdb to ground. Past its rail a side conducts with source and drain exchanged, as the symmetric device does. Both copies drive the same wiring capacitance, coupling and load. The peak load current, its time (the middle of the interval where |i| is at least 99% of the peak) and the output voltage at that time are compared: 5% of the transistors' value for currents, 5% of the time from the input's 50% crossing or 2 ps for times, 5% of VDD for voltages. A class (cell, timing and edge at a corner) in which any point misses is left out of the report and stands on `signoff/pending` with its worst errors. CI fits and plays back at tt_0p70v_25c; the release at every corner (`bin/mercs chars/device.tcl`).
+The table decks record the stage's gate nets (`v(xdut.N_M11_g)` and so on). For each table point and edge, a deck holds two copies of the stage driven by those recorded waveforms over the edge's window: the kit's devices (one per gate net with that net's fins), and the law continued below VGS1 as a B source per gate net with C_M = Cgd times its fins from the net to the output and Cdb to ground. Past its rail a side conducts with source and drain exchanged, as the symmetric device does. Both copies drive the same wiring capacitance, coupling and load, and start at the rail that the gates' first level selects; the recorded output must lie within 10% of VDD of that rail, or the point is an error.
+
+Four figures are compared, each against the specification's bound: the peak load current (5% of the transistors' value), the peak's time and the output's 50% crossing (each 5% of the transistors' time from the input's 50% crossing, or 2 ps, whichever is looser), and the output voltage at the peak's time (5% of VDD).
+
+The time of a peak is the vertex of the least-squares parabola through the current resampled by linear interpolation onto a uniform grid over the span around the largest sample where |i| is at least 90% of it (`mercs::measure::peak`). The grid has at least 8 intervals and a spacing of at most 0.25 ps, ends included. The same definition serves every comparison with a simulated or CCS current. The middle of the interval at 99% of the peak, used first, is ill-conditioned where the transistors' top is broad and the law's knee is sharp: in the study of DFFHQNx1 and DFFHQNx3 at tt_0p70v_25c (design review finding 36) it moved by 5 ps and 12% of VDD between two output waveforms that never lay more than 1.4% of VDD apart. A vertex on the raw samples follows the sampling instead: on a top 144 ps wide, 34 run samples and 5 CCS points gave vertices 11.2 ps apart, and resampled no point of that column differs by more than 2.7 ps (finding 40). The width of the 99% interval is still printed beside the worst points as a measure of how flat the top is.
+
+A class (cell, timing and edge at a corner) in which any point misses is left out of the report's table and stands on `signoff/pending` with its count of points within the bounds and the worst of each figure with the point that gave it. CI fits and plays back at tt_0p70v_25c on the sample; the release at every corner (`bin/mercs chars/device.tcl`).
+
+In the release run of commit 9b96c23 (`bin/mercs chars/device.tcl` on the tables of `make lib`, `reports/device_*.txt`), 52 of the 121 classes meet the bounds at every point:
+
+| corner | classes within the bounds | VGS1 nmos, pmos (V) | VGS1 score |
+|---|---|---|---|
+| tt_0p70v_25c | 10 of 24 | 0.45, 0.50 | 1.81, 1.79 |
+| ss_0p63v_100c | 9 of 24 | 0.38, 0.43 | 1.41, 1.39 |
+| ff_0p77v_0c | 12 of 23 | 0.47, 0.52 | 1.84, 1.76 |
+| ss_0p63v_125c | 10 of 25 | 0.38, 0.43 | 1.42, 1.39 |
+| ff_0p77v_125c | 11 of 25 | 0.42, 0.42 | 1.10, 1.08 |
+
+The 50% crossing lies within its bound at every point of every class. The misses are on the peak's time and the voltage at it, most at the heaviest load and in DFFHQNx3, whose law copy has a sharper top than its transistors (a 99% width of 1 ps against 4 ps at ff_0p77v_0c).
 
 ## Prediction bounds
 
