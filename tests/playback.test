@@ -210,7 +210,7 @@ test deck-8 {missing or garbled device parameters, a garbled stage and an unknow
         lappend result [error_of {mercs::playback::write_deck $dir tt_0p70v_25c X $stage $levels 1e-15 $fits 0.7}]
     }
     lappend result [error_of {mercs::playback::write_deck $dir nokit_0p70v_25c X $shared_stage $levels 1e-15 $fits 0.7}]
-} -match glob -result {{MERCS-1081 *no pmos params} {MERCS-1061 *} {MERCS-1081 *no pmos cgd} {MERCS-1081 *} {MERCS-1081 *} {MERCS-1081 *no pmos continuation} {MERCS-1081 *not {vgs1 a b}} {MERCS-1081 *at or below Vt0*} {MERCS-1076 *wiring_cap} {MERCS-1076 *nfin '0'*} {MERCS-1076 *no nmos groups} {MERCS-1076 *5 fins, not the side's 6} {MERCS-1076 *N_c is none of its gates} {MERCS-1076 *} {MERCS-1041 *}}
+} -match glob -result {{MERCS-1081 *no pmos params} {MERCS-1061 *} {MERCS-1081 *no pmos cgd} {MERCS-1081 *} {MERCS-1081 *} {MERCS-1081 *no pmos continuation} {MERCS-1100 *not the three of VGS1 a b} {MERCS-1081 *at or below Vt0*} {MERCS-1076 *wiring_cap} {MERCS-1076 *nfin '0'*} {MERCS-1076 *no nmos groups} {MERCS-1076 *5 fins, not the side's 6} {MERCS-1076 *N_c is none of its gates} {MERCS-1076 *} {MERCS-1041 *}}
 
 # COMPARISON
 
@@ -406,7 +406,8 @@ test bias-1 {copy B's held current at four gate levels against the fitted law co
 # ONE REAL POINT
 # DFFHQNx1's whole cell at 5.76 fF records the gates of its output stage;
 # each edge is then played back and copy A is held to the cell's own peak
-# load current within 10%.
+# load current within 1%, its time within 1 ps and the output voltage then
+# within 1% of VDD, so that the transistor copy is a fair reference.
 
 proc record_cell {dir load} {
     global cell
@@ -444,7 +445,7 @@ proc window {times values from to} {
     return [list $kept_times $kept_values]
 }
 
-test real-1 {DFFHQNx1 at tt_0p70v_25c, 5.76 fF: both edges played back} -body {
+test real-1 {DFFHQNx1 at tt_0p70v_25c, 5.76 fF: both edges played back, copy A against the cell} -body {
     set fits [tt_fits]
     set load 5.76e-15
     lassign [record_cell [file join $playback_dir cell] $load] stage data cell_cpu
@@ -469,11 +470,14 @@ test real-1 {DFFHQNx1 at tt_0p70v_25c, 5.76 fF: both edges played back} -body {
             [dict get $compared crossing_error] [expr {[dict get $compared crossing_bound] * 1e12}] \
             [dict get $compared waveform_error] [expr {[dict get $compared a width] * 1e12}] \
             [expr {[dict get $compared b width] * 1e12}] [dict get $compared pass] [dict get $compared cpu] $cell_cpu]
+        set cell_voltage [mercs::measure::value_at $times [dict get $data v(qn)] [dict get $cell_peak time]]
         lappend result [expr {[dict exists $compared pass] && [dict exists $compared b peak]}] \
-            [expr {abs($a_peak - [dict get $cell_peak peak]) <= 0.1 * abs([dict get $cell_peak peak])}]
+            [expr {abs($a_peak - [dict get $cell_peak peak]) <= 0.01 * abs([dict get $cell_peak peak])}] \
+            [expr {abs([dict get $compared a time] - [dict get $cell_peak time]) <= 1e-12}] \
+            [expr {abs([dict get $compared a voltage] - $cell_voltage) <= 0.01 * 0.7}]
     }
     set result
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
 # TABLE POINT
 

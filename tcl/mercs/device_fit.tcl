@@ -37,7 +37,6 @@ proc mercs::device::fit_points {points vgs1} {
 }
 
 # The grid points below VGS1, scaled the same way, for the continuation.
-# Empty where VGS1 is the lowest grid VGS.
 proc mercs::device::below_points {points vgs1} {
     variable grid_tolerance
     if {![finite $vgs1]} {
@@ -227,36 +226,35 @@ proc mercs::device::fit_measured {measured vgs1} {
         midpoint_worst [dict get $errors worst] midpoint_worst_point [dict get $errors point] \
         midpoint_worst_model [dict get $errors model] cpu [dict get $measured cpu] \
         solve_seconds $solve_seconds dir [dict get $measured dir]]
-    if {[llength $below]} {
-        set errors [midpoint_errors $params $below]
-        dict set summary below_count [dict get $errors count]
-        dict set summary below_rms [dict get $errors rms]
-        dict set summary below_worst [dict get $errors worst]
-        dict set summary below_worst_point [dict get $errors point]
+    if {![llength $below]} {
+        mercs::mercs_error 1067 "[fit_name $type $corner_name $vgs1]: the sweep has no midpoint below VGS1"
     }
+    set errors [midpoint_errors $params $below]
+    dict set summary below_count [dict get $errors count]
+    dict set summary below_rms [dict get $errors rms]
+    dict set summary below_worst [dict get $errors worst]
+    dict set summary below_worst_point [dict get $errors point]
 
     # CONTINUATION
     # Fitted to the grid below VGS1 with the law's parameters held, and
-    # scored on the midpoints there. Nothing below VGS1 is gated.
+    # scored on the midpoints there. Nothing below VGS1 is gated, but a
+    # sweep with no point below VGS1 gives no continuation and fails the
+    # candidate.
     set under [below_points [dict get $sweeps grid] $vgs1]
-    if {[llength $under]} {
-        if {[catch {mercsnum::fit_below $under $params $vgs1 -iterations $below_iterations} result]} {
-            mercs::mercs_error 1067 "[fit_name $type $corner_name $vgs1]: the continuation's fit below VGS1 failed: $result"
-        }
-        set continuation [list $vgs1 {*}[dict get $result curvatures]]
-        check_continuation $continuation
-        dict set summary continuation $continuation
-        dict set summary below_fit_count [llength $under]
-        dict set summary below_fit_rms [dict get $result rms]
-        dict set summary below_fit_worst [dict get $result worst]
-        dict set summary below_fit_iterations [dict get $result iterations]
-        if {[llength $below]} {
-            set errors [midpoint_errors $params $below $continuation]
-            dict set summary continued_rms [dict get $errors rms]
-            dict set summary continued_worst [dict get $errors worst]
-            dict set summary continued_worst_point [dict get $errors point]
-        }
+    if {[catch {mercsnum::fit_below $under $params $vgs1 -iterations $below_iterations} result]} {
+        mercs::mercs_error 1067 "[fit_name $type $corner_name $vgs1]: the continuation's fit below VGS1 failed: $result"
     }
+    set continuation [list $vgs1 {*}[dict get $result curvatures]]
+    check_continuation $continuation
+    dict set summary continuation $continuation
+    dict set summary below_fit_count [llength $under]
+    dict set summary below_fit_rms [dict get $result rms]
+    dict set summary below_fit_worst [dict get $result worst]
+    dict set summary below_fit_iterations [dict get $result iterations]
+    set errors [midpoint_errors $params $below $continuation]
+    dict set summary continued_rms [dict get $errors rms]
+    dict set summary continued_worst [dict get $errors worst]
+    dict set summary continued_worst_point [dict get $errors point]
     return [dict merge $summary [dict get $measured capacitances]]
 }
 

@@ -80,11 +80,8 @@ proc mercs::device::report_text {corner_name fits} {
         foreach type $types {
             set fit [dict get $fits $type]
 
-            # VGS1 at the lowest grid VGS leaves nothing below it, and a run's
-            # CPU time can be missing
-            set below [regexp {^(below_|continu)} $key]
-            if {$below && ![dict exists $fit below_count] && ![dict exists $fit $key]
-                    || $key eq "cpu" && [dict exists $fit cpu] && [dict get $fit cpu] eq ""} {
+            # a run's CPU time can be missing
+            if {$key eq "cpu" && [dict exists $fit cpu] && [dict get $fit cpu] eq ""} {
                 lappend row -
                 continue
             }
@@ -120,9 +117,6 @@ proc mercs::device::report_text {corner_name fits} {
         lappend lines "$type VGS1 candidates, scored by [dict get $fit score_by]: [candidate_text $fit]" \
             "$type worst grid point: [point_text [dict get $fit fit_worst_point]]" \
             "$type worst midpoint above VGS1: [point_text [dict get $fit midpoint_worst_point]]"
-        if {![dict exists $fit below_count]} {
-            continue
-        }
         foreach key {below_worst_point continued_worst_point} label {"" ", continued"} {
             if {![dict exists $fit $key]} {
                 mercs::mercs_error 1069 "report_device: the $type fit at $corner_name holds no $key"

@@ -145,10 +145,7 @@ proc mercs::playback::side_fit {params side} {
     }
     mercs::device::check_params [dict get $params $side params]
     set continuation [dict get $params $side continuation]
-    if {[llength $continuation] != 3 || ![finite [lindex $continuation 0]] || ![finite [lindex $continuation 1]]
-            || ![finite [lindex $continuation 2]]} {
-        mercs::mercs_error 1081 "$side continuation '$continuation' is not {vgs1 a b}"
-    }
+    mercs::device::check_continuation $continuation
     set cgd [dict get $params $side cgd]
     set cdb [dict get $params $side cdb]
     if {![finite $cgd] || $cgd <= 0 || ![finite $cdb]} {
