@@ -212,3 +212,8 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - high
      - The current is resampled onto the uniform grid before the fit; resampled, no point of that column differs by more than 2.7 ps.
      - ``tests/peak.test`` peak-4 (one waveform densely and at a CCS vector's few points, vertices within 1 ps)
+   * - 41
+     - With findings 36 and 37 in place, 506 of the release's 5929 playback points still miss a bound. At 348 of them every figure that misses moved more than the two waveforms it compares ever differ: the peak's time further than the two load currents are ever apart in time, or the voltage at the peak further than the two outputs ever differ. At DHLx1's D to Q fall at ss_0p63v_100c, 5 ps and 46.08 fF the peak times lie 52.6 ps apart while the currents' flanks lie within 8.8 ps and the outputs within 0.63% of VDD and 4.8 ps, and the voltage at the peak differs by 11.0% of VDD. Where the top of the current is broad, or the law's top is sharper than the transistors', the time of the largest current is not fixed by the waveform to within the bound.
+     - high
+     - Open. The bounds stay, and every class with a missed point stays on ``signoff/pending`` with its worst figures. A time and voltage measure that follows the waveforms' own difference (for example the voltage of both copies at the transistors' peak time) needs a decision on the plan, because the predictions of Chapter 4 are compared by the same definition.
+     - ``reports/playback_conditioning.md`` (``bench/playback_conditioning.tcl`` on the release playback); ``plan:playback-measure``

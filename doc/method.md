@@ -189,7 +189,7 @@ In the release run of commit 9b96c23 (`bin/mercs chars/device.tcl` on the tables
 | ss_0p63v_125c | 10 of 25 | 0.38, 0.43 | 1.42, 1.39 |
 | ff_0p77v_125c | 11 of 25 | 0.42, 0.42 | 1.10, 1.08 |
 
-The 50% crossing lies within its bound at every point of every class. The misses are on the peak's time and the voltage at it, most at the heaviest load and in DFFHQNx3, whose law copy has a sharper top than its transistors (a 99% width of 1 ps against 4 ps at ff_0p77v_0c).
+The 50% crossing lies within its bound at every point. Of the 506 points that miss, 37 miss on the current (DFFHQNx3, ICGx2 and the clear of DFFASRHQNx1 at light loads); the others miss on the peak's time and the voltage at it, most at the heaviest load and in DFFHQNx3, whose law copy has a sharper top than its transistors (a 99% width of 1 ps against 4 ps at ff_0p77v_0c). At 348 of the 506 every figure that misses moved more than the two waveforms it compares ever differ (`reports/playback_conditioning.md`, design review finding 41), so there the measure, not the model, sets the result. The bounds stay and those classes stay on `signoff/pending` until the measure is repaired.
 
 ## Prediction bounds
 
