@@ -13,6 +13,7 @@ if {![llength $corner_names]} {
     error "usage: bin/mercs bench/playback_conditioning.tcl CHAR_DIR PLAYBACK_DIR REPORT.md CORNER..."
 }
 load_results -dir $char_dir
+mercs::char::load_netlists [dict keys [dict get $mercs::results [lindex $corner_names 0]]]
 
 # TIME OFFSETS
 # The largest time between the two outputs' crossings of 10 to 90% of VDD,
@@ -75,81 +76,67 @@ foreach corner $corner_names {
     set vdd [dict get $mercs::corners $corner voltage]
     set counts [dict create points 0 missed 0 current 0 time 0 time_ill 0 voltage 0 voltage_ill 0 crossing 0 only_ill 0]
     set cached ""
-    dict for {cell result} [dict get $mercs::results $corner] {
-        dict for {timing tables} [dict get $result arcs] {
-            foreach edge {fall rise} {
-                if {![dict exists $tables recorded_$edge]} {
-                    continue
-                }
-                set slew_index 0
-                foreach row [dict get $tables recorded_$edge] {
-                    set load_index 0
-                    foreach point $row {
-                        set file [dict get $point file]
-                        if {$file ne $cached} {
-                            set data [mercs::measure::read_data $file]
-                            set cached $file
-                        }
-                        set input v([string tolower [dict get $point input]])
-                        set reference [mercs::measure::crossing [dict get $data time] [dict get $data $input] \
-                            [expr {$vdd / 2.0}] [dict get $point input_edge] [dict get $point from] [dict get $point to]]
-                        set dir [file join $playback_dir $corner $cell $timing $edge s${slew_index}_l$load_index]
-                        set run [mercs::measure::read_data [file join $dir playback]]
-                        set compared [mercs::playback::compare $run $vdd $edge $reference]
-                        dict incr counts points
-                        if {![dict get $compared pass]} {
-                            dict incr counts missed
-                            set times [dict get $run time]
-                            set outputs [output_offset $times [dict get $run v(outa)] [dict get $run v(outb)] $vdd $edge]
-                            set currents [current_offset $times [dict get $run i(vloada)] [dict get $run i(vloadb)]]
-                            set time_error [dict get $compared time_error]
-                            set voltage_error [dict get $compared voltage_error]
-                            set time_ill [expr {abs($time_error) > $currents * 1e12}]
-                            set voltage_ill [expr {abs($voltage_error) > [dict get $compared waveform_error]}]
-                            set sound 0
-                            if {![dict get $compared current_pass]} {
-                                dict incr counts current
-                                set sound 1
-                            }
-                            if {![dict get $compared crossing_pass]} {
-                                dict incr counts crossing
-                                set sound 1
-                            }
-                            if {![dict get $compared time_pass]} {
-                                dict incr counts time
-                                if {$time_ill} {
-                                    dict incr counts time_ill
-                                } else {
-                                    set sound 1
-                                }
-                            }
-                            if {![dict get $compared voltage_pass]} {
-                                dict incr counts voltage
-                                if {$voltage_ill} {
-                                    dict incr counts voltage_ill
-                                } else {
-                                    set sound 1
-                                }
-                            }
-                            if {!$sound} {
-                                dict incr counts only_ill
-                            }
-
-                            # the point whose time figure moved furthest past its currents' offset
-                            set excess [expr {abs($time_error) - $currents * 1e12}]
-                            if {![dict exists $examples $corner] || $excess > [dict get $examples $corner excess]} {
-                                dict set examples $corner [dict create excess $excess point \
-                                    "[string map {_ASAP7_75t_R ""} $cell] $timing $edge, slew $slew_index, load $load_index" \
-                                    time $time_error currents [expr {$currents * 1e12}] voltage $voltage_error \
-                                    gap [dict get $compared waveform_error] outputs [expr {$outputs * 1e12}] \
-                                    crossing [dict get $compared crossing_error]]
-                            }
-                        }
-                        incr load_index
-                    }
-                    incr slew_index
-                }
+    foreach item [mercs::playback::recorded $corner] {
+        set point [dict get $item point]
+        set file [dict get $point file]
+        if {$file ne $cached} {
+            set data [mercs::measure::read_data $file]
+            set cached $file
+        }
+        set edge [dict get $item edge]
+        set reference [mercs::playback::reference $data $point $vdd]
+        set run [mercs::measure::read_data [file join $playback_dir [dict get $item folder] playback]]
+        set compared [mercs::playback::compare $run $vdd $edge $reference]
+        dict incr counts points
+        if {[dict get $compared pass]} {
+            continue
+        }
+        dict incr counts missed
+        set times [dict get $run time]
+        set outputs [output_offset $times [dict get $run v(outa)] [dict get $run v(outb)] $vdd $edge]
+        set currents [current_offset $times [dict get $run i(vloada)] [dict get $run i(vloadb)]]
+        set time_error [dict get $compared time_error]
+        set voltage_error [dict get $compared voltage_error]
+        set time_ill [expr {abs($time_error) > $currents * 1e12}]
+        set voltage_ill [expr {abs($voltage_error) > [dict get $compared waveform_error]}]
+        set sound 0
+        if {![dict get $compared current_pass]} {
+            dict incr counts current
+            set sound 1
+        }
+        if {![dict get $compared crossing_pass]} {
+            dict incr counts crossing
+            set sound 1
+        }
+        if {![dict get $compared time_pass]} {
+            dict incr counts time
+            if {$time_ill} {
+                dict incr counts time_ill
+            } else {
+                set sound 1
             }
+        }
+        if {![dict get $compared voltage_pass]} {
+            dict incr counts voltage
+            if {$voltage_ill} {
+                dict incr counts voltage_ill
+            } else {
+                set sound 1
+            }
+        }
+        if {!$sound} {
+            dict incr counts only_ill
+        }
+
+        # the point whose time figure moved furthest past its currents' offset
+        set excess [expr {abs($time_error) - $currents * 1e12}]
+        if {![dict exists $examples $corner] || $excess > [dict get $examples $corner excess]} {
+            lassign [dict get $item label class] cell timing
+            dict set examples $corner [dict create excess $excess point \
+                "[string map {_ASAP7_75t_R ""} $cell] $timing $edge, slew [dict get $item label slew], load [dict get $item label load]" \
+                time $time_error currents [expr {$currents * 1e12}] voltage $voltage_error \
+                gap [dict get $compared waveform_error] outputs [expr {$outputs * 1e12}] \
+                crossing [dict get $compared crossing_error]]
         }
     }
     lappend rows [list $corner $counts]

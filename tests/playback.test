@@ -591,12 +591,12 @@ test score-4 {the recorded DFFHQNx1 point played back on both edges and scored, 
     list [lsort [lmap point $points {dict get $point edge}]] [expr {abs($score - $by_hand) < 1e-12}] [expr {$score > 0}]
 } -result {{fall rise} 1 1}
 
-test table-1 {a table playback without the corner's device fits or results is an error} -body {
+test table-1 {a table playback without the corner's device fits, or the recorded points of a corner without results, is an error} -body {
     set saved $mercs::devices
     set mercs::devices [dict create]
     set message [error_of {mercs::playback::table nokit_corner [file join $::scratch table] 1}]
     set mercs::devices $saved
-    lindex $message 0
-} -result MERCS-1088
+    list [lindex $message 0] [lindex [error_of {mercs::playback::recorded nokit_corner}] 0]
+} -result {MERCS-1088 MERCS-1088}
 
 cleanupTests

@@ -528,17 +528,24 @@ proc mercs::playback::run_point {dir corner_name cell stage waveforms load param
 proc mercs::playback::write_point {dir corner_name cell stage output data point params} {
     set vdd [dict get $mercs::corners $corner_name voltage]
     set from [dict get $point from]
+    set reference [reference $data $point $vdd]
+    set output_start [mercs::measure::value_at [mercs::measure::column $data time] [vector $data v($output)] $from]
+    write_deck $dir $corner_name $cell $stage [gate_waveforms $data $stage xdut $from [dict get $point to]] \
+        [dict get $point load] $params $output_start
+    return $reference
+}
+
+# The reference of a recorded point's edge: its input's 50% crossing in
+# the point's window.
+proc mercs::playback::reference {data point vdd} {
+    set from [dict get $point from]
     set to [dict get $point to]
-    set times [mercs::measure::column $data time]
     set input v([string tolower [dict get $point input]])
-    set reference [mercs::measure::crossing $times [mercs::measure::column $data $input] [expr {$vdd / 2.0}] \
-        [dict get $point input_edge] $from $to]
+    set reference [mercs::measure::crossing [mercs::measure::column $data time] [mercs::measure::column $data $input] \
+        [expr {$vdd / 2.0}] [dict get $point input_edge] $from $to]
     if {$reference eq ""} {
         mercs::mercs_error 1089 "playback: $input does not cross VDD/2 in [file tail [dict get $point file]] between $from and $to s"
     }
-    set output_start [mercs::measure::value_at $times [vector $data v($output)] $from]
-    write_deck $dir $corner_name $cell $stage [gate_waveforms $data $stage xdut $from $to] [dict get $point load] \
-        $params $output_start
     return $reference
 }
 
@@ -601,10 +608,21 @@ proc mercs::playback::table {corner_name base jobs} {
     if {![dict exists $mercs::devices $corner_name nmos] || ![dict exists $mercs::devices $corner_name pmos]} {
         mercs::mercs_error 1088 "playback: no device fit at $corner_name; run fit_device -corner $corner_name"
     }
+    set classes [dict create]
+    foreach point [dict values [run_recorded $base $corner_name [recorded $corner_name] \
+            [dict get $mercs::devices $corner_name] $jobs]] {
+        dict lappend classes [dict get $point class] [dict remove $point class]
+    }
+    dict set results $corner_name $classes
+    return $classes
+}
+
+# Every recorded table point of the characterised cells at a corner, as
+# run_recorded takes them, in the folder CORNER/CELL/TIMING/EDGE/sS_lL.
+proc mercs::playback::recorded {corner_name} {
     if {![dict exists $mercs::results $corner_name]} {
         mercs::mercs_error 1088 "playback: no characterised cell at $corner_name"
     }
-    set params [dict get $mercs::devices $corner_name]
     set recorded [list]
     dict for {cell result} [dict get $mercs::results $corner_name] {
         dict for {timing tables} [dict get $result arcs] {
@@ -629,12 +647,7 @@ proc mercs::playback::table {corner_name base jobs} {
             }
         }
     }
-    set classes [dict create]
-    foreach point [dict values [run_recorded $base $corner_name $recorded $params $jobs]] {
-        dict lappend classes [dict get $point class] [dict remove $point class]
-    }
-    dict set results $corner_name $classes
-    return $classes
+    return $recorded
 }
 
 # CLASS SUMMARY
