@@ -97,29 +97,16 @@ foreach corner $corner_names {
         set currents [current_offset $times [dict get $run i(vloada)] [dict get $run i(vloadb)]]
         set time_error [dict get $compared time_error]
         set voltage_error [dict get $compared voltage_error]
-        set time_ill [expr {abs($time_error) > $currents * 1e12}]
-        set voltage_ill [expr {abs($voltage_error) > [dict get $compared waveform_error]}]
+        set ill [dict create time [expr {abs($time_error) > $currents * 1e12}] \
+            voltage [expr {abs($voltage_error) > [dict get $compared waveform_error]}] current 0 crossing 0]
         set sound 0
-        if {![dict get $compared current_pass]} {
-            dict incr counts current
-            set sound 1
-        }
-        if {![dict get $compared crossing_pass]} {
-            dict incr counts crossing
-            set sound 1
-        }
-        if {![dict get $compared time_pass]} {
-            dict incr counts time
-            if {$time_ill} {
-                dict incr counts time_ill
-            } else {
-                set sound 1
+        foreach key {current crossing time voltage} {
+            if {[dict get $compared ${key}_pass]} {
+                continue
             }
-        }
-        if {![dict get $compared voltage_pass]} {
-            dict incr counts voltage
-            if {$voltage_ill} {
-                dict incr counts voltage_ill
+            dict incr counts $key
+            if {[dict get $ill $key]} {
+                dict incr counts ${key}_ill
             } else {
                 set sound 1
             }

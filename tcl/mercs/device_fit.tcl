@@ -79,25 +79,25 @@ proc mercs::device::require_mercsnum {} {
 }
 
 proc mercs::device::check_params {params} {
-    if {[llength $params] != 7} {
-        mercs::mercs_error 1061 "model parameters '$params' are not the seven of Vt0w f lambda0 n B m K"
-    }
-    foreach value $params {
-        if {![finite $value]} {
-            mercs::mercs_error 1061 "model parameters '$params' hold '$value'"
-        }
-    }
+    check_numbers $params 7 1061 "model parameters" {are hold} "the seven of Vt0w f lambda0 n B m K"
 }
 
 # A continuation below VGS1 as mercsnum takes it: {vgs1 a b}, VGS1 in V and
 # the curvatures of IDsat and VDsat in 1/V^2.
 proc mercs::device::check_continuation {continuation} {
-    if {[llength $continuation] != 3} {
-        mercs::mercs_error 1100 "continuation '$continuation' is not the three of VGS1 a b"
+    check_numbers $continuation 3 1100 continuation {is holds} "the three of VGS1 a b"
+}
+
+# A list of count finite numbers; verbs are the forms of "is" and "holds"
+# that agree with what.
+proc mercs::device::check_numbers {values count id what verbs names} {
+    lassign $verbs is holds
+    if {[llength $values] != $count} {
+        mercs::mercs_error $id "$what '$values' $is not $names"
     }
-    foreach value $continuation {
+    foreach value $values {
         if {![finite $value]} {
-            mercs::mercs_error 1100 "continuation '$continuation' holds '$value'"
+            mercs::mercs_error $id "$what '$values' $holds '$value'"
         }
     }
 }
