@@ -1,6 +1,6 @@
 # Conditioning of the playback's figures
 
-Made by `bin/mercs bench/playback_conditioning.tcl build/char/release build/playback reports/playback_conditioning.md tt_0p70v_25c ss_0p63v_100c ff_0p77v_0c ss_0p63v_125c ff_0p77v_125c` at commit 6995819, from the playback runs of `bin/mercs chars/device.tcl` on the tables in build/char/release. It runs no simulation.
+Made by `bin/mercs bench/playback_conditioning.tcl build/char/release build/playback reports/playback_conditioning.md tt_0p70v_25c ss_0p63v_100c ff_0p77v_0c ss_0p63v_125c ff_0p77v_125c` at commit 7ae138e, from the playback runs of `bin/mercs chars/device.tcl` on the tables in build/char/release. It runs no simulation.
 
 At every point that misses a bound, the peak's time is called ill-conditioned where it moved more than the two load currents are ever apart in time (their crossings of 50, 70 and 80% of their own peaks, on either flank), and the voltage at the peak where it moved more than the two outputs ever differ. The current and the 50% crossing compare the waveforms themselves and are taken as sound.
 
