@@ -12,26 +12,33 @@ set bound 0.2
 
 # VARIANTS
 # Each is a set of deck settings; `half_step` halves every step and grid
-# spacing at the same grid widths, `double_hold` doubles every hold and
-# settling time, and `default_abstol` takes ngspice's own abstol.
+# spacing at the same grid widths, `half_lte_step` quarters trtol, which
+# halves the steps that the truncation error sets at second order,
+# `double_hold` doubles every hold and settling time, `default_abstol` takes
+# ngspice's own abstol, and `power_up` is the deck that the saved states
+# replaced, with its own settings.
 set chosen [dict create]
-foreach name {abstol tmax coarse_tmax slew_divisor output_half_count input_divisor input_half_count
-              hold_factor hold_min settle_min} {
+foreach name {start abstol trtol tmax state_tmax slew_divisor output_half_count input_divisor input_half_count
+              hold_factor hold_min settle_min state_hold} {
     dict set chosen $name [set mercs::deck::$name]
 }
 set variants [dict create chosen $chosen]
 dict set variants half_step [dict merge $chosen [dict create \
     tmax [expr {[dict get $chosen tmax] / 2.0}] \
-    coarse_tmax [expr {[dict get $chosen coarse_tmax] / 2.0}] \
+    state_tmax [expr {[dict get $chosen state_tmax] / 2.0}] \
     slew_divisor [expr {[dict get $chosen slew_divisor] * 2}] \
     output_half_count [expr {[dict get $chosen output_half_count] * 2}] \
     input_divisor [expr {[dict get $chosen input_divisor] * 2}] \
     input_half_count [expr {[dict get $chosen input_half_count] * 2}]]]
+dict set variants half_lte_step [dict merge $chosen [dict create trtol [expr {[dict get $chosen trtol] / 4.0}]]]
 dict set variants double_hold [dict merge $chosen [dict create \
     hold_factor [expr {[dict get $chosen hold_factor] * 2}] \
     hold_min [expr {[dict get $chosen hold_min] * 2}] \
-    settle_min [expr {[dict get $chosen settle_min] * 2}]]]
+    settle_min [expr {[dict get $chosen settle_min] * 2}] \
+    state_hold [expr {[dict get $chosen state_hold] * 2}]]]
 dict set variants default_abstol [dict merge $chosen [dict create abstol 1e-12]]
+dict set variants power_up [dict merge $chosen [dict create \
+    start power_up tmax 20e-12 output_half_count 20]]
 
 # DECKS
 file delete -force $base
@@ -84,7 +91,7 @@ dict for {dir run} $runs {
         }
     }
     dict lappend cost [dict get $run variant] \
-        [expr {double([mercs::char::timepoints $dir]) / ([llength [dict get $run loads]] + 1)}]
+        [expr {double([mercs::char::timepoints $dir]) / [llength [dict get $run loads]]}]
 }
 
 # CHANGES
@@ -108,7 +115,7 @@ foreach corner_name $corner_names {
     lassign [mercs::delay_template $header] slews loads
     foreach index $slew_indices {
         foreach load_index [list 0 [expr {[llength $loads] - 1}]] {
-            foreach variant {half_step double_hold default_abstol} {
+            foreach variant {half_step half_lte_step double_hold default_abstol power_up} {
                 set row [list]
                 set largest 0.0
                 foreach name {delay transition charge load_charge} {
@@ -123,7 +130,7 @@ foreach corner_name $corner_names {
         }
     }
 }
-lappend lines "" "| variant | timepoints per run of a load, mean |" "|---|---|"
+lappend lines "" "| variant | timepoints a load point, state or coarse run included, mean |" "|---|---|"
 dict for {variant values} $cost {
     lappend lines "| $variant | [format %.0f [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]] |"
 }

@@ -60,52 +60,35 @@ if {!$their_points} {
 # Both decks start together in each round, so both see the same load on
 # the machine; the ratio of a round is the figure, and the median of the
 # rounds is reported.
-proc cpu_seconds {dir} {
-    set line [lindex [split [string trim [mercs::kit::read_file [file join $dir time.log]]] \n] end]
-    if {[scan $line "%f %f" user system] != 2} {
-        error "bench: unreadable time.log in $dir: $line"
-    }
-    return [expr {$user + $system}]
-}
-
 set rows [list]
+set measured [list]
 for {set round 1} {$round <= $rounds} {incr round} {
-    set children [list]
-    foreach dir [list $ours $theirs] {
-        file delete -force [file join $dir time.log]
-        lappend children [open "|sh -c {cd $dir && /usr/bin/time -f '%U %S' -o time.log ngspice -b deck.sp >stdout.log 2>stderr.log; echo \$?}" r]
-    }
-    set statuses [lmap child $children {
-        set status [string trim [read $child]]
-        close $child
-        set status
-    }]
-    if {$statuses ne {0 0}} {
-        error "bench: round $round, ngspice exit statuses $statuses (ours, signoff's)"
+    try {
+        set cpus [mercs::bench::round [list $ours $theirs]]
+    } on error {message options} {
+        error "bench: round $round, $message" "" [dict get $options -errorcode]
     }
     if {[string first "mercs done" [mercs::kit::read_file [file join $ours stdout.log]]] < 0} {
         error "bench: round $round, our deck did not finish"
     }
-    set our_cpu [cpu_seconds $ours]
-    set their_cpu [cpu_seconds $theirs]
+    lassign $cpus our_cpu their_cpu
+    set row [list $our_cpu $our_points $their_cpu $their_points]
+    lappend measured $row
     lappend rows [list $round $our_cpu $their_cpu \
         [expr {$our_cpu / $our_points}] [expr {$their_cpu / $their_points}] \
-        [expr {($our_cpu / $our_points) / ($their_cpu / $their_points)}]]
+        [mercs::bench::median_ratio [list $row]]]
 }
-set ratios [lsort -real [lmap row $rows {lindex $row 5}]]
-set median [lindex $ratios [expr {[llength $ratios] / 2}]]
-set timepoints [mercs::char::timepoints $ours]
+set median [mercs::bench::median_ratio $measured]
 
-# Timepoints of the real runs before and inside the stored window: the
-# first count of the log is the coarse run's, and each data file holds the
-# window of its point.
+# TIMEPOINTS
+# The log counts the state run first, then each edge's circuit over all its
+# runs.
 set counts [lmap {- count} [regexp -all -inline -line {^Transient timepoints = (\d+)$} \
     [mercs::kit::read_file [file join $ours stdout.log]]] {set count}]
-set stored 0
-foreach filename [glob -directory $ours point_*] {
-    incr stored [expr {[llength [split [string trim [mercs::kit::read_file $filename]] \n]] - 1}]
+if {[llength $counts] != 3} {
+    error "bench: our deck's log holds [llength $counts] timepoint counts, not the state run's and two edges'"
 }
-set real [expr {[tcl::mathop::+ {*}[lrange $counts 1 end]]}]
+lassign $counts state_points fall_points rise_points
 
 # REPORT
 set commit [exec git rev-parse --short HEAD]
@@ -121,7 +104,7 @@ foreach row $rows {
     lappend lines [format "| %d | %.2f | %.2f | %.3f | %.3f | %.2f |" $round $our_cpu $their_cpu $our_point $their_point $ratio]
 }
 lappend lines "" \
-    "Median ratio: [format %.2f $median] (bar $bar). Our deck took [format %.0f [expr {double($timepoints) / ($our_points + 1)}]] timepoints a run of a load, the coarse run included. A point's run took [format %.0f [expr {double($real) / $our_points}]] timepoints, [format %.0f [expr {double($real - $stored) / $our_points}]] of them before the stored window (power-up and state setting) and [format %.0f [expr {double($stored) / $our_points}]] in it (both measured edges, the clock's return and the data change)."
+    "Median ratio: [format %.2f $median] (bar $bar, goal 1.0). The state run (power-up, state setting and both edges at the lightest load) took $state_points timepoints, [format %.0f [expr {double($state_points) / $our_points}]] a point; each point's falling edge took [format %.0f [expr {double($fall_points) / $our_points}]] and its rising edge [format %.0f [expr {double($rise_points) / $our_points}]], reruns included."
 file mkdir [file dirname $report]
 set channel [open $report w]
 puts $channel [join $lines \n]

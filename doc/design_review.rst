@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers who had no part in the plan worked concrete cases through it with ngspice and OpenSTA. A second review read the plan against the specification, and its cases were then simulated here where a simulation could show them. Findings 16 to 19 are cases that building CCS and receiver capacitance ran into, and findings 20 to 25 cases that building the side states, preset, clear, the latch and the clock gate ran into, each shown by a simulation or an OpenSTA run. Findings 36 to 40 come from a study of the device model's playback of DFFHQNx1 and DFFHQNx3 CLK to QN at tt_0p70v_25c (both edges, 49 points each) after every class of the release had missed its bounds, and are findings 16 to 20 of the plan's third review. Findings 42 to 46 are cases that building the peak predictions of Chapter 4 and their error budget ran into, and findings 47 to 50 cases of the leakage and latch repairs, each shown by a test, a probe run or a release run. Each finding below keeps its failing case, its severity, the fix (or the reason for none) and what covers it now. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named.
+Before any design work, reviewers who had no part in the plan worked concrete cases through it with ngspice and OpenSTA. A second review read the plan against the specification, and its cases were then simulated here where a simulation could show them. Findings 16 to 19 are cases that building CCS and receiver capacitance ran into, and findings 20 to 25 cases that building the side states, preset, clear, the latch and the clock gate ran into, each shown by a simulation or an OpenSTA run. Findings 36 to 40 come from a study of the device model's playback of DFFHQNx1 and DFFHQNx3 CLK to QN at tt_0p70v_25c (both edges, 49 points each) after every class of the release had missed its bounds, and are findings 16 to 20 of the plan's third review. Findings 42 to 46 are cases that building the peak predictions of Chapter 4 and their error budget ran into, findings 47 to 50 cases of the leakage and latch repairs, and findings 51 to 53 cases of the repair of the table deck's cost, each shown by a test, a probe run, a bench or a release run. Each finding below keeps its failing case, its severity, the fix (or the reason for none) and what covers it now. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named.
 
 .. list-table::
    :header-rows: 1
@@ -262,3 +262,19 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - high
      - The states of a falling-edge arc hold the related pin high before the edge. A latch whose enable arcs are all left out at a corner is left out whole there and listed as ``cell:``.
      - ``tests/latch_low.test`` latch-low-1 to latch-low-4 (latch-low-3 against a deck written by hand)
+   * - 51
+     - A point of the table deck spent 411 of its 1003 timepoints on power-up and state setting, and ran both measured edges with the clock's return and the data change between them; one clocked deck cost 2.26 times ``signoff``'s own arcs deck a point (``bench/cost.tcl`` at commit 460d47d).
+     - medium
+     - A state run sets the state once a deck and writes the node voltages before each measured edge (``wrnodev``); each edge runs on a circuit of its own from its state (``.ic`` without ``uic``), whose sources, grids and load are rewritten by ``alter``; the output grid has 29 corners and the maximum step outside it is 40 ps. The power-up deck stays as ``mercs::deck::start power_up``, the reference.
+     - ``tests/saved_state.test`` saved-state-1 to saved-state-4 (both decks at ff_0p77v_0c and ss_0p63v_100c within 0.2%); ``tests/deck.test`` clocked-1, split-1, split-2, shift-1, alter-1, sources-at-1 and edge-grids-1; ``tests/pool.test`` points-8; ``tests/bench.test``; ``reports/bench.md``; ``reports/convergence.md``
+   * - 52
+     - The written CCS vector's charge moved by 0.33% when every step was halved (ff_0p77v_0c, 5 ps, 0.72 fF), because the fewest points carried up to 0.98% more or less charge than all the samples they were chosen from (1324 of the CI sample's 1960 vectors lay more than 0.05% off).
+     - medium
+     - Where the kept points' charge lies more than 0.05% from that of every sample in the window, the interpolation tolerance is halved and the points chosen again, at most eight times, and a vector that still misses is an error (MERCS-0815). Vectors hold a median of 32 points in place of 18.
+     - ``tests/ccs.test`` ccs-sample-1 to ccs-sample-5; ``reports/convergence.md``
+   * - 53
+     - Delays keep moving for microseconds after the setting edges. DHLx1's D to Q with CLK high, and DFFHQNx1's CLK to QN fall, change by 0.1 to 0.3% for each doubling of the settling time from 1 ns on (``reports/settling.md``); the table decks settle 1 ns after the setting edges, the power-up deck settled 400 ps.
+     - medium
+     - Open. The state the tables should describe (a settling time, or the operating point where the cell holds no state) is not chosen; ``plan:settling`` holds it. The step study's doubled hold stays within 0.2% on DFFHQNx1.
+     - ``reports/settling.md``; ``reports/convergence.md``
+

@@ -108,7 +108,14 @@ test ccs-points-2 {the fewest points, where the farthest reach from each point k
     mercs::ccs::select $times $currents 5 1.5e-6
 } -result {0 1 4 5}
 
-test ccs-points-4 {a bend just over 1% of the peak off the chord is kept in a vector, just under it is not} -body {
+test ccs-points-4 {a bend just over 1% of the peak off the chord is kept in a vector, just under it is not} -setup {
+    # The sample charge bound would keep the bend at 110 ps in both cases,
+    # so it is opened here to isolate the interpolation tolerance.
+    set kept_fraction $mercs::ccs::sample_charge_fraction
+    set mercs::ccs::sample_charge_fraction 0.01
+} -cleanup {
+    set mercs::ccs::sample_charge_fraction $kept_fraction
+} -body {
     # With the bend four points are the fewest. Lines from 101 ps and from
     # 110 ps both reach the peak within 1%, and the bend at 110 ps is kept
     # because it leaves no charge error.
@@ -499,5 +506,81 @@ test ccs-arguments-1 {a wrong edge, load, supply or header is an error} -body {
         [lindex [error_of {mercs::ccs::vector $data v(clk) v(qn) rise rise 90e-12 250e-12 x $header 1e-15}] 0] \
         [lindex [error_of {mercs::ccs::vector $data v(clk) v(qn) rise rise 90e-12 250e-12 0.7 $bare 1e-15}] 0]
 } -result {MERCS-0800 MERCS-0801 MERCS-0801 MERCS-0820}
+
+# SAMPLE CHARGE
+
+# The hand case with a bend of `bend` A at 110 ps on the rise: the samples
+# from 100 to 120 ps lie on two lines that meet there.
+proc bend_run {bend} {
+    global hand_clk hand_qn
+    return [run [list v(clk) $hand_clk v(qn) $hand_qn i(vload) [list 0 0 100 0 110 [expr {17.5e-6 + $bend}] 120 35e-6 140 0]]]
+}
+
+proc bend_times {bend} {
+    set result [mercs::ccs::vector [bend_run $bend] v(clk) v(qn) rise rise 90e-12 250e-12 0.7 $::header 1e-15]
+    return [lmap time [dict get $result times] {format %.1f [expr {$time * 1e12}]}]
+}
+
+test ccs-sample-1 {a selection just over 0.05% of the sample charge is refined, just under it is not, above and below} -body {
+    # Three points miss the sample charge by -0.0498% and -0.0502% with a
+    # bend of 0.0356 and 0.0359 uA, and by +0.0499% and +0.0503% with the
+    # bends negated; the fourth point at 110 ps meets it exactly.
+    lmap bend {0.0356e-6 0.0359e-6 -0.0356e-6 -0.0359e-6} {
+        bend_times $bend
+    }
+} -result {{10.2 30.0 49.8} {10.2 20.0 30.0 49.8} {10.2 30.0 49.8} {10.2 20.0 30.0 49.8}}
+
+test ccs-sample-2 {the charge of every sample against a hand calculation} -body {
+    # A 0.02 uA bend: the window starts at 100 + 0.35 / 1.752 = 100.199772 ps,
+    # and its candidates hold 0.5 * (0.35 + 17.52) * 9.800228
+    # + 0.5 * (17.52 + 35) * 10 + 0.5 * (35 + 0.35) * 19.8 = 700.130 uA ps.
+    # The three kept points hold 0.5 * (0.35 + 35) * 19.800228 + 349.965
+    # = 699.934 uA ps, 0.028% under it.
+    set result [mercs::ccs::vector [bend_run 0.02e-6] v(clk) v(qn) rise rise 90e-12 250e-12 0.7 $header 1e-15]
+    list [format %.5f [expr {[dict get $result sample_charge] * 1e15}]] \
+        [format %.5f [expr {[dict get $result charge] * 1e15}]] [llength [dict get $result times]]
+} -result {0.70013 0.69993 3}
+
+test ccs-sample-3 {the halvings used up with the sample charge still missed is an error naming both charges} -setup {
+    set saved $mercs::ccs::refine_count
+} -body {
+    # The 0.0359 uA bend leaves 0.0355 uA off the chord, under the fourth
+    # halving's 0.0219 uA but over the third's 0.0438 uA.
+    set data [bend_run 0.0359e-6]
+    lmap count {0 3 4} {
+        set mercs::ccs::refine_count $count
+        error_of {mercs::ccs::vector $data v(clk) v(qn) rise rise 90e-12 250e-12 0.7 $header 1e-15}
+    }
+} -cleanup {
+    set mercs::ccs::refine_count $saved
+} -result {{MERCS-0815 charge misses that of every sample by more than 0.05%: vector 6.99937e-16 C, samples 7.00289e-16 C} {MERCS-0815 charge misses that of every sample by more than 0.05%: vector 6.99937e-16 C, samples 7.00289e-16 C} {no error}}
+
+test ccs-sample-4 {with both charges missed when the halvings are used up, the C dV error is raised} -setup {
+    set saved $mercs::ccs::refine_count
+} -body {
+    set mercs::ccs::refine_count 0
+    lindex [error_of {mercs::ccs::vector [bend_run 0.0359e-6] v(clk) v(qn) rise rise 90e-12 250e-12 0.7 $header 2e-15}] 0
+} -cleanup {
+    set mercs::ccs::refine_count $saved
+} -result MERCS-0813
+
+test ccs-sample-5 {a garbled or negative sample charge fraction or halving count is an error} -setup {
+    set saved [list $mercs::ccs::sample_charge_fraction $mercs::ccs::refine_count]
+} -body {
+    set data [hand_run]
+    set result [list]
+    foreach fraction {x -0.0001 {} NaN Inf} {
+        set mercs::ccs::sample_charge_fraction $fraction
+        lappend result [lindex [error_of {mercs::ccs::vector $data v(clk) v(qn) rise rise 90e-12 250e-12 0.7 $header 1e-15}] 0]
+    }
+    set mercs::ccs::sample_charge_fraction [lindex $saved 0]
+    foreach count {x -1 1.5} {
+        set mercs::ccs::refine_count $count
+        lappend result [lindex [error_of {mercs::ccs::vector $data v(clk) v(qn) rise rise 90e-12 250e-12 0.7 $header 1e-15}] 0]
+    }
+    set result
+} -cleanup {
+    lassign $saved mercs::ccs::sample_charge_fraction mercs::ccs::refine_count
+} -result {MERCS-0816 MERCS-0816 MERCS-0816 MERCS-0816 MERCS-0816 MERCS-0817 MERCS-0817 MERCS-0817}
 
 cleanupTests

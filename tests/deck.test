@@ -71,14 +71,74 @@ test clocked-1 {a DFFHQN deck: D high for the first edge, low for the second, cl
     set run [mercs::deck::write_clocked [file join $scratch clocked] tt_0p70v_25c \
         DFFHQNx1_ASAP7_75t_R $arc 20e-12 {0.72e-15 46.08e-15} $preset $first $second]
     set text [mercs::kit::read_file [file join $scratch clocked deck.sp]]
+    set fall [mercs::kit::read_file [file join $scratch clocked fall.cir]]
+    set rise [mercs::kit::read_file [file join $scratch clocked rise.cir]]
     regexp -line {^vd d 0 (.*)$} $text -> d_source
     set d [pwl_points $d_source 1e-10 0.7]
     list $preset $first $second [dict get $run loads] [lrange $d 0 1] [lrange $d end-1 end] \
         [regexp -line {^compose loads values 7.2e-16 4.608e-14 0$} $text] \
         [regexp -line {^xdut vss vdd clk d qn DFFHQNx1_ASAP7_75t_R$} $text] \
-        [string match *@* $text] [string match "*uic*" $text] \
-        [regexp -line {^vgridout gridout 0 pwl\(0 0 \{} $text] [regexp -line {^vgridin } $text]
-} -result {{D 0} {D 1} {D 0} {7.2e-16 4.608e-14} {0 0} {1.05625e-9 0} 1 1 0 1 1 0}
+        [regexp {@[A-Z_]+@} $text$fall$rise] [regexp -line {^tran .* uic$} $text] \
+        [regexp -line {^wrnodev fall.ic$} $text] [regexp -line {^wrnodev rise.ic$} $text] \
+        [regexp -line {^source fall.cir$} $text] [regexp -line {^source rise.cir$} $text] \
+        [regexp -line {^\.include "fall.ic"$} $fall] [regexp -line {^\.include "rise.ic"$} $rise] \
+        [regexp -line {^vgridout gridout 0 pwl\(0 0 [0-9]} $fall] [regexp -line {^vgridin } $fall$rise] \
+        [regexp -all -line {^\s*tran .* uic} $fall$rise] \
+        [dict get $run files] [lsort [dict keys [dict get $run timelines fall]]] \
+        [lsort [dict keys [dict get $run timelines rise]]]
+} -result {{D 0} {D 1} {D 0} {7.2e-16 4.608e-14} {0 0} {1.05625e-9 0} 1 1 0 1 1 1 1 1 1 1 1 0 0 {fall fall_%d rise rise_%d} {fall_check fall_end first first_mid start} {rise_check second second_mid start stop}}
+
+# SAVED STATES
+
+test split-1 {edges before the window's start set the state; the points start at the levels there, times from the start half a hold later} -body {
+    set stimulus [list \
+        [list CLK 0 [list [list {5e-10 0} 0 1 6.25e-12] [list {5.0625e-10 1} 1 0 6.25e-12] [list {9e-10 1} 0 1 5e-11]]] \
+        [list D 0 [list [list {5.125e-10 1} 0 1 6.25e-12]]] \
+        [list SE 1 {}]]
+    lassign [mercs::deck::split_stimulus $stimulus {8.8e-10 1}] state points
+    list [lmap input $state {list [lindex $input 0] [lindex $input 1] [llength [lindex $input 2]]}] \
+        [lmap input $points {
+            list [lindex $input 0] [lindex $input 1] [lmap edge [lindex $input 2] {
+                lassign $edge time from to ramp
+                list [format %.4g [lindex $time 0]] [lindex $time 1] $from $to $ramp
+            }]
+        }]
+} -result {{{CLK 0 2} {D 0 1} {SE 1 0}} {{CLK 0 {{2e-11 0.5 0 1 5e-11}}} {D 1 {}} {SE 1 {}}}}
+
+test split-2 {an edge that ends past the start, or that lies before or after it only for some holds, is an error} -body {
+    list [lindex [error_of {mercs::deck::split_stimulus [list [list CLK 0 [list [list {8.7e-10 1} 0 1 2e-11]]]] {8.8e-10 1}}] 0] \
+        [lindex [error_of {mercs::deck::split_stimulus [list [list CLK 0 [list [list {5e-10 2} 0 1 1e-12]]]] {8.8e-10 1}}] 0] \
+        [lindex [error_of {mercs::deck::split_stimulus [list [list CLK 0 [list [list {9e-10 0} 0 1 1e-12]]]] {8.8e-10 1}}] 0] \
+        [lindex [error_of {mercs::deck::split_stimulus [list [list CLK 0 [list [list {8.59e-10 1} 0 1 2e-11]]]] {8.8e-10 1}}] 0]
+} -result {MERCS-0414 MERCS-0414 MERCS-0414 no}
+
+test shift-1 {every time of a timeline from its start, half a hold later; the ramp stays} -body {
+    set shifted [mercs::deck::shift_timeline [dict create ramp 5e-11 start {8e-10 1} first {8.2e-10 1} stop {1.3e-9 3}]]
+    list [dict get $shifted ramp] [dict get $shifted start] \
+        [format "%.4g %s" {*}[dict get $shifted first]] [format "%.4g %s" {*}[dict get $shifted stop]]
+} -result {5e-11 {0.0 0.5} {2e-11 0.5} {5e-10 2.5}}
+
+test alter-1 {a PWL rewritten from the hold: a vector per corner, levels in volts, the start level first} -body {
+    mercs::deck::stimulus_alters [list [list CLK 1 [list [list {2e-11 0.5} 1 0 5e-11]]] [list D 0 {}]] 0.7
+} -result {{let corner_clk_0 = 2e-11 + 0.5 * hold} {let corner_clk_1 = 7e-11 + 0.5 * hold} {alter @vclk[pwl] = [ 0 0.7 $&corner_clk_0 0.7 $&corner_clk_1 0 ]} {alter @vd[pwl] = [ 0 0 ]}}
+
+test sources-at-1 {the first netlist of an edge's circuit, in numbers at one hold, by hand} -body {
+    mercs::deck::sources_at [list [list CLK 0 [list [list {2e-11 0.5} 0 1 5e-11]]] [list D 1 {}]] 1e-9 0.7
+} -result "vclk clk 0 pwl(0 0 5.2e-10 0 5.7e-10 0.7)\nvd d 0 pwl(0 0.7)"
+
+test edge-grids-1 {an edge's output grid: corners each side of the expected crossing, placed from the hold, delay and spacing; an input grid only for long ramps} -body {
+    set timeline [dict create first_mid {4.5e-11 0.5}]
+    set half $mercs::deck::output_half_count
+    lassign [mercs::deck::edge_grids $timeline first fall 5e-11] lines input output
+    lassign [mercs::deck::edge_grids $timeline first fall 4e-10] long_lines long_input long_output
+    list [lindex $lines 0] [lindex $lines 1] [llength [regexp -all -inline {\$&grid_} [lindex $lines end]]] \
+        [string match "pwl(0 0 *)" $output] $input [expr {[llength $long_lines] - [llength $lines]}] \
+        [string match "vgridin gridin 0 pwl(0 0 *)\nrgridin gridin 0 1k" $long_input] \
+        [lindex $long_lines end]
+} -result [list {let mid = 4.5e-11 + 0.5 * hold} \
+    "let grid_0 = mid + delay_fall + -$mercs::deck::output_half_count * spacing_fall" \
+    [expr {2 * $mercs::deck::output_half_count + 1}] 1 {} [expr {2 * $mercs::deck::input_half_count + 2}] 1 \
+    "alter @vgridin\[pwl\] = \[ 0 0 [join [lmap k [lsearch -all [lrepeat [expr {2 * $mercs::deck::input_half_count + 1}] x] x] {string cat \$&input_grid_$k " 0"}] " "] \]"]
 
 test grid-1 {the output grid: corners each side of the expected crossing, in deck parameters} -body {
     set timeline [dict create first_mid {1e-9 1} second_mid {2e-9 2}]
@@ -157,9 +217,10 @@ test async-deck-1 {a clear with RESETN high then a preset with CLK high: RESETN 
     list [source_levels $text] [dict get $run edges] \
         [lmap name {step1_1 first change step2_1 second stop} {
             format %.2f [expr {[mercs::deck::at [dict get $timeline $name] 100e-12] * 1e12}]
-        }] [regexp -line {^\s*meas tran rise_delay trig v\(resetn\) val=0.35 fall=1 td=\$&second } $text] \
-        [regexp -line {^\s*wrdata point_\$&point v\(setn\) v\(resetn\) v\(xdut\.n_m15_g\) v\(xdut\.n_m32_g\) v\(qn\) i\(vload\)$} $text]
-} -result {{clk {0 1} d 0 resetn {0 1 0} setn {0 1 0 1}} {{input SETN input_edge fall} {input RESETN input_edge fall}} {500.00 906.25 1031.25 1137.50 1543.75 1668.75} 1 1}
+        }] [regexp -line {^\s*meas tran rise_delay trig v\(resetn\) val=0.35 fall=1 td=\$&edge_time } $text] \
+        [regexp -line {^\s*wrdata rise_\$&point v\(resetn\) v\(xdut\.n_m15_g\) v\(xdut\.n_m32_g\) v\(qn\) i\(vload\)$} $text] \
+        [regexp -line {^\s*wrdata fall_\$&point v\(setn\) v\(xdut\.n_m15_g\) v\(xdut\.n_m32_g\) v\(qn\) i\(vload\)$} $text]
+} -result {{clk {0 1} d 0 resetn {0 1 0} setn {0 1 0 1}} {{input SETN input_edge fall} {input RESETN input_edge fall}} {500.00 906.25 1031.25 1137.50 1543.75 1668.75} 1 1 1}
 
 test async-deck-2 {SETN's fall and release with RESETN held low need no setting pulse} -setup {
     setup_asr_deck
@@ -179,13 +240,13 @@ test async-deck-3 {an input without a level, setting steps that end elsewhere th
         steps {{CLK 0 D 0 RESETN 0 SETN 1} {CLK 0 D 0 RESETN 1 SETN 1}}]
     set rise [dict create pin RESETN before 1 after 0 levels {CLK 0 D 0 RESETN 1 SETN 1} \
         steps {{CLK 0 D 0 RESETN 1 SETN 0} {CLK 0 D 0 RESETN 1 SETN 1}}]
-    list [lindex [split [mercs::deck::async_sources $definition $timeline $fall $rise]] 0] \
-        [lindex [error_of {mercs::deck::async_sources $definition $timeline \
+    list [lindex [mercs::deck::async_stimulus $definition $timeline $fall $rise] 0 0] \
+        [lindex [error_of {mercs::deck::async_stimulus $definition $timeline \
             [dict replace $fall levels {CLK 0 D 0 RESETN 1}] $rise}] 0] \
-        [lindex [error_of {mercs::deck::async_sources $definition $timeline \
+        [lindex [error_of {mercs::deck::async_stimulus $definition $timeline \
             [dict replace $fall steps {{CLK 0 D 0 RESETN 0 SETN 1}}] $rise}] 0] \
-        [lindex [error_of {mercs::deck::async_sources $definition $timeline \
+        [lindex [error_of {mercs::deck::async_stimulus $definition $timeline \
             [dict replace $fall before 0] $rise}] 0]
-} -result {vclk MERCS-0410 MERCS-0413 MERCS-0412}
+} -result {CLK MERCS-0410 MERCS-0413 MERCS-0412}
 
 cleanupTests

@@ -124,7 +124,8 @@ test points-3 {a point line without its waveform file is an error} -body {
     set dir [fake_run nodata "$point_line\nmercs done"]
     file copy -force [file join $dir fake_stdout.txt] [file join $dir stdout.log]
     error_of {mercs::char::measure_clocked [dict create dir $dir output QN \
-        edges {{input CLK input_edge rise} {input CLK input_edge rise}} timeline {} vdd 0.7 loads {7.2e-16}] {}}
+        edges {{input CLK input_edge rise} {input CLK input_edge rise}} vdd 0.7 loads {7.2e-16} \
+        files {fall point_%d rise point_%d} timelines {fall {} rise {}}] {}}
 } -match glob -result {MERCS-0501 waveform file point_0 is missing}
 
 test points-4 {a point run at another load than the deck's is an error} -body {
@@ -152,7 +153,31 @@ proc hand_point {name windows} {
     set timeline [dict create fall_check {80e-12 0} first {100e-12 0} fall_end {400e-12 0} \
         rise_check {400e-12 0} second {500e-12 0} stop {900e-12 0}]
     return [dict create dir $dir output QN edges {{input CLK input_edge rise} {input CLK input_edge rise}} \
-        timeline $timeline vdd 0.7 loads 1e-15]
+        files {fall point_%d rise point_%d} timelines [dict create fall $timeline rise $timeline] \
+        vdd 0.7 loads 1e-15]
+}
+
+# The same point with each edge in a file of its own, the rise's times
+# counted from 400 ps.
+proc hand_edges {name windows} {
+    set run [hand_point $name $windows]
+    set dir [dict get $run dir]
+    set data [mercs::measure::read_data [file join $dir point_0]]
+    foreach edge {fall rise} from {0 400e-12} to {400e-12 900e-12} {
+        set lines [list "time v(clk) v(qn) i(vload)"]
+        foreach time [dict get $data time] clock [dict get $data v(clk)] output [dict get $data v(qn)] \
+                current [dict get $data i(vload)] {
+            if {$time >= $from - 1e-15 && $time <= $to + 1e-15} {
+                lappend lines [format "%.6e %.6f %.6f %.6e" [expr {$time - $from}] $clock $output $current]
+            }
+        }
+        set channel [open [file join $dir ${edge}_0] w]
+        puts $channel [join $lines \n]
+        close $channel
+    }
+    return [dict replace $run files {fall fall_%d rise rise_%d} timelines [dict create \
+        fall [dict create fall_check {80e-12 0} first {100e-12 0} fall_end {400e-12 0}] \
+        rise [dict create rise_check {0 0} second {100e-12 0} stop {500e-12 0}]]]
 }
 
 test points-5 {an output edge outside its step grid is an error, inside it is measured} -body {
@@ -170,6 +195,21 @@ test points-5 {an output edge outside its step grid is an error, inside it is me
     }
     set results
 } -result {48.75 40.00 MERCS-0723 MERCS-0723 MERCS-0723}
+
+test points-8 {each edge in its own file on its own time axis measures as both in one file, 48.75 ps by hand; a missing rise file fails the rise only} -body {
+    set header [mercs::kit::parse_header [file join $fixtures asap7sc7p5t_SEQ_RVT_TT_header.lib]]
+    set one [mercs::char::measure_clocked [hand_point one_file "window1=1.34e-10,1.77e-10 window2=5.34e-10,5.77e-10"] $header]
+    set two [mercs::char::measure_clocked [hand_edges two_files "window1=1.34e-10,1.77e-10 window2=1.34e-10,1.77e-10"] $header]
+    set missing [hand_edges no_rise "window1=1.34e-10,1.77e-10 window2=1.34e-10,1.77e-10"]
+    file delete [file join [dict get $missing dir] rise_0]
+    set measured [mercs::char::measure_edges $missing $header]
+    list [expr {abs([dict get $one cell_fall] - [dict get $two cell_fall]) < 1e-18}] \
+        [expr {abs([dict get $one cell_rise] - [dict get $two cell_rise]) < 1e-18}] \
+        [expr {abs([dict get $one rise_transition] - [dict get $two rise_transition]) < 1e-18}] \
+        [format %.2f [expr {[lindex [dict get $two cell_rise] 0] * 1e12}]] \
+        [file tail [dict get [lindex [dict get $two recorded_rise] 0] file]] \
+        [dict exists $measured tables cell_fall] [lindex [dict get $measured failures rise] 0]
+} -result {1 1 1 48.75 rise_0 1 MERCS-0501}
 
 test points-6 {one edge outside its step grid: its partner's tables stay, the failed edge is named with its code} -body {
     set header [mercs::kit::parse_header [file join $fixtures asap7sc7p5t_SEQ_RVT_TT_header.lib]]

@@ -273,9 +273,9 @@ test review-18 {DHLx1's D to Q with CLK low: Q does not move, and the measuremen
 
 test review-19 {ICGx2 disabled: GCLK stays low while CLK rises, and the measurement is an error, not a delay} -body {
     set run [dict get $runs icg_disabled]
-    set data [mercs::measure::read_data [file join [dict get $run dir] point_0]]
+    set data [mercs::measure::read_data [file join [dict get $run dir] [format [dict get $run files rise] 0]]]
     set hold [dict get [lindex [mercs::char::point_lines [dict get $run dir] [dict get $run loads]] 0] hold]
-    set change [mercs::deck::at [dict get $run timeline change] $hold]
+    set change [mercs::deck::at [dict get $run timelines rise start] $hold]
     set highest 0
     foreach value [dict get $data v(gclk)] time [dict get $data time] {
         if {$time > $change && $value > $highest} {
@@ -306,7 +306,7 @@ test review-17b {the fall at tt, 5 ps and 0.72 fF with a 20% interpolation toler
 proc fall_vector {name header} {
     set run [dict get $::runs $name]
     set vector [lindex [dict get [mercs::char::measure_clocked $run $header] output_current_fall] 0]
-    set data [mercs::measure::read_data [file join [dict get $run dir] point_0]]
+    set data [mercs::measure::read_data [file join [dict get $run dir] [format [dict get $run files fall] 0]]]
     set times [dict get $data time]
     set currents [dict get $data i(vload)]
     set peak 0

@@ -2,8 +2,9 @@ namespace eval mercs::ccs {
     variable window_fraction 0.01    ;# window ends, of |peak|
     variable point_fraction 0.01     ;# interpolation error, of |peak|
     variable charge_fraction 0.01    ;# charge against C dV
+    variable sample_charge_fraction 0.0005 ;# charge against that of every sample
     variable kept_sums 64            ;# error sums at each point
-    variable refine_count 3          ;# halvings of the tolerance for the charge
+    variable refine_count 8          ;# halvings of the tolerance for the charges
 }
 
 # COLUMNS
@@ -355,15 +356,32 @@ proc mercs::ccs::check_charge {charge expected peak output_edge} {
     }
 }
 
+# The selection must carry the charge of every candidate point, so that the
+# written vector holds its run's own charge whichever samples it keeps.
+proc mercs::ccs::check_sample_charge {charge sample_charge} {
+    variable sample_charge_fraction
+    if {abs($charge - $sample_charge) > $sample_charge_fraction * abs($sample_charge)} {
+        mercs::mercs_error 815 "charge misses that of every sample by more than [format %.3g [expr {100.0 * $sample_charge_fraction}]]%: vector [format %.6g $charge] C, samples [format %.6g $sample_charge] C"
+    }
+}
+
 # ONE VECTOR
 # The output current of one edge of a clocked run, with every time taken from
 # `from`, the start of the input ramp. OpenSTA keeps one reference time per
 # input slew for all loads, so the origin must not depend on a run's length.
 proc mercs::ccs::vector {data input output input_edge output_edge from to vdd header load} {
     variable point_fraction
+    variable sample_charge_fraction
     variable refine_count
 
     # ARGUMENTS
+    if {![string is double -strict $sample_charge_fraction] || !($sample_charge_fraction >= 0)
+            || $sample_charge_fraction == Inf} {
+        mercs::mercs_error 816 "sample_charge_fraction must be a finite number of zero or more, not '$sample_charge_fraction'"
+    }
+    if {![string is integer -strict $refine_count] || $refine_count < 0} {
+        mercs::mercs_error 817 "refine_count must be a whole number of zero or more, not '$refine_count'"
+    }
     foreach edge [list $input_edge $output_edge] {
         if {$edge ni {rise fall}} {
             mercs::mercs_error 800 "edge '$edge' is neither rise nor fall"
@@ -406,17 +424,23 @@ proc mercs::ccs::vector {data input output input_edge output_edge from to vdd he
     set expected [expr {$load * $swing}]
 
     # POINTS AND CHARGE
-    # Where the fewest points carry a charge more than 1% from C dV, the
+    # Where the fewest points carry a charge more than 1% from C dV, or more
+    # than sample_charge_fraction from that of every candidate point, the
     # interpolation tolerance is halved and the points chosen again, which
-    # keeps more of them; the charge check itself stays at 1%.
+    # keeps more of them; the C dV check itself stays at 1%. With enough
+    # halvings every candidate is kept and the sample charge is met exactly.
+    set sample_charge [charge $candidate_times $candidate_currents]
     set tolerance [expr {$point_fraction * abs($peak)}]
     for {set round 0} {1} {incr round} {
         set kept [select $candidate_times $candidate_currents [dict get $window peak_index] $tolerance]
         set vector_times [lmap i $kept {lindex $candidate_times $i}]
         set vector_currents [lmap i $kept {lindex $candidate_currents $i}]
         set charge [charge $vector_times $vector_currents]
-        if {[catch {check_charge $charge $expected $peak $output_edge} message options]} {
-            if {$round < $refine_count && [string match "MERCS-0813 *" $message]} {
+        if {[catch {
+            check_charge $charge $expected $peak $output_edge
+            check_sample_charge $charge $sample_charge
+        } message options]} {
+            if {$round < $refine_count && [dict get $options -errorcode] in {{MERCS 813} {MERCS 815}}} {
                 set tolerance [expr {$tolerance / 2.0}]
                 continue
             }
@@ -435,5 +459,5 @@ proc mercs::ccs::vector {data input output input_edge output_edge from to vdd he
     return [dict create reference_time [expr {$reference - $from}] \
         times [lmap time $vector_times {expr {$time - $from}}] currents $vector_currents \
         peak $peak charge $charge expected_charge $expected samples [dict get $window samples] \
-        first $first last $last]
+        first $first last $last sample_charge $sample_charge]
 }

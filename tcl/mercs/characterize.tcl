@@ -908,7 +908,6 @@ proc mercs::char::measure_clocked {run header} {
 proc mercs::char::measure_edges {run header} {
     set dir [dict get $run dir]
     set points [point_lines $dir [dict get $run loads]]
-    set timeline [dict get $run timeline]
     set vdd [dict get $run vdd]
     lassign [dict get $run edges] fall_input rise_input
     set output v([string tolower [dict get $run output]])
@@ -918,8 +917,6 @@ proc mercs::char::measure_edges {run header} {
     set index 0
     foreach point $points {
         set hold [dict get $point hold]
-        set data [mercs::measure::read_data [file join $dir point_$index]]
-        set last [lindex [dict get $data time] end]
         set at {name {
             upvar 1 timeline timeline hold hold last last
             expr {min([mercs::deck::at [dict get $timeline $name] $hold], $last)}
@@ -930,7 +927,13 @@ proc mercs::char::measure_edges {run header} {
             if {[dict exists $failures $name]} {
                 continue
             }
+
+            # Each edge has its own file and time axis, or both share one.
+            set filename [file join $dir [format [dict get $run files $name] $index]]
+            set timeline [dict get $run timelines $name]
             if {[catch {
+                set data [mercs::measure::read_data $filename]
+                set last [lindex [dict get $data time] end]
                 set pin v([string tolower [dict get $input input]])
                 set edge [mercs::measure::edge $data $pin $output [dict get $input input_edge] $name \
                     [apply $at $check] [apply $at $start] [apply $at $end] $vdd $header]
@@ -953,7 +956,7 @@ proc mercs::char::measure_edges {run header} {
             dict lappend tables output_current_$name $vector
 
             # PLAYBACK SOURCE
-            dict lappend tables recorded_$name [dict create file [file join $dir point_$index] \
+            dict lappend tables recorded_$name [dict create file $filename \
                 from [apply $at $start] to [apply $at $end] load $load input [dict get $input input] \
                 input_edge [dict get $input input_edge]]
         }

@@ -1,22 +1,28 @@
 namespace eval mercs::deck {
     variable vdd_ramp 200e-12
     variable window_lead 20e-12
+    variable lead_holds 0.5             ;# the points' first edge waits this many holds, so that its step grid starts after 0
     variable settle_min 300e-12
     variable settle_slews 10
-    variable coarse_hold 1e-9
+    variable coarse_hold 1e-9           ;# the power-up deck's coarse run
+    variable state_hold 1e-9            ;# every hold of the state run
     variable hold_min 100e-12
     variable hold_factor 4
     variable hold_next_factor 2         ;# the hold is at least this times the next point's span
     variable tstep 0.1e-12
     variable setup_slew ""              ;# edges that set the state; empty: the template's first slew
     variable record_drains 0            ;# the unseen-point decks also record the stage's drain currents
+    variable start saved                ;# saved: the points start from the state run's node voltages; power_up: each run sets the state
 
     # STEP CONTROL
     variable abstol 1e-9                ;# A, against load currents of tens of uA
-    variable tmax 20e-12                ;# outside the grids
-    variable coarse_tmax 20e-12         ;# the coarse run, which has no grids
+    variable trtol 0.15                 ;# truncation error over its estimate
+    variable tmax 40e-12                ;# outside the grids
+    variable receiver_tmax 20e-12       ;# the receiver decks, outside their grid
+    variable coarse_tmax 20e-12         ;# the power-up deck's coarse run, which has no grids
+    variable state_tmax 40e-12          ;# the state run, which has no grids
     variable slew_divisor 13            ;# output grid spacing: output transition over this
-    variable output_half_count 20       ;# output grid corners each side of the expected crossing
+    variable output_half_count 14       ;# output grid corners each side of the expected crossing
     variable input_grid_ramp 100e-12    ;# input ramps at least this long get an input grid
     variable input_divisor 100          ;# input grid spacing: the ramp over this
     variable input_half_count 12        ;# input grid corners each side of the input crossing
@@ -54,11 +60,16 @@ proc mercs::deck::time_expr {time} {
 }
 
 # PWL text of one input: level at the start, then edges as {time from to ramp}.
-# An input that starts high rises with VDD.
-proc mercs::deck::pwl {start_level edges} {
+# From power-up an input that starts high rises with VDD; in a circuit that
+# starts from a saved state it starts at its level.
+proc mercs::deck::pwl {start_level edges {power_up 1}} {
     variable vdd_ramp
-    set points [list 0 0]
-    if {$start_level} {
+    if {!$power_up} {
+        set points [list 0 [expr {$start_level ? "\{vdd\}" : 0}]]
+    } else {
+        set points [list 0 0]
+    }
+    if {$start_level && $power_up} {
         lappend points [number $vdd_ramp] "\{vdd\}"
     }
     foreach edge $edges {
@@ -150,7 +161,7 @@ proc mercs::deck::async_timeline {corner_header slew fast_slew {first_steps 1} {
 # fall and rise: the measured edges, each a dict of related pin, its levels
 # before and after, the levels of every input before the edge, the setting
 # steps (input levels, the last of them the edge's) and the output.
-proc mercs::deck::async_sources {definition timeline fall rise} {
+proc mercs::deck::async_stimulus {definition timeline fall rise} {
     set ramp [dict get $timeline ramp]
     set fast [dict get $timeline fast]
     set edges [dict create]
@@ -202,11 +213,11 @@ proc mercs::deck::async_sources {definition timeline fall rise} {
         dict lappend edges $pin [list [dict get $timeline $at] [dict get $edge before] [dict get $edge after] $ramp]
         dict set levels $pin [dict get $edge after]
     }
-    set sources [list]
+    set stimulus [list]
     foreach pin [dict get $definition inputs] {
-        lappend sources "v[string tolower $pin] [string tolower $pin] 0 [pwl [dict get $start $pin] [dict get $edges $pin]]"
+        lappend stimulus [list $pin [dict get $start $pin] [dict get $edges $pin]]
     }
-    return [join $sources \n]
+    return $stimulus
 }
 
 proc mercs::deck::at {time hold} {
@@ -214,14 +225,15 @@ proc mercs::deck::at {time hold} {
     return [expr {$constant + $holds * $hold}]
 }
 
-# Returns the stimulus of every input for one clocked deck.
-proc mercs::deck::clocked_sources {definition arc timeline preset first second} {
+# The stimulus of every input for one clocked deck, as pin, starting level
+# and edges.
+proc mercs::deck::clocked_stimulus {definition arc timeline preset first second} {
     set clock [dict get $arc from]
     set idle [expr {[dict get $arc type] eq "falling_edge" ? 1 : 0}]
     set active [expr {!$idle}]
     set ramp [dict get $timeline ramp]
     set fast [dict get $timeline fast]
-    set sources [list]
+    set stimulus [list]
     foreach pin [dict get $definition inputs] {
         if {$pin eq $clock} {
             set edges [list \
@@ -243,9 +255,69 @@ proc mercs::deck::clocked_sources {definition arc timeline preset first second} 
                 }
             }
         }
-        lappend sources "v[string tolower $pin] [string tolower $pin] 0 [pwl $start $edges]"
+        lappend stimulus [list $pin $start $edges]
     }
-    return [join $sources \n]
+    return $stimulus
+}
+
+# Source lines of a stimulus.
+proc mercs::deck::sources {stimulus {power_up 1}} {
+    set lines [list]
+    foreach input $stimulus {
+        lassign $input pin start edges
+        lappend lines "v[string tolower $pin] [string tolower $pin] 0 [pwl $start $edges $power_up]"
+    }
+    return [join $lines \n]
+}
+
+# STATE AND POINTS
+# The edges before the stored window set the state and run once; the load
+# points start from the node voltages at the window's start. An edge must lie
+# before or after the start whatever the hold, so its holds may not be more
+# than the start's before it, nor fewer after it. The points' times are
+# counted from the start, lead_holds later, as shift_timeline counts them.
+
+proc mercs::deck::split_stimulus {stimulus start} {
+    variable lead_holds
+    lassign $start start_constant start_holds
+    set state [list]
+    set points [list]
+    foreach input $stimulus {
+        lassign $input pin level edges
+        set before [list]
+        set after [list]
+        foreach edge $edges {
+            lassign $edge time from to ramp
+            lassign $time constant holds
+            if {$holds <= $start_holds && $constant + $ramp <= $start_constant} {
+                lappend before $edge
+                set level $to
+            } elseif {$holds >= $start_holds && $constant >= $start_constant} {
+                lappend after [list [list [expr {$constant - $start_constant}] \
+                    [expr {$holds - $start_holds + $lead_holds}]] $from $to $ramp]
+            } else {
+                mercs::mercs_error 414 "deck: the edge of $pin at [number $constant] s and $holds holds does not lie on one side of the window's start"
+            }
+        }
+        lappend state [list $pin [lindex $input 1] $before]
+        lappend points [list $pin $level $after]
+    }
+    return [list $state $points]
+}
+
+# Every time of a timeline counted from its start, and put lead_holds later.
+proc mercs::deck::shift_timeline {timeline} {
+    variable lead_holds
+    lassign [dict get $timeline start] start_constant start_holds
+    set shifted [dict create]
+    dict for {name value} $timeline {
+        if {[llength $value] == 2} {
+            lassign $value constant holds
+            set value [list [expr {$constant - $start_constant}] [expr {$holds - $start_holds + $lead_holds}]]
+        }
+        dict set shifted $name $value
+    }
+    return $shifted
 }
 
 proc mercs::deck::ports {ports} {
@@ -265,26 +337,26 @@ proc mercs::deck::levels {header vdd} {
 proc mercs::deck::write_clocked {dir corner_name cell arc slew loads preset first second} {
     set header [dict get $mercs::headers [dict get $mercs::corners $corner_name header]]
     set timeline [clocked_timeline $header $slew [setup_slew $header]]
-    set sources [clocked_sources [dict get $mercs::cells $cell] $arc $timeline $preset $first $second]
+    set stimulus [clocked_stimulus [dict get $mercs::cells $cell] $arc $timeline $preset $first $second]
     set input_edge [expr {[dict get $arc type] eq "falling_edge" ? "fall" : "rise"}]
     set edge [dict create input [dict get $arc from] input_edge $input_edge]
     return [write_deck $dir $corner_name $cell \
-        "[dict get $arc name] [dict get $arc type]" $timeline $sources [list $edge $edge] [dict get $arc to] \
+        "[dict get $arc name] [dict get $arc type]" $timeline $stimulus [list $edge $edge] [dict get $arc to] \
         $slew $loads]
 }
 
-# fall and rise as async_sources takes them, each with its arc's name.
+# fall and rise as async_stimulus takes them, each with its arc's name.
 proc mercs::deck::write_async {dir corner_name cell fall rise slew loads} {
     set header [dict get $mercs::headers [dict get $mercs::corners $corner_name header]]
     set timeline [async_timeline $header $slew [setup_slew $header] \
         [llength [dict get $fall steps]] [llength [dict get $rise steps]]]
-    set sources [async_sources [dict get $mercs::cells $cell] $timeline $fall $rise]
+    set stimulus [async_stimulus [dict get $mercs::cells $cell] $timeline $fall $rise]
     set edges [lmap edge [list $fall $rise] {
         dict create input [dict get $edge pin] \
             input_edge [expr {[dict get $edge after] ? "rise" : "fall"}]
     }]
     return [write_deck $dir $corner_name $cell \
-        "[dict get $fall arc] fall then [dict get $rise arc] rise" $timeline $sources $edges \
+        "[dict get $fall arc] fall then [dict get $rise arc] rise" $timeline $stimulus $edges \
         [dict get $fall output] $slew $loads]
 }
 
@@ -322,21 +394,11 @@ proc mercs::deck::stage_drains {cell output} {
 
 # Writes a deck of two measured edges, the first making the output fall and
 # the second making it rise; edges gives each one's related pin and edge.
-proc mercs::deck::write_deck {dir corner_name cell title timeline sources edges output slew loads} {
-    variable coarse_tmax
-    variable coarse_hold
-    variable hold_min
-    variable hold_factor
-    variable hold_next_factor
-    variable tstep
-    variable tmax
-    variable slew_divisor
-    variable output_half_count
-    variable record_drains
+proc mercs::deck::write_deck {dir corner_name cell title timeline stimulus edges output slew loads} {
+    variable start
     set corner [dict get $mercs::corners $corner_name]
     set header [dict get $mercs::headers [dict get $corner header]]
     set vdd [dict get $corner voltage]
-    set levels [levels $header $vdd]
     set ramp [dict get $timeline ramp]
     foreach name {first second} edge $edges {
         set input_edge [dict get $edge input_edge]
@@ -347,6 +409,253 @@ proc mercs::deck::write_deck {dir corner_name cell title timeline sources edges 
         lassign [dict get $timeline $name] constant holds
         dict set timeline ${name}_mid [list [expr {$constant + $crossing * $ramp}] $holds]
     }
+    set drains [list]
+    if {$mercs::deck::record_drains} {
+        set drains [concat {*}[dict values [stage_drains $cell $output]]]
+    }
+    set gates [lmap net [stage_gates $cell $output] {string cat v(xdut. [string tolower $net] )}]
+    write_cell $dir $cell
+
+    set fields [dict create \
+        @TITLE@ "$cell $title, slew [number $slew] s at $corner_name" \
+        @MODELS@ [dict get $corner models] \
+        @NETLIST@ cell.sp \
+        @TEMP@ [dict get $corner temperature] \
+        @VDD@ [number $vdd] \
+        @ABSTOL@ [number $mercs::deck::abstol] \
+        @TRTOL@ [number $mercs::deck::trtol] \
+        @LOAD_FIRST@ [number [lindex $loads 0]] \
+        @HOLD_FIRST@ [number $mercs::deck::coarse_hold] \
+        @PORTS@ [ports [dict get $mercs::netlists $cell ports]] \
+        @CELL@ $cell \
+        @OUTPUT@ [string tolower $output] \
+        @TSTEP@ [number $mercs::deck::tstep] \
+        @TMAX@ [number $mercs::deck::tmax] \
+        @TMAX_COARSE@ [number $mercs::deck::coarse_tmax] \
+        @LOADS@ [join [lmap load $loads {number $load}] " "] \
+        @HALF_COUNT@ $mercs::deck::output_half_count \
+        @SLEW_DIVISOR@ $mercs::deck::slew_divisor \
+        @HOLD_FACTOR@ $mercs::deck::hold_factor \
+        @HOLD_NEXT_FACTOR@ $mercs::deck::hold_next_factor \
+        @HOLD_MIN@ [number $mercs::deck::hold_min]]
+    set levels [levels $header $vdd]
+    foreach name {first second} edge $edges suffix {1 2} {
+        set input_edge [dict get $edge input_edge]
+        dict set fields @INPUT$suffix@ [string tolower [dict get $edge input]]
+        dict set fields @INPUT_EDGE$suffix@ $input_edge
+        dict set fields @IN_MID$suffix@ [dict get $levels input_threshold_pct_$input_edge]
+    }
+    foreach {field name} {@OUT_MID_FALL@ output_threshold_pct_fall @OUT_MID_RISE@ output_threshold_pct_rise
+            @FALL_UPPER@ slew_upper_threshold_pct_fall @FALL_LOWER@ slew_lower_threshold_pct_fall
+            @RISE_UPPER@ slew_upper_threshold_pct_rise @RISE_LOWER@ slew_lower_threshold_pct_rise} {
+        dict set fields $field [dict get $levels $name]
+    }
+
+    switch -- $start {
+        saved {
+            set run [write_saved $dir $timeline $stimulus $edges $output $vdd $fields $gates $drains]
+        }
+        power_up {
+            set run [write_power_up $dir $timeline $stimulus $edges $output $fields $gates $drains]
+        }
+        default {
+            mercs::mercs_error 415 "deck: start '$start' is neither saved nor power_up"
+        }
+    }
+    return [dict merge $run [dict create dir $dir loads [lmap load $loads {number $load}] timeline $timeline \
+        slew $slew vdd $vdd edges $edges output $output]]
+}
+
+# SAVED STATES
+# One state run from power-up saves the node voltages before each measured
+# edge; every load point then runs each edge on its own circuit from its
+# saved state, so that power-up, state setting and the clock's return are
+# simulated once a deck.
+
+proc mercs::deck::write_saved {dir timeline stimulus edges output vdd fields gates drains} {
+    variable state_hold
+    variable window_lead
+    set output_vector v([string tolower $output])
+
+    # STATE RUN
+    set inputs [lsort -unique [lmap edge $edges {string cat v( [string tolower [dict get $edge input]] )}]]
+    set state [dict merge $fields [dict create \
+        @VDD_RAMP@ [number $mercs::deck::vdd_ramp] \
+        @STATE_HOLD@ [number $state_hold] \
+        @STATE_TMAX@ [number $mercs::deck::state_tmax] \
+        @STATE_SOURCES@ [sources $stimulus] \
+        @STATE_SAVES@ [join [concat $inputs [list $output_vector]] " "] \
+        @STATE_STOP@ [number [at [dict get $timeline stop] $state_hold]] \
+        @STATE_FIRST@ [number [at [dict get $timeline first] $state_hold]] \
+        @STATE_SECOND@ [number [at [dict get $timeline second] $state_hold]]]]
+
+    # EDGE CIRCUITS
+    set timelines [dict create]
+    set files [dict create]
+    foreach edge_name {fall rise} name {first second} edge $edges circuit {2 1} \
+            check {fall_check rise_check} end {fall_end stop} {
+        lassign [dict get $timeline $name] constant holds
+        set save [list [expr {$constant - $window_lead}] $holds]
+        dict set state @[string toupper $edge_name]_SAVE@ [number [at $save $state_hold]]
+        lassign [split_stimulus $stimulus $save] - edge_stimulus
+        set shifted [shift_timeline [dict replace $timeline start $save]]
+        set edge_timeline [dict create \
+            $name [dict get $shifted $name] \
+            ${name}_mid [dict get $shifted ${name}_mid] \
+            $check [dict get $shifted start] \
+            start [dict get $shifted start] \
+            $end [dict get $shifted $end]]
+        dict set timelines $edge_name $edge_timeline
+        dict set files $edge_name ${edge_name}_%d
+
+        set input [string tolower [dict get $edge input]]
+        set vectors [concat [list v($input)] $gates $drains [list $output_vector i(vload)]]
+        lassign [edge_grids $edge_timeline $name $edge_name [dict get $timeline ramp]] grid_lines input_grid output_grid
+        set setup [concat \
+            [list "let tstop = [number [lindex [dict get $edge_timeline $end] 0]] + [lindex [dict get $edge_timeline $end] 1] * hold"] \
+            [stimulus_alters $edge_stimulus $vdd] $grid_lines]
+        set upper [dict get $fields @[string toupper $edge_name]_UPPER@]
+        set lower [dict get $fields @[string toupper $edge_name]_LOWER@]
+        dict set state @[string toupper $edge_name]_RUN@ [fill edge_run.sp [list \
+            @NAME@ [string toupper $edge_name] \
+            @EDGE@ $edge_name \
+            @CIRCUIT@ $circuit \
+            @SETUP@ [join [lmap line $setup {string cat "      " $line}] \n] \
+            @TSTEP@ [dict get $fields @TSTEP@] \
+            @TMAX@ [dict get $fields @TMAX@] \
+            @EDGE_CONST@ [number [lindex [dict get $edge_timeline $name] 0]] \
+            @EDGE_HOLDS@ [lindex [dict get $edge_timeline $name] 1] \
+            @INPUT@ $input \
+            @IN_MID@ [dict get $fields @IN_MID[expr {$name eq "first" ? 1 : 2}]@] \
+            @INPUT_EDGE@ [dict get $edge input_edge] \
+            @OUTPUT@ [dict get $fields @OUTPUT@] \
+            @OUT_MID@ [dict get $fields @OUT_MID_[string toupper $edge_name]@] \
+            @START_LEVEL@ [expr {$edge_name eq "fall" ? $upper : $lower}] \
+            @END_LEVEL@ [expr {$edge_name eq "fall" ? $lower : $upper}] \
+            @HALF_COUNT@ [dict get $fields @HALF_COUNT@] \
+            @SLEW_DIVISOR@ [dict get $fields @SLEW_DIVISOR@] \
+            @VECTORS@ [join $vectors " "]]]
+
+        set circuit_text [fill points.sp [dict merge $fields [dict create \
+            @NAME@ $edge_name \
+            @STATE_HOLD@ [number $state_hold] \
+            @SOURCES@ [sources_at $edge_stimulus $state_hold $vdd] \
+            @SAVES@ [join $vectors " "] \
+            @INPUT_GRID@ $input_grid \
+            @OUTPUT_GRID@ $output_grid \
+            @STATE@ $edge_name.ic]]]
+        write_text [file join $dir $edge_name.cir] $circuit_text
+    }
+    write_text [file join $dir deck.sp] [fill clocked.sp $state]
+    return [dict create timelines $timelines files $files]
+}
+
+proc mercs::deck::write_text {filename text} {
+    set channel [open $filename w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Source lines of a stimulus at one hold, in numbers, for circuits that the
+# control block rewrites.
+proc mercs::deck::sources_at {stimulus hold vdd} {
+    set lines [list]
+    foreach input $stimulus {
+        lassign $input pin level edges
+        set points [list 0 [expr {$level ? [number $vdd] : 0}]]
+        foreach corner [corners $edges] {
+            lassign $corner time value
+            lappend points [number [at $time $hold]] [expr {$value ? [number $vdd] : 0}]
+        }
+        lappend lines "v[string tolower $pin] [string tolower $pin] 0 pwl([join $points " "])"
+    }
+    return [join $lines \n]
+}
+
+# Each edge as its two corners, a time and a level.
+proc mercs::deck::corners {edges} {
+    set corners [list]
+    foreach edge $edges {
+        lassign $edge time from to ramp
+        lassign $time constant holds
+        lappend corners [list $time $from] [list [list [expr {$constant + $ramp}] $holds] $to]
+    }
+    return $corners
+}
+
+# Control lines that rewrite each input's PWL from the vector hold.
+proc mercs::deck::stimulus_alters {stimulus vdd} {
+    set lines [list]
+    foreach input $stimulus {
+        lassign $input pin level edges
+        set name [string tolower $pin]
+        set points [list 0 [expr {$level ? [number $vdd] : 0}]]
+        set index 0
+        foreach corner [corners $edges] {
+            lassign $corner time value
+            lassign $time constant holds
+            lappend lines "let corner_${name}_$index = [number $constant] + $holds * hold"
+            lappend points "\$&corner_${name}_$index" [expr {$value ? [number $vdd] : 0}]
+            incr index
+        }
+        lappend lines "alter @v$name\[pwl\] = \[ [join $points " "] \]"
+    }
+    return $lines
+}
+
+# The step grids of one edge's circuit: control lines that place them from
+# the vectors hold, delay_EDGE and spacing_EDGE, and their first netlist
+# lines, at the coarse hold with no expected delay.
+proc mercs::deck::edge_grids {timeline name edge_name ramp} {
+    variable input_grid_ramp
+    variable input_divisor
+    variable input_half_count
+    variable output_half_count
+    variable state_hold
+    lassign [dict get $timeline ${name}_mid] constant holds
+    set lines [list "let mid = [number $constant] + $holds * hold"]
+
+    # OUTPUT
+    set points [list 0 0]
+    set netlist [list 0 0]
+    set spacing [expr {$ramp / 10.0}]
+    set mid [at [list $constant $holds] $state_hold]
+    set index 0
+    for {set k -$output_half_count} {$k <= $output_half_count} {incr k} {
+        lappend lines "let grid_$index = mid + delay_$edge_name + $k * spacing_$edge_name"
+        lappend points "\$&grid_$index" 0
+        lappend netlist [number [expr {$mid + $k * $spacing}]] 0
+        incr index
+    }
+    lappend lines "alter @vgridout\[pwl\] = \[ [join $points " "] \]"
+    set output_grid "pwl([join $netlist " "])"
+
+    # INPUT
+    set input_grid ""
+    if {$ramp >= $input_grid_ramp} {
+        set spacing [expr {$ramp / $input_divisor}]
+        set points [list 0 0]
+        set netlist [list 0 0]
+        set index 0
+        for {set k -$input_half_count} {$k <= $input_half_count} {incr k} {
+            set time [list [expr {$constant + $k * $spacing}] $holds]
+            lappend lines "let input_grid_$index = [number [lindex $time 0]] + $holds * hold"
+            lappend points "\$&input_grid_$index" 0
+            lappend netlist [number [at $time $state_hold]] 0
+            incr index
+        }
+        lappend lines "alter @vgridin\[pwl\] = \[ [join $points " "] \]"
+        set input_grid "vgridin gridin 0 pwl([join $netlist " "])\nrgridin gridin 0 1k"
+    }
+    return [list $lines $input_grid $output_grid]
+}
+
+# POWER-UP START
+# Every run sets the state from power-up, both edges in one run: the deck
+# the saved states replaced, kept as their reference.
+
+proc mercs::deck::write_power_up {dir timeline stimulus edges output fields gates drains} {
+    set ramp [dict get $timeline ramp]
     set vectors [list]
     foreach edge $edges {
         set vector v([string tolower [dict get $edge input]])
@@ -354,46 +663,18 @@ proc mercs::deck::write_deck {dir corner_name cell title timeline sources edges 
             lappend vectors $vector
         }
     }
-    foreach net [stage_gates $cell $output] {
-        lappend vectors v(xdut.[string tolower $net])
-    }
-    set saves ""
-    if {$record_drains} {
-        set drains [concat {*}[dict values [stage_drains $cell $output]]]
-        lappend vectors {*}$drains
-        set saves ".save all [join $drains " "]"
-    }
-    lassign $edges edge1 edge2
-
-    write_cell $dir $cell
-
-    set load_words [lmap load $loads {number $load}]
+    set vectors [concat $vectors $gates $drains]
+    set saves [concat $vectors [list v([string tolower $output]) i(vload)]]
     lassign [dict get $timeline first_mid] first_mid_constant first_mid_holds
     lassign [dict get $timeline second_mid] second_mid_constant second_mid_holds
-    set text [fill clocked.sp [list \
-        @TITLE@ "$cell $title, slew [number $slew] s at $corner_name" \
-        @MODELS@ [dict get $corner models] \
-        @NETLIST@ cell.sp \
-        @TEMP@ [dict get $corner temperature] \
-        @VDD@ [number $vdd] \
+    set text [fill power_up.sp [dict merge $fields [dict create \
         @VDD_RAMP@ [number $mercs::deck::vdd_ramp] \
-        @LOAD_FIRST@ [lindex $load_words 0] \
-        @HOLD_FIRST@ [number $coarse_hold] \
         @SPACING_FIRST@ [number [expr {$ramp / 10.0}]] \
-        @SOURCES@ $sources \
+        @SOURCES@ [sources $stimulus] \
+        @SAVES@ ".save [join $saves " "]" \
         @INPUT_GRID@ [input_grid $timeline $ramp] \
         @OUTPUT_GRID@ [output_grid $timeline] \
-        @PORTS@ [ports [dict get $mercs::netlists $cell ports]] \
-        @CELL@ $cell \
-        @INPUT1@ [string tolower [dict get $edge1 input]] \
-        @INPUT2@ [string tolower [dict get $edge2 input]] \
         @VECTORS@ [join $vectors " "] \
-        @SAVES@ $saves \
-        @OUTPUT@ [string tolower $output] \
-        @TMAX_COARSE@ [number $coarse_tmax] \
-        @TMAX@ [number $tmax] \
-        @ABSTOL@ [number $mercs::deck::abstol] \
-        @LOADS@ [join $load_words " "] \
         @STOP_CONST@ [number [lindex [dict get $timeline stop] 0]] \
         @STOP_HOLDS@ [lindex [dict get $timeline stop] 1] \
         @START_CONST@ [number [lindex [dict get $timeline start] 0]] \
@@ -402,31 +683,13 @@ proc mercs::deck::write_deck {dir corner_name cell title timeline sources edges 
         @FIRST_MID_HOLDS@ $first_mid_holds \
         @SECOND_MID_CONST@ [number $second_mid_constant] \
         @SECOND_MID_HOLDS@ $second_mid_holds \
-        @HALF_COUNT@ $output_half_count \
-        @SLEW_DIVISOR@ $slew_divisor \
-        @TSTEP@ [number $tstep] \
-        @INPUT_EDGE1@ [dict get $edge1 input_edge] \
-        @INPUT_EDGE2@ [dict get $edge2 input_edge] \
-        @IN_MID1@ [dict get $levels input_threshold_pct_[dict get $edge1 input_edge]] \
-        @IN_MID2@ [dict get $levels input_threshold_pct_[dict get $edge2 input_edge]] \
         @FIRST_CONST@ [number [lindex [dict get $timeline first] 0]] \
         @FIRST_HOLDS@ [lindex [dict get $timeline first] 1] \
         @SECOND_CONST@ [number [lindex [dict get $timeline second] 0]] \
-        @SECOND_HOLDS@ [lindex [dict get $timeline second] 1] \
-        @OUT_MID_FALL@ [dict get $levels output_threshold_pct_fall] \
-        @OUT_MID_RISE@ [dict get $levels output_threshold_pct_rise] \
-        @FALL_UPPER@ [dict get $levels slew_upper_threshold_pct_fall] \
-        @FALL_LOWER@ [dict get $levels slew_lower_threshold_pct_fall] \
-        @RISE_UPPER@ [dict get $levels slew_upper_threshold_pct_rise] \
-        @RISE_LOWER@ [dict get $levels slew_lower_threshold_pct_rise] \
-        @HOLD_FACTOR@ $hold_factor \
-        @HOLD_NEXT_FACTOR@ $hold_next_factor \
-        @HOLD_MIN@ [number $hold_min]]]
-    set channel [open [file join $dir deck.sp] w]
-    puts -nonewline $channel $text
-    close $channel
-    return [dict create dir $dir loads $load_words timeline $timeline slew $slew vdd $vdd edges $edges \
-        output $output]
+        @SECOND_HOLDS@ [lindex [dict get $timeline second] 1]]]]
+    write_text [file join $dir deck.sp] $text
+    return [dict create timelines [dict create fall $timeline rise $timeline] \
+        files [dict create fall point_%d rise point_%d]]
 }
 
 # STEP GRIDS
@@ -530,7 +793,7 @@ proc mercs::deck::write_receiver {dir corner_name cell slew} {
     variable vdd_ramp
     variable settle_min
     variable tstep
-    variable tmax
+    variable receiver_tmax
     set grid_count 20
     set corner [dict get $mercs::corners $corner_name]
     set header [dict get $mercs::headers [dict get $corner header]]
@@ -595,7 +858,7 @@ proc mercs::deck::write_receiver {dir corner_name cell slew} {
         @PORTS@ [ports [dict get $mercs::netlists $cell ports]] \
         @CELL@ $cell \
         @TSTOP@ [number [expr {$time + $fast}]] \
-        @TMAX@ [number [expr {max($ramp / $grid_count, $tmax)}]] \
+        @TMAX@ [number [expr {max($ramp / $grid_count, $receiver_tmax)}]] \
         @GRID@ "vgrid grid 0 pwl(0 0 [join $grid " "])\nrgrid grid 0 1k" \
         @ABSTOL@ [number $mercs::deck::abstol] \
         @TSTEP@ [number $tstep] \

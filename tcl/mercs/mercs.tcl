@@ -138,7 +138,7 @@ proc mercs::reset_all {} {
 mercs::reset_all
 
 foreach part {kit define deck pool measure ccs receiver liberty replay leakage characterize synth stage
-        device device_sweep device_extract device_capacitance device_fit device_report playback errors predict budget unseen report path path_sim path_sta} {
+        device device_sweep device_extract device_capacitance device_fit device_report playback errors predict budget unseen report path path_sim path_sta bench} {
     source [file join $mercs::home $part.tcl]
 }
 unset part

@@ -6,27 +6,28 @@ Each cell is simulated from the kit's extracted netlist, `asap7sc7p5t_28_R.sp`, 
 
 ## Clocked arcs
 
-One deck holds one arc at one input slew and runs every load of the template in turn. The cell and the load change by `alterparam` and `reset` between points, so each point is a fresh transient from `uic`.
+One deck holds one arc at one input slew and runs every load of the template in turn. Power-up and state setting take the same time at every load, so the deck runs them once, in a state run, and every load point starts from the node voltages that run saved:
 
-Every point follows the same sequence:
-
-1. VDD ramps from 0 over 200 ps with the inputs low, or rising with VDD where the state needs them high.
+1. The state run ramps VDD from 0 over 200 ps with the inputs low, or rising with VDD where the state needs them high, at the lightest load.
 2. One active clock edge sets the state that lets the first measured edge move the output.
 3. With the clock idle, the data inputs change, and they are settled 300 ps (or ten of their own slews, whichever is longer) before each measured edge.
-4. The first measured clock edge makes the output fall and the second makes it rise.
+4. The first measured clock edge makes the output fall and the second makes it rise. The run stops 20 ps before each of them and writes every node of the circuit (`wrnodev`), then goes on.
+5. Each load point runs each edge on a circuit of its own (`fall.cir`, `rise.cir`). The circuit starts from the operating point with every node held at the saved voltage (`.ic` without `uic`), and its inputs start at their levels there. The edge starts half a hold after the run's start, and the run stops one hold after the edge.
 
-The measured clock edges are straight ramps whose thresholded time, over the slew derate, equals the index slew (the full ramp is slew/0.8 with the kit's 10 and 90% thresholds). The set-up edges and the data edges use the template's first slew. The clock stays active for a hold time after each edge, which gives the output time to settle before the next input moves. The hold is four times the larger delay plus transition of the point before, but not less than 100 ps.
+The measured clock edges are straight ramps whose thresholded time, over the slew derate, equals the index slew (the full ramp is slew/0.8 with the kit's 10 and 90% thresholds). The set-up edges and the data edges use the template's first slew. The clock stays active for a hold time after each edge, which gives the output time to settle before the next input moves. In the state run every hold is 1 ns. At a load point the hold is four times the larger delay plus transition of the point before, but not less than 100 ps. Between points the control block rewrites the sources and grids of the two edge circuits with `alter`, because a `reset` would reload them, and the load with `alter`.
 
-The options are `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9`, and each `tran` stores data only from 20 ps before the first measured edge. The `abstol` of 1 nA sits five decades under the load currents, and the step study below shows that it moves no figure.
+The options are `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9`. The `abstol` of 1 nA sits five decades under the load currents, and the step study below shows that it moves no figure. Each edge run writes its own file (`fall_N`, `rise_N`), with times counted from the run's start.
+
+The deck that set the state from power-up in every run, with both edges in one run, is kept as `decks/power_up.sp` (`mercs::deck::start power_up`), the reference against which the saved states are tested (`tests/saved_state.test`) and studied.
 
 ### Step control
 
-A maximum step fine enough for a 20 ps output edge would cost thousands of steps over the set-up and the holds, where nothing moves. The deck therefore runs at a 20 ps maximum step and bounds the step only where it matters, with idle PWL sources whose corners ngspice must land on:
+A maximum step fine enough for a 20 ps output edge would cost thousands of steps over the holds, where nothing moves. The deck therefore runs at a 40 ps maximum step and bounds the step only where it matters, with idle PWL sources whose corners ngspice must land on:
 
-- around each measured output edge, 41 corners spaced a thirteenth of the expected output transition, centred on the expected 50% crossing;
+- around each measured output edge, 29 corners spaced a thirteenth of the expected output transition, centred on the expected 50% crossing;
 - for input ramps of 100 ps and longer, 25 corners spaced a hundredth of the ramp around the input's threshold crossing, where the clock buffers inside the cell switch slowly.
 
-ngspice cuts the step to a tenth of the spacing after each corner and then grows it again, so the largest step inside a grid is about 0.4 of its spacing. The expected delay and transition come from the point before, extrapolated linearly in load from the last two points. The first point takes them from a coarse run at the same load without grids, which writes no data. When an output edge of a point lands outside its grid, the point runs again once with grids placed from that run, and the measurement rejects a point whose edge still lies outside (MERCS-0723).
+ngspice cuts the step to a tenth of the spacing after each corner and then grows it again, so the largest step inside a grid is about 0.4 of its spacing. The expected delay and transition come from the point before, extrapolated linearly in load from the last two points. The first point takes them from the state run, which measures both edges at the lightest load without grids. When an output edge of a point lands outside its grid, that edge runs again once with its grid placed from that run, and the measurement rejects a point whose edge still lies outside (MERCS-0723).
 
 The settings come from a step study (`bin/mercs bench/convergence.tcl`, written to `reports/convergence.md`) on DFFHQNx1 at ff_0p77v_0c and ss_0p63v_125c, at 5, 40 and 320 ps and at both ends of the load axis. Halving every step and grid spacing at the same grid widths moves no delay or transition by more than 0.15 %, and the load's charge over each CCS vector by no more than 0.02 %. Doubling every hold and settling time moves no delay or transition by more than 0.12 % and no charge by more than 0.19 %. Taking ngspice's default `abstol` in place of ours moves no delay, transition or load charge by more than 0.04 %. The written vector's own charge moves by up to 0.33 % when the step is halved and 0.37 % with the default `abstol` (both at ff_0p77v_0c, 5 ps and 0.72 fF, where the fall vector holds four lobes), because the point selection below keeps other samples when the samples change. That misses the study's 0.2 % and stands on `signoff/pending` as `plan:step-study`.
 
@@ -109,7 +110,7 @@ DFFASRHQNx1's CLK to QN has one state per edge (RESETN and SETN high). Its async
 
 ### Asynchronous and combinational arcs
 
-Preset, clear and combinational arcs run in a pair deck: two measured edges, the first making the output fall and the second making it rise, each with its own related pin and state. Clocked arcs pair their own states; the preset and clear arcs of a cell pair across arcs, the pair needing the fewest setting steps first, and an edge left over is run again beside one already paired. Where an edge's state leaves the output free, setting steps put it at its starting rail: a pulse of the other asynchronous input where one does it, else a clock edge or an open latch storing the value that gives the rail, the data then moving to the state's levels and the clock last. The first edge's steps start at power-up; between the edges every input moves to the second edge's first step at once, so that a clock edge among the moves cannot leave a wrong stored value. Each step has a hold of its own before the next. An output that is not at its starting rail when its edge starts is an error (MERCS-0522).
+Preset, clear and combinational arcs run in a pair deck: two measured edges, the first making the output fall and the second making it rise, each with its own related pin and state. Clocked arcs pair their own states; the preset and clear arcs of a cell pair across arcs, the pair needing the fewest setting steps first, and an edge left over is run again beside one already paired. Where an edge's state leaves the output free, setting steps put it at its starting rail: a pulse of the other asynchronous input where one does it, else a clock edge or an open latch storing the value that gives the rail, the data then moving to the state's levels and the clock last. The first edge's steps start at power-up; between the edges every input moves to the second edge's first step at once, so that a clock edge among the moves cannot leave a wrong stored value. Each step has a hold of its own before the next. As in the clocked decks, the steps run once, in the state run, and each edge runs from the state saved 20 ps before it. An output that is not at its starting rail when its edge starts is an error (MERCS-0522).
 
 The two edges of a pair deck are measured each on its own. An edge that fails leaves out its own arc only, and its partner's rows stay; a helper edge, which only gives the deck its second direction, leaves out nothing, because it writes no rows. A run that fails as a whole leaves out both edges' own arcs (`mercs::char::failed_arcs`, `tests/pool.test` points-6 and pairs-fail-1 to pairs-fail-5).
 
