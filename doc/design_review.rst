@@ -273,8 +273,7 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - Where the kept points' charge lies more than 0.05% from that of every sample in the window, the interpolation tolerance is halved and the points chosen again, at most eight times, and a vector that still misses is an error (MERCS-0815). Vectors hold a median of 32 points in place of 18.
      - ``tests/ccs.test`` ccs-sample-1 to ccs-sample-5; ``reports/convergence.md``
    * - 53
-     - Delays keep moving for microseconds after the setting edges. DHLx1's D to Q with CLK high, and DFFHQNx1's CLK to QN fall, change by 0.1 to 0.3% for each doubling of the settling time from 1 ns on (``reports/settling.md``); the table decks settle 1 ns after the setting edges, the power-up deck settled 400 ps.
+     - Delays keep moving long after the last input before a measured edge. With every hold and settling time of the state run at 1 us in place of the deck's 1 ns and 300 ps, DHLx1's D to Q rise with CLK high at tt_0p70v_25c, 20 ps and 0.72 fF is 1.25% later and DFFHQNx1's CLK to QN fall at 40 ps and 0.72 fF 0.60% earlier, and the flop's fall is still moving there (``reports/settling.md``). The power-up deck held four spans of the point, at least 100 ps, and settled the data 300 ps.
      - medium
-     - Open. The state the tables should describe (a settling time, or the operating point where the cell holds no state) is not chosen; ``plan:settling`` holds it. The step study's doubled hold stays within 0.2% on DFFHQNx1.
+     - Open. The state the tables should describe (a settling time, or the operating point) is not chosen; ``plan:settling`` holds it. Doubling every hold and settling time moves DFFHQNx1's figures by 0.14% at most (``reports/convergence.md``), and DHLx1's D to Q rise by 0.32%.
      - ``reports/settling.md``; ``reports/convergence.md``
-

@@ -29,7 +29,7 @@ A maximum step fine enough for a 20 ps output edge would cost thousands of steps
 
 ngspice cuts the step to a tenth of the spacing after each corner and then grows it again, so the largest step inside a grid is about 0.4 of its spacing. The expected delay and transition come from the point before, extrapolated linearly in load from the last two points. The first point takes them from the state run, which measures both edges at the lightest load without grids. When an output edge of a point lands outside its grid, that edge runs again once with its grid placed from that run, and the measurement rejects a point whose edge still lies outside (MERCS-0723).
 
-The settings come from a step study (`bin/mercs bench/convergence.tcl`, written to `reports/convergence.md`) on DFFHQNx1 at ff_0p77v_0c and ss_0p63v_125c, at 5, 40 and 320 ps and at both ends of the load axis. Halving every step and grid spacing at the same grid widths moves no delay or transition by more than 0.15 %, and the load's charge over each CCS vector by no more than 0.02 %. Doubling every hold and settling time moves no delay or transition by more than 0.12 % and no charge by more than 0.19 %. Taking ngspice's default `abstol` in place of ours moves no delay, transition or load charge by more than 0.04 %. The written vector's own charge moves by up to 0.33 % when the step is halved and 0.37 % with the default `abstol` (both at ff_0p77v_0c, 5 ps and 0.72 fF, where the fall vector holds four lobes), because the point selection below keeps other samples when the samples change. That misses the study's 0.2 % and stands on `signoff/pending` as `plan:step-study`.
+The settings come from a step study (`bin/mercs bench/convergence.tcl` at commit 19a60c5, written to `reports/convergence.md`) on DFFHQNx1 at ff_0p77v_0c and ss_0p63v_125c, at 5, 40 and 320 ps and at both ends of the load axis, each change against the chosen settings over both edges. Halving every step and grid spacing at the same grid widths moves no delay by more than 0.04%, no transition by more than 0.14%, no written vector's charge by more than 0.06% and no load charge over a vector by more than 0.01%. Quartering `trtol`, which halves the steps that the truncation error sets at second order, moves no figure by more than 0.13%, and doubling every hold and settling time, the state run's too, no figure by more than 0.14%. Taking ngspice's default `abstol` in place of ours moves no figure by more than 0.05%. The power-up deck with its own settings (a 20 ps maximum step, 41 grid corners and a coarse run) lies within 0.12% of the chosen deck and takes 1205 timepoints a load point, against 662.
 
 ### Measurement
 
@@ -48,7 +48,7 @@ The model cards' "unrecognized parameter" warnings are expected and removed befo
 
 Each point's load current `i(vload)` comes from the same run as its delay. The load is an ideal capacitor in series with a 0 V source, so the current is exactly C dV/dt of the output, and current out of the cell is positive: `output_current_rise` holds mostly positive values and `output_current_fall` mostly negative ones, which is what OpenSTA's `ccs_ceff` integrates.
 
-For each edge the vector runs from the first to the last time `|i|` exceeds 1% of its peak, between the start of the measured input ramp and the next input event. The Miller lobe of opposite sign before the main pulse is therefore kept, and at the lightest load and fastest slew the fall vector holds four lobes. Of the samples in that window the vector keeps the fewest that hold linear interpolation within 1% of the peak current at every sample, always with the peak sample, by a shortest path over feasible segments. Among selections of that count it keeps the one whose net charge error is least, because the chord errors of a minimal selection mostly share one sign. Over the CI sample's 490 vectors (`bin/mercs chars/ci.tcl` at the commit of issue 6's landing) the written charge lies between -0.75% and +0.56% of C dV, with an rms of 0.21%, and every vector holds 15 to 23 points. Where even that selection misses C dV by more than 1%, the interpolation tolerance is halved and the points chosen again, at most three times, which keeps more points; the charge check stays at 1%. DFFASRHQNx1's RESETN preset at ff_0p77v_125c, 5 ps and 0.72 fF was such a case in the pair deck of commit 9a7888a: its 24 fewest points carried 1.2% more than C dV, while all its samples carried 0.02% less, and the halved tolerance kept 36 points within 0.28% (`tests/review.test` review-17 at that commit). Since the setting steps start at power-up, the same point's fewest points carry +0.58%, so review-17 and a second case, review-17b, are listed misses in `tests/misses`: no case in the tests now reaches the halving.
+For each edge the vector runs from the first to the last time `|i|` exceeds 1% of its peak, between the start of the measured input ramp and the next input event. The Miller lobe of opposite sign before the main pulse is therefore kept, and at the lightest load and fastest slew the fall vector holds four lobes. Of the samples in that window the vector keeps the fewest that hold linear interpolation within 1% of the peak current at every sample, always with the peak sample, by a shortest path over feasible segments. Among selections of that count it keeps the one whose net charge error is least, because the chord errors of a minimal selection mostly share one sign. Those fewest points can still carry up to 0.98% more or less charge than all the samples they are chosen from, which made the written charge move by 0.33% when the step was halved. Where the kept points' trapezoid charge lies more than 0.05% from that of every sample in the window, or more than 1% from C dV, the interpolation tolerance is therefore halved and the points chosen again, at most eight times; a vector that still misses is an error (MERCS-0815, MERCS-0813), and the charge check against C dV stays at 1%. Over the CI sample's 1960 vectors (`.ci/run` at commit 19a60c5) a vector holds 16 to 86 points, 32 at the median, against 14 to 29 and 18 at the median at commit 75de8af, before the bound. DFFASRHQNx1's RESETN preset at ff_0p77v_125c, 5 ps and 0.72 fF was a case of the C dV halving in the pair deck of commit 9a7888a: its 24 fewest points carried 1.2% more than C dV, while all its samples carried 0.02% less, and the halved tolerance kept 36 points within 0.28% (`tests/review.test` review-17 at that commit). Since the setting steps start at power-up, the same point's fewest points carry +0.58%, so review-17 and a second case, review-17b, are listed misses in `tests/misses`: no case in the tests now reaches the C dV halving, while `tests/ccs.test` ccs-sample-1 to ccs-sample-5 hold the bound on the samples' charge.
 
 `reference_time` is the input's threshold crossing. Every time of a vector is counted from the start of the input ramp, because OpenSTA keeps one reference time per input slew for all loads. Times are written in the library's time unit and currents in its `current_unit`.
 
@@ -80,7 +80,7 @@ The second method is compared at the slower ramp's own slew because the 40 ps en
 
 ## Cost
 
-`bin/mercs bench/cost.tcl` runs one of our decks (40 ps, seven loads) and `signoff`'s own arcs deck for DFFHQNx1 at tt_0p70v_25c side by side and reports CPU seconds a point for each (`reports/bench.md`). A point of ours measures both output edges with their CCS vectors; each run of `signoff`'s deck counts as a point. Ours costs 2.26 times as much (the median of three rounds), above the bar of 1.5, so `plan:bench` stays on `signoff/pending`. The same report splits a point's timepoints into those before the stored window (power-up and state setting) and those of the two measured edges, where the grids that make the transitions converge cost most.
+`bin/mercs bench/cost.tcl` runs one of our decks (40 ps, seven loads) and `signoff`'s own arcs deck for DFFHQNx1 at tt_0p70v_25c side by side and reports CPU seconds a point for each (`reports/bench.md`). A point of ours measures both output edges with their CCS vectors; each run of `signoff`'s deck counts as a point. At commit 19a60c5 ours costs 1.35 times as much, the median of three rounds (the rounds ran from 1.06 to 1.57 on this shared machine, and a second bench gave 1.35 again). That is under the bar of 1.5 and above the goal of 1.0, which stays on `signoff/pending` as `plan:bench-goal`; the power-up deck cost 2.26 times as much. The state run takes 106 timepoints a point and each edge about 240, most of them inside the output grid. RELEASE_COST
 
 ## Side states
 
