@@ -80,7 +80,7 @@ The second method is compared at the slower ramp's own slew because the 40 ps en
 
 ## Cost
 
-`bin/mercs bench/cost.tcl` runs one of our decks (40 ps, seven loads) and `signoff`'s own arcs deck for DFFHQNx1 at tt_0p70v_25c side by side and reports CPU seconds a point for each (`reports/bench.md`). A point of ours measures both output edges with their CCS vectors; each run of `signoff`'s deck counts as a point. At commit 19a60c5 ours costs 1.35 times as much, the median of three rounds (the rounds ran from 1.06 to 1.57 on this shared machine, and a second bench gave 1.35 again). That is under the bar of 1.5 and above the goal of 1.0, which stays on `signoff/pending` as `plan:bench-goal`; the power-up deck cost 2.26 times as much. The state run takes 106 timepoints a point and each edge about 240, most of them inside the output grid. RELEASE_COST
+`bin/mercs bench/cost.tcl` runs one of our decks (40 ps, seven loads) and `signoff`'s own arcs deck for DFFHQNx1 at tt_0p70v_25c side by side and reports CPU seconds a point for each (`reports/bench.md`). A point of ours measures both output edges with their CCS vectors; each run of `signoff`'s deck counts as a point. At commit 19a60c5 ours costs 1.35 times as much, the median of three rounds (the rounds ran from 1.06 to 1.57 on this shared machine, and a second bench gave 1.35 again). That is under the bar of 1.5 and above the goal of 1.0, which stays on `signoff/pending` as `plan:bench-goal`; the power-up deck cost 2.26 times as much. The state run takes 106 timepoints a point and each edge about 240, most of them inside the output grid. The release of `make lib` at commit 19a60c5 (six cells, five corners, 1618 decks and 2695 table points) took 7.0 minutes of characterisation on 6 cores and 36.7 CPU-minutes of ngspice, 0.82 CPU seconds a table point, against 25.6 minutes and 101.5 CPU-minutes at commit 49b1d18 and the 110 CPU-minutes of the plan's budget. No arc or cell was left out, and `signoff run signoff/mercs.toml` on those libraries ends in SIGNOFF PASS, with 593 of 593 arcs items passed.
 
 ## Side states
 
@@ -238,7 +238,7 @@ In the release run of commit f188af7 (`bin/mercs chars/device.tcl` on the tables
 | ss_0p63v_125c | 0 of 25 | +5.19, +60.17 | -0.68, -100.24 | -2.03, +23.68 | 655 of 1225 |
 | ff_0p77v_125c | 0 of 25 | +3.43, +46.36 | +1.34, -39.76 | -0.79, +17.23 | 521 of 1204 |
 
-The input reduction alone misses by up to 24% in current on DFFHQNx2 (above). DFFHQNx3 at 0.72 and 1.44 fF gives the worst current of every corner, 46 to 81% high, and the worst times, up to 100 ps early, all lie at 46.08 fF. Over the release, 2994 of the 5908 points have their peak at the end of the ramp by the thesis' rule t_nm = T_r. At ff_0p77v_125c 21 points of DFFHQNx3 have no prediction: at its fastest slews the short-circuit current at the estimate of step 1 exceeds the driving current, so step 2 of Section 4.2.2 has no solution (MERCS-1127), and those points fail their class. A prediction costs 2.8 to 4.3 ms of CPU a point in Tcl, against 2.8 s of ngspice CPU a table point; the plan's 1 ms is not met, and nothing moves to `mercsnum` until the model meets its bounds.
+The input reduction alone misses by up to 24% in current on DFFHQNx2 (above). DFFHQNx3 at 0.72 and 1.44 fF gives the worst current of every corner, 46 to 81% high, and the worst times, up to 100 ps early, all lie at 46.08 fF. Over the release, 2994 of the 5908 points have their peak at the end of the ramp by the thesis' rule t_nm = T_r. At ff_0p77v_125c 21 points of DFFHQNx3 have no prediction: at its fastest slews the short-circuit current at the estimate of step 1 exceeds the driving current, so step 2 of Section 4.2.2 has no solution (MERCS-1127), and those points fail their class. A prediction costs 2.8 to 4.3 ms of CPU a point in Tcl, against 0.82 s of ngspice CPU a table point in the release of commit 19a60c5; the plan's 1 ms is not met, and nothing moves to `mercsnum` until the model meets its bounds.
 
 ### Unseen points and the error budget
 
@@ -260,7 +260,7 @@ The bound is the specification's 10% of the ngspice arrival over the whole path,
 
 CI runs the path at ss_0p63v_125c and ff_0p77v_125c on the sample's libraries with DFFHQNx1 launching; `make lib` runs it at the five corners with both launch cells (`reports/two_flop.md`).
 
-In the release run of commit 1b038cb on the libraries of `make lib` (`reports/two_flop.md`), every one of the 20 arrivals (five corners, two launch cells, two edges) lies within 1.2% of ngspice under NLDM and within 2.1% under CCS, and the annotated arrival equals ngspice to 0.01%. The NLDM error sits mostly in the launch cell's delay (up to +1.7% of the arrival), and the CCS error with DFFHQNx3 launching mostly in the wire (up to -1.9%). No ngspice figure moved by more than 0.069% when the step was halved. The ten paths took 4.1 minutes on 6 cores and 6.1 CPU-minutes.
+In the release run of commit 19a60c5 on the libraries of `make lib` (`reports/two_flop.md`), every one of the 20 arrivals (five corners, two launch cells, two edges) lies within 1.1% of ngspice under NLDM and within 1.7% under CCS, and the annotated arrival equals ngspice to 0.01%. The NLDM error sits mostly in the launch cell's delay (up to +1.7% of the arrival), and the CCS error with DFFHQNx3 launching mostly in the wire (up to -1.8%). No ngspice figure moved by more than 0.069% when the step was halved. At commit 1b038cb the ten paths took 4.1 minutes on 6 cores and 6.1 CPU-minutes.
 
 ## Corners
 

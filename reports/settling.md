@@ -1,6 +1,6 @@
 # Delay against settling time
 
-Written by `bin/mercs bench/settling.tcl` at commit 19a60c5 (deck of the working tree), at tt_0p70v_25c. Each row is the table deck with every hold of its state run and the data's settling before each measured edge set to the time given, so that each measured edge starts that long after the last input that moved before it; the deck's own are a 1 ns hold and 300 ps of settling. DHLx1 is D to Q with CLK high at 20 ps, DFFHQNx1 CLK to QN at 40 ps; delays in ps, and their change against the deck's own in percent.
+Written by `bin/mercs bench/settling.tcl` at commit 58df16e (deck of the working tree), at tt_0p70v_25c. Each row is the table deck with every hold of its state run and the data's settling before each measured edge set to the time given, so that each measured edge starts that long after the last input that moved before it; the deck's own are a 1 ns hold and 300 ps of settling. DHLx1 is D to Q with CLK high at 20 ps, DFFHQNx1 CLK to QN at 40 ps; delays in ps, and their change against the deck's own in percent.
 
 | cell | load (fF) | hold and settling (s) | fall delay | change | rise delay | change |
 |---|---|---|---|---|---|---|
