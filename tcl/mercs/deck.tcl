@@ -60,16 +60,11 @@ proc mercs::deck::time_expr {time} {
 }
 
 # PWL text of one input: level at the start, then edges as {time from to ramp}.
-# From power-up an input that starts high rises with VDD; in a circuit that
-# starts from a saved state it starts at its level.
-proc mercs::deck::pwl {start_level edges {power_up 1}} {
+# An input that starts high rises with VDD.
+proc mercs::deck::pwl {start_level edges} {
     variable vdd_ramp
-    if {!$power_up} {
-        set points [list 0 [expr {$start_level ? "\{vdd\}" : 0}]]
-    } else {
-        set points [list 0 0]
-    }
-    if {$start_level && $power_up} {
+    set points [list 0 0]
+    if {$start_level} {
         lappend points [number $vdd_ramp] "\{vdd\}"
     }
     foreach edge $edges {
@@ -260,12 +255,12 @@ proc mercs::deck::clocked_stimulus {definition arc timeline preset first second}
     return $stimulus
 }
 
-# Source lines of a stimulus.
-proc mercs::deck::sources {stimulus {power_up 1}} {
+# Source lines of a stimulus from power-up.
+proc mercs::deck::sources {stimulus} {
     set lines [list]
     foreach input $stimulus {
         lassign $input pin start edges
-        lappend lines "v[string tolower $pin] [string tolower $pin] 0 [pwl $start $edges $power_up]"
+        lappend lines "v[string tolower $pin] [string tolower $pin] 0 [pwl $start $edges]"
     }
     return [join $lines \n]
 }
