@@ -14,7 +14,7 @@ One deck holds one arc at one input slew and runs every load of the template in 
 4. The first measured clock edge makes the output fall and the second makes it rise. The run stops 20 ps before each of them and writes every node of the circuit (`wrnodev`), then goes on.
 5. Each load point runs each edge on a circuit of its own (`fall.cir`, `rise.cir`). The circuit starts from the operating point with every node held at the saved voltage (`.ic` without `uic`), and its inputs start at their levels there. The edge starts half a hold after the run's start, and the run stops one hold after the edge.
 
-The measured clock edges are straight ramps whose thresholded time, over the slew derate, equals the index slew (the full ramp is slew/0.8 with the kit's 10 and 90% thresholds). The set-up edges and the data edges use the template's first slew. The clock stays active for a hold time after each edge, which gives the output time to settle before the next input moves. In the state run every hold is 1 ns. At a load point the hold is four times the larger delay plus transition of the point before, but not less than 100 ps. Between points the control block rewrites the sources and grids of the two edge circuits with `alter`, because a `reset` would reload them, and the load with `alter`.
+The measured clock edges are straight ramps whose thresholded time, over the slew derate, equals the index slew (the full ramp is slew/0.8 with the kit's 10 and 90% thresholds). The set-up edges and the data edges use the template's first slew. The clock stays active for a hold time after each edge, which gives the output time to settle before the next input moves. In the state run every hold is 1 ns. At a load point the hold is four times the larger delay plus transition of the point before, but not less than 100 ps. Between points the control block rewrites the load, the sources and the grids of the two edge circuits with `alter`, because a `reset` would reload the circuits.
 
 The options are `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9`. The `abstol` of 1 nA sits five decades under the load currents, and the step study below shows that it moves no figure. Each edge run writes its own file (`fall_N`, `rise_N`), with times counted from the run's start.
 
