@@ -401,6 +401,15 @@ test ccs-charge-3 {the error names the measured and the expected charge} -body {
     error_of {mercs::ccs::vector [hand_run] v(clk) v(qn) rise rise 90e-12 250e-12 0.7 $header 2e-15}
 } -result {MERCS-0813 charge misses C dV by more than 1%: measured 6.9993e-16 C, expected 1.4e-15 C}
 
+test ccs-charge-3b {the error names the bound it was held to} -setup {
+    set kept_fraction $mercs::ccs::charge_fraction
+    set mercs::ccs::charge_fraction 0.02
+} -cleanup {
+    set mercs::ccs::charge_fraction $kept_fraction
+} -body {
+    error_of {mercs::ccs::vector [hand_run] v(clk) v(qn) rise rise 90e-12 250e-12 0.7 $header 2e-15}
+} -result {MERCS-0813 charge misses C dV by more than 2%: measured 6.9993e-16 C, expected 1.4e-15 C}
+
 test ccs-charge-4 {the output is read at the vector's end times, not at the window's} -body {
     # -0.02 + 0.02 * 10.2 / 11 V at 100.2 ps and 0.7 + 0.02 * 0.8 / 111 V at 139.8 ps
     set data [dict replace [hand_run] v(qn) [dict get [run {v(qn) {90 -0.02 101 0 139 0.7 250 0.72}}] v(qn)]]

@@ -352,7 +352,7 @@ proc mercs::ccs::check_charge {charge expected peak output_edge} {
         mercs::mercs_error 812 "main lobe of [format %.4g $peak] A has the wrong sign for a $output_edge output: $figures"
     }
     if {abs($charge - $expected) > $charge_fraction * abs($expected)} {
-        mercs::mercs_error 813 "charge misses C dV by more than 1%: $figures"
+        mercs::mercs_error 813 "charge misses C dV by more than [format %.3g [expr {100.0 * $charge_fraction}]]%: $figures"
     }
 }
 
