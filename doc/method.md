@@ -80,7 +80,7 @@ The second method is compared at the slower ramp's own slew because the 40 ps en
 
 ## Cost
 
-`bin/mercs bench/cost.tcl` runs one of our decks (40 ps, seven loads) and `signoff`'s own arcs deck for DFFHQNx1 at tt_0p70v_25c side by side and reports CPU seconds a point for each (`reports/bench.md`). A point of ours measures both output edges with their CCS vectors; each run of `signoff`'s deck counts as a point. At commit 19a60c5 ours costs 1.35 times as much, the median of three rounds (the rounds ran from 1.06 to 1.57 on this shared machine, and a second bench gave 1.35 again). That is under the bar of 1.5 and above the goal of 1.0, which stays on `signoff/pending` as `plan:bench-goal`; the power-up deck cost 2.26 times as much. The state run takes 106 timepoints a point and each edge about 240, most of them inside the output grid. The release of `make lib` at commit 19a60c5 (six cells, five corners, 1618 decks and 2695 table points) took 7.0 minutes of characterisation on 6 cores and 36.7 CPU-minutes of ngspice, 0.82 CPU seconds a table point, against 25.6 minutes and 101.5 CPU-minutes at commit 49b1d18 and the 110 CPU-minutes of the plan's budget. No arc or cell was left out, and `signoff run signoff/mercs.toml` on those libraries ends in SIGNOFF PASS, with 593 of 593 arcs items passed.
+`bin/mercs bench/cost.tcl` runs one of our decks (40 ps, seven loads) and `signoff`'s own arcs deck for DFFHQNx1 at tt_0p70v_25c side by side and reports CPU seconds a point for each (`reports/bench.md`). A point of ours measures both output edges with their CCS vectors; each run of `signoff`'s deck counts as a point. At commit 19a60c5 ours costs 1.35 times as much, the median of three rounds (the rounds ran from 1.06 to 1.57 on this shared machine, and a second bench gave 1.35 again). That is under the bar of 1.5 and above the goal of 1.0, which stays on `signoff/pending` as `plan:bench-goal`; the power-up deck cost 2.26 times as much. The state run takes 106 timepoints a point and each edge about 240, most of them inside the output grid. The release of `make lib` at commit 19a60c5 (six cells, five corners, 1618 decks and 2695 table points) took 7.0 minutes of characterisation on 6 cores and 36.7 CPU-minutes of ngspice, 0.82 CPU seconds a table point, against 25.6 minutes and 101.5 CPU-minutes at commit 49b1d18 and the 110 CPU-minutes of the plan's budget. No arc or cell was left out, and `signoff run signoff/mercs.toml` on those libraries ends in SIGNOFF PASS, with 593 of 593 arcs items passed. `bin/mercs bench/cores.tcl` characterises the same release with 6, 4, 2 and 1 ngspice jobs (`reports/cores.md`, at commit ba09b38 on 6 cores of a shared machine): the simulation takes 381, 591, 1004 and 2168 seconds, a speed-up of 5.7 on 6 jobs, and 31.5 to 35.0 CPU-minutes whatever the job count. The efficiency of 1.08 at 2 jobs is the machine's noise.
 
 ## Side states
 

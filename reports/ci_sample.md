@@ -1,18 +1,18 @@
 # CI sample
 
-Written by `tclsh reports/ci_sample.tcl` from one run of `taskset -c 0,1 env -i PATH=$PATH HOME= bash .ci/run` on a clean clone of commit 132c30a. The sample is DFFHQNx1_ASAP7_75t_R (CLK to QN), DHLx1_ASAP7_75t_R (CLK to Q and D to Q) and ICGx2_ASAP7_75t_R (CLK to GCLK) at the five corners, with NLDM, CCS, receiver capacitance and leakage per state, the device model fitted and played back at tt_0p70v_25c, and the peak predictions of Chapter 4 there against the sample's CCS vectors and at its unseen points against ngspice, with the error budget of every point, and the two-flop path at ss_0p63v_125c and ff_0p77v_125c.
+Written by `tclsh reports/ci_sample.tcl` from one run of `taskset -c 0,1 env -i PATH=$PATH HOME= bash .ci/run` on a clean clone of commit ba09b38. The sample is DFFHQNx1_ASAP7_75t_R (CLK to QN), DHLx1_ASAP7_75t_R (CLK to Q and D to Q) and ICGx2_ASAP7_75t_R (CLK to GCLK) at the five corners, with NLDM, CCS, receiver capacitance and leakage per state, the device model fitted and played back at tt_0p70v_25c, and the peak predictions of Chapter 4 there against the sample's CCS vectors and at its unseen points against ngspice, with the error budget of every point, and the two-flop path at ss_0p63v_125c and ff_0p77v_125c.
 
 | figure | value |
 |---|---|
 | cores on the machine | 8 |
 | cores used | 2 |
-| .ci/run wall time | 821 s |
-| tests | 683 passed, 3 failed, 3 of them listed misses |
+| .ci/run wall time | 783 s |
+| tests | 684 passed, 3 failed, 3 of them listed misses |
 | characterisation decks | 545 |
 | table points | 980 |
-| characterisation wall time | 275.7 s |
-| ngspice CPU time | 517.1 s |
-| CPU seconds per table point | 0.53 |
+| characterisation wall time | 248.1 s |
+| ngspice CPU time | 466.3 s |
+| CPU seconds per table point | 0.48 |
 | ngspice timepoints per table point | 634 |
 | CCS and receiver checks | passed |
 | Yosys mapping of the sample's libraries | passed |
@@ -24,13 +24,13 @@ Written by `tclsh reports/ci_sample.tcl` from one run of `taskset -c 0,1 env -i 
 | prediction classes left out at the unseen points | 8 |
 | signoff verdict | SIGNOFF PASS ci: 6 passed; not applicable: lock, spec, goals |
 | wall time of install | 4 s |
-| wall time of tests | 105 s |
-| wall time of characterisation | 343 s |
-| wall time of CCS and receiver checks | 6 s |
+| wall time of tests | 103 s |
+| wall time of characterisation | 300 s |
+| wall time of CCS and receiver checks | 5 s |
 | wall time of Yosys mapping | 1 s |
-| wall time of device model and peak predictions | 197 s |
-| wall time of two-flop path | 25 s |
-| wall time of signoff run | 140 s |
+| wall time of device model and peak predictions | 173 s |
+| wall time of two-flop path | 24 s |
+| wall time of signoff run | 173 s |
 | kit median error, tt_0p70v_25c | 3.34 % (bound 25 %) |
 | kit median error, ss_0p63v_100c | 5.16 % (bound 25 %) |
 | kit median error, ff_0p77v_0c | 2.06 % (bound 25 %) |
