@@ -21,6 +21,7 @@ PATHS := $(foreach corner,$(CORNERS),$(corner):DFFHQNx1_ASAP7_75t_R $(corner):DF
 lib: num
 	./bin/mercs chars/release.tcl build/lib/release
 	./bin/mercs chars/two_flop.tcl build/lib/release build/reports/two_flop.md $(PATHS)
+	./bin/mercs chars/when_tables.tcl build/lib/release
 
 ci-lib: num
 	./bin/mercs chars/ci.tcl build/lib/ci

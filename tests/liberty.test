@@ -218,4 +218,155 @@ test liberty-14 {each state is written in the header's unit with its when, and t
         [regsub -all {\s+} [lindex [regexp -inline {leakage_power \(\) \{[^\}]*\}} $text] 0] " "]
 } -result {{{cell_leakage_power : 200;}} {leakage_power () { when : "(!CLK * !D * !QN)"; value : 150; }}}
 
+# TABLES WITHOUT WHEN
+# DFFHQNx1's CLK to QN written once without `when` and once per group, D
+# and !D, whose delays cross: D's group is the slower at the first three
+# slew rows and !D's at the last four. At row 3 !D's is 1.5 ps slower, inside
+# the 2 ps floor. Each group's transitions and vectors are its own.
+
+proc group_tables {offset slope} {
+    set tables [dict get $::ccs_tables]
+    foreach edge {rise fall} shift {0 0.5} {
+        set delays {}
+        set transitions {}
+        set vectors {}
+        for {set slew 0} {$slew < 7} {incr slew} {
+            set delay_row {}
+            set transition_row {}
+            set vector_row {}
+            for {set load 0} {$load < 7} {incr load} {
+                set delay [expr {$offset + $shift + $slope * $slew + 10 * $load + 0.1 * $slew * $load}]
+                lappend delay_row [expr {$delay * 1e-12}]
+                lappend transition_row [expr {($delay + 100 + $offset) * 1e-12}]
+                set vector [lindex [dict get $tables output_current_$edge] $slew $load]
+                lappend vector_row [dict replace $vector reference_time [expr {($offset + $slew) * 1e-12}]]
+            }
+            lappend delays $delay_row
+            lappend transitions $transition_row
+            lappend vectors $vector_row
+        }
+        dict set tables cell_$edge $delays
+        dict set tables ${edge}_transition $transitions
+        dict set tables output_current_$edge $vectors
+    }
+    return $tables
+}
+
+proc when_setup {} {
+    ccs_setup
+    set ::ccs_tables [dict get $mercs::results ss_0p63v_125c DFFHQNx1_ASAP7_75t_R arcs CLK-QN]
+    set ::group_d [dict merge [group_tables 20 2] {when D arc CLK-QN}]
+    set ::group_not_d [dict merge [group_tables 9.5 6] {when !D arc CLK-QN}]
+    set base [dict create when "" arc CLK-QN]
+    foreach edge {rise fall} {
+        foreach name [list cell_$edge ${edge}_transition output_current_$edge] {
+            dict set base $name [lmap row_d [dict get $::group_d $name] row_not_d [dict get $::group_not_d $name] \
+                    delays_d [dict get $::group_d cell_$edge] delays_not_d [dict get $::group_not_d cell_$edge] {
+                lmap value_d $row_d value_not_d $row_not_d delay_d $delays_d delay_not_d $delays_not_d {
+                    expr {$delay_not_d > $delay_d ? $value_not_d : $value_d}
+                }
+            }]
+        }
+    }
+    set ::when_base $base
+    when_arcs $base $::group_d $::group_not_d
+}
+
+proc when_arcs {base first second} {
+    dict unset mercs::results ss_0p63v_125c DFFHQNx1_ASAP7_75t_R arcs
+    if {$base ne ""} {
+        dict set mercs::results ss_0p63v_125c DFFHQNx1_ASAP7_75t_R arcs CLK-QN $base
+    }
+    dict set mercs::results ss_0p63v_125c DFFHQNx1_ASAP7_75t_R arcs CLK-QN~1 $first
+    dict set mercs::results ss_0p63v_125c DFFHQNx1_ASAP7_75t_R arcs CLK-QN~2 $second
+}
+
+proc set_point {name slew load value} {
+    set rows [dict get $::when_base $name]
+    lset rows $slew $load $value
+    dict set ::when_base $name $rows
+}
+
+proc checked {} {
+    written -ccs
+    mercs::liberty::check_unconditional [file join $::scratch liberty asap7sc7p5t_SEQ_RVT_ss_0p63v_125c_mercs.lib]
+}
+
+test unconditional-1 {the largest group's tables at every point: no miss over both edges' 98 points} -setup when_setup -body {
+    checked
+} -result {arcs 1 points 98 misses {}}
+
+test unconditional-2 {D's group everywhere: a miss at each point of the last three rows of both edges, none at row 3} -setup when_setup -body {
+    when_arcs [dict replace $::group_d when ""] $::group_d $::group_not_d
+    set result [checked]
+    list [dict get $result points] [llength [dict get $result misses]] [lindex [dict get $result misses] 0] \
+        [lsort -unique -dictionary [lmap miss [dict get $result misses] {lindex [regexp -inline {cell_\w+ at \d+} $miss] 0}]]
+} -result {98 42 {DFFHQNx1_ASAP7_75t_R QN from CLK rising_edge non_unate cell_rise at 80, 0.72: 28 without `when` against 33.5 in "!D", bound 2} {{cell_fall at 80} {cell_fall at 160} {cell_fall at 320} {cell_rise at 80} {cell_rise at 160} {cell_rise at 320}}}
+
+test unconditional-3 {the groups in the other order give the same misses} -setup when_setup -body {
+    set base [dict replace $::group_d when ""]
+    when_arcs $base $::group_d $::group_not_d
+    set first [checked]
+    when_arcs $base $::group_not_d $::group_d
+    set second [checked]
+    list [expr {$first eq $second}] [llength [dict get $second misses]]
+} -result {1 42}
+
+test unconditional-4 {just past 5% and just past the 2 ps floor is a miss, just inside either is not, on either side of the largest} -setup when_setup -body {
+    # row 6, load 6: !D's 109.1 ps, 5% is 5.455 ps; row 6, load 5: 98.5 ps
+    set_point cell_rise 6 6 [expr {(109.1 - 5.5) * 1e-12}]
+    set_point cell_rise 6 5 [expr {(98.5 - 4.9) * 1e-12}]
+    # row 0, load 0: D's 20 ps, under the floor; row 1, load 0: D's 22 ps
+    set_point cell_rise 0 0 [expr {(20 - 2.05) * 1e-12}]
+    set_point cell_rise 1 0 [expr {(22 - 1.95) * 1e-12}]
+    # above: row 2, load 0: D's 24 ps
+    set_point cell_fall 2 0 [expr {(24.5 + 2.05) * 1e-12}]
+    set_point cell_fall 2 1 [expr {(34.7 + 1.95) * 1e-12}]
+    when_arcs $::when_base $::group_d $::group_not_d
+    dict get [checked] misses
+} -result {{DFFHQNx1_ASAP7_75t_R QN from CLK rising_edge non_unate cell_rise at 5, 0.72: 17.95 without `when` against 20 in "D", bound 2} {DFFHQNx1_ASAP7_75t_R QN from CLK rising_edge non_unate cell_rise at 320, 46.08: 103.6 without `when` against 109.1 in "!D", bound 5.455} {DFFHQNx1_ASAP7_75t_R QN from CLK rising_edge non_unate cell_fall at 20, 0.72: 26.55 without `when` against 24.5 in "D", bound 2}}
+
+test unconditional-5 {a delay taken from one group with the other's transition or vector is a miss} -setup when_setup -body {
+    set_point rise_transition 5 3 [lindex [dict get $::group_d rise_transition] 5 3]
+    set_point output_current_fall 0 6 [lindex [dict get $::group_not_d output_current_fall] 0 6]
+    when_arcs $::when_base $::group_d $::group_not_d
+    dict get [checked] misses
+} -result {{DFFHQNx1_ASAP7_75t_R QN from CLK rising_edge non_unate cell_rise at 160, 5.76: the transition 181.5 without `when` is not that of a `when` group with the same delay} {DFFHQNx1_ASAP7_75t_R QN from CLK rising_edge non_unate cell_fall at 5, 46.08: the CCS vector without `when` is not that of a `when` group with the same delay and transition}}
+
+test unconditional-6 {`when` groups with no table without `when` are a miss; an arc with no `when` group is not judged} -setup when_setup -body {
+    when_arcs "" $::group_d $::group_not_d
+    set missing [checked]
+    ccs_setup
+    list [dict get $missing misses] [checked]
+} -result {{{DFFHQNx1_ASAP7_75t_R QN from CLK rising_edge non_unate: 0 timing groups without `when` beside 2 with one}} {arcs 0 points 0 misses {}}}
+
+test unconditional-7 {a garbled entry, a short row, an unclosed library or a missing file fails} -setup when_setup -body {
+    set filename [file join $::scratch liberty asap7sc7p5t_SEQ_RVT_ss_0p63v_125c_mercs.lib]
+    written -ccs
+    set text [mercs::kit::read_file $filename]
+    set garbled [file join $::scratch liberty garbled.lib]
+    set result {}
+    foreach {pattern replacement} {{"20, 30, 40, } {"20, x, 40, } {"20, 30, 40, 50, 60, 70, 80"} {"20, 30, 40, 50, 60, 70"}} {
+        regsub $pattern $text $replacement edited
+        set channel [open $garbled w]
+        puts -nonewline $channel $edited
+        close $channel
+        lappend result [lindex [error_of {mercs::liberty::check_unconditional $garbled}] 0]
+    }
+    set channel [open $garbled w]
+    puts -nonewline $channel [string range $text 0 end-3]
+    close $channel
+    lappend result [lindex [error_of {mercs::liberty::check_unconditional $garbled}] 0] \
+        [expr {[error_of {mercs::liberty::check_unconditional [file join $::scratch liberty none.lib]}] ne "no error"}]
+} -result {MERCS-0622 MERCS-0624 MERCS-0208 1}
+
+test unconditional-release {the committed release samples of DFFASRHQNx1 at every corner: each table without `when` within 5% or 2 ps of its largest group at every grid point} -body {
+    lmap corner {tt_0p70v_25c ss_0p63v_100c ff_0p77v_0c ss_0p63v_125c ff_0p77v_125c} {
+        set result [mercs::liberty::check_unconditional \
+            [file join $::project lib samples release asap7sc7p5t_SEQ_RVT_${corner}_mercs.lib]]
+        list $corner [dict get $result arcs] [dict get $result points] \
+            [llength [dict get $result misses]] [lindex [dict get $result misses] 0]
+    }
+} -result {{tt_0p70v_25c 3 147 0 {}} {ss_0p63v_100c 3 147 0 {}} {ff_0p77v_0c 3 147 0 {}} {ss_0p63v_125c 3 147 0 {}} {ff_0p77v_125c 3 147 0 {}}}
+
 cleanupTests

@@ -436,3 +436,176 @@ proc mercs::liberty::numbers {body name} {
     }
     mercs::mercs_error 623 "no $name where one belongs"
 }
+
+# TABLES WITHOUT `when`
+# Where an arc is also written once per group of side states with a `when`,
+# its timing group without `when` must give the delay of the slowest group
+# at every grid point, within the specification's 5% or 2 ps. Where its
+# delay is a group's, its transition and CCS vector there must be that
+# group's too.
+
+namespace eval mercs::liberty {
+    variable when_fraction 0.05
+    variable when_floor 2e-12
+}
+
+# A delay or transition table of a timing body as {index_1 index_2 rows},
+# or "" where the body has none.
+proc mercs::liberty::grid_table {timing_body name where} {
+    set found [groups $timing_body $name]
+    if {![llength $found]} {
+        return ""
+    }
+    if {[llength $found] > 1} {
+        mercs::mercs_error 624 "$where: [llength $found] $name tables"
+    }
+    set table_body [body [lindex $found 0]]
+    set slews [lindex [numbers $table_body index_1] 0]
+    set loads [lindex [numbers $table_body index_2] 0]
+    set rows [numbers $table_body values]
+    if {[llength $rows] != [llength $slews]
+            || [llength [lsort -unique [lmap row $rows {llength $row}]]] != 1
+            || [llength [lindex $rows 0]] != [llength $loads]} {
+        mercs::mercs_error 624 "$where: $name holds [llength $rows] rows for [llength $slews] slews and [llength $loads] loads"
+    }
+    return [list $slews $loads $rows]
+}
+
+# The CCS vectors of a timing body's output_current group by their slew and
+# load, each as its parsed body.
+proc mercs::liberty::vectors {timing_body name} {
+    set by_point [dict create]
+    foreach current [groups $timing_body $name] {
+        foreach vector [groups [body $current] vector] {
+            set vector_body [body $vector]
+            set point [list [lindex [numbers $vector_body index_1] 0 0] [lindex [numbers $vector_body index_2] 0 0]]
+            dict set by_point $point $vector_body
+        }
+    }
+    return $by_point
+}
+
+# Checks every arc of a written library that has `when` groups. Returns the
+# count of such arcs, of the grid points compared, and the misses, one line
+# each.
+proc mercs::liberty::check_unconditional {filename} {
+    variable when_fraction
+    variable when_floor
+    set library [read_library $filename]
+    set floor [expr {$when_floor / [dict get [mercs::kit::parse_header $filename] time_scale]}]
+    set arcs 0
+    set points 0
+    set misses [list]
+    foreach cell [groups [body $library] cell] {
+        foreach pin [groups [body $cell] pin] {
+
+            # timings by related pin, type and sense
+            set by_arc [dict create]
+            foreach timing [groups [body $pin] timing] {
+                set timing_body [body $timing]
+                set key [lmap name {related_pin timing_type timing_sense} {mercs::kit::attribute $timing_body $name}]
+                dict lappend by_arc $key [list [mercs::kit::attribute $timing_body when] $timing_body]
+            }
+            dict for {key timings} $by_arc {
+                set where "[lindex $cell 2 0] [lindex $pin 2 0] from [join [lsearch -all -inline -not $key {}] " "]"
+                set bases [lmap timing $timings {expr {[lindex $timing 0] eq "" ? [lindex $timing 1] : [continue]}}]
+                set conditioned [lmap timing $timings {expr {[lindex $timing 0] ne "" ? $timing : [continue]}}]
+                if {![llength $conditioned]} {
+                    continue
+                }
+                incr arcs
+                if {[llength $bases] != 1} {
+                    lappend misses "$where: [llength $bases] timing groups without `when` beside [llength $conditioned] with one"
+                    continue
+                }
+                set base [lindex $bases 0]
+                foreach edge {rise fall} {
+                    set delay [grid_table $base cell_$edge $where]
+                    set group_delays [lmap timing $conditioned {grid_table [lindex $timing 1] cell_$edge "$where when [lindex $timing 0]"}]
+                    if {$delay eq ""} {
+                        if {[llength [lsearch -all -inline -not $group_delays {}]]} {
+                            lappend misses "$where: cell_$edge in a `when` group but not in the table without `when`"
+                        }
+                        continue
+                    }
+                    lassign $delay slews loads rows
+                    set transition [grid_table $base ${edge}_transition $where]
+                    set vectors [vectors $base output_current_$edge]
+                    set groups [list]
+                    foreach timing $conditioned group_delay $group_delays {
+                        lassign $timing when timing_body
+                        if {$group_delay eq ""} {
+                            lappend misses "$where: cell_$edge in the table without `when` but not in `when` \"$when\""
+                            continue
+                        }
+                        if {[lrange $group_delay 0 1] ne [list $slews $loads]} {
+                            lappend misses "$where: cell_$edge of `when` \"$when\" has another grid than the table without `when`"
+                            continue
+                        }
+                        lappend groups [dict create when $when delays [lindex $group_delay 2] \
+                            transition [grid_table $timing_body ${edge}_transition "$where when $when"] \
+                            vectors [vectors $timing_body output_current_$edge]]
+                    }
+                    if {![llength $groups]} {
+                        continue
+                    }
+
+                    # every grid point against the largest group there
+                    for {set slew_index 0} {$slew_index < [llength $slews]} {incr slew_index} {
+                        for {set load_index 0} {$load_index < [llength $loads]} {incr load_index} {
+                            set slew [lindex $slews $slew_index]
+                            set load [lindex $loads $load_index]
+                            set value [lindex $rows $slew_index $load_index]
+                            incr points
+                            set at "$where cell_$edge at $slew, $load"
+                            set largest ""
+                            foreach group $groups {
+                                set group_value [lindex [dict get $group delays] $slew_index $load_index]
+                                if {$largest eq "" || $group_value > [dict get $largest value]} {
+                                    set largest [dict create value $group_value when [dict get $group when]]
+                                }
+                            }
+                            set bound [expr {max($when_fraction * [dict get $largest value], $floor)}]
+                            if {abs($value - [dict get $largest value]) > $bound} {
+                                lappend misses [format "%s: %s without `when` against %s in \"%s\", bound %.4g" \
+                                    $at $value [dict get $largest value] [dict get $largest when] $bound]
+                                continue
+                            }
+
+                            # a delay taken from a group takes its transition and vector too
+                            set same [lmap group $groups {
+                                expr {[lindex [dict get $group delays] $slew_index $load_index] == $value ? $group : [continue]}
+                            }]
+                            if {![llength $same]} {
+                                continue
+                            }
+                            if {$transition ne ""} {
+                                set own [lindex $transition 2 $slew_index $load_index]
+                                set same [lmap group $same {
+                                    set table [dict get $group transition]
+                                    expr {$table ne "" && [lindex $table 2 $slew_index $load_index] == $own ? $group : [continue]}
+                                }]
+                                if {![llength $same]} {
+                                    lappend misses "$at: the transition $own without `when` is not that of a `when` group with the same delay"
+                                    continue
+                                }
+                            }
+                            if {[dict exists $vectors [list $slew $load]]} {
+                                set own [dict get $vectors [list $slew $load]]
+                                set same [lmap group $same {
+                                    set group_vectors [dict get $group vectors]
+                                    expr {[dict exists $group_vectors [list $slew $load]]
+                                        && [dict get $group_vectors [list $slew $load]] eq $own ? $group : [continue]}
+                                }]
+                                if {![llength $same]} {
+                                    lappend misses "$at: the CCS vector without `when` is not that of a `when` group with the same delay and transition"
+                                }
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return [dict create arcs $arcs points $points misses $misses]
+}

@@ -25,7 +25,7 @@ Where an edge moves the output in several states of the other inputs (side state
 
 mercs needs tclsh 8.6 with tcllib, the Tcl development files (tcl-dev), g++ and Eigen 3.4 (for `mercsnum`, built by `make num` without `-march=native`), gnuplot, ngspice with OSDI, OpenSTA (`sta`), Yosys, GNU time, the ASAP7 kit in `$PDK_ROOT` and the ASAP7 platform of OpenROAD-flow-scripts in `$FLOW_HOME`. `.ci/run` installs what it uses and runs everything that CI runs.
 
-After `make lib`, `bin/mercs synth/map.tcl` maps `designs/gated.v` (a plain flop, a latch and four flops with a shared enable) onto each release library with Yosys, and fails unless the enabled flops are clocked through ICGx2, the latch is DHLx1 and the plain flop takes the clock itself; `bin/mercs chars/bounds.tcl` times a path through DFFASRHQNx1's RESETN to QN into a DFFHQNx1 with OpenSTA and holds its early and late arrivals to ngspice runs of the fastest and slowest states (`reports/async_bounds.md`). The CCS vectors and the receiver capacitance are checked by simulation in `bin/mercs chars/ccs_checks.tcl`, which CI runs on the sample: each vector of a fixed point list drives its load alone in ngspice and must reproduce the NLDM delay and transition within 5% or 2 ps, one path off the grid is timed by OpenSTA with `ccs_ceff` against ngspice, and receiver capacitance is measured again by a second method. `make lib` also runs `bin/mercs chars/two_flop.tcl`, which times `designs/two_flop` (a launch DFFHQNx1 or DFFHQNx3 driving a capture DFFHQNx1 through 50 um of M3 written as SPEF from the platform's per-unit values) with OpenSTA under NLDM and under CCS against ngspice, and again annotated with the SDF that the project writes from the ngspice run; it fails when an arrival at the capture D misses ngspice by more than 10% (0.5% annotated), and writes `build/reports/two_flop.md` (the release's is `reports/two_flop.md`). CI runs it at ss_0p63v_125c and ff_0p77v_125c on the sample. `bench/convergence.tcl` is the step study behind the deck's settings, `bench/settling.tcl` the table of delay against settling time, `bench/cost.tcl` times a deck against `signoff`'s own, and `bench/cores.tcl` times the release's characterisation against the number of jobs.
+After `make lib`, `bin/mercs synth/map.tcl` maps `designs/gated.v` (a plain flop, a latch and four flops with a shared enable) onto each release library with Yosys, and fails unless the enabled flops are clocked through ICGx2, the latch is DHLx1 and the plain flop takes the clock itself; `bin/mercs chars/bounds.tcl` times a path through DFFASRHQNx1's RESETN to QN into a DFFHQNx1 with OpenSTA and holds its early and late arrivals to ngspice runs of the fastest and slowest states (`reports/async_bounds.md`). The CCS vectors and the receiver capacitance are checked by simulation in `bin/mercs chars/ccs_checks.tcl`, which CI runs on the sample: each vector of a fixed point list drives its load alone in ngspice and must reproduce the NLDM delay and transition within 5% or 2 ps, one path off the grid is timed by OpenSTA with `ccs_ceff` against ngspice, and receiver capacitance is measured again by a second method. `make lib` also runs `bin/mercs chars/two_flop.tcl`, which times `designs/two_flop` (a launch DFFHQNx1 or DFFHQNx3 driving a capture DFFHQNx1 through 50 um of M3 written as SPEF from the platform's per-unit values) with OpenSTA under NLDM and under CCS against ngspice, and again annotated with the SDF that the project writes from the ngspice run; it fails when an arrival at the capture D misses ngspice by more than 10% (0.5% annotated), and writes `build/reports/two_flop.md` (the release's is `reports/two_flop.md`). CI runs it at ss_0p63v_125c and ff_0p77v_125c on the sample. `make lib` ends with `bin/mercs chars/when_tables.tcl`, which reads every release library and fails where an arc written with `when` groups has a table without `when` more than 5% or 2 ps from its slowest group's at any grid point; `tests/liberty.test` holds the committed DFFASRHQNx1 samples to the same rule. `bench/convergence.tcl` is the step study behind the deck's settings, `bench/settling.tcl` the table of delay against settling time, `bench/cost.tcl` times a deck against `signoff`'s own, and `bench/cores.tcl` times the release's characterisation against the number of jobs.
 
 The device model of the thesis "Current, Delay, and Power Analysis of Submicron CMOS Circuits" comes from `bin/mercs chars/device.tcl CHAR_DIR LIB_DIR REPORT_DIR CORNER...`: `fit_device` fits the modified n-th power law to both device types at each corner from VGS1 up and fails where a bias midpoint misses by more than 5%, and continues it below VGS1 with two fitted curvatures. The output stage of every characterised arc is then played back at every table point against its transistors (peak load current, the peak's time, the output voltage at it and the 50% crossing), and `report_device` writes the figures with a gnuplot plot of the I-V curves. `predict_peaks` then predicts each stage's peak load current, its time and the output voltage at it by Chapter 4 of the thesis at every table point against the CCS vectors of the libraries in LIB_DIR, and at three fixed points off the grid per class against their own ngspice runs, with the driving side's drain current beside them; every point's error is split into the four steps of the error budget, and `report_errors` writes the histograms as text and gnuplot PNG. CI runs it at tt_0p70v_25c on the sample; `reports/device_*.txt` and `reports/predictions.md` hold the release's.
 
@@ -51,6 +51,6 @@ The first release covers DFFHQNx1, DFFHQNx3, DHLx1, SDFHx1, DFFASRHQNx1 and ICGx
 | `bench/` | the step study, the settling table, the cost of a table point, the release against the number of jobs and the leakage tail |
 | `designs/`, `synth/` | the design Yosys maps onto each library, and the mapping script |
 | `tests/` | tcltest files, with `cases/`, `fixtures/` and `faults/` |
-| `lib/samples/` | the committed Liberty samples, rebuilt in CI |
+| `lib/samples/` | the committed Liberty samples of the CI sample, rebuilt in CI, and in `release/` the NLDM sample of DFFASRHQNx1 from `make lib` |
 | `reports/` | short reports, each naming the run that made it |
 | `doc/` | method notes and the design review table |
