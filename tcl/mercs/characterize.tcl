@@ -643,8 +643,9 @@ proc mercs::char::assemble {corner_names cell_names measured slew_index picks} {
                     continue
                 }
                 set pick [dict get $picks $corner_name $cell [dict get $arc name]]
-                dict set results $corner_name $cell sides [dict get $arc name] $pick
-                foreach timing [timings $cell $arc $pick] {
+                set timings [timings $cell $arc $pick]
+                set written [dict create]
+                foreach timing $timings {
                     set tables [dict create when [dict get $timing when] arc [dict get $arc name]]
                     foreach edge {fall rise} {
                         if {![dict exists $timing $edge]} {
@@ -657,7 +658,23 @@ proc mercs::char::assemble {corner_names cell_names measured slew_index picks} {
                             }
                         }
                     }
-                    dict set results $corner_name $cell arcs [dict get $timing name] $tables
+                    dict set written [dict get $timing name] $tables
+                }
+
+                # The arc without `when` takes, point by point, the tables
+                # of the group slowest there.
+                if {[llength $timings] > 1} {
+                    set name [dict get [lindex $timings 0] name]
+                    set groups [lmap timing [lrange $timings 1 end] {dict get $written [dict get $timing name]}]
+                    dict for {edge edge_pick} $pick {
+                        set slowest [slowest_tables $edge $groups]
+                        dict set written $name [dict merge [dict get $written $name] [dict get $slowest tables]]
+                        dict set pick $edge taken [dict get $slowest taken]
+                    }
+                }
+                dict set results $corner_name $cell sides [dict get $arc name] $pick
+                dict for {name tables} $written {
+                    dict set results $corner_name $cell arcs $name $tables
                 }
             }
             if {[dict exists $rows $corner_name $cell leakage] && ![is_left_out_leakage $corner_name $cell]} {
@@ -681,6 +698,65 @@ proc mercs::char::assemble {corner_names cell_names measured slew_index picks} {
             }
         }
     }
+}
+
+# The tables of one edge taken point by point from the group whose delay is
+# largest there, the first on a tie: its delay, transition, CCS vector and
+# recorded run. Each group holds the edge's tables by slew, each row by
+# load. Returns the tables and, by slew and load, the index of the group
+# taken.
+proc mercs::char::slowest_tables {edge groups} {
+    if {![llength $groups]} {
+        mercs::mercs_error 716 "slowest tables of the $edge edge: no group"
+    }
+    set names [lmap name [list cell_$edge ${edge}_transition output_current_$edge recorded_$edge] {
+        expr {[dict exists [lindex $groups 0] $name] ? $name : [continue]}
+    }]
+    if {[lindex $names 0] ne "cell_$edge"} {
+        mercs::mercs_error 716 "slowest tables of the $edge edge: the first group has no cell_$edge"
+    }
+    set shape [lmap row [dict get [lindex $groups 0] cell_$edge] {llength $row}]
+    foreach group $groups {
+        foreach name $names {
+            if {![dict exists $group $name]
+                    || [lmap row [dict get $group $name] {llength $row}] ne $shape} {
+                mercs::mercs_error 716 "slowest tables of the $edge edge: the groups' $name tables differ in shape or are missing"
+            }
+        }
+    }
+    set tables [dict create]
+    set taken [list]
+    for {set slew 0} {$slew < [llength $shape]} {incr slew} {
+        set rows [dict create]
+        foreach name $names {
+            dict set rows $name {}
+        }
+        set taken_row [list]
+        for {set load 0} {$load < [lindex $shape $slew]} {incr load} {
+            set best ""
+            set index 0
+            foreach group $groups {
+                set delay [lindex [dict get $group cell_$edge] $slew $load]
+                if {![string is double -strict $delay] || !($delay >= 0 && $delay < Inf)} {
+                    mercs::mercs_error 717 "slowest tables of the $edge edge: delay '$delay' at slew $slew, load $load is not a finite time of 0 or more"
+                }
+                if {$best eq "" || $delay > $best_delay} {
+                    set best $index
+                    set best_delay $delay
+                }
+                incr index
+            }
+            lappend taken_row $best
+            foreach name $names {
+                dict lappend rows $name [lindex [dict get [lindex $groups $best] $name] $slew $load]
+            }
+        }
+        lappend taken $taken_row
+        foreach name $names {
+            dict lappend tables $name [dict get $rows $name]
+        }
+    }
+    return [dict create tables $tables taken $taken]
 }
 
 # RESULTS ON DISK
