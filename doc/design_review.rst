@@ -277,3 +277,8 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - medium
      - Open. The state the tables should describe (a settling time, or the operating point) is not chosen; ``plan:settling`` holds it. Doubling every hold and settling time moves DFFHQNx1's figures by 0.14% at most (``reports/convergence.md``), and DHLx1's D to Q rise by 0.32%.
      - ``reports/settling.md``; ``reports/convergence.md``
+   * - 54
+     - DFFASRHQNx1's RESETN preset at ff_0p77v_125c: the table without ``when``, in the state of largest mean delay, lay up to 11.7 ps under CLK high's.
+     - high
+     - Taken point by point from the slowest group.
+     - ``tests/sides.test``; ``chars/when_tables.tcl``

@@ -18,7 +18,7 @@ set commit [exec git rev-parse --short HEAD]
 set lines [list \
     "# Side states" \
     "" \
-    "Written by `tclsh reports/side_states.tcl` from the results of one run of `$command` at commit $commit. For every arc whose edge moves the output in more than one state of the other inputs, each state's delay at the four corners of the delay table (slew 5 and 320 ps, load 0.72 and 46.08 fF, in that order, in ps), and the group it falls in: states within 5% or 2 ps of their group's slowest at all four corners share a group and a \`when\`, and each group is characterised in its slowest state. The spread is the largest difference between the slowest and the fastest state at any of the four corners, in ps and as a share of the slowest state's delay at that corner, each taken at the corner where it is largest."]
+    "Written by `tclsh reports/side_states.tcl` from the results of one run of `$command` at commit $commit. For every arc whose edge moves the output in more than one state of the other inputs, each state's delay at the four corners of the delay table (slew 5 and 320 ps, load 0.72 and 46.08 fF, in that order, in ps), and the group it falls in: states within 5% or 2 ps of their group's slowest at all four corners share a group and a \`when\`, and each group is characterised in its slowest state. Where an edge has more than one group, the table without \`when\` takes at each of the 49 grid points the tables of the group whose delay is largest there, and the line under the table counts the points each group gives it. The spread is the largest difference between the slowest and the fastest state at any of the four corners, in ps and as a share of the slowest state's delay at that corner, each taken at the corner where it is largest."]
 foreach corner [lsort [dict keys $results]] {
     lappend lines "" "## $corner"
     foreach cell [lsort [dict keys [dict get $results $corner]]] {
@@ -60,6 +60,14 @@ foreach corner [lsort [dict keys $results]] {
                         }
                     }
                     lappend lines "| $code | [join [lmap value $values {ps $value}] " | "] | $group |"
+                }
+                if {[llength $groups] > 1} {
+                    set taken [concat {*}[dict get $edge_pick taken]]
+                    set counts [list]
+                    for {set index 0} {$index < [llength $groups]} {incr index} {
+                        lappend counts "group [expr {$index + 1}] at [llength [lsearch -all -exact $taken $index]]"
+                    }
+                    lappend lines "" "The table without \`when\` takes [join $counts ", "] of the [llength $taken] points."
                 }
             }
         }

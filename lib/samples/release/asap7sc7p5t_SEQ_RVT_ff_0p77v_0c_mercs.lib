@@ -247,7 +247,7 @@ library (asap7sc7p5t_SEQ_RVT_ff_0p77v_0c_mercs) {
             "52.1297, 55.4695, 60.9174, 70.0861, 86.4504, 117.632, 179.161", \
             "57.5943, 60.932, 66.3742, 75.532, 91.889, 123.113, 184.646", \
             "65.2883, 68.613, 74.0589, 83.1525, 99.4611, 130.598, 192.211", \
-            "74.7866, 78.1729, 83.6291, 92.823, 109.216, 140.334, 201.782" \
+            "80.7453, 83.8155, 88.8513, 97.5295, 113.523, 144.483, 205.973" \
           );
         }
         rise_transition (delay_template_7x7) {
@@ -260,7 +260,7 @@ library (asap7sc7p5t_SEQ_RVT_ff_0p77v_0c_mercs) {
             "12.8611, 17.4439, 25.9555, 42.4319, 75.6246, 143.025, 279.701", \
             "12.8769, 17.4599, 25.9712, 42.444, 75.6183, 143.029, 279.705", \
             "12.8933, 17.4534, 25.9172, 42.3169, 75.4539, 142.876, 279.622", \
-            "13.303, 17.8405, 26.2684, 42.623, 75.6606, 142.838, 279.469" \
+            "11.6945, 16.0294, 24.2841, 40.6647, 73.9979, 141.773, 278.896" \
           );
         }
       }

@@ -241,11 +241,11 @@ library (asap7sc7p5t_SEQ_RVT_ff_0p77v_125c_mercs) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "39.1928, 42.7241, 48.5956, 58.648, 76.9698, 112.325, 182.515", \
-            "40.411, 43.9419, 49.8199, 59.8712, 78.1997, 113.56, 183.735", \
-            "42.9469, 46.4784, 52.3459, 62.4012, 80.7423, 116.092, 186.271", \
-            "47.3638, 50.8891, 56.7665, 66.8059, 85.1467, 120.479, 190.685", \
-            "54.1402, 57.6676, 63.5234, 73.5724, 91.9136, 127.268, 197.445", \
+            "49.1573, 52.9212, 59.1761, 69.7291, 88.4965, 124.066, 194.232", \
+            "50.1763, 53.9436, 60.1891, 70.7489, 89.5101, 125.097, 195.253", \
+            "51.826, 55.5922, 61.8341, 72.3948, 91.1799, 126.726, 196.923", \
+            "54.4883, 58.2537, 64.5, 75.0614, 93.8032, 129.401, 199.567", \
+            "57.9247, 61.6993, 67.9456, 78.4877, 97.2709, 132.865, 203.045", \
             "65.0728, 68.5896, 74.4203, 84.4454, 102.723, 138.077, 208.264", \
             "82.723, 86.2505, 92.1106, 102.198, 120.53, 155.874, 225.983" \
           );
@@ -254,11 +254,11 @@ library (asap7sc7p5t_SEQ_RVT_ff_0p77v_125c_mercs) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "14.1599, 19.3287, 29.0482, 48.1319, 86.9212, 165.943, 325.851", \
-            "14.1595, 19.327, 29.0479, 48.1303, 86.9216, 165.944, 325.846", \
-            "14.1588, 19.328, 29.0492, 48.1337, 86.9065, 165.945, 325.856", \
-            "14.1653, 19.3329, 29.0549, 48.1334, 86.9093, 165.946, 325.842", \
-            "14.1773, 19.3543, 29.0707, 48.165, 86.9191, 165.948, 325.846", \
+            "15.4729, 20.9038, 30.927, 50.1385, 88.7476, 167.241, 326.636", \
+            "15.4725, 20.9037, 30.9303, 50.1366, 88.7479, 167.247, 326.637", \
+            "15.4726, 20.903, 30.9239, 50.1366, 88.7465, 167.235, 326.633", \
+            "15.4771, 20.9078, 30.9291, 50.1406, 88.7487, 167.243, 326.629", \
+            "15.4946, 20.9375, 30.9614, 50.1681, 88.7634, 167.244, 326.631", \
             "14.2509, 19.4029, 29.0853, 48.0769, 86.8471, 165.871, 325.768", \
             "14.4297, 19.5915, 29.2899, 48.2948, 86.9861, 165.853, 325.771" \
           );

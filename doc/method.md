@@ -88,9 +88,12 @@ Where more than one state of the other inputs lets an edge move the output, each
 
 Every side state is run at the four corners of the delay table: one deck at the first and one at the last slew, each with the first, second and last load (the second load lets the deck extrapolate the last point's hold and step grid from two points). The pick and the grouping then follow `signoff`'s rule and the second review's:
 
-- the arc with no `when` is characterised over the whole grid in its slowest state, the one with the largest mean delay over the four corners (an exact tie keeps the first);
+- the states are ranked by their mean delay over the four corners, the slowest first (an exact tie keeps the first);
 - the states are grouped from the slowest down: the slowest state not yet grouped leads a group, and every other state within 5% of its delay or 2 ps, whichever is larger, at all four corners joins it;
-- where an edge has more than one group, the arc is also written once per group rank with its `when`, the union of its groups' states over the other inputs reduced to prime implicants, and each group is characterised over the whole grid in its slowest state. The slowest group's table equals the arc's own, and the fastest group's table bounds the early arrival.
+- each group is characterised over the whole grid in its slowest state. An edge with one group is written in it, with no `when`;
+- where an edge has more than one group, the arc is also written once per group rank with its `when`, the union of its groups' states over the other inputs reduced to prime implicants. The arc with no `when` then takes at each grid point the delay, transition and CCS vector of the group whose delay is largest there (the first on a tie), so it gives the slowest group's delay at every point, and the fastest group's table bounds the early arrival.
+
+The slowest group can change across the grid. At ff_0p77v_125c DFFASRHQNx1's RESETN preset is slower with CLK high at fast input slews and with CLK low at slow ones (49.16 against 39.19 ps at 5 ps and 0.72 fF, 210.17 against 225.98 ps at 320 ps and 46.08 fF, `make lib` at commit 5832af9), so its table without `when` takes CLK high's tables at 35 of the 49 points and CLK low's at 14. At ff_0p77v_0c it takes CLK low's at 7 points, and at every other corner, and for every other arc, one group gives all 49. The last step of `make lib`, `bin/mercs chars/when_tables.tcl`, reads every release library and fails where a table without `when` lies more than 5% or 2 ps from its slowest group's at any grid point, or takes a transition or CCS vector from a group other than the one whose delay it gives. `tests/liberty.test` unconditional-release holds the committed NLDM samples of DFFASRHQNx1 (`lib/samples/release/`) to the same rule.
 
 A failed or garbled side-state run leaves its arc out at that corner, with the run folder, and never gives a default state.
 
@@ -99,7 +102,7 @@ The spread of each arc's states, and its groups, at every corner are in `reports
 | cell and arc | edge | states | groups at tt_0p70v_25c | spread |
 |---|---|---|---|---|
 | DFFASRHQNx1 RESETN to QN, preset | rise | CLK and D, SETN high: 4 | 2: CLK high, CLK low | 16.6 ps, 22.4% |
-| DFFASRHQNx1 SETN to QN, clear | fall | CLK, D and RESETN: 8 | 3: CLK high with RESETN high, CLK high with RESETN low, CLK low | 24.2 ps, 18.1% |
+| DFFASRHQNx1 SETN to QN, clear | fall | CLK, D and RESETN: 8 | 3: CLK high with RESETN high, CLK high with RESETN low, CLK low | 24.3 ps, 18.1% |
 | DFFASRHQNx1 SETN to QN, preset (released with RESETN low) | rise | CLK and D, RESETN low: 4 | 2: CLK high, CLK low | 16.5 ps, 16.3% |
 | SDFHx1 CLK to QN | rise | D, SE and SI: 4 | 1 | 0.1 ps, 0.1% |
 | SDFHx1 CLK to QN | fall | D, SE and SI: 4 | 1 | 0.1 ps, 0.1% |
