@@ -80,7 +80,7 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
    * - 14
      - Second review: one slowest-state table per arc makes early arrivals optimistic. At TT, slew 5 ps and 0.72 fF, QN rises 49.7 ps after RESETN falls with CLK low and 63.9 ps with CLK high (``tests/review.test`` review-4). A library holding only the slower table reports the early arrival 14.2 ps (29%) late, so a hold violation of that size passes.
      - high
-     - States within 5% or 2 ps of their group's slowest at all four grid corners form a group; where an edge has more than one, the arc is also written once per group with its ``when``, each group characterised over the whole grid in its slowest state, so that a timing engine takes both bounds.
+     - States within 5% or 2 ps of their group's slowest at all four grid corners form a group; where an edge has more than one, the arc is also written once per group with its ``when``, each group characterised over the whole grid in its slowest state, so that a timing engine takes the late bound. States join a group by their delay at the four grid corners alone, so the fastest group's table bounds the early arrival only there, and only in delay.
      - ``tests/review.test`` review-4 keeps the case; ``tests/measure.test`` group-1 to group-11; ``tests/define.test`` when-1 to when-10 and when-cells-1 to when-cells-3; OpenSTA's min and max arrivals through RESETN to QN against ngspice in ``chars/bounds.tcl`` (``reports/async_bounds.md``)
    * - 15
      - Second review: the plan let a prediction class that misses the 5% bound pass on one wider figure of up to 10% with a written reason, so a class 8% off on unseen points would pass with nothing pending.

@@ -16,7 +16,7 @@ mercs characterises ASAP7 sequential cells. It drives ngspice, with BSIM-CMG loa
 
 and runs as `bin/mercs SCRIPT.tcl`. Every table comes from mercs' own ngspice runs; the kit's Liberty gives only its header (units, thresholds and index grids).
 
-Where an edge moves the output in several states of the other inputs (side states), each state is run at the four corners of the delay table. Where the states differ by more than 5% or 2 ps, the arc is written once per group of states with its `when`, each group in its slowest state, so that a timing engine bounds both the early and the late arrival, and once without `when`, with the delay, transition and CCS vector of the group slowest at each grid point, because the slowest state can change across the grid (DFFASRHQNx1's RESETN preset at ff_0p77v_125c). Otherwise the arc is written once, in its slowest state. `doc/method.md` gives the rule and `reports/side_states.md` the spread of every arc's states.
+Where an edge moves the output in several states of the other inputs (side states), each state is run at the four corners of the delay table. Where the states differ by more than 5% or 2 ps, the arc is written once per group of states with its `when`, each group in its slowest state, so that a timing engine bounds the late arrival, and once without `when`, with the delay, transition and CCS vector of the group slowest at each grid point, because the slowest state can change across the grid (DFFASRHQNx1's RESETN preset at ff_0p77v_125c). Otherwise the arc is written once, in its slowest state. States join a group by their delay at the four corners of the delay table, so the early arrival is bounded, within 5% or 2 ps, only there and only in delay. DFFASRHQNx1's SETN clear with RESETN held low runs faster than its group's table between them. `doc/method.md` gives the rule and `reports/side_states.md` the spread of every arc's states.
 
 ## Set-up
 

@@ -91,7 +91,7 @@ Every side state is run at the four corners of the delay table: one deck at the 
 - the states are ranked by their mean delay over the four corners, the slowest first (an exact tie keeps the first);
 - the states are grouped from the slowest down: the slowest state not yet grouped leads a group, and every other state within 5% of its delay or 2 ps, whichever is larger, at all four corners joins it;
 - each group is characterised over the whole grid in its slowest state. An edge with one group is written in it, with no `when`;
-- where an edge has more than one group, the arc is also written once per group rank with its `when`, the union of its groups' states over the other inputs reduced to prime implicants. The arc with no `when` then takes at each grid point the delay, transition and CCS vector of the group whose delay is largest there (the first on a tie), so it gives the slowest group's delay at every point, and the fastest group's table bounds the early arrival.
+- where an edge has more than one group, the arc is also written once per group rank with its `when`, the union of its groups' states over the other inputs reduced to prime implicants. The arc with no `when` then takes at each grid point the delay, transition and CCS vector of the group whose delay is largest there (the first on a tie), so it gives the slowest group's delay at every point. States join a group by their delay at the four grid corners alone, so between them, and in slew, a member can be faster than its group's table by more than 5% or 2 ps (DFFASRHQNx1's SETN clear with RESETN held low is such a case), and the fastest group's table bounds the early arrival only at those corners.
 
 The slowest group can change across the grid. At ff_0p77v_125c DFFASRHQNx1's RESETN preset is slower with CLK high at fast input slews and with CLK low at slow ones (49.16 against 39.19 ps at 5 ps and 0.72 fF, 210.17 against 225.98 ps at 320 ps and 46.08 fF, `make lib` at commit 5832af9), so its table without `when` takes CLK high's tables at 35 of the 49 points and CLK low's at 14. At ff_0p77v_0c it takes CLK low's at 7 points, and at every other corner, and for every other arc, one group gives all 49. The last step of `make lib`, `bin/mercs chars/when_tables.tcl`, reads every release library and fails where a table without `when` lies more than 5% or 2 ps from its slowest group's at any grid point, or takes a transition or CCS vector from a group other than the one whose delay it gives. `tests/liberty.test` unconditional-release holds the committed NLDM samples of DFFASRHQNx1 (`lib/samples/release/`) to the same rule.
 
