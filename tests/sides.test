@@ -51,10 +51,11 @@ test slowest-4 {no group, a group without delays or with a table of another shap
 } -result {MERCS-0716 MERCS-0716 MERCS-0716 MERCS-0716 MERCS-0717 MERCS-0717 MERCS-0717 MERCS-0717 MERCS-0717}
 
 # ASSEMBLY
-# DFFASRHQNx1's RESETN to QN at ff_0p77v_125c on a 2 by 2 grid, with the
-# delays of that corner's release at 5 ps and 0.72 fF and at 320 ps and
-# 46.08 fF: CLK low is the slowest state by its mean and leads the first
-# group, yet CLK high is slower at 5 ps.
+# DFFASRHQNx1's RESETN to QN on a 2 by 2 grid, with the release's delays at
+# ff_0p77v_125c at 5 ps and 0.72 fF and at 320 ps and 46.08 fF (make lib at
+# commit 5832af9) and made-up ones at the other two corners: CLK low is the
+# slowest state by its mean and leads the first group, yet CLK high is
+# slower at 5 ps.
 
 proc assembly_setup {} {
     mercs::reset_all
@@ -68,7 +69,7 @@ proc assembly_setup {} {
         groups [list [list $low] [list $high]]]]
     set picks [dict create ff_0p77v_125c [dict create DFFASRHQNx1_ASAP7_75t_R [dict create RESETN-QN-preset $pick]]]
     set rows [dict create]
-    foreach state {CLK0D0SETN1 CLK1D0SETN1} delays {{{39.19e-12 60.5e-12} {150.2e-12 226.0e-12}} {{49.10e-12 70.3e-12} {140.7e-12 210.2e-12}}} {
+    foreach state {CLK0D0SETN1 CLK1D0SETN1} delays {{{39.19e-12 60.5e-12} {150.2e-12 225.98e-12}} {{49.16e-12 70.3e-12} {140.7e-12 210.17e-12}}} {
         foreach slew {0 1} row $delays {
             dict set rows ff_0p77v_125c DFFASRHQNx1_ASAP7_75t_R items RESETN-QN-preset/rise/$state $slew [dict create \
                 cell_rise $row rise_transition [lmap delay $row {expr {$delay / 2}}] \
@@ -92,6 +93,6 @@ test assembly-1 {the arc without `when` takes CLK high's tables at 5 ps and CLK 
         [dict get $arcs RESETN-QN-preset output_current_rise] [dict get $arcs RESETN-QN-preset recorded_rise] \
         [dict get $arcs RESETN-QN-preset~1 cell_rise] [dict get $arcs RESETN-QN-preset~2 when] \
         [dict get $result sides RESETN-QN-preset rise taken]
-} -result {{RESETN-QN-preset RESETN-QN-preset~1 RESETN-QN-preset~2} {{49.10e-12 70.3e-12} {150.2e-12 226.0e-12}} {{2.455e-11 3.515e-11} {7.51e-11 1.13e-10}} {{{CLK1D0SETN1 0 0} {CLK1D0SETN1 0 1}} {{CLK0D0SETN1 1 0} {CLK0D0SETN1 1 1}}} {{{run CLK1D0SETN1 0 0} {run CLK1D0SETN1 0 1}} {{run CLK0D0SETN1 1 0} {run CLK0D0SETN1 1 1}}} {{39.19e-12 60.5e-12} {150.2e-12 226.0e-12}} {(CLK * !D * SETN)} {{1 1} {0 0}}}
+} -result {{RESETN-QN-preset RESETN-QN-preset~1 RESETN-QN-preset~2} {{49.16e-12 70.3e-12} {150.2e-12 225.98e-12}} {{2.458e-11 3.515e-11} {7.51e-11 1.1299e-10}} {{{CLK1D0SETN1 0 0} {CLK1D0SETN1 0 1}} {{CLK0D0SETN1 1 0} {CLK0D0SETN1 1 1}}} {{{run CLK1D0SETN1 0 0} {run CLK1D0SETN1 0 1}} {{run CLK0D0SETN1 1 0} {run CLK0D0SETN1 1 1}}} {{39.19e-12 60.5e-12} {150.2e-12 225.98e-12}} {(CLK * !D * SETN)} {{1 1} {0 0}}}
 
 cleanupTests
