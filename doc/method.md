@@ -191,17 +191,17 @@ The time of a peak is the vertex of the least-squares parabola through the curre
 
 A class (cell, timing and edge at a corner) in which any point misses is left out of the report's table and stands on `signoff/pending` with its count of points within the bounds and the worst of each figure with the point that gave it. CI fits and plays back at tt_0p70v_25c on the sample; the release at every corner (`bin/mercs chars/device.tcl`).
 
-In the release run of commit 9b96c23 (`bin/mercs chars/device.tcl` on the tables of `make lib`, `reports/device_*.txt`), 52 of the 121 classes meet the bounds at every point:
+In the release run of commit 5832af9 (`bin/mercs chars/device.tcl` on the tables of `make lib`, `reports/device_*.txt`), 52 of the 121 classes meet the bounds at every point:
 
 | corner | classes within the bounds | VGS1 nmos, pmos (V) | VGS1 score |
 |---|---|---|---|
-| tt_0p70v_25c | 10 of 24 | 0.45, 0.50 | 1.81, 1.79 |
+| tt_0p70v_25c | 10 of 24 | 0.45, 0.50 | 1.82, 1.77 |
 | ss_0p63v_100c | 9 of 24 | 0.38, 0.43 | 1.41, 1.39 |
-| ff_0p77v_0c | 12 of 23 | 0.47, 0.52 | 1.84, 1.76 |
+| ff_0p77v_0c | 12 of 23 | 0.47, 0.52 | 1.85, 1.76 |
 | ss_0p63v_125c | 10 of 25 | 0.38, 0.43 | 1.42, 1.39 |
-| ff_0p77v_125c | 11 of 25 | 0.42, 0.42 | 1.10, 1.08 |
+| ff_0p77v_125c | 11 of 25 | 0.42, 0.42 | 1.10, 1.09 |
 
-The 50% crossing lies within its bound at every point. Of the 506 points that miss, 37 miss on the current (DFFHQNx3, ICGx2 and the clear of DFFASRHQNx1 at light loads); the others miss on the peak's time and the voltage at it, most at the heaviest load and in DFFHQNx3, whose law copy has a sharper top than its transistors (a 99% width of 1 ps against 4 ps at ff_0p77v_0c). At 348 of the 506 every figure that misses moved more than the two waveforms it compares ever differ (`reports/playback_conditioning.md`, design review finding 41), so there the measure, not the model, sets the result. The bounds stay and those classes stay on `signoff/pending` until the measure is repaired.
+The 50% crossing lies within its bound at every point. Of the 509 points that miss, 37 miss on the current (DFFHQNx3, ICGx2 and the clear of DFFASRHQNx1 at light loads); the others miss on the peak's time and the voltage at it, most at the heaviest load and in DFFHQNx3, whose law copy has a sharper top than its transistors (a 99% width of 1 ps against 4 ps at ff_0p77v_0c). At 349 of the 509 every figure that misses moved more than the two waveforms it compares ever differ (`reports/playback_conditioning.md`, design review finding 41), so there the measure, not the model, sets the result. The bounds stay and those classes stay on `signoff/pending` until the measure is repaired.
 
 ## Peak predictions
 
@@ -231,17 +231,17 @@ The stage's input is the fin-weighted mean of its recorded gate nets. Three rule
 
 Each prediction is compared with the point's CCS vector as written in the library: the peak current is the vector's largest magnitude, its time the resampled vertex of `mercs::measure::peak` less reference_time, and the voltage the starting rail plus the vector's charge up to that time over the load. The bounds are those of the playback (5% of the reference current, 5% of its time or 2 ps, 5% of VDD). A class whose points all pass is reported with a histogram of each figure's signed errors (2% bins for current and voltage, 1 ps for time), its median and its worst; a class that misses is left out and stands on `signoff/pending` as `prediction:` with its count within the bounds and the worst of each figure with its point. CI predicts the sample at tt_0p70v_25c; the release at five corners (`reports/predictions.md`).
 
-In the release run of commit f188af7 (`bin/mercs chars/device.tcl` on the tables and libraries of `make lib`, then `reports/predictions_ccs.md`; the figures against CCS are the same in `reports/predictions.md` of commit 7935b49), no class of the 121 lies within the bounds at every point, so every class stands on `signoff/pending`:
+In the release run of commit 5832af9 (`bin/mercs chars/device.tcl` on the tables and libraries of `make lib`, `reports/predictions.md`), no class of the 121 lies within the bounds at every point, so every class stands on `signoff/pending`:
 
 | corner | classes within the bounds | current, median and worst (%) | time, median and worst (ps) | voltage, median and worst (% of VDD) | points at the end of the ramp |
 |---|---|---|---|---|---|
-| tt_0p70v_25c | 0 of 24 | +6.88, +81.34 | +1.17, -61.07 | -2.26, +22.73 | 632 of 1176 |
-| ss_0p63v_100c | 0 of 24 | +5.93, +54.14 | -2.12, -99.46 | -2.16, +24.27 | 644 of 1176 |
-| ff_0p77v_0c | 0 of 23 | +5.22, +76.59 | +1.97, -37.70 | -0.96, -20.34 | 542 of 1127 |
-| ss_0p63v_125c | 0 of 25 | +5.19, +60.17 | -0.68, -100.24 | -2.03, +23.68 | 655 of 1225 |
-| ff_0p77v_125c | 0 of 25 | +3.43, +46.36 | +1.34, -39.76 | -0.79, +17.23 | 521 of 1204 |
+| tt_0p70v_25c | 0 of 24 | +6.88, +81.30 | +1.18, -60.73 | -2.17, +22.73 | 633 of 1176 |
+| ss_0p63v_100c | 0 of 24 | +5.93, +54.43 | -2.21, -100.65 | -2.29, +24.31 | 644 of 1176 |
+| ff_0p77v_0c | 0 of 23 | +5.22, +76.65 | +1.94, -38.05 | -1.06, -20.68 | 543 of 1127 |
+| ss_0p63v_125c | 0 of 25 | +5.19, +60.34 | -0.63, -99.58 | -2.13, +23.68 | 655 of 1225 |
+| ff_0p77v_125c | 0 of 25 | +3.43, +46.33 | +1.39, -39.68 | -0.99, +17.32 | 521 of 1204 |
 
-The input reduction alone misses by up to 24% in current on DFFHQNx2 (above). DFFHQNx3 at 0.72 and 1.44 fF gives the worst current of every corner, 46 to 81% high, and the worst times, up to 100 ps early, all lie at 46.08 fF. Over the release, 2994 of the 5908 points have their peak at the end of the ramp by the thesis' rule t_nm = T_r. At ff_0p77v_125c 21 points of DFFHQNx3 have no prediction: at its fastest slews the short-circuit current at the estimate of step 1 exceeds the driving current, so step 2 of Section 4.2.2 has no solution (MERCS-1127), and those points fail their class. A prediction costs 2.8 to 4.3 ms of CPU a point in Tcl, against 0.82 s of ngspice CPU a table point in the release of commit 19a60c5; the plan's 1 ms is not met, and nothing moves to `mercsnum` until the model meets its bounds.
+The input reduction alone misses by up to 24% in current on DFFHQNx2 (above). DFFHQNx3 at 0.72 and 1.44 fF gives the worst current of every corner, 46 to 81% high, and the worst times, up to 101 ps early, all lie at 46.08 fF. Over the release, 2996 of the 5908 points have their peak at the end of the ramp by the thesis' rule t_nm = T_r. At ff_0p77v_125c 21 points of DFFHQNx3 have no prediction: at its fastest slews the short-circuit current at the estimate of step 1 exceeds the driving current, so step 2 of Section 4.2.2 has no solution (MERCS-1127), and those points fail their class. A prediction costs 0.96 to 1.88 ms of CPU a point in Tcl, against 0.49 s of ngspice CPU a table point in the same release; the plan's 1 ms is met at tt_0p70v_25c and ff_0p77v_0c only, and nothing moves to `mercsnum` until the model meets its bounds.
 
 ### Unseen points and the error budget
 
@@ -251,7 +251,7 @@ The error of every table point and every unseen point is split into four chained
 
 `report_errors` writes, per corner, the counts of classes within the bounds against CCS and against ngspice, each passing class's histograms, median and worst, the classes left out by name, and the budget of every class (median and worst of each step), with the same histograms drawn by gnuplot in `build/reports/predictions_CORNER.png`. CI runs the unseen points and the budget on the sample at tt_0p70v_25c; the release at five corners after `make lib` (`reports/predictions.md`).
 
-In the release run of commit 7935b49 (`reports/predictions.md`), no class of the 121 lies within the bounds at every unseen point either. Over each corner's 75 to 81 unseen points the median current error is +4.5 to +5.6% and the worst +28 to +42% (DFFHQNx3's fall at 14.1 ps and 2.04 fF at every corner). The median time error is -9 to -33 ps, and the worst lies at 226 ps and 32.6 fF at every corner. The budget places most of the error in the input reduction: at tt_0p70v_25c its median current step runs from +3.7 to +22.3% by class, against -0.8 to +6.3% for the device model, +0.6 to +4.1% for the cut-off and -5.0 to -1.8% for the current model, and the input step's median time step is the largest of the four in 23 of the 24 classes. Between 199 and 374 of each corner's 1196 to 1300 budget points have no budget, because the peak's parabola vertex falls outside its 90% span on a stage whose current tops out at the ramp's end (MERCS-0519, `plan:budget-peak-measure`). The release's device stage (the fits, the playback, the predictions, the unseen points and the budget at five corners) took 50.5 minutes on 6 cores and 135 CPU-minutes in that run.
+In the release run of commit 5832af9 (`reports/predictions.md`), no class of the 121 lies within the bounds at every unseen point either. Over each corner's 73 to 81 unseen points the median current error is +4.5 to +5.6% and the worst +28 to +42% (DFFHQNx3's fall at 14.1 ps and 2.04 fF at every corner). The median time error is -9 to -33 ps, and the worst lies at 226 ps and 32.6 fF at every corner. The budget places most of the error in the input reduction: at tt_0p70v_25c its median current step runs from +3.7 to +22.1% by class, against -0.8 to +6.3% for the device model, +0.6 to +4.1% for the cut-off and -5.0 to -1.8% for the current model, and the input step's median time step is the largest of the four in 23 of the 24 classes. Between 198 and 372 of each corner's 1196 to 1300 budget points have no budget, because the peak's parabola vertex falls outside its 90% span on a stage whose current tops out at the ramp's end (MERCS-0519, `plan:budget-peak-measure`). The release's device stage (the fits, the playback, the predictions, the unseen points and the budget at five corners) took 20.5 minutes on 4 cores in that run, beside a `signoff run` and a CI run on the other cores.
 
 ## Two-flop path
 
