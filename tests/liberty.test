@@ -301,7 +301,7 @@ test unconditional-2 {D's group everywhere: a miss at each point of the last thr
     set result [checked]
     list [dict get $result points] [llength [dict get $result misses]] [lindex [dict get $result misses] 0] \
         [lsort -unique -dictionary [lmap miss [dict get $result misses] {lindex [regexp -inline {cell_\w+ at \d+} $miss] 0}]]
-} -result {98 42 {DFFHQNx1_ASAP7_75t_R QN from CLK rising_edge non_unate cell_rise at 80, 0.72: 28 without `when` against 33.5 in "!D", bound 2} {{cell_fall at 80} {cell_fall at 160} {cell_fall at 320} {cell_rise at 80} {cell_rise at 160} {cell_rise at 320}}}
+} -result {98 42 {DFFHQNx1_ASAP7_75t_R QN from CLK rising_edge non_unate cell_rise at 80 ps, 0.72 fF: 28 ps without `when` against 33.5 ps in "!D", bound 2 ps} {{cell_fall at 80} {cell_fall at 160} {cell_fall at 320} {cell_rise at 80} {cell_rise at 160} {cell_rise at 320}}}
 
 test unconditional-3 {the groups in the other order give the same misses} -setup when_setup -body {
     set base [dict replace $::group_d when ""]
@@ -324,14 +324,14 @@ test unconditional-4 {just past 5% and just past the 2 ps floor is a miss, just 
     set_point cell_fall 2 1 [expr {(34.7 + 1.95) * 1e-12}]
     when_arcs $::when_base $::group_d $::group_not_d
     dict get [checked] misses
-} -result {{DFFHQNx1_ASAP7_75t_R QN from CLK rising_edge non_unate cell_rise at 5, 0.72: 17.95 without `when` against 20 in "D", bound 2} {DFFHQNx1_ASAP7_75t_R QN from CLK rising_edge non_unate cell_rise at 320, 46.08: 103.6 without `when` against 109.1 in "!D", bound 5.455} {DFFHQNx1_ASAP7_75t_R QN from CLK rising_edge non_unate cell_fall at 20, 0.72: 26.55 without `when` against 24.5 in "D", bound 2}}
+} -result {{DFFHQNx1_ASAP7_75t_R QN from CLK rising_edge non_unate cell_rise at 5 ps, 0.72 fF: 17.95 ps without `when` against 20 ps in "D", bound 2 ps} {DFFHQNx1_ASAP7_75t_R QN from CLK rising_edge non_unate cell_rise at 320 ps, 46.08 fF: 103.6 ps without `when` against 109.1 ps in "!D", bound 5.455 ps} {DFFHQNx1_ASAP7_75t_R QN from CLK rising_edge non_unate cell_fall at 20 ps, 0.72 fF: 26.55 ps without `when` against 24.5 ps in "D", bound 2 ps}}
 
 test unconditional-5 {a delay taken from one group with the other's transition or vector is a miss} -setup when_setup -body {
     set_point rise_transition 5 3 [lindex [dict get $::group_d rise_transition] 5 3]
     set_point output_current_fall 0 6 [lindex [dict get $::group_not_d output_current_fall] 0 6]
     when_arcs $::when_base $::group_d $::group_not_d
     dict get [checked] misses
-} -result {{DFFHQNx1_ASAP7_75t_R QN from CLK rising_edge non_unate cell_rise at 160, 5.76: the transition 181.5 without `when` is not that of a `when` group with the same delay} {DFFHQNx1_ASAP7_75t_R QN from CLK rising_edge non_unate cell_fall at 5, 46.08: the CCS vector without `when` is not that of a `when` group with the same delay and transition}}
+} -result {{DFFHQNx1_ASAP7_75t_R QN from CLK rising_edge non_unate cell_rise at 160 ps, 5.76 fF: the transition 181.5 ps without `when` is not that of a `when` group with the same delay} {DFFHQNx1_ASAP7_75t_R QN from CLK rising_edge non_unate cell_fall at 5 ps, 46.08 fF: the CCS vector without `when` is not that of a `when` group with the same delay and transition}}
 
 test unconditional-6 {`when` groups with no table without `when` are a miss; an arc with no `when` group is not judged} -setup when_setup -body {
     when_arcs "" $::group_d $::group_not_d
@@ -358,7 +358,7 @@ test unconditional-7 {a garbled entry, a short row, an unclosed library or a mis
     close $channel
     lappend result [lindex [error_of {mercs::liberty::check_unconditional $garbled}] 0] \
         [expr {[error_of {mercs::liberty::check_unconditional [file join $::scratch liberty none.lib]}] ne "no error"}]
-} -result {MERCS-0622 MERCS-0624 MERCS-0208 1}
+} -result {MERCS-0622 MERCS-0878 MERCS-0208 1}
 
 test unconditional-release {the committed release samples of DFFASRHQNx1 at every corner: each table without `when` within 5% or 2 ps of its largest group at every grid point} -body {
     lmap corner {tt_0p70v_25c ss_0p63v_100c ff_0p77v_0c ss_0p63v_125c ff_0p77v_125c} {

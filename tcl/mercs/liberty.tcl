@@ -449,36 +449,27 @@ namespace eval mercs::liberty {
     variable when_floor 2e-12
 }
 
-# A delay or transition table of a timing body as {index_1 index_2 rows},
-# or "" where the body has none.
-proc mercs::liberty::grid_table {timing_body name where} {
-    set found [groups $timing_body $name]
-    if {![llength $found]} {
+# An NLDM table of a timing body as mercs::replay::table reads it, or ""
+# where the body has none.
+proc mercs::liberty::optional_table {reader timing_body name where} {
+    if {![llength [groups $timing_body $name]]} {
         return ""
     }
-    if {[llength $found] > 1} {
-        mercs::mercs_error 624 "$where: [llength $found] $name tables"
+    if {[catch {mercs::replay::table $reader $timing_body $name} table options]} {
+        return -options $options "$table, in $where"
     }
-    set table_body [body [lindex $found 0]]
-    set slews [lindex [numbers $table_body index_1] 0]
-    set loads [lindex [numbers $table_body index_2] 0]
-    set rows [numbers $table_body values]
-    if {[llength $rows] != [llength $slews]
-            || [llength [lsort -unique [lmap row $rows {llength $row}]]] != 1
-            || [llength [lindex $rows 0]] != [llength $loads]} {
-        mercs::mercs_error 624 "$where: $name holds [llength $rows] rows for [llength $slews] slews and [llength $loads] loads"
-    }
-    return [list $slews $loads $rows]
+    return $table
 }
 
 # The CCS vectors of a timing body's output_current group by their slew and
-# load, each as its parsed body.
-proc mercs::liberty::vectors {timing_body name} {
+# load in seconds and farads, each as its parsed body.
+proc mercs::liberty::vectors {header timing_body name} {
     set by_point [dict create]
     foreach current [groups $timing_body $name] {
         foreach vector [groups [body $current] vector] {
             set vector_body [body $vector]
-            set point [list [lindex [numbers $vector_body index_1] 0 0] [lindex [numbers $vector_body index_2] 0 0]]
+            set point [list [expr {[lindex [numbers $vector_body index_1] 0 0] * [dict get $header time_scale]}] \
+                [expr {[lindex [numbers $vector_body index_2] 0 0] * [dict get $header load_scale]}]]
             dict set by_point $point $vector_body
         }
     }
@@ -492,7 +483,8 @@ proc mercs::liberty::check_unconditional {filename} {
     variable when_fraction
     variable when_floor
     set library [read_library $filename]
-    set floor [expr {$when_floor / [dict get [mercs::kit::parse_header $filename] time_scale]}]
+    set header [mercs::kit::parse_header $filename]
+    set reader [dict create header $header]
     set arcs 0
     set points 0
     set misses [list]
@@ -520,17 +512,19 @@ proc mercs::liberty::check_unconditional {filename} {
                 }
                 set base [lindex $bases 0]
                 foreach edge {rise fall} {
-                    set delay [grid_table $base cell_$edge $where]
-                    set group_delays [lmap timing $conditioned {grid_table [lindex $timing 1] cell_$edge "$where when [lindex $timing 0]"}]
+                    set delay [optional_table $reader $base cell_$edge $where]
+                    set group_delays [lmap timing $conditioned {optional_table $reader [lindex $timing 1] cell_$edge "$where when [lindex $timing 0]"}]
                     if {$delay eq ""} {
                         if {[llength [lsearch -all -inline -not $group_delays {}]]} {
                             lappend misses "$where: cell_$edge in a `when` group but not in the table without `when`"
                         }
                         continue
                     }
-                    lassign $delay slews loads rows
-                    set transition [grid_table $base ${edge}_transition $where]
-                    set vectors [vectors $base output_current_$edge]
+                    set slews [dict get $delay slews]
+                    set loads [dict get $delay loads]
+                    set rows [dict get $delay values]
+                    set transition [optional_table $reader $base ${edge}_transition $where]
+                    set vectors [vectors $header $base output_current_$edge]
                     set groups [list]
                     foreach timing $conditioned group_delay $group_delays {
                         lassign $timing when timing_body
@@ -538,13 +532,13 @@ proc mercs::liberty::check_unconditional {filename} {
                             lappend misses "$where: cell_$edge in the table without `when` but not in `when` \"$when\""
                             continue
                         }
-                        if {[lrange $group_delay 0 1] ne [list $slews $loads]} {
+                        if {[dict get $group_delay slews] ne $slews || [dict get $group_delay loads] ne $loads} {
                             lappend misses "$where: cell_$edge of `when` \"$when\" has another grid than the table without `when`"
                             continue
                         }
-                        lappend groups [dict create when $when delays [lindex $group_delay 2] \
-                            transition [grid_table $timing_body ${edge}_transition "$where when $when"] \
-                            vectors [vectors $timing_body output_current_$edge]]
+                        lappend groups [dict create when $when delays [dict get $group_delay values] \
+                            transition [optional_table $reader $timing_body ${edge}_transition "$where when $when"] \
+                            vectors [vectors $header $timing_body output_current_$edge]]
                     }
                     if {![llength $groups]} {
                         continue
@@ -557,7 +551,7 @@ proc mercs::liberty::check_unconditional {filename} {
                             set load [lindex $loads $load_index]
                             set value [lindex $rows $slew_index $load_index]
                             incr points
-                            set at "$where cell_$edge at $slew, $load"
+                            set at [format "%s cell_%s at %.6g ps, %.6g fF" $where $edge [expr {$slew * 1e12}] [expr {$load * 1e15}]]
                             set largest ""
                             foreach group $groups {
                                 set group_value [lindex [dict get $group delays] $slew_index $load_index]
@@ -565,10 +559,11 @@ proc mercs::liberty::check_unconditional {filename} {
                                     set largest [dict create value $group_value when [dict get $group when]]
                                 }
                             }
-                            set bound [expr {max($when_fraction * [dict get $largest value], $floor)}]
+                            set bound [expr {max($when_fraction * [dict get $largest value], $when_floor)}]
                             if {abs($value - [dict get $largest value]) > $bound} {
-                                lappend misses [format "%s: %s without `when` against %s in \"%s\", bound %.4g" \
-                                    $at $value [dict get $largest value] [dict get $largest when] $bound]
+                                lappend misses [format "%s: %.6g ps without `when` against %.6g ps in \"%s\", bound %.4g ps" \
+                                    $at [expr {$value * 1e12}] [expr {[dict get $largest value] * 1e12}] \
+                                    [dict get $largest when] [expr {$bound * 1e12}]]
                                 continue
                             }
 
@@ -580,13 +575,14 @@ proc mercs::liberty::check_unconditional {filename} {
                                 continue
                             }
                             if {$transition ne ""} {
-                                set own [lindex $transition 2 $slew_index $load_index]
+                                set own [lindex [dict get $transition values] $slew_index $load_index]
                                 set same [lmap group $same {
                                     set table [dict get $group transition]
-                                    expr {$table ne "" && [lindex $table 2 $slew_index $load_index] == $own ? $group : [continue]}
+                                    expr {$table ne "" && [lindex [dict get $table values] $slew_index $load_index] == $own ? $group : [continue]}
                                 }]
                                 if {![llength $same]} {
-                                    lappend misses "$at: the transition $own without `when` is not that of a `when` group with the same delay"
+                                    lappend misses [format "%s: the transition %.6g ps without `when` is not that of a `when` group with the same delay" \
+                                        $at [expr {$own * 1e12}]]
                                     continue
                                 }
                             }
